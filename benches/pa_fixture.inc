@@ -1,0 +1,12 @@
+* Supplies, enable and reference around pa_top
+.include ../cells/pa_top.spice
+
+vdd vdd 0 {vdd}
+vcore vdd_core 0 {vdd_core}
+iref vdd iref 0.5m
+
+* Step the enable at 2 ns through 100 ohm. An op sees the dc value, so it gives the en-high levels.
+ven en_drive 0 dc {vdd_core} pulse(0 {vdd_core} 2n 100p 100p 1 1)
+ren en_drive en 100
+
+xdut rf_in rf_out en iref vdd vdd_core 0 pa_top

@@ -1,0 +1,21 @@
+Whole PA start-up from the enable step, no drive
+.include pa_fixture.inc
+
+* no drive, 50-ohm source and load
+rsrc rf_in 0 50
+rload rf_out 0 50
+
+.save v(en) v(iref) v(vdd_core) v(xdut.g_drv) v(xdut.vb_drv) v(xdut.vcas_drv) v(xdut.d_drv) v(xdut.g_ps) v(xdut.d_ps)
+.save v(xdut.xcore.xdriver.d1) v(xdut.xcore.xstage.d3) v(xdut.xcore.xstage.g_cas) v(xdut.xbias.enb)
+
+.control
+* record the en-high levels
+op
+write op.raw
+
+* en low until 2 ns, then 300 ns
+tran 20p 300n 0 50p
+write startup.raw
+.endc
+
+.end

@@ -1,0 +1,52 @@
+#!/usr/bin/env python3
+"""Stress bench: the self-biased and the conventional stage's device voltages side by side."""
+import numpy as np
+
+from moiety import compression, devices, pa, raw, rf, spectrum
+
+STAGES = {
+    "sb": {"m3": ("xstage_sb.d3", "g_sb", "0"), "m4": ("d_sb", "xstage_sb.g_cas", "xstage_sb.d3")},
+    "conv": {"m3": ("xstage_conv.d3", "g_conv", "0"), "m4": ("d_conv", "vdd", "xstage_conv.d3")},
+}
+
+
+def powers(record, stage):
+    ports = rf.port_powers(record.time, record[f"v(src_{stage})"], record[f"v(in_{stage})"],
+                           record[f"v(out_{stage})"], pa.F0, pa.CYCLES)
+    return spectrum.dbm(ports["available_w"]), spectrum.dbm(ports["output_w"])
+
+
+def stage_peaks(record, stage):
+    keep = record.time >= record.time[-1] - pa.CYCLES / pa.F0
+    waves = {name: {key: pa.node(record, net)[keep] for key, net in zip("dgs", nets)}
+             for name, nets in STAGES[stage].items()}
+    return devices.peaks(waves)
+
+
+# read the sweep and find each stage's 3 dB point
+directory = pa.run_dir()
+print(f"stress: reading {directory}")
+sweep = raw.read_raws(directory / "levels.raw")
+points = {}
+for stage in STAGES:
+    pin, pout = np.array([powers(record, stage) for record in sweep]).T
+    points[stage] = compression.compression_point(pin, pout, 3.0)
+    print(f"stress: {stage} gain {pout[0] - pin[0]:.2f} dB, 3 dB point {points[stage][1]:.3f} dBm out")
+
+# each stage at its own 3 dB input
+own = raw.read_raw(directory / "own.raw")
+for stage in STAGES:
+    pin, pout = powers(own, stage)
+    print(f"stress: {stage} at its 3 dB input: {pin:.3f} dBm in, {pout:.3f} dBm out")
+    print(f"{stage}_pout_p3db_dbm = {points[stage][1]:.3f}")
+    for name, peak in stage_peaks(own, stage).items():
+        print(f"{stage}_vdg_{name}_v = {peak['vdg']:.4f}")
+        print(f"{stage}_vds_{name}_v = {peak['vds']:.4f}")
+
+# the conventional stage at the self-biased stage's 3 dB output power
+same = raw.read_raw(directory / "same.raw")
+pin, pout = powers(same, "conv")
+print(f"conv_same_pout_dbm = {pout:.3f}")
+for name, peak in stage_peaks(same, "conv").items():
+    print(f"conv_same_vdg_{name}_v = {peak['vdg']:.4f}")
+    print(f"conv_same_vds_{name}_v = {peak['vds']:.4f}")

@@ -1,0 +1,137 @@
+Self-biased and conventional power stages side by side
+.include ../cells/coil.spice
+.include ../cells/pa_bias.spice
+.include ../cells/pa_stage.spice
+.include ../cells/pa_stage_conv.spice
+.include ../cells/pa_outmatch.spice
+
+.param f0=2.44e9 t_rf=60n t_ramp=1n
+
+* supplies, enable and reference for each stage's own mirror
+vdd vdd 0 {vdd}
+vcore vdd_core 0 {vdd_core}
+ven en_drive 0 dc {vdd_core} pulse(0 {vdd_core} 2n 100p 100p 1 1)
+ren en_drive en 100
+iref_sb vdd iref_sb 0.5m
+iref_conv vdd iref_conv 0.5m
+xbias_sb iref_sb en vb_sb g_sb vcas_sb vdd vdd_core 0 pa_bias
+xbias_conv iref_conv en vb_conv g_conv vcas_conv vdd vdd_core 0 pa_bias
+
+* the same gate network for both: 50-ohm ramped drive through a 10 pF cmim
+vlevel_sb level_sb 0 dc 0
+vlevel_conv level_conv 0 dc 0
+bsrc_sb src_sb 0 v = v(level_sb) * min(max((time - {t_rf}) / {t_ramp}, 0), 1) * sin({2 * 3.141592653589793 * f0} * time)
+bsrc_conv src_conv 0 v = v(level_conv) * min(max((time - {t_rf}) / {t_ramp}, 0), 1) * sin({2 * 3.141592653589793 * f0} * time)
+rsrc_sb src_sb in_sb 50
+rsrc_conv src_conv in_conv 50
+xcdc_sb in_sb g_sb cap_cmim w=81.6u l=81.6u
+xcdc_conv in_conv g_conv cap_cmim w=81.6u l=81.6u
+
+* the stages, each with its own output match and 50-ohm load
+xstage_sb g_sb d_sb 0 pa_stage
+xstage_conv g_conv d_conv vdd 0 pa_stage_conv
+xmatch_sb d_sb out_sb vdd 0 pa_outmatch
+xmatch_conv d_conv out_conv vdd 0 pa_outmatch
+rload_sb out_sb 0 50
+rload_conv out_conv 0 50
+
+.save v(src_sb) v(in_sb) v(out_sb) v(g_sb) v(d_sb) v(xstage_sb.d3) v(xstage_sb.g_cas)
+.save v(src_conv) v(in_conv) v(out_conv) v(g_conv) v(d_conv) v(xstage_conv.d3) v(vdd)
+
+.control
+* available input levels, the same for both stages
+setplot const
+let pin_dbm = vector(8)
+let pin_dbm[0] = -20
+let pin_dbm[1] = -6
+let pin_dbm[2] = -4.5
+let pin_dbm[3] = -3
+let pin_dbm[4] = -1.5
+let pin_dbm[5] = 0
+let pin_dbm[6] = 1.5
+let pin_dbm[7] = 3
+let npts = length(pin_dbm)
+let gain_sb = pin_dbm * 0
+let gain_conv = pin_dbm * 0
+let pout_conv = pin_dbm * 0
+let pout_sb = pin_dbm * 0
+
+* sweep both stages together
+set appendwrite
+let index = 0
+while index < npts
+  let emf = sqrt(0.4 * 10^(const.pin_dbm[index] / 10))
+  alter vlevel_sb dc = $&emf
+  alter vlevel_conv dc = $&emf
+  tran 2p 100n 90n 4p
+  meas tran vrms_sb rms v(out_sb) from=95.9016n to=100n
+  meas tran vrms_conv rms v(out_conv) from=95.9016n to=100n
+  let const.pout_sb[index] = 10 * log10(vrms_sb^2 / 50 / 1e-3)
+  let const.pout_conv[index] = 10 * log10(vrms_conv^2 / 50 / 1e-3)
+  let const.gain_sb[index] = const.pout_sb[index] - const.pin_dbm[index]
+  let const.gain_conv[index] = const.pout_conv[index] - const.pin_dbm[index]
+  write levels.raw
+  let index = index + 1
+end
+unset appendwrite
+setplot const
+print pin_dbm gain_sb gain_conv
+
+* interpolate each stage's own 3 dB input
+let found = 0
+let target = gain_sb[0] - 3
+let index = 1
+while index < npts
+  if gain_sb[index] le target
+    let share = (gain_sb[index - 1] - target) / (gain_sb[index - 1] - gain_sb[index])
+    let pin_sb = pin_dbm[index - 1] + share * (pin_dbm[index] - pin_dbm[index - 1])
+    let pout3_sb = pout_sb[index - 1] + share * (pout_sb[index] - pout_sb[index - 1])
+    let found = found + 1
+    break
+  end
+  let index = index + 1
+end
+let target = gain_conv[0] - 3
+let index = 1
+while index < npts
+  if gain_conv[index] le target
+    let share = (gain_conv[index - 1] - target) / (gain_conv[index - 1] - gain_conv[index])
+    let pin_conv = pin_dbm[index - 1] + share * (pin_dbm[index] - pin_dbm[index - 1])
+    let found = found + 1
+    break
+  end
+  let index = index + 1
+end
+
+* the conventional stage's input for the self-biased stage's 3 dB output power
+if found eq 2
+  let index = 1
+  while index < npts
+    if pout_conv[index] ge pout3_sb
+      let share = (pout3_sb - pout_conv[index - 1]) / (pout_conv[index] - pout_conv[index - 1])
+      let pin_same = pin_dbm[index - 1] + share * (pin_dbm[index] - pin_dbm[index - 1])
+      let found = found + 1
+      break
+    end
+    let index = index + 1
+  end
+end
+
+* each at its own 3 dB input, then the conventional stage at the same output power
+if found eq 3
+  let emf = sqrt(0.4 * 10^(pin_sb / 10))
+  alter vlevel_sb dc = $&emf
+  let emf = sqrt(0.4 * 10^(const.pin_conv / 10))
+  alter vlevel_conv dc = $&emf
+  tran 2p 100n 90n 4p
+  write own.raw
+  let emf = sqrt(0.4 * 10^(const.pin_same / 10))
+  alter vlevel_conv dc = $&emf
+  tran 2p 100n 90n 4p
+  write same.raw
+else
+  echo "stress: the levels do not bracket both 3 dB points"
+end
+.endc
+
+.end

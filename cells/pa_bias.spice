@@ -1,0 +1,30 @@
+* PA bias mirror and enable
+.subckt pa_bias iref en vb_drv g_ps vcas_drv vdd vdd_core vss
+
+* 1 finger: the mirror unit, 0.5 mA from iref
+XMref iref iref vss vss sg13_lv_nmos w=5u l=0.13u ng=1
+
+* About 100 ohm: Cdc and the vb_drv bypass charge through it at turn-on
+XRiso_drv iref vb_drv vss rppd w=8u l=2.8u b=0
+* About 2 kilohm: isolates the RF node g_ps from the mirror
+XRiso_ps iref g_ps vss rppd w=1u l=7.4u b=0
+
+* 2 um: pulls enb up through the pulldown gates in well under 1 ns
+XMinv_p enb en vdd_core vdd_core sg13_lv_pmos w=2u l=0.13u ng=1
+* 1 um: releases the pulldowns within 100 ps of the en edge
+XMinv_n enb en vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+
+* 20 um: sinks the whole 0.5 mA reference at about 20 mV when disabled
+XMpd_ref iref enb vss vss sg13_lv_nmos w=20u l=0.13u ng=4
+* 4 um: holds vb_drv, and g_drv through Rmatch, near ground
+XMpd_drv vb_drv enb vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+* 0.5 um: about 1 fF on g_ps, and only the Riso_ps current to sink
+XMpd_ps g_ps enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* 14.5 kilohm: the upper 0.4 V of the divider, 28 uA in all
+XRtop vdd vcas_drv vss rhigh w=1u l=9.7u b=0
+* 50.7 kilohm: 1.4 V at 1.8 V, the same material as XRtop so the ratio holds
+XRbot vcas_drv vss vss rhigh w=1u l=34.2u b=0
+* 2 pF: RF ground for the cascode gate
+XCcas vcas_drv vss cap_cmim w=36.5u l=36.5u
+.ends pa_bias

@@ -1,0 +1,23 @@
+* Self-biased cascode power stage
+.subckt pa_stage g_ps d_ps vss
+
+* 48 fingers of 5 um: 24 mA from the 0.5 mA reference
+xm3 d3 g_ps vss vss sg13_lv_nmos w=240u l=0.13u ng=48
+
+* 720 um in 20 um fingers: low knee, and d3 high enough to share the drain-gate stress
+xm4 d_ps g_cas d3 vss sg13_lv_nmos w=720u l=0.13u ng=36
+
+* 4 kilohm: costs under 0.1 dB at d_ps, and recovers g_cas from the RF onset in about 8 ns
+xrb d_ps g_cas vss rppd w=1u l=15.21u b=0
+
+* 1.7 pF: k just under 0.25 at ff_cold, so M3 and M4 peak below 1.4 V at both fast corners
+xcb g_cas vss cap_cmim w=33.67u l=33.67u
+
+* 20 kilohm: holds M3 under 1.5 V when off at ff_cold, where d3 would float near 1.6 V
+xrbleed d3 vss vss rhigh w=1u l=13.40u b=0
+
+* Estimated wire loads
+xwire_gate g_ps vss cparasitic c=20f
+xwire_mid d3 vss cparasitic c=20f
+xwire_drain d_ps vss cparasitic c=20f
+.ends pa_stage

@@ -1,0 +1,1 @@
+# moiety-stack measurement helpers for the testbench post scripts

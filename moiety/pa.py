@@ -1,0 +1,104 @@
+"""Nets and devices of pa_top as the benches probe them, and the bias checks."""
+import os
+from pathlib import Path
+
+import numpy as np
+
+from moiety import devices, raw, rf, spectrum
+
+F0 = 2.44e9
+CYCLES = 10
+
+BIAS_GATES = {
+    "g_drv": "xdut.g_drv",
+    "g_ps": "xdut.g_ps",
+    "g_cas": "xdut.xcore.xstage.g_cas",
+}
+
+# drain, gate, source of every sg13_lv device (bulks are at vss)
+DEVICES = {
+    "m1": ("xdut.xcore.xdriver.d1", "xdut.g_drv", "0"),
+    "m2": ("xdut.d_drv", "xdut.vcas_drv", "xdut.xcore.xdriver.d1"),
+    "m3": ("xdut.xcore.xstage.d3", "xdut.g_ps", "0"),
+    "m4": ("xdut.d_ps", "xdut.xcore.xstage.g_cas", "xdut.xcore.xstage.d3"),
+    "mref": ("iref", "iref", "0"),
+    "mpd_ref": ("iref", "xdut.xbias.enb", "0"),
+    "mpd_drv": ("xdut.vb_drv", "xdut.xbias.enb", "0"),
+    "mpd_ps": ("xdut.g_ps", "xdut.xbias.enb", "0"),
+    "minv_n": ("xdut.xbias.enb", "en", "0"),
+    "minv_p": ("xdut.xbias.enb", "en", "vdd_core"),
+}
+
+DRIFT_LIMIT = 1e-3
+OFFSET_LIMIT = 1e-2
+
+
+class BiasError(RuntimeError):
+    pass
+
+
+def run_dir():
+    return Path(os.environ.get("SIGNOFF_DIR", "."))
+
+
+def node(record, name, length=None):
+    """A node voltage; ground and fixed supplies come back as constant arrays."""
+    if name == "0":
+        return np.zeros(length if length is not None else record.time.size)
+    return record[f"v({name})"]
+
+
+def op_levels(op_record):
+    return {gate: float(op_record[f"v({net})"][0]) for gate, net in BIAS_GATES.items()}
+
+
+def check_bias(record, levels, label):
+    """Fail a run whose bias gates drift or sit off their en-high levels over the window."""
+    t = record.time
+    for gate, net in BIAS_GATES.items():
+        t_w, v_w = spectrum.window(t, record[f"v({net})"], F0, CYCLES)
+        half = v_w.size // 2
+        drift = abs(v_w[half:].mean() - v_w[:half].mean()) / levels[gate]
+        offset = abs(v_w.mean() - levels[gate]) / levels[gate]
+        print(f"{label}: {gate} mean {v_w.mean():.4f} V, en-high {levels[gate]:.4f} V, "
+              f"offset {100 * offset:.3f}%, drift {100 * drift:.4f}%")
+        if drift > DRIFT_LIMIT:
+            raise BiasError(f"{label}: {gate} drifts {100 * drift:.3f}% across the window")
+        if offset > OFFSET_LIMIT:
+            raise BiasError(f"{label}: {gate} sits {100 * offset:.2f}% from its en-high level")
+
+
+def level(record, vdd, vdd_core):
+    """Powers, PAE, supply current and device peaks of one RF run, over its last cycles."""
+    t = record.time
+    ports = rf.port_powers(t, record["v(src)"], record["v(rf_in)"], record["v(rf_out)"], F0, CYCLES)
+    idd = -spectrum.tone(t, record["i(vdd)"], F0, CYCLES, harmonic=0)
+    icore = -spectrum.tone(t, record["i(vcore)"], F0, CYCLES, harmonic=0)
+    supply_w = vdd * idd + vdd_core * icore
+    second = spectrum.tone(t, record["v(rf_out)"], F0, CYCLES, harmonic=2)
+    window_start = t[-1] - CYCLES / F0
+    keep = t >= window_start
+    waves = {}
+    for name, (d, g, s) in DEVICES.items():
+        waves[name] = {key: node(record, net)[keep] for key, net in zip("dgs", (d, g, s))}
+    return {
+        "pin_dbm": spectrum.dbm(ports["available_w"]),
+        "pin_delivered_w": ports["delivered_w"],
+        "pout_dbm": spectrum.dbm(ports["output_w"]),
+        "pout_w": ports["output_w"],
+        "phase_deg": float(np.degrees(np.angle(ports["v_out"] / ports["v_source"]))),
+        "idd_ma": 1e3 * idd,
+        "pae_pct": rf.pae_pct(ports["output_w"], ports["delivered_w"], supply_w),
+        "h2_dbc": float(20 * np.log10(abs(second) / abs(ports["v_out"]))),
+        "v1_d_ps": abs(spectrum.tone(t, node(record, "xdut.d_ps"), F0, CYCLES)),
+        "v1_g_cas": abs(spectrum.tone(t, node(record, "xdut.xcore.xstage.g_cas"), F0, CYCLES)),
+        "peaks": devices.peaks(waves),
+    }
+
+
+def corner_supplies():
+    """The corner's supplies, which signoff sets in the environment."""
+    try:
+        return float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDD_CORE"])
+    except KeyError as missing:
+        raise RuntimeError(f"{missing} is not set; run the bench through signoff") from None

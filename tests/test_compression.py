@@ -1,0 +1,55 @@
+"""Compression points and AM-PM on a Rapp-like curve with known answers."""
+import numpy as np
+import pytest
+
+from moiety.compression import NotBracketedError, am_pm_deg, compression_point
+
+G_DB, PSAT_DBM, P = 20.0, 12.0, 2.0
+
+
+def rapp(pin_dbm):
+    """Output power of a Rapp amplifier: G Pin / (1 + (G Pin / Psat)^p)^(1/p)."""
+    x = 10 ** ((pin_dbm + G_DB - PSAT_DBM) / 10)
+    return pin_dbm + G_DB - 10 / P * np.log10(1 + x ** P)
+
+
+def exact(drop_db):
+    """Input and output power where the Rapp gain is drop_db down."""
+    pin = PSAT_DBM - G_DB + 10 / P * np.log10(10 ** (P * drop_db / 10) - 1)
+    return pin, pin + G_DB - drop_db
+
+
+PIN = np.arange(-30.0, 5.01, 0.5)
+
+
+@pytest.mark.parametrize("drop", [1.0, 3.0])
+def test_known_compression_points(drop):
+    pin_at, pout_at = compression_point(PIN, rapp(PIN), drop)
+    pin_ref, pout_ref = exact(drop)
+    assert pin_at == pytest.approx(pin_ref, abs=0.05)
+    assert pout_at == pytest.approx(pout_ref, abs=0.05)
+
+
+def test_given_small_signal_gain():
+    pin_at, _ = compression_point(PIN, rapp(PIN), 1.0, gain_ss_db=G_DB)
+    assert pin_at == pytest.approx(exact(1.0)[0], abs=0.05)
+
+
+def test_unbracketed_and_bad_sweeps_raise():
+    short = PIN[PIN <= -12]
+    with pytest.raises(NotBracketedError):
+        compression_point(short, rapp(short), 3.0)
+    with pytest.raises(ValueError):
+        compression_point(PIN[::-1], rapp(PIN[::-1]), 1.0)
+    with pytest.raises(ValueError):
+        compression_point(PIN, rapp(PIN)[:-1], 1.0)
+
+
+def test_am_pm_unwraps_and_interpolates():
+    pin = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    phase = np.array([175.0, 176.0, 178.0, 183.0, 190.0])
+    wrapped = (phase + 180) % 360 - 180          # 183 reads -177
+    assert am_pm_deg(wrapped, pin, 2.5) == pytest.approx(5.5)
+    assert am_pm_deg(wrapped, pin, 4.0) == pytest.approx(15.0)
+    with pytest.raises(ValueError):
+        am_pm_deg(wrapped, pin, 5.0)
