@@ -30,7 +30,7 @@ sweep = raw.read_raws(directory / "levels.raw")
 points = {}
 for stage in STAGES:
     pin, pout = np.array([powers(record, stage) for record in sweep]).T
-    points[stage] = compression.compression_point(pin, pout, 3.0)
+    points[stage] = compression.compression_point(pin, pout, 3.0, max_step_db=1.51)
     print(f"stress: {stage} gain {pout[0] - pin[0]:.2f} dB, 3 dB point {points[stage][1]:.3f} dBm out")
 
 # each stage at its own 3 dB input
@@ -46,6 +46,9 @@ for stage in STAGES:
 # the conventional stage at the self-biased stage's 3 dB output power
 same = raw.read_raw(directory / "same.raw")
 pin, pout = powers(same, "conv")
+if abs(pout - points["sb"][1]) > 0.25:
+    raise SystemExit(f"stress: the conventional stage gave {pout:.3f} dBm, "
+                     f"not the self-biased stage's {points['sb'][1]:.3f} dBm")
 print(f"conv_same_pout_dbm = {pout:.3f}")
 for name, peak in stage_peaks(same, "conv").items():
     print(f"conv_same_vdg_{name}_v = {peak['vdg']:.4f}")

@@ -42,14 +42,14 @@ rload_conv out_conv 0 50
 * available input levels, the same for both stages
 setplot const
 let pin_dbm = vector(8)
-let pin_dbm[0] = -20
-let pin_dbm[1] = -6
-let pin_dbm[2] = -4.5
-let pin_dbm[3] = -3
-let pin_dbm[4] = -1.5
-let pin_dbm[5] = 0
-let pin_dbm[6] = 1.5
-let pin_dbm[7] = 3
+let pin_dbm[0] = -30
+let pin_dbm[1] = -12
+let pin_dbm[2] = -10.5
+let pin_dbm[3] = -9
+let pin_dbm[4] = -7.5
+let pin_dbm[5] = -6
+let pin_dbm[6] = -4.5
+let pin_dbm[7] = -3
 let npts = length(pin_dbm)
 let gain_sb = pin_dbm * 0
 let gain_conv = pin_dbm * 0

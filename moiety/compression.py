@@ -20,11 +20,11 @@ def _levels(pin_dbm, other):
     return pin, y
 
 
-def compression_point(pin_dbm, pout_dbm, drop_db, gain_ss_db=None):
+def compression_point(pin_dbm, pout_dbm, drop_db, gain_ss_db=None, max_step_db=None):
     """(pin, pout) in dBm where the gain first falls drop_db below the small-signal gain.
 
     Interpolates linearly in dB between the two levels that bracket the crossing;
-    never extrapolates.
+    never extrapolates. With max_step_db, those two levels must lie no further apart.
     """
     pin, pout = _levels(pin_dbm, pout_dbm)
     if not drop_db > 0:
@@ -34,6 +34,11 @@ def compression_point(pin_dbm, pout_dbm, drop_db, gain_ss_db=None):
     d = gain - (gain_ss - drop_db)
     for i in range(d.size - 1):
         if d[i] >= 0 >= d[i + 1]:
+            step = pin[i + 1] - pin[i]
+            if max_step_db is not None and step > max_step_db:
+                raise NotBracketedError(
+                    f"the {drop_db} dB point lies between {pin[i]:.2f} and {pin[i + 1]:.2f} dBm, "
+                    f"{step:.2f} dB apart, more than {max_step_db} dB")
             f = 0.0 if d[i] == 0 else d[i] / (d[i] - d[i + 1])
             return (float(pin[i] + f * (pin[i + 1] - pin[i])),
                     float(pout[i] + f * (pout[i + 1] - pout[i])))

@@ -53,3 +53,12 @@ def test_am_pm_unwraps_and_interpolates():
     assert am_pm_deg(wrapped, pin, 4.0) == pytest.approx(15.0)
     with pytest.raises(ValueError):
         am_pm_deg(wrapped, pin, 5.0)
+
+
+def test_bracket_wider_than_the_step_is_rejected():
+    pin = np.array([-30.0, -6.0, -4.5])
+    pout = pin + np.array([20.0, 16.5, 15.0])
+    with pytest.raises(NotBracketedError):
+        compression_point(pin, pout, 3.0, max_step_db=1.5)
+    pin_in, _ = compression_point(pin, pout, 3.0)
+    assert -30.0 < pin_in < -6.0
