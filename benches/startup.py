@@ -22,9 +22,11 @@ if off.sum() < 2:
 
 # check the enable turns both common-source gates off and on
 enable_ok = True
+off_gate = 0.0
 for gate in ("g_drv", "g_ps"):
     wave = record[f"v({pa.BIAS_GATES[gate]})"]
     low = float(np.max(np.abs(wave[off])))
+    off_gate = max(off_gate, low)
     print(f"startup: {gate} en-low {1e3 * low:.1f} mV, en-high {levels[gate]:.4f} V")
     if low > OFF_LEVEL_V:
         print(f"startup: {gate} is not pulled below {1e3 * OFF_LEVEL_V:.0f} mV with en low")
@@ -60,4 +62,6 @@ settle_ns = max(settle.values()) if enable_ok else run_length_ns
 for gate, value in settle.items():
     print(f"settle_{gate}_ns = {value:.3f}")
 print(f"settle_ns = {settle_ns:.3f}")
+print(f"off_gate_mv = {1e3 * off_gate:.2f}")
+print(f"on_gate_v = {min(levels['g_drv'], levels['g_ps']):.4f}")
 print(f"off_vmax_v = {off_vmax:.4f}")

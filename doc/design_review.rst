@@ -109,9 +109,10 @@ finding with the test or run that covers it here. Figures at typical come from
        off.
      - high
      - startup reports the run length unless g_drv and g_ps sit below 50 mV
-       with en low and above 0.5 V with en high.
+       with en low and above 0.5 V with en high, and the project's rows
+       enable_off and enable_on bind both levels at every corner.
      - startup with the pulldown gates tied to vss in a copy: 298 ns, row
-       missed.
+       missed. At tt, 8.5 mV with en low and 0.776 V with en high.
    * - S3
      - The model row compared powers at the model's P1dB input, which hides
        an error in P1dB.

@@ -86,6 +86,7 @@ def level(record, vdd, vdd_core):
         "pin_delivered_w": ports["delivered_w"],
         "pout_dbm": spectrum.dbm(ports["output_w"]),
         "pout_w": ports["output_w"],
+        "v_out": ports["v_out"],
         "phase_deg": float(np.degrees(np.angle(ports["v_out"] / ports["v_source"]))),
         "idd_ma": 1e3 * idd,
         "pae_pct": rf.pae_pct(ports["output_w"], ports["delivered_w"], supply_w),

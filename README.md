@@ -30,6 +30,8 @@ The corners are tt (1.8 V, 27 C), ss_hot (1.71 V, 105 C, wcs passives), ss_cold 
 | supply current at 3 dB compression | at most 40 mA (tt) | 32.1 mA | | |
 | Rollett K, 0.1 to 10 GHz | above 1 | 433 | 303 | ff_cold |
 | enable to bias within 1% | at most 100 ns | 31.8 ns | 38.5 ns | ss_hot |
+| g_drv and g_ps with en low (project row) | at most 50 mV | 8.5 mV | | |
+| g_drv and g_ps with en high (project row) | at least 0.5 V | 0.776 V | | |
 | output from a -10 dBm drive | at least 3 dBm | 10.17 dBm | 8.28 dBm | ss_hot |
 | gain over 20 mismatch samples, tt | at least 16 dB | | 21.66 dB | sample 9 |
 | model P1dB minus the transistors' | within 0.5 dB | not built | | |
@@ -50,9 +52,15 @@ The same run printed these figures, which no row binds (compress, schematic):
 The drain-source peaks of M3 and M4 exceed the kit's 1.5 V rating at 3 dB compression.
 The specification binds drain-gate voltage and a two-device stack, and d_ps peaks near vdd plus the swing, so this is a stated limitation of the design.
 
-The stress bench (`signoff sim signoff/pa.toml stress --corner tt`, schematic) drives pa_stage and pa_stage_conv through the same 50-ohm gate network and output match.
-At its own 3 dB compression (11.69 dBm) the self-biased stage holds M3 at 1.12 V and M4 at 1.32 V drain-gate.
-The conventional stage, whose cascode gate is RF-grounded at vdd, holds M4 at 1.50 V at its own 3 dB compression (10.99 dBm) and 1.60 V at the self-biased stage's 3 dB output power.
+The stress bench (`signoff sim signoff/pa.toml stress`, at `--corner tt` and `--corner ff_cold`, schematic) drives pa_stage and pa_stage_conv through the same 50-ohm gate network and output match.
+Its peak drain-gate voltages are these:
+
+| stress bench, schematic | self-biased, own 3 dB | conventional, own 3 dB | conventional, same output |
+| --- | --- | --- | --- |
+| tt: output (dBm) | 11.69 | 10.99 | 11.72 |
+| tt: M3 / M4 drain-gate (V) | 1.12 / 1.32 | 0.78 / 1.50 | 0.83 / 1.60 |
+| ff_cold: output (dBm) | 11.76 | 10.63 | 11.79 |
+| ff_cold: M3 / M4 drain-gate (V) | 1.25 / 1.40 | 0.83 / 1.58 | 0.90 / 1.76 |
 
 ## Set-up
 
@@ -84,3 +92,8 @@ Its wall time on an 8-core machine is given in the last section.
 
 The benches probe d1, d3 and g_cas by name, and measure every RF figure on the last 10 cycles of a transient that starts with the enable step, after the bias has settled.
 A run fails when a bias gate drifts more than 0.1% across that window or sits more than 1% from its en-high operating point.
+
+## CI
+
+`.ci/run` took 69 s of wall time on an 8-core machine, with the five corners of each bench run in parallel.
+`signoff run signoff/pa.toml` ends in SIGNOFF OPEN there, because the model row stands in `signoff/pending`.
