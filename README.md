@@ -30,8 +30,8 @@ The corners are tt (1.8 V, 27 C), ss_hot (1.71 V, 105 C, wcs passives), ss_cold 
 | supply current at 3 dB compression | at most 40 mA (tt) | 32.1 mA | | |
 | Rollett K, 0.1 to 10 GHz | above 1 | 433 | 303 | ff_cold |
 | enable to bias within 1% | at most 100 ns | 31.8 ns | 38.5 ns | ss_hot |
-| g_drv and g_ps with en low (project row) | at most 50 mV | 8.5 mV | | |
-| g_drv and g_ps with en high (project row) | at least 0.5 V | 0.776 V | | |
+| g_drv and g_ps with en low (project row) | at most 50 mV | 8.5 mV | 13.5 mV | ss_hot |
+| g_drv and g_ps with en high (project row) | at least 0.5 V | 0.776 V | 0.700 V | ff_hot |
 | output from a -10 dBm drive | at least 3 dBm | 10.17 dBm | 8.28 dBm | ss_hot |
 | gain over 20 mismatch samples, tt | at least 16 dB | | 21.66 dB | sample 9 |
 | model P1dB minus the transistors' | within 0.5 dB | not built | | |
@@ -95,5 +95,5 @@ A run fails when a bias gate drifts more than 0.1% across that window or sits mo
 
 ## CI
 
-`.ci/run` took 69 s of wall time on an 8-core machine, with the five corners of each bench run in parallel.
+`.ci/run` took 60 s of wall time on an 8-core machine, with the five corners of each bench run in parallel.
 `signoff run signoff/pa.toml` ends in SIGNOFF OPEN there, because the model row stands in `signoff/pending`.
