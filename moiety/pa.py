@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from moiety import devices, raw, rf, spectrum
+from moiety import devices, rf, spectrum
 
 F0 = 2.44e9
 CYCLES = 10
