@@ -5,7 +5,6 @@ import numpy as np
 from moiety import compression, devices, pa, raw
 
 NINTH_TOLERANCE_DB = 0.25
-MAX_STEP_DB = 1.51
 
 # read the en-high levels, the sweep and the ninth run
 directory = pa.run_dir()
@@ -29,8 +28,8 @@ pout = np.array([r["pout_dbm"] for r in results])
 phase = np.array([r["phase_deg"] for r in results])
 
 # find the compression points; an unbracketed point fails the run
-pin3, pout3 = compression.compression_point(pin, pout, 3.0, max_step_db=MAX_STEP_DB)
-pin1, pout1 = compression.compression_point(pin, pout, 1.0, max_step_db=MAX_STEP_DB)
+pin3, pout3 = compression.compression_point(pin, pout, 3.0, max_step_db=pa.LEVEL_STEP_DB)
+pin1, pout1 = compression.compression_point(pin, pout, 1.0, max_step_db=pa.LEVEL_STEP_DB)
 ampm = compression.am_pm_deg(phase, pin, pin1)
 print(f"compress: 3 dB point at {pin3:.3f} dBm in, 1 dB point at {pin1:.3f} dBm in")
 

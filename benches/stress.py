@@ -30,7 +30,7 @@ sweep = raw.read_raws(directory / "levels.raw")
 points = {}
 for stage in STAGES:
     pin, pout = np.array([powers(record, stage) for record in sweep]).T
-    points[stage] = compression.compression_point(pin, pout, 3.0, max_step_db=1.51)
+    points[stage] = compression.compression_point(pin, pout, 3.0, max_step_db=pa.LEVEL_STEP_DB)
     print(f"stress: {stage} gain {pout[0] - pin[0]:.2f} dB, 3 dB point {points[stage][1]:.3f} dBm out")
 
 # each stage at its own 3 dB input

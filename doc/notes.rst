@@ -2,7 +2,10 @@ Design notes
 ============
 
 Each entry is a failure met while designing, with its cause and the fix.
-Figures come from schematic runs at the corner named.
+Every figure is from the schematic. Those named with a bench (sparam,
+compress, startup) come from that bench of ``signoff/pa.toml``, and the rest
+come from the sizing runs of a single block driven from 10 ohm, made outside
+the project while the block was designed.
 
 Interstage gain too high and too sharp
 --------------------------------------

@@ -29,6 +29,9 @@ DEVICES = {
     "minv_p": ("xdut.xbias.enb", "en", "vdd_core"),
 }
 
+# adjacent sweep levels that bracket a compression point lie at most 1.5 dB apart
+LEVEL_STEP_DB = 1.51
+
 DRIFT_LIMIT = 1e-3
 OFFSET_LIMIT = 1e-2
 
