@@ -8,6 +8,7 @@ T_ENABLE = 2e-9
 SETTLE_BAND = 0.01
 OFF_LEVEL_V = 0.05
 MIN_BIAS_V = 0.5
+IREF_A = 0.5e-3
 
 # read the en-high levels and the run
 directory = pa.run_dir()
@@ -57,6 +58,10 @@ for figure in devices.FIGURES:
     name, value = devices.worst(peaks, figure)
     print(f"startup: en low, largest {figure} {value:.3f} V on {name}")
 
+# supply current with en low, less the reference that vdd feeds
+off_idd_ua = 1e6 * (-float(np.mean(record["i(vdd)"][off])) - IREF_A)
+print(f"startup: en low, vdd draws {off_idd_ua:.2f} uA beside the reference")
+
 # report; a broken enable reads as a gate that never settles
 settle_ns = max(settle.values()) if enable_ok else run_length_ns
 for gate, value in settle.items():
@@ -65,3 +70,4 @@ print(f"settle_ns = {settle_ns:.3f}")
 print(f"off_gate_mv = {1e3 * off_gate:.2f}")
 print(f"on_gate_v = {min(levels['g_drv'], levels['g_ps']):.4f}")
 print(f"off_vmax_v = {off_vmax:.4f}")
+print(f"off_idd_ua = {off_idd_ua:.3f}")

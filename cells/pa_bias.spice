@@ -1,5 +1,5 @@
 * PA bias mirror and enable
-.subckt pa_bias iref en vb_drv g_ps vcas_drv vdd vdd_core vss
+.subckt pa_bias iref en vb_drv g_ps vcas_drv cas_off vdd vdd_core vss
 
 * 1 finger: the mirror unit, 0.5 mA from iref
 XMref iref iref vss vss sg13_lv_nmos w=5u l=0.13u ng=1
@@ -20,6 +20,12 @@ XMpd_ref iref enb vss vss sg13_lv_nmos w=20u l=0.13u ng=4
 XMpd_drv vb_drv enb vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 * 0.5 um: about 1 fF on g_ps, and only the Riso_ps current to sink
 XMpd_ps g_ps enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* Off-state pull for the cascode gate, two in series because cas_off rides on g_cas near vdd with en high
+* 1 um: gate on vcas_drv, so cas_mid stays near 1.1 V with en high and neither device holds over 1.2 V
+XMcas_up cas_off vcas_drv cas_mid vss sg13_lv_nmos w=1u l=0.13u ng=1
+* 1 um: grounds cas_off with en low, a few hundred ohms against Rpd's 8 kilohm
+XMcas_dn cas_mid enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * 14.5 kilohm: the upper 0.4 V of the divider, 28 uA in all
 XRtop vdd vcas_drv vss rhigh w=1u l=9.7u b=0

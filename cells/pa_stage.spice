@@ -1,5 +1,5 @@
 * Self-biased cascode power stage
-.subckt pa_stage g_ps d_ps vss
+.subckt pa_stage g_ps d_ps cas_off vss
 
 * 48 fingers of 5 um: 24 mA from the 0.5 mA reference
 xm3 d3 g_ps vss vss sg13_lv_nmos w=240u l=0.13u ng=48
@@ -13,8 +13,11 @@ xrb d_ps g_cas vss rppd w=1u l=15.21u b=0
 * 1.7 pF: k just under 0.25 at ff_cold, so M3 and M4 peak below 1.4 V at both fast corners
 xcb g_cas vss cap_cmim w=33.67u l=33.67u
 
-* 20 kilohm: holds M3 under 1.5 V when off at ff_cold, where d3 would float near 1.6 V
+* 20 kilohm: with en low, keeps M4 conducting so d3 sits a threshold below g_cas
 xrbleed d3 vss vss rhigh w=1u l=13.40u b=0
+
+* 8 kilohm, twice Rb in the same rppd: with en low, pa_bias grounds cas_off and g_cas sits at 2/3 vdd
+xrpd g_cas cas_off vss rppd w=1u l=30.42u b=0
 
 * Estimated wire loads
 xwire_gate g_ps vss cparasitic c=20f

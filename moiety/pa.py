@@ -25,6 +25,8 @@ DEVICES = {
     "mpd_ref": ("iref", "xdut.xbias.enb", "0"),
     "mpd_drv": ("xdut.vb_drv", "xdut.xbias.enb", "0"),
     "mpd_ps": ("xdut.g_ps", "xdut.xbias.enb", "0"),
+    "mcas_up": ("xdut.cas_off", "xdut.vcas_drv", "xdut.xbias.cas_mid"),
+    "mcas_dn": ("xdut.xbias.cas_mid", "xdut.xbias.enb", "0"),
     "minv_n": ("xdut.xbias.enb", "en", "0"),
     "minv_p": ("xdut.xbias.enb", "en", "vdd_core"),
 }
