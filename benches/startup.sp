@@ -6,7 +6,7 @@ rsrc rf_in 0 50
 rload rf_out 0 50
 
 .save i(vdd) v(en) v(iref) v(vdd_core) v(xdut.g_drv) v(xdut.vb_drv) v(xdut.vcas_drv) v(xdut.d_drv) v(xdut.g_ps) v(xdut.d_ps)
-.save v(xdut.xcore.xdriver.d1) v(xdut.xcore.xstage.d3) v(xdut.xcore.xstage.g_cas) v(xdut.xbias.enb) v(xdut.cas_off) v(xdut.xbias.cas_mid)
+.save v(xdut.xcore.d1) v(xdut.xcore.d3) v(xdut.xcore.g_cas) v(xdut.xbias.enb) v(xdut.cas_off) v(xdut.xbias.cas_mid)
 
 .control
 * record the en-high levels

@@ -5,7 +5,7 @@ import numpy as np
 from moiety import compression, devices, pa, raw, rf, spectrum
 
 STAGES = {
-    "sb": {"m3": ("xstage_sb.d3", "g_sb", "0"), "m4": ("d_sb", "xstage_sb.g_cas", "xstage_sb.d3")},
+    "sb": {"m3": ("d3_sb", "g_sb", "0"), "m4": ("d_sb", "g_cas_sb", "d3_sb")},
     "conv": {"m3": ("xstage_conv.d3", "g_conv", "0"), "m4": ("d_conv", "vdd", "xstage_conv.d3")},
 }
 

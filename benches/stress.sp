@@ -28,14 +28,14 @@ xcdc_sb in_sb g_sb cap_cmim w=81.6u l=81.6u
 xcdc_conv in_conv g_conv cap_cmim w=81.6u l=81.6u
 
 * the stages, each with its own output match and 50-ohm load
-xstage_sb g_sb d_sb cas_sb 0 pa_stage
+xstage_sb g_sb d_sb cas_sb d3_sb g_cas_sb 0 pa_stage
 xstage_conv g_conv d_conv vdd 0 pa_stage_conv
 xmatch_sb d_sb out_sb vdd 0 pa_outmatch
 xmatch_conv d_conv out_conv vdd 0 pa_outmatch
 rload_sb out_sb 0 50
 rload_conv out_conv 0 50
 
-.save v(src_sb) v(in_sb) v(out_sb) v(g_sb) v(d_sb) v(xstage_sb.d3) v(xstage_sb.g_cas)
+.save v(src_sb) v(in_sb) v(out_sb) v(g_sb) v(d_sb) v(d3_sb) v(g_cas_sb)
 .save v(src_conv) v(in_conv) v(out_conv) v(g_conv) v(d_conv) v(xstage_conv.d3) v(vdd)
 
 .control

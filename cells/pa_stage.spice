@@ -1,5 +1,6 @@
 * Self-biased cascode power stage
-.subckt pa_stage g_ps d_ps cas_off vss
+* d3 and g_cas are ports so that the benches probe them by one name on the schematic and after extraction
+.subckt pa_stage g_ps d_ps cas_off d3 g_cas vss
 
 * 48 fingers of 5 um: 24 mA from the 0.5 mA reference
 xm3 d3 g_ps vss vss sg13_lv_nmos w=240u l=0.13u ng=48

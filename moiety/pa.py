@@ -12,15 +12,15 @@ CYCLES = 10
 BIAS_GATES = {
     "g_drv": "xdut.g_drv",
     "g_ps": "xdut.g_ps",
-    "g_cas": "xdut.xcore.xstage.g_cas",
+    "g_cas": "xdut.xcore.g_cas",
 }
 
 # drain, gate, source of every sg13_lv device (bulks are at vss)
 DEVICES = {
-    "m1": ("xdut.xcore.xdriver.d1", "xdut.g_drv", "0"),
-    "m2": ("xdut.d_drv", "xdut.vcas_drv", "xdut.xcore.xdriver.d1"),
-    "m3": ("xdut.xcore.xstage.d3", "xdut.g_ps", "0"),
-    "m4": ("xdut.d_ps", "xdut.xcore.xstage.g_cas", "xdut.xcore.xstage.d3"),
+    "m1": ("xdut.xcore.d1", "xdut.g_drv", "0"),
+    "m2": ("xdut.d_drv", "xdut.vcas_drv", "xdut.xcore.d1"),
+    "m3": ("xdut.xcore.d3", "xdut.g_ps", "0"),
+    "m4": ("xdut.d_ps", "xdut.xcore.g_cas", "xdut.xcore.d3"),
     "mref": ("iref", "iref", "0"),
     "mpd_ref": ("iref", "xdut.xbias.enb", "0"),
     "mpd_drv": ("xdut.vb_drv", "xdut.xbias.enb", "0"),
@@ -97,7 +97,7 @@ def level(record, vdd, vdd_core):
         "pae_pct": rf.pae_pct(ports["output_w"], ports["delivered_w"], supply_w),
         "h2_dbc": float(20 * np.log10(abs(second) / abs(ports["v_out"]))),
         "v1_d_ps": abs(spectrum.tone(t, node(record, "xdut.d_ps"), F0, CYCLES)),
-        "v1_g_cas": abs(spectrum.tone(t, node(record, "xdut.xcore.xstage.g_cas"), F0, CYCLES)),
+        "v1_g_cas": abs(spectrum.tone(t, node(record, "xdut.xcore.g_cas"), F0, CYCLES)),
         "peaks": devices.peaks(waves),
     }
 
