@@ -8,53 +8,48 @@ Whole PA compression sweep at 2.44 GHz
 op
 write op.raw
 
-* available input levels: one small-signal, then seven 1.5 dB apart around every corner's 3 dB point
+* small-signal level first
 setplot const
-let pin_dbm = vector(8)
-let pin_dbm[0] = -30
-let pin_dbm[1] = -14
-let pin_dbm[2] = -12.5
-let pin_dbm[3] = -11
-let pin_dbm[4] = -9.5
-let pin_dbm[5] = -8
-let pin_dbm[6] = -6.5
-let pin_dbm[7] = -5
-let npts = length(pin_dbm)
+let pin_dbm = vector(8) * 0 - 30
 let gain = pin_dbm * 0
-
-* run each level; the RMS output over the last 10 cycles locates the 3 dB point
-set appendwrite
+let pout = pin_dbm * 0
+let gain0 = 0
 let index = 0
-while index < npts
-  let emf = sqrt(0.4 * 10^(const.pin_dbm[index] / 10))
+
+* Place the upper levels from the measured gain. The corners with more gain also compress at a higher output,
+* so the middle level is set 0.19 dB higher for each dB of gain above 21.5 dB. On the schematic this put
+* the middle level within 0.1 dB of midway between the 1 dB and 3 dB inputs at every corner.
+let mid_out_dbm = 0
+set appendwrite
+while const.index < length(const.pin_dbm)
+  if const.index eq 1
+    let const.gain0 = const.gain[0]
+    let const.mid_out_dbm = 11.9 + 0.19 * (const.gain0 - 21.5)
+    .include place_levels.ctl
+    print pin_dbm
+  end
+  let emf = sqrt(0.4 * 10^(const.pin_dbm[const.index] / 10))
   alter vlevel dc = $&emf
   tran 2p 100n 90n 4p
   meas tran vrms rms v(rf_out) from=95.9016n to=100n
-  let const.gain[index] = 10 * log10(vrms^2 / 50 / 1e-3) - const.pin_dbm[index]
+  let const.pout[const.index] = 10 * log10(vrms^2 / 50 / 1e-3)
+  let const.gain[const.index] = const.pout[const.index] - const.pin_dbm[const.index]
   write levels.raw
-  let index = index + 1
+  let const.index = const.index + 1
 end
 unset appendwrite
 
 * interpolate the 3 dB input between the bracketing levels
 setplot const
 print pin_dbm gain
+let curve = gain
 let target = gain[0] - 3
-let found = 0
-let pin3 = 0
-let index = 1
-while index < npts
-  if gain[index] le target
-    let share = (gain[index - 1] - target) / (gain[index - 1] - gain[index])
-    let pin3 = pin_dbm[index - 1] + share * (pin_dbm[index] - pin_dbm[index - 1])
-    let found = 1
-    break
-  end
-  let index = index + 1
-end
+let other = pout
+.include level_at.ctl
 
 * ninth run at the interpolated 3 dB input
 if found
+  let pin3 = cross_pin
   echo "compress: ninth run at $&pin3 dBm"
   let emf = sqrt(0.4 * 10^(pin3 / 10))
   alter vlevel dc = $&emf

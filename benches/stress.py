@@ -6,7 +6,7 @@ from moiety import compression, devices, pa, raw, rf, spectrum
 
 STAGES = {
     "sb": {"m3": ("d3_sb", "g_sb", "0"), "m4": ("d_sb", "g_cas_sb", "d3_sb")},
-    "conv": {"m3": ("xstage_conv.d3", "g_conv", "0"), "m4": ("d_conv", "vdd", "xstage_conv.d3")},
+    "conv": {"m3": ("d3_conv", "g_conv", "0"), "m4": ("d_conv", "vdd", "d3_conv")},
 }
 
 
@@ -50,6 +50,13 @@ if abs(pout - points["sb"][1]) > 0.25:
     raise SystemExit(f"stress: the conventional stage gave {pout:.3f} dBm, "
                      f"not the self-biased stage's {points['sb'][1]:.3f} dBm")
 print(f"conv_same_pout_dbm = {pout:.3f}")
-for name, peak in stage_peaks(same, "conv").items():
+same_peaks = stage_peaks(same, "conv")
+for name, peak in same_peaks.items():
     print(f"conv_same_vdg_{name}_v = {peak['vdg']:.4f}")
     print(f"conv_same_vds_{name}_v = {peak['vds']:.4f}")
+
+# relief: the conventional stage's worst drain-gate at equal output, less the self-biased stage's
+conv_device, conv_vdg = devices.worst(same_peaks, "vdg")
+sb_device, sb_vdg = devices.worst(stage_peaks(own, "sb"), "vdg")
+print(f"stress: worst drain-gate {conv_vdg:.4f} V on conv {conv_device}, {sb_vdg:.4f} V on sb {sb_device}")
+print(f"relief_v = {conv_vdg - sb_vdg:.4f}")

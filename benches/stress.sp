@@ -29,97 +29,86 @@ xcdc_conv in_conv g_conv cap_cmim w=81.6u l=81.6u
 
 * the stages, each with its own output match and 50-ohm load
 xstage_sb g_sb d_sb cas_sb d3_sb g_cas_sb 0 pa_stage
-xstage_conv g_conv d_conv vdd 0 pa_stage_conv
+xstage_conv g_conv d_conv d3_conv vdd 0 pa_stage_conv
+
+* the same estimated wire loads on both stages
+xwire_g_sb g_sb 0 cparasitic c=20f
+xwire_d3_sb d3_sb 0 cparasitic c=20f
+xwire_d_sb d_sb 0 cparasitic c=20f
+xwire_g_conv g_conv 0 cparasitic c=20f
+xwire_d3_conv d3_conv 0 cparasitic c=20f
+xwire_d_conv d_conv 0 cparasitic c=20f
 xmatch_sb d_sb out_sb vdd 0 pa_outmatch
 xmatch_conv d_conv out_conv vdd 0 pa_outmatch
 rload_sb out_sb 0 50
 rload_conv out_conv 0 50
 
 .save v(src_sb) v(in_sb) v(out_sb) v(g_sb) v(d_sb) v(d3_sb) v(g_cas_sb)
-.save v(src_conv) v(in_conv) v(out_conv) v(g_conv) v(d_conv) v(xstage_conv.d3) v(vdd)
+.save v(src_conv) v(in_conv) v(out_conv) v(g_conv) v(d_conv) v(d3_conv) v(vdd)
 
 .control
-* available input levels, the same for both stages
+* small-signal level first, the same levels for both stages
 setplot const
-let pin_dbm = vector(8)
-let pin_dbm[0] = -30
-let pin_dbm[1] = -12
-let pin_dbm[2] = -10.5
-let pin_dbm[3] = -9
-let pin_dbm[4] = -7.5
-let pin_dbm[5] = -6
-let pin_dbm[6] = -4.5
-let pin_dbm[7] = -3
-let npts = length(pin_dbm)
+let pin_dbm = vector(8) * 0 - 30
+let pout_sb = pin_dbm * 0
+let pout_conv = pin_dbm * 0
 let gain_sb = pin_dbm * 0
 let gain_conv = pin_dbm * 0
-let pout_conv = pin_dbm * 0
-let pout_sb = pin_dbm * 0
-
-* sweep both stages together
-set appendwrite
+let gain0 = 0
 let index = 0
-while index < npts
-  let emf = sqrt(0.4 * 10^(const.pin_dbm[index] / 10))
+
+* Place the upper levels from the self-biased stage's gain. The middle level, at 14 dBm less that gain, lies
+* between the conventional stage's 3 dB input and the input where it matches the self-biased stage's output.
+let mid_out_dbm = 14
+set appendwrite
+while const.index < length(const.pin_dbm)
+  if const.index eq 1
+    let const.gain0 = const.gain_sb[0]
+    .include place_levels.ctl
+    print pin_dbm
+  end
+  let emf = sqrt(0.4 * 10^(const.pin_dbm[const.index] / 10))
   alter vlevel_sb dc = $&emf
   alter vlevel_conv dc = $&emf
   tran 2p 100n 90n 4p
   meas tran vrms_sb rms v(out_sb) from=95.9016n to=100n
   meas tran vrms_conv rms v(out_conv) from=95.9016n to=100n
-  let const.pout_sb[index] = 10 * log10(vrms_sb^2 / 50 / 1e-3)
-  let const.pout_conv[index] = 10 * log10(vrms_conv^2 / 50 / 1e-3)
-  let const.gain_sb[index] = const.pout_sb[index] - const.pin_dbm[index]
-  let const.gain_conv[index] = const.pout_conv[index] - const.pin_dbm[index]
+  let const.pout_sb[const.index] = 10 * log10(vrms_sb^2 / 50 / 1e-3)
+  let const.pout_conv[const.index] = 10 * log10(vrms_conv^2 / 50 / 1e-3)
+  let const.gain_sb[const.index] = const.pout_sb[const.index] - const.pin_dbm[const.index]
+  let const.gain_conv[const.index] = const.pout_conv[const.index] - const.pin_dbm[const.index]
   write levels.raw
-  let index = index + 1
+  let const.index = const.index + 1
 end
 unset appendwrite
 setplot const
 print pin_dbm gain_sb gain_conv
 
-* interpolate each stage's own 3 dB input
-let found = 0
+* each stage's own 3 dB input
+let curve = gain_sb
 let target = gain_sb[0] - 3
-let index = 1
-while index < npts
-  if gain_sb[index] le target
-    let share = (gain_sb[index - 1] - target) / (gain_sb[index - 1] - gain_sb[index])
-    let pin_sb = pin_dbm[index - 1] + share * (pin_dbm[index] - pin_dbm[index - 1])
-    let pout3_sb = pout_sb[index - 1] + share * (pout_sb[index] - pout_sb[index - 1])
-    let found = found + 1
-    break
-  end
-  let index = index + 1
-end
+let other = pout_sb
+.include level_at.ctl
+let found_sb = found
+let pin_sb = cross_pin
+let pout3_sb = cross_other
+let curve = gain_conv
 let target = gain_conv[0] - 3
-let index = 1
-while index < npts
-  if gain_conv[index] le target
-    let share = (gain_conv[index - 1] - target) / (gain_conv[index - 1] - gain_conv[index])
-    let pin_conv = pin_dbm[index - 1] + share * (pin_dbm[index] - pin_dbm[index - 1])
-    let found = found + 1
-    break
-  end
-  let index = index + 1
-end
+let other = pout_conv
+.include level_at.ctl
+let found_conv = found
+let pin_conv = cross_pin
 
 * the conventional stage's input for the self-biased stage's 3 dB output power
-if found eq 2
-  let index = 1
-  while index < npts
-    if pout_conv[index] ge pout3_sb
-      let share = (pout3_sb - pout_conv[index - 1]) / (pout_conv[index] - pout_conv[index - 1])
-      let pin_same = pin_dbm[index - 1] + share * (pin_dbm[index] - pin_dbm[index - 1])
-      let found = found + 1
-      break
-    end
-    let index = index + 1
-  end
-end
+let curve = -pout_conv
+let target = -pout3_sb
+.include level_at.ctl
+let found_same = found
+let pin_same = cross_pin
 
 * each at its own 3 dB input, then the conventional stage at the same output power
-if found eq 3
-  let emf = sqrt(0.4 * 10^(pin_sb / 10))
+if found_sb and found_conv and found_same
+  let emf = sqrt(0.4 * 10^(const.pin_sb / 10))
   alter vlevel_sb dc = $&emf
   let emf = sqrt(0.4 * 10^(const.pin_conv / 10))
   alter vlevel_conv dc = $&emf
@@ -130,7 +119,7 @@ if found eq 3
   tran 2p 100n 90n 4p
   write same.raw
 else
-  echo "stress: the levels do not bracket both 3 dB points"
+  echo "stress: the levels do not bracket both 3 dB points and the equal-output input"
 end
 .endc
 

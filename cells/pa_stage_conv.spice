@@ -1,5 +1,5 @@
 * Conventional cascode power stage
-.subckt pa_stage_conv g_ps d_ps vdd vss
+.subckt pa_stage_conv g_ps d_ps d3 vdd vss
 
 * 48 fingers of 5 um: 24 mA from the 0.5 mA reference
 xm3 d3 g_ps vss vss sg13_lv_nmos w=240u l=0.13u ng=48
@@ -12,9 +12,4 @@ xcbyp vdd vss cap_cmim w=51.64u l=51.64u
 
 * 20 kilohm: holds M3 under 1.5 V when off at ff_cold, where d3 would float near 1.6 V
 xrbleed d3 vss vss rhigh w=1u l=13.40u b=0
-
-* Estimated wire loads
-xwire_gate g_ps vss cparasitic c=20f
-xwire_mid d3 vss cparasitic c=20f
-xwire_drain d_ps vss cparasitic c=20f
 .ends pa_stage_conv
