@@ -14,6 +14,9 @@ xcore g_drv d_drv is_mid g_ps vcas_drv d_ps cas_off vdd vss pa_core
 xlload vdd d_drv coil l=2.25n
 * 2.7 nH: series arm of the interstage with Cblk
 xlis d_drv is_mid coil l=2.7n
+* About 1 kilohm across Lis: damps the interstage's series resonance near 6 GHz, where a coil whose loss
+* is in series keeps its Q high and K falls below 1. It costs under 0.1 dB of gain at 2.44 GHz.
+xrlis d_drv is_mid vss rppd w=1u l=3.6u b=0
 
 xoutmatch d_ps rf_out vdd vss pa_outmatch
 .ends pa_top
