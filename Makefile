@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL_BENCHES := function sparam compress startup stress
 
-.PHONY: all install test pytest signoff sim clean
+.PHONY: all install test pytest gds signoff sim clean crossings
 
 all: test
 
@@ -21,13 +21,21 @@ signoff:
 		signoff run $$config || exit 1; \
 	done
 
-test: pytest signoff
+test: pytest gds signoff
 
 # Run the whole PA at typical and print its figures.
-sim:
+sim: gds
 	@for bench in $(TYPICAL_BENCHES); do \
 		signoff sim signoff/pa.toml $$bench --corner tt || exit 1; \
 	done
+
+# Run each bench once at the corner crossings, outside CI, and record them in runs/crossings.md.
+crossings:
+	$(PYTHON) benches/crossings.py
+
+# Draw pa_core with the kit's PCells into build/gds, and render doc/pa_core_layout.png from it.
+gds:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/pa_core.py
 
 clean:
 	rm -rf build

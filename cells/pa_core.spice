@@ -14,7 +14,4 @@ xcblk is_mid g_ps cap_cmim w=25.3u l=25.3u
 
 xstage g_ps d_ps cas_off d3 g_cas vss pa_stage
 
-* Estimated wire loads
-xwire_drv d_drv vss cparasitic c=20f
-xwire_mid is_mid vss cparasitic c=20f
 .ends pa_core

@@ -5,6 +5,4 @@
 xm1 d1 g_drv vss vss sg13_lv_nmos w=50u l=0.13u ng=10
 * same width as M1, so d1 sits near vcas_drv minus one Vgs
 xm2 d_drv vcas_drv d1 vss sg13_lv_nmos w=50u l=0.13u ng=10
-* Estimated wire load
-xwd1 d1 vss cparasitic c=10f
 .ends pa_driver

@@ -20,8 +20,4 @@ xrbleed d3 vss vss rhigh w=1u l=13.40u b=0
 * 8 kilohm, twice Rb in the same rppd: with en low, pa_bias grounds cas_off and g_cas sits at 2/3 vdd
 xrpd g_cas cas_off vss rppd w=1u l=30.42u b=0
 
-* Estimated wire loads
-xwire_gate g_ps vss cparasitic c=20f
-xwire_mid d3 vss cparasitic c=20f
-xwire_drain d_ps vss cparasitic c=20f
 .ends pa_stage

@@ -1,0 +1,377 @@
+# pa_core layout
+
+import os
+import struct
+import zlib
+from pathlib import Path
+
+import klayout.db as db
+import klayout.lay as lay
+
+GDS = Path("build/gds/pa_core.gds")
+PNG = Path("doc/pa_core_layout.png")
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0),
+    "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0),
+}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+CUTS = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
+
+# Cut size, space, space in arrays over 3 by 3, and the enclosure that the metals need (nm)
+CUT = {
+    "Cont": (160, 180, 200, 70),
+    "Via1": (190, 220, 290, 50), "Via2": (190, 220, 290, 50),
+    "Via3": (190, 220, 290, 50), "Via4": (190, 220, 290, 50),
+    "TopVia1": (420, 420, 420, 420), "TopVia2": (900, 1060, 1060, 500),
+}
+
+# Finger pitch of the kit's nmos at l = 0.13 um
+PITCH = 510
+
+# Current limits for 11 years at 105 C, from the SG13G2 Process Specification,
+# section 2.15 "Maximum Current Densities"
+MA_PER_UM = {"Metal2": 2, "Metal3": 2, "Metal4": 2, "Metal5": 2, "TopMetal1": 15, "TopMetal2": 16}
+MA_PER_CUT = {"TopVia1": 1.4, "TopVia2": 10}
+
+# Rate the straps for 33 mA through the stage, with margin over its 24 mA at 105 C, and 5 mA through the driver
+STAGE_MA = 33
+DRIVER_MA = 5
+
+layout = db.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+top = layout.create_cell("pa_core")
+
+
+def draw(layer, box):
+    top.shapes(layout.layer(*LAYERS[layer])).insert(box)
+    return box
+
+
+def label(layer, text, box):
+    top.shapes(layout.layer(LAYERS[layer][0], 25)).insert(db.Text(text, db.Trans(box.center())))
+
+
+def rated(layer, box, milliamps):
+    """Stop unless the strap, across its narrow side, carries milliamps."""
+    width = min(box.width(), box.height()) / 1000
+    if width * MA_PER_UM[layer] < milliamps:
+        raise ValueError(f"{layer} strap {box} is {width:g} um wide, short of {milliamps} mA")
+    return box
+
+
+def fill(cut, area, margin=None):
+    """Fill area with cuts, centred, each at least margin (x, y) inside it; return how many."""
+    size, space, wide, enclosure = CUT[cut]
+    margin_x, margin_y = margin if margin is not None else (enclosure, enclosure)
+    width, height = area.width() - 2 * margin_x, area.height() - 2 * margin_y
+
+    def count(length, gap):
+        return (length + gap) // (size + gap)
+
+    gap = wide if count(width, space) > 3 and count(height, space) > 3 else space
+    columns, rows = count(width, gap), count(height, gap)
+    if columns < 1 or rows < 1:
+        raise ValueError(f"no room for {cut} in {area}")
+    x0 = area.left + margin_x + (width - columns * size - (columns - 1) * gap) // 10 * 5
+    y0 = area.bottom + margin_y + (height - rows * size - (rows - 1) * gap) // 10 * 5
+    for i in range(columns):
+        for j in range(rows):
+            x, y = x0 + i * (size + gap), y0 + j * (size + gap)
+            draw(cut, db.Box(x, y, x + size, y + size))
+    return columns * rows
+
+
+def fill_rated(cut, area, milliamps):
+    count = fill(cut, area)
+    if count * MA_PER_CUT[cut] < milliamps:
+        raise ValueError(f"{count} {cut} in {area} carry under {milliamps} mA")
+    return count
+
+
+def stack(area, low, high):
+    """Metal on every layer from low to high over area, with the cuts between them."""
+    first, last = METALS.index(low), METALS.index(high)
+    for n in range(first, last + 1):
+        draw(METALS[n], area)
+        if n < last:
+            fill(CUTS[n], area)
+
+
+def pcell(name, x, y, **params):
+    cell = layout.create_cell(name, "SG13_dev", {key: str(value) for key, value in params.items()})
+    if cell is None:
+        raise RuntimeError(f"SG13_dev has no PCell {name}")
+    top.insert(db.CellInstArray(cell.cell_index(), db.Trans(x, y)))
+    return cell
+
+
+def shapes_of(cell, layer, x, y):
+    region = db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[layer])))
+    boxes = [shape.bbox().moved(db.Vector(x, y)) for shape in region.each_merged()]
+    return sorted(boxes, key=lambda box: (box.bottom, box.left))
+
+
+def um(nm):
+    return f"{nm / 1000:g}u"
+
+
+class Transistor:
+    """An sg13_lv_nmos PCell whose rows are strapped up to Metal5 bars."""
+
+    def __init__(self, x, y, finger, fingers):
+        pcell("nmos", x, y, w=um(finger * fingers), l="0.13u", ng=fingers)
+        self.x, self.y, self.finger, self.fingers = x, y, finger, fingers
+        self.right, self.top = x + 300 + PITCH * fingers, y + finger
+
+    def gate(self, side):
+        """Join the gates by a contacted poly bar above or below the fingers, and return its Metal1."""
+        first, last = self.x + 340, self.x + 470 + PITCH * (self.fingers - 1)
+        base = self.y - 480 if side == "below" else self.top + 180
+        draw("GatPoly", db.Box(first - 85, base, last + 85, base + 300))
+        for k in range(self.fingers):
+            centre = self.x + 405 + PITCH * k
+            draw("Cont", db.Box(centre - 80, base + 70, centre + 80, base + 230))
+        return draw("Metal1", db.Box(first - 65, base + 20, last + 65, base + 280))
+
+    def escape(self, bar, end):
+        """Put a Via1 at one end of the gate bar, and return the Metal2 pad over it."""
+        x = bar.left + 50 if end == "left" else bar.right - 240
+        draw("Via1", db.Box(x, bar.bottom + 35, x + 190, bar.top - 35))
+        return draw("Metal2", db.Box(x - 50, bar.bottom + 30, x + 240, bar.top - 30))
+
+    def strap(self, regions, strips):
+        """Carry every row to the Metal5 bar over each region (kind, bottom, top) of its own kind.
+
+        With strips, Metal1 to Metal3 run the whole row and Metal4 is a pad in the row's regions.
+        Without, each row has a via stack in its own regions only.
+        """
+        whole = [(self.y, self.top)]
+        for k in range(self.fingers + 1):
+            kind = "source" if k % 2 == 0 else "drain"
+            centre = self.x + 150 + PITCH * k
+            own = [(max(self.y, self.y + bottom), min(self.top, self.y + top))
+                   for name, bottom, top in regions if name == kind]
+            spans = {metal: whole if strips and metal != "Metal4" else own for metal in METALS[:4]}
+            spans["Metal5"] = own
+            for metal, cut in zip(METALS[:4], CUTS[:4]):
+                half = 105 if metal == "Metal1" else 130
+                for low, high in spans[metal]:
+                    draw(metal, db.Box(centre - half, low, centre + half, high))
+                for low, high in spans[METALS[METALS.index(metal) + 1]]:
+                    fill(cut, db.Box(centre - 95, low, centre + 95, high), (0, 50))
+        bars = {}
+        for kind, bottom, top in regions:
+            bar = draw("Metal5", db.Box(self.x, self.y + bottom, self.right, self.y + top))
+            bars.setdefault(kind, []).append(bar)
+        return bars
+
+
+def topmetal(bar, plate, milliamps):
+    """TopMetal1 over a Metal5 bar, both it and the TopVia1 where the two overlap rated for milliamps."""
+    draw("TopMetal1", rated("TopMetal1", plate, milliamps))
+    fill_rated("TopVia1", bar & plate, milliamps)
+    return plate
+
+
+class Capacitor:
+    """A cap_cmim PCell with the lower left corner of its MIM at x, y."""
+
+    def __init__(self, x, y, side):
+        cell = pcell("cmim", x, y, w=um(side), l=um(side))
+        self.bottom = db.Box(x, y, x + side, y + side).enlarged(600, 600)
+        self.plate = shapes_of(cell, "TopMetal1", x, y)[0]
+
+    def feed(self, area):
+        """Put TopVia2 on the top plate, and a TopMetal2 pad over them."""
+        area = area & self.plate
+        fill("TopVia2", area)
+        return draw("TopMetal2", area)
+
+
+class Resistor:
+    """A straight rppd or rhigh PCell with the lower left corner of its body at x, y."""
+
+    def __init__(self, kind, x, y, width, length):
+        cell = pcell(kind, x, y, w=um(width), l=um(length), b=0)
+        self.low, self.high = shapes_of(cell, "Metal1", x, y)
+
+    def lead(self, end, reach):
+        """Extend the Metal1 of one end outwards by reach."""
+        head = self.low if end == "low" else self.high
+        if end == "low":
+            return draw("Metal1", db.Box(head.left, head.bottom - reach, head.right, head.top))
+        return draw("Metal1", db.Box(head.left, head.bottom, head.right, head.top + reach))
+
+
+def tie(x, y, width, height):
+    cell = pcell("ptap1", x, y, w=um(width), l=um(height))
+    return shapes_of(cell, "Metal1", x, y)[0]
+
+
+# No pair in this cell is drawn matched. M1 and M3 mirror the reference device in pa_bias, outside this cell,
+# so they cannot share a centroid with it here. They keep its 5 um finger and 0.13 um length instead, so the
+# mirror ratio stays a finger count. The Rb to Rpd ratio only sets g_cas with en low, which has wide margin,
+# so the two are only drawn in the same orientation.
+RIGHT = 78000 + 33670 + 600
+BASE = 8000
+print("pa_core: drawing the ground strap")
+
+# Draw the ground strap 6 um wide, where 38 mA needs 2.5 um of TopMetal1
+# (SG13G2 Process Specification, section 2.15)
+vss = rated("TopMetal1", db.Box(0, 0, RIGHT, 6000), STAGE_MA + DRIVER_MA)
+rated("TopMetal2", vss, STAGE_MA + DRIVER_MA)
+draw("TopMetal1", vss)
+draw("TopMetal2", vss)
+fill_rated("TopVia2", vss, STAGE_MA + DRIVER_MA)
+ground = tie(500, 1500, RIGHT - 1000, 1000)
+stack(ground, "Metal1", "Metal5")
+fill("TopVia1", ground, (100, 100))
+
+# Place the driver, M1 under M2 with 1.5 um between them for M2's gate bar
+print("pa_core: drawing the driver")
+m1 = Transistor(3000, BASE, 5000, 10)
+m2 = Transistor(3000, BASE + 6500, 5000, 10)
+
+# Run Metal2 and Metal3 the length of every 5 um row. A row of M3 carries up to 0.85 mA to its region, which
+# this shares out to about 0.21 mA in its Metal1 and 0.32 mA in each strip, under the 0.36 mA and 0.6 mA that
+# section 2.15 allows lines this narrow.
+short_rows = [("source", 0, 1900), ("drain", 3100, 5000)]
+m1_bars, m2_bars = m1.strap(short_rows, strips=True), m2.strap(short_rows, strips=True)
+g_drv = m1.escape(m1.gate("below"), "left")
+g_drv = draw("Metal2", db.Box(500, g_drv.bottom, g_drv.right, g_drv.top))
+vcas_drv = m2.escape(m2.gate("below"), "left")
+vcas_drv = draw("Metal2", db.Box(500, vcas_drv.bottom, vcas_drv.right, vcas_drv.top))
+
+# Strap vss, d1 and d_drv, with 1.7 um between the TopMetal1 bars over the 1.64 um of TM1.b
+# (SG13G2 Layout Rules, section 5.22)
+topmetal(m1_bars["source"][0], db.Box(m1.x, 4000, m1.right, m1.y + 1900), DRIVER_MA)
+d1 = db.Box(m1.x, m1.y + 3600, m1.right, m2.y + 1900)
+topmetal(m1_bars["drain"][0], d1, DRIVER_MA)
+topmetal(m2_bars["source"][0], d1, DRIVER_MA)
+d_drv_bar = topmetal(m2_bars["drain"][0], db.Box(m2.x, m2.y + 3600, m2.right, 25300), DRIVER_MA)
+
+# Place the power stage, M3 beside M4
+print("pa_core: drawing the power stage")
+m3 = Transistor(14000, BASE, 5000, 48)
+m4 = Transistor(46000, BASE, 20000, 36)
+m3_bars = m3.strap(short_rows, strips=True)
+
+# Pick M4's 20 um rows up every 3.7 um, drain and source in turn. A row takes 1.83 mA at 33 mA, and no stretch
+# of its own 0.16 um Metal1 then carries over 0.33 mA, where section 2.15 allows 0.36 mA.
+m4_rows = [("drain" if k % 2 == 0 else "source", -250 + 3700 * k, 1750 + 3700 * k) for k in range(6)]
+m4_bars = m4.strap(m4_rows, strips=False)
+
+# Strap the stage on TopMetal1. The spines and M3's bars carry all 33 mA, which needs 2.2 um at 15 mA/um
+# (SG13G2 Process Specification, section 2.15), and each of M4's 2 um bars carries under half of it.
+d3 = draw("TopMetal1", rated("TopMetal1", db.Box(40600, m4.y + 3450, 44300, m4.y + 20250), STAGE_MA))
+d_ps_spine = draw("TopMetal1", rated("TopMetal1", db.Box(66400, m4.y - 250, 70400, m4.y + 16550), STAGE_MA))
+topmetal(m3_bars["source"][0], db.Box(m3.x, 4000, m3.right, m3.y + 1900), STAGE_MA)
+topmetal(m3_bars["drain"][0], db.Box(m3.x, m3.y + 3600, d3.right, m3.y + 8500), STAGE_MA)
+for bar in m4_bars["drain"]:
+    topmetal(bar, db.Box(m4.x, bar.bottom, d_ps_spine.right, bar.top), STAGE_MA / 2)
+for bar in m4_bars["source"]:
+    topmetal(bar, db.Box(d3.left, bar.bottom, m4.right, bar.top), STAGE_MA / 2)
+
+# Lift d_ps to TopMetal2, 4 um wide where 33 mA needs 2.1 um (SG13G2 Process Specification, section 2.15)
+d_ps = draw("TopMetal2", db.Box(d_ps_spine.left, m4.y, d_ps_spine.right, d_ps_spine.top))
+rated("TopMetal2", d_ps, STAGE_MA)
+fill_rated("TopVia2", d_ps, STAGE_MA)
+
+# Tie the substrate beside each transistor
+for x, bottom, top_edge in ((1500, 7500, 20000), (8900, 7500, 20000), (12500, 7500, 13500), (39280, 7500, 13500),
+                            (44500, 7500, 28500), (65160, 7500, 28500)):
+    side = tie(x, bottom, 1000, top_edge - bottom)
+    draw("Metal1", db.Box(side.left, ground.top - 100, side.right, side.bottom))
+
+# Place Rbleed under the d3 spine
+rbleed = Resistor("rhigh", 41500, 9500, 1000, 13400)
+lift = db.Box(41300, rbleed.high.top + 490, 42700, rbleed.high.top + 2190)
+rbleed.lead("high", lift.top - rbleed.high.top)
+stack(lift, "Metal1", "Metal5")
+fill("TopVia1", lift)
+rbleed.lead("low", rbleed.low.bottom - ground.top + 100)
+
+# Place Cis over the driver
+print("pa_core: drawing the capacitors and resistors")
+cis = Capacitor(1000, 31500, 30000)
+draw("Metal5", db.Box(0, ground.bottom, 2500, cis.bottom.bottom + 600))
+fill("TopVia1", db.Box(0, ground.top, 2500, vss.top))
+
+# Feed Cis from M2's drain
+d_drv = draw("TopMetal2", db.Box(m2.x, d_drv_bar.bottom, m2.right, cis.plate.bottom + 3000))
+fill("TopVia2", d_drv & d_drv_bar)
+cis.feed(d_drv)
+
+# Place Rdamp above M2
+rdamp = Resistor("rppd", 3200, 26000, 4000, 1500)
+drop = rdamp.lead("low", 2000)
+stack(db.Box(drop.left, drop.bottom, drop.right, drop.bottom + 1800), "Metal1", "Metal5")
+fill("TopVia1", db.Box(drop.left, drop.bottom, drop.right, drop.bottom + 1800))
+fill("Via1", rdamp.high)
+vdd = draw("Metal2", rdamp.high)
+
+# Place Cblk, fed from M3's gate
+cblk = Capacitor(33000, 31500, 25300)
+g_ps_pad = m3.escape(m3.gate("above"), "right")
+landing = db.Box(g_ps_pad.left, cblk.bottom.bottom - 1500, g_ps_pad.left + 1500, cblk.bottom.bottom + 100)
+g_ps = draw("Metal2", db.Box(g_ps_pad.left, g_ps_pad.bottom, g_ps_pad.left + 500, landing.top))
+stack(landing, "Metal2", "Metal5")
+is_mid = cblk.feed(db.Box(cblk.plate.left + 8000, cblk.plate.bottom + 8000,
+                          cblk.plate.left + 14000, cblk.plate.bottom + 14000))
+
+# Place Cb and ground its plate. The MIM sits 1.3 um over the strap, so that the top plate clears the strap's
+# TopMetal1 by the 1.64 um of TM1.b.
+cb = Capacitor(78000, 7300, 33670)
+draw("Metal5", db.Box(cb.bottom.left, ground.bottom, cb.bottom.right, cb.bottom.bottom))
+fill("TopVia1", db.Box(cb.bottom.left, ground.top, cb.bottom.right, vss.top))
+
+# Gather g_cas on a hub
+g_cas_pad = m4.escape(m4.gate("above"), "right")
+g_cas = db.Box(72500, 27800, 76300, 30000)
+draw("Metal2", db.Box(g_cas_pad.left, g_cas_pad.bottom, g_cas.left, g_cas_pad.top))
+stack(g_cas, "Metal2", "TopMetal2")
+cb.feed(draw("TopMetal2", db.Box(g_cas.left, g_cas.bottom, cb.plate.left + 2500, g_cas.top)))
+
+# Place Rb from d_ps to g_cas
+rb = Resistor("rppd", 72500, 11000, 1000, 15210)
+rise = rb.lead("high", g_cas.bottom + 800 - rb.high.top)
+fill("Via1", db.Box(rise.left, g_cas.bottom, rise.right, rise.top), (50, 50))
+foot = db.Box(72300, 8600, 73700, 10300)
+rb.lead("low", rb.low.bottom - foot.bottom)
+stack(foot, "Metal1", "TopMetal1")
+draw("TopMetal1", db.Box(d_ps_spine.right, foot.bottom, foot.right, foot.top))
+
+# Place Rpd from g_cas to cas_off
+rpd = Resistor("rppd", 75000, 30500, 1000, 30420)
+drop = rpd.lead("low", rpd.low.bottom - g_cas.bottom)
+fill("Via1", db.Box(drop.left, g_cas.bottom, drop.right, g_cas.top - 400), (50, 50))
+fill("Via1", rpd.high)
+cas_off = draw("Metal2", rpd.high)
+
+# Label the ports and the probed nets
+for layer, text, box in (("Metal2", "g_drv", g_drv), ("TopMetal2", "d_drv", d_drv), ("TopMetal2", "is_mid", is_mid),
+                         ("Metal2", "g_ps", g_ps), ("Metal2", "vcas_drv", vcas_drv), ("TopMetal2", "d_ps", d_ps),
+                         ("Metal2", "cas_off", cas_off), ("Metal2", "vdd", vdd), ("TopMetal2", "vss", vss),
+                         ("TopMetal1", "d1", d1), ("TopMetal1", "d3", d3), ("Metal2", "g_cas", g_cas)):
+    label(layer, text, box)
+
+# Write the GDS
+GDS.parent.mkdir(parents=True, exist_ok=True)
+layout.write(str(GDS))
+print(f"pa_core: wrote {GDS}, {top.dbbox().width():.2f} x {top.dbbox().height():.2f} um")
+
+# Render doc/pa_core_layout.png from the GDS, naming the command that made it in a PNG text chunk
+view = lay.LayoutView()
+view.load_layout(str(GDS), True)
+view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp"))
+view.max_hier()
+view.zoom_fit()
+view.save_image(str(PNG), 1000, 620)
+text = b"Comment\0pa_core layout, generated by make gds (klayout -zz -r layout/pa_core.py)"
+chunk = struct.pack(">I", len(text)) + b"tEXt" + text + struct.pack(">I", zlib.crc32(b"tEXt" + text))
+image = PNG.read_bytes()
+PNG.write_bytes(image[:33] + chunk + image[33:])
+print(f"pa_core: wrote {PNG}, {PNG.stat().st_size // 1000} kB")
