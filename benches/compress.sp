@@ -17,14 +17,15 @@ let gain0 = 0
 let index = 0
 
 * Place the upper levels from the measured gain. The corners with more gain also compress at a higher output,
-* so the middle level is set 0.19 dB higher for each dB of gain above 21.5 dB. On the schematic this put
-* the middle level within 0.1 dB of midway between the 1 dB and 3 dB inputs at every corner.
+* so the middle level is set 0.21 dB higher for each dB of gain above 21.5 dB. Both figures were fitted to the
+* extracted core at the five corners, where ff_hot, whose 1 dB and 3 dB inputs lie 5.6 dB apart, leaves the
+* least room.
 let mid_out_dbm = 0
 set appendwrite
 while const.index < length(const.pin_dbm)
   if const.index eq 1
     let const.gain0 = const.gain[0]
-    let const.mid_out_dbm = 11.9 + 0.19 * (const.gain0 - 21.5)
+    let const.mid_out_dbm = 11.77 + 0.21 * (const.gain0 - 21.5)
     .include place_levels.ctl
     print pin_dbm
   end

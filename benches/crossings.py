@@ -259,8 +259,9 @@ def write_record(configs, crossing, series, records):
         "These runs are outside CI. Each crossing case runs the benches "
         + ", ".join(BENCHES) + " of signoff/pa.toml once, against the rows of the specification "
         "that hold at every corner. Rows bound at tt alone are left out, and gain_mismatch runs as "
-        "one nominal run, so it repeats the gain row. Each row line says whether it ran on the "
-        "schematic or on an extracted layout.",
+        "one nominal run, so it repeats the gain row. pa_core is simulated from its extracted layout, "
+        "as signoff/pa.toml lists it, and the other cells from their netlists, which is why signoff's "
+        "row lines read 'on the schematic'.",
         "The stability recheck runs sparam at the five CI corners with a coil whose loss is all in "
         "one series resistor, at the same Q of 10 at 2.44 GHz.",
         "",

@@ -2,10 +2,11 @@ Design notes
 ============
 
 Each entry is a failure met while designing, with its cause and the fix.
-Every figure is from the schematic. Those named with a bench (sparam,
-compress, startup) come from that bench of ``signoff/pa.toml``, and the rest
-come from the sizing runs of a single block driven from 10 ohm, made outside
-the project while the block was designed.
+Figures named with a bench (sparam, compress, startup) come from that bench of
+``signoff/pa.toml``, which simulates the extracted core since it was drawn and
+the schematic before. Each entry says which. Figures with no bench named come
+from sizing runs of a single block driven from 10 ohm, made outside the
+project while the block was designed, on the schematic.
 
 Interstage gain too high and too sharp
 --------------------------------------
@@ -55,14 +56,56 @@ come through the 0.5 mA reference, which takes about 18 ns, and g_ps then
 follows through Riso_ps and its load (about 4.7 ns). S11 needs the 9 pF of
 input capacitance, so it stays. The 100 ns limit holds with margin.
 
-Off-state stress at the hot fast crossing
------------------------------------------
+Off-state stress at the hot fast corner
+---------------------------------------
 
-With en low, Rbleed (20 kilohm) holds d3 at 1.41 V at tt and 1.49 V at
-ff_cold, but at ff, 105 C, 1.89 V it reaches about 1.58 V, because the wide M4
-needs only 0.3 to 0.4 V gate-source at 100 uA. A smaller Rbleed barely helps
-(5 kilohm gives 1.53 V). This stays open, since it needs g_cas held lower when
-the amplifier is disabled.
+With en low, g_cas sat at vdd through Rb, and Rbleed (20 kilohm) alone held
+d3 at 1.41 V at tt but let it reach about 1.58 V at ff, 105 C, 1.89 V, because
+the wide M4 needs only 0.3 to 0.4 V gate-source at 100 uA. A smaller Rbleed
+barely helped (5 kilohm gave 1.53 V). Rpd (rppd, 8 kilohm, twice Rb) now runs
+from g_cas to cas_off, which two series nmos in pa_bias ground with en low, so
+g_cas sits at 2/3 vdd and d3 a threshold below it. The upper device's gate is
+on vcas_drv so that neither device holds more than about 1.2 V while cas_off
+rides on g_cas with en high. The largest device voltage with en low is now
+1.37 V (ff_cold) and 1.35 V (ff_hot), at a cost of 160 to 290 uA from vdd
+while disabled (startup on the extracted core, in a whole run of
+``signoff/pa.toml``).
+
+Sweep levels placed from a fixed output estimate
+------------------------------------------------
+
+The seven upper compression levels are placed around a middle level set from
+the first level's gain. With the middle level at a fixed 11.9 dBm less that
+gain, the 1 dB input at ff_hot fell only 1.45 dB above the lowest upper level,
+less than one step, because the hot corners compress at a lower output than
+their gain suggests (compress, schematic). The middle level now rises with the
+gain, by 0.21 dB per dB. After extraction the hot fast corner moved again, and
+the offset and slope were refitted on the extracted core, where ff_hot's 1 dB
+and 3 dB inputs lie 5.6 dB apart and leave the least room. The row
+sweep_inside fails a run in which either point comes closer than one step to
+the end of the sweep.
+
+Rollett K with a series-loss coil
+---------------------------------
+
+The coil model puts most of its loss in a parallel resistor, which damps more
+as the frequency rises. With the same Q = 10 at 2.44 GHz taken by one series
+resistor, K fell to -46 to -160 near 6 GHz at every corner (``make
+crossings``, schematic without wire loads). Lis, Cblk and M3's gate form a
+series resonance there, and the series-loss coil keeps its Q near 25 at
+6 GHz, where the parallel-loss coil has about 4.7. About 1 kilohm of rppd
+across Lis now damps it. K is 49 or more at every corner with the series-loss
+coil, and the gain cost at 2.44 GHz is under 0.1 dB.
+
+Core layout DRC
+---------------
+
+Two rules failed on the first drawn core. Cnt.g (8 hits): the gate contact bars
+ran only to the outer edges of the end fingers, so the end contacts stood 15 nm
+past the poly. The bars now run 85 nm past the end fingers. TV1.b (126 hits):
+the TopVia1 arrays of the Cb and Cis ground tabs overlapped the ground strap's
+array, on another grid, and came closer than 0.42 um. The tab arrays now start
+above the strap.
 
 Weak second-harmonic trap
 -------------------------
@@ -76,4 +119,8 @@ ngspice traps met
 Vectors made with ``let`` after an ``op`` land in the op plot and vanish after
 the next analysis, so the sweep decks make theirs after ``setplot const``.
 ``meas sp ... when`` crashed ngspice 45 after an ``.sp`` run, so the
-S-parameter figures are computed in the post script.
+S-parameter figures are computed in the post script. ``let const.name = ...``
+assigns to an existing vector in the const plot but creates none, so the sweep
+decks create every vector after ``setplot const`` first. A plain name read after
+an analysis can resolve to a stale copy, so the sweep loops count with
+``const.index`` and the shared control files use a counter of their own.
