@@ -35,11 +35,12 @@ for stage in STAGES:
 
 # each stage at its own 3 dB input
 own = raw.read_raw(directory / "own.raw")
+own_peaks = {stage: stage_peaks(own, stage) for stage in STAGES}
 for stage in STAGES:
     pin, pout = powers(own, stage)
     print(f"stress: {stage} at its 3 dB input: {pin:.3f} dBm in, {pout:.3f} dBm out")
     print(f"{stage}_pout_p3db_dbm = {points[stage][1]:.3f}")
-    for name, peak in stage_peaks(own, stage).items():
+    for name, peak in own_peaks[stage].items():
         print(f"{stage}_vdg_{name}_v = {peak['vdg']:.4f}")
         print(f"{stage}_vds_{name}_v = {peak['vds']:.4f}")
 
@@ -57,6 +58,6 @@ for name, peak in same_peaks.items():
 
 # relief: the conventional stage's worst drain-gate at equal output, less the self-biased stage's
 conv_device, conv_vdg = devices.worst(same_peaks, "vdg")
-sb_device, sb_vdg = devices.worst(stage_peaks(own, "sb"), "vdg")
+sb_device, sb_vdg = devices.worst(own_peaks["sb"], "vdg")
 print(f"stress: worst drain-gate {conv_vdg:.4f} V on conv {conv_device}, {sb_vdg:.4f} V on sb {sb_device}")
 print(f"relief_v = {conv_vdg - sb_vdg:.4f}")

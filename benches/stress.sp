@@ -30,6 +30,10 @@ xcdc_conv in_conv g_conv cap_cmim w=81.6u l=81.6u
 * the stages, each with its own output match and 50-ohm load
 xstage_sb g_sb d_sb cas_sb d3_sb g_cas_sb 0 pa_stage
 xstage_conv g_conv d_conv d3_conv vdd 0 pa_stage_conv
+xmatch_sb d_sb out_sb vdd 0 pa_outmatch
+xmatch_conv d_conv out_conv vdd 0 pa_outmatch
+rload_sb out_sb 0 50
+rload_conv out_conv 0 50
 
 * the same estimated wire loads on both stages
 xwire_g_sb g_sb 0 cparasitic c=20f
@@ -38,10 +42,6 @@ xwire_d_sb d_sb 0 cparasitic c=20f
 xwire_g_conv g_conv 0 cparasitic c=20f
 xwire_d3_conv d3_conv 0 cparasitic c=20f
 xwire_d_conv d_conv 0 cparasitic c=20f
-xmatch_sb d_sb out_sb vdd 0 pa_outmatch
-xmatch_conv d_conv out_conv vdd 0 pa_outmatch
-rload_sb out_sb 0 50
-rload_conv out_conv 0 50
 
 .save v(src_sb) v(in_sb) v(out_sb) v(g_sb) v(d_sb) v(d3_sb) v(g_cas_sb)
 .save v(src_conv) v(in_conv) v(out_conv) v(g_conv) v(d_conv) v(d3_conv) v(vdd)
