@@ -116,5 +116,5 @@ A run fails when a bias gate drifts more than 0.1% across that window or sits mo
 
 CI runs `.ci/run`, which installs the Python packages and calls `make test`.
 One compression level on the extracted core takes about 32 s at ss_hot (compress, nine transients in 289 s, run alone), against about 4 s on the schematic.
-A whole `signoff run signoff/pa.toml` took 6 min 22 s of wall time on an 8-core machine, with the five corners of each bench run in parallel, and `signoff run signoff/pa_core.toml` took 63 s.
+`.ci/run` took 393 s of wall time in a fresh clone on an 8-core machine, with the five corners of each bench run in parallel. Of that, `signoff run signoff/pa.toml` took about 5 min and `signoff run signoff/pa_core.toml` under a minute.
 `signoff run signoff/pa.toml` ends in SIGNOFF OPEN, because the model row stands in `signoff/pending`, and `signoff run signoff/pa_core.toml` ends in SIGNOFF PASS.
