@@ -100,8 +100,8 @@ the extracted core unless another run is named.
      - sparam: K min 370 (tt), 263 (ff_cold). The stage alone with a 50-ohm
        drive has K down to 0.21, so the interstage damping must stay. With a
        series-loss coil K fell below 1 near 6 GHz, so Rlis (about 1 kilohm)
-       now sits across Lis. ``make crossings``: K 49 or more with the
-       series-loss coil at every corner.
+       now sits across Lis. ``make crossings`` on the extracted core: K 29
+       or more with the series-loss coil at every corner.
    * - S1
      - M3's drain-gate peak was never checked hot at the top of the supply,
        and was estimated at 1.55 V there.

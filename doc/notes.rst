@@ -94,8 +94,9 @@ resistor, K fell to -46 to -160 near 6 GHz at every corner (``make
 crossings``, schematic without wire loads). Lis, Cblk and M3's gate form a
 series resonance there, and the series-loss coil keeps its Q near 25 at
 6 GHz, where the parallel-loss coil has about 4.7. About 1 kilohm of rppd
-across Lis now damps it. K is 49 or more at every corner with the series-loss
-coil, and the gain cost at 2.44 GHz is under 0.1 dB.
+across Lis now damps it. With the series-loss coil K is 49 or more at every
+corner on the schematic (sparam) and 29 or more on the extracted core (``make
+crossings``), and the gain cost at 2.44 GHz is under 0.1 dB.
 
 Core layout DRC
 ---------------

@@ -76,7 +76,7 @@ The stress bench drives pa_stage and pa_stage_conv (both schematic, with the sam
 | conventional at the same output: M3 / M4 (V) | 0.83 / 1.59 | 0.83 / 1.47 | 0.85 / 1.51 | 0.90 / 1.75 | 1.06 / 1.69 |
 
 `make crossings` ran every bench once at ss transistors with bcs passives and ff with wcs passives (each hot and cold) and at ff, 105 C, 1.71 V, and sparam at the five corners with a coil whose loss is in series, on the extracted core.
-Its record, runs/crossings.md, has every product row met, with K of 49 or more with the series-loss coil.
+Its record, runs/crossings.md, has every product row met, with K of 29 or more (ss_cold) with the series-loss coil.
 At three fast cases the sweep leaves less than one step below the 1 dB point, which signoff/pending lists.
 
 ## Set-up
