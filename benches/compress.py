@@ -33,6 +33,7 @@ pin1, pout1 = compression.compression_point(pin, pout, 1.0, max_step_db=pa.LEVEL
 ampm = compression.am_pm_deg(phase, pin, pin1)
 print(f"compress: 3 dB point at {pin3:.3f} dBm in, 1 dB point at {pin1:.3f} dBm in")
 print("compress: levels " + ", ".join(f"{p:.2f}" for p in pin) + " dBm")
+inside_1db, inside_3db = pin1 - pin[1], pin[-1] - pin3
 
 # take stress, current and PAE from the ninth run
 ninth_record = raw.read_raw(directory / "ninth.raw")
@@ -64,6 +65,6 @@ print(f"v1_rf_out_v = {abs(ninth['v_out']):.4f}")
 print(f"h2_dbc = {ninth['h2_dbc']:.2f}")
 print(f"ampm_p1db_deg = {ampm:.3f}")
 print(f"vdg_top_level_v = {vdg_top:.4f}")
-print(f"inside_1db_db = {pin1 - pin[1]:.3f}")
-print(f"inside_3db_db = {pin[-1] - pin3:.3f}")
-print(f"inside_db = {min(pin1 - pin[1], pin[-1] - pin3):.3f}")
+print(f"inside_1db_db = {inside_1db:.3f}")
+print(f"inside_3db_db = {inside_3db:.3f}")
+print(f"inside_db = {min(inside_1db, inside_3db):.3f}")
