@@ -4,12 +4,15 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL_BENCHES := function sparam compress startup stress
 
-.PHONY: all install test pytest gds signoff sim clean crossings
+.PHONY: all install install-plot test pytest gds signoff sim clean crossings edr plots overdrive
 
 all: test
 
 install:
-	$(PYTHON) -m pip install --quiet -e ".[test]"
+	$(PYTHON) -m pip install --quiet -e ".[test,plot]"
+
+install-plot:
+	$(PYTHON) -m pip install --quiet -e ".[plot]"
 
 pytest:
 	$(PYTHON) -m pytest -v
@@ -33,7 +36,20 @@ sim: gds
 crossings:
 	$(PYTHON) benches/crossings.py
 
-# Draw pa_core with the kit's PCells into build/gds, and render doc/pa_core_layout.png from it.
+# Drive the fitted model with pi/4-DQPSK, outside CI, and record runs/edr.md and its spectrum.
+edr: gds install-plot
+	$(PYTHON) benches/edr.py
+	$(PYTHON) doc/plots.py edr
+
+# Overdrive the PA past its 3 dB point, outside CI, and record runs/overdrive.md.
+overdrive: gds
+	$(PYTHON) benches/overdrive_record.py
+
+# Draw the datasheet's plots from the last whole run, the EDR record and the layout.
+plots: gds install-plot
+	$(PYTHON) doc/plots.py
+
+# Draw pa_core with the kit's PCells into build/gds.
 gds:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/pa_core.py
 

@@ -75,16 +75,25 @@ the extracted core unless another run is named.
      - The driver does not protect M3 in overdrive.
      - medium
      - No protection claimed. Drain-gate voltage is judged at 3 dB
-       compression, and compress prints it at its top level.
+       compression, compress prints it at its top level, and the datasheet
+       gives the largest safe input from ``make overdrive``.
      - compress at its top level: 1.35 V (tt, -5.1 dBm), 1.44 V worst
-       (ff_hot).
+       (ff_hot). ``make overdrive`` (runs/overdrive.md, extracted core): M3
+       reaches 1.5 V at -3.39 dBm of available input at ff_cold and at
+       0.27 dBm at tt.
    * - R10
      - A bias fault moves the model and the transistors together, so the
        model row cannot catch it.
      - high
-     - The reference-finger fault names spec:gain.
-     - Not built yet: the model bench and the planted faults are in
-       signoff/pending.
+     - The planted fault reference_fingers (XMref with two 5 um fingers)
+       names spec:gain, on the short sparam bench.
+     - sparam with the fault: 13.79 dB at ff_hot and under 16 dB at three
+       of the five corners, row missed, caught by ``signoff run``. The
+       model bench, run once at tt with ``signoff sim`` in a copy with the
+       patch applied, moved with the transistors: fitted gain 15.85 dB
+       (21.40 dB clean), saturation 13.34 dBm (13.48 dBm clean), and its
+       row still read 0.151 dB (0.005 dB clean), so the model row alone
+       would have passed the fault.
    * - R11
      - CI time on the extracted core.
      - medium
@@ -123,9 +132,12 @@ the extracted core unless another run is named.
      - The model row compared powers at the model's P1dB input, which hides
        an error in P1dB.
      - medium
-     - The model bench must find the transistors' own 1 dB point from runs
-       that bracket it, and fail when they do not.
-     - Not built yet: the rule stands in the model row's pending entry.
+     - The model bench finds the transistors' own 1 dB point from two runs
+       0.3 dB apart that bracket it, centred on the model's 1 dB input and
+       stepped outwards at most four times, and fails when they do not
+       bracket it.
+     - model at tt: runs at -12.27 and -11.97 dBm compress 0.95 and
+       1.03 dB, and the error is 0.005 dB.
    * - F1
      - Off-state overstress at ff_hot. With en low, g_cas sat at vdd through
        Rb and M3 held 1.58 V drain-gate and drain-source while the amplifier

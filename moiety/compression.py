@@ -1,9 +1,13 @@
-"""Compression points and AM-PM from a power sweep."""
+"""Compression points, AM-PM and limit crossings from a power sweep."""
 import numpy as np
 
 
 class NotBracketedError(ValueError):
-    pass
+    """side, where given, says whether the answer lies "below" the lowest level or "above" the highest."""
+
+    def __init__(self, message, side=None):
+        super().__init__(message)
+        self.side = side
 
 
 def _levels(pin_dbm, other):
@@ -59,3 +63,23 @@ def am_pm_deg(phase_deg, pin_dbm, up_to_dbm):
     rel = rel - rel[0]
     last = np.interp(up_to_dbm, pin, rel)
     return float(max(np.max(np.abs(rel[pin <= up_to_dbm])), abs(last)))
+
+
+def input_reaching(pin_dbm, values, limit):
+    """(pin, index) where values first rise to limit; index is the first level at or above it.
+
+    Interpolates linearly in dB between that level and the one before; never extrapolates.
+    """
+    pin, y = _levels(pin_dbm, values)
+    limit = float(limit)
+    if not np.isfinite(limit):
+        raise ValueError(f"limit must be a finite number, got {limit}")
+    if y[0] >= limit:
+        raise NotBracketedError(
+            f"{y[0]:.4g} at the lowest level, {pin[0]} dBm, already reaches {limit:.4g}", side="below")
+    for i in range(1, y.size):
+        if y[i] >= limit:
+            f = (limit - y[i - 1]) / (y[i] - y[i - 1])
+            return float(pin[i - 1] + f * (pin[i] - pin[i - 1])), i
+    raise NotBracketedError(
+        f"no level reaches {limit:.4g} (largest {y.max():.4g} over {pin[0]} to {pin[-1]} dBm)", side="above")

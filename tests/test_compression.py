@@ -2,7 +2,7 @@
 import numpy as np
 import pytest
 
-from moiety.compression import NotBracketedError, am_pm_deg, compression_point
+from moiety.compression import NotBracketedError, am_pm_deg, compression_point, input_reaching
 
 G_DB, PSAT_DBM, P = 20.0, 12.0, 2.0
 
@@ -62,3 +62,42 @@ def test_bracket_wider_than_the_step_is_rejected():
         compression_point(pin, pout, 3.0, max_step_db=1.5)
     pin_in, _ = compression_point(pin, pout, 3.0)
     assert -30.0 < pin_in < -6.0
+
+
+LEVELS = np.array([-8.0, -6.0, -4.0, -2.0, 0.0])
+
+
+def test_input_reaching_known_answer():
+    # 1.5 V lies half way from 1.4 V at -2 dBm to 1.6 V at 0 dBm
+    assert input_reaching(LEVELS, [1.0, 1.2, 1.3, 1.4, 1.6], 1.5) == (pytest.approx(-1.0), 4)
+    assert input_reaching(LEVELS, [1.0, 1.2, 1.5, 1.7, 1.9], 1.5) == (pytest.approx(-4.0), 2)
+
+
+def test_input_reaching_unequal_steps_either_way():
+    # a limit near the lower value lands near the lower level, and near the upper value near the upper level
+    assert input_reaching([0.0, 2.0], [1.4, 1.8], 1.5)[0] == pytest.approx(0.5)
+    assert input_reaching([0.0, 2.0], [1.2, 1.6], 1.5)[0] == pytest.approx(1.5)
+
+
+def test_input_reaching_takes_the_first_crossing():
+    assert input_reaching(LEVELS, [1.0, 1.6, 1.4, 1.7, 1.8], 1.5) == (pytest.approx(-8 + 2 * 0.5 / 0.6), 1)
+
+
+def test_input_reaching_outside_the_levels_gives_the_side():
+    with pytest.raises(NotBracketedError) as below:
+        input_reaching(LEVELS, [1.5, 1.6, 1.7, 1.8, 1.9], 1.5)
+    assert below.value.side == "below"
+    with pytest.raises(NotBracketedError) as above:
+        input_reaching(LEVELS, [1.0, 1.1, 1.2, 1.3, 1.4], 1.5)
+    assert above.value.side == "above"
+
+
+def test_input_reaching_rejects_garbled_levels():
+    with pytest.raises(ValueError):
+        input_reaching(LEVELS, [1.0, 1.2, float("nan"), 1.6, 1.8], 1.5)
+    with pytest.raises(ValueError):
+        input_reaching(LEVELS, ["1.0", "1.2", "1.4", "x", "1.8"], 1.5)
+    with pytest.raises(ValueError):
+        input_reaching(LEVELS[::-1], [1.0, 1.2, 1.4, 1.6, 1.8], 1.5)
+    with pytest.raises(ValueError):
+        input_reaching(LEVELS, [1.0, 1.2, 1.4, 1.6], 1.5)

@@ -7,6 +7,8 @@ The power stage's cascode gate takes its DC level from its own drain through Rb 
 A lumped L-match with a second-harmonic trap presents about 72 ohm to the stage, and a current mirror from a 0.5 mA reference biases both common-source gates, which the enable input grounds.
 With en low, pa_bias also grounds cas_off, so Rpd pulls the cascode gate to 2/3 vdd and no device of the stack holds more than 1.5 V while the amplifier is off.
 
+doc/datasheet.rst is the user guide: ports, operating conditions, the electrical figures at every corner, the off state, the largest safe input, the modulated drive and the limitations.
+
 ```
 rf_in -[pa_input]- g_drv -[pa_driver]- d_drv -+- Lis || Rlis - is_mid -[Cblk]- g_ps -[pa_stage]- d_ps -[pa_outmatch]- rf_out
         Cdc, Rmatch,        M1, M2        |   Cis, Rdamp                            M3, M4, Rb, Cb,     Lfeed, Cout,
@@ -18,7 +20,7 @@ rf_in -[pa_input]- g_drv -[pa_driver]- d_drv -+- Lis || Rlis - is_mid -[Cblk]- g
 
 ![pa_core layout](doc/pa_core_layout.png)
 
-The drawn core (112 x 62 um, written with the PNG above by `make gds` from layout/pa_core.py) places the driver at the left, M3 and M4 side by side, Cis and Cblk above them and Cb at the right.
+The drawn core (112 x 62 um, drawn by `make gds` from layout/pa_core.py and rendered above by `make plots`) places the driver at the left, M3 and M4 side by side, Cis and Cblk above them and Cb at the right.
 The stage's drain, M3's source and the ground strap run on TopMetal1 and TopMetal2, sized for 33 mA at 105 C from the SG13G2 Process Specification, section 2.15.
 
 ## Results
@@ -39,7 +41,7 @@ The corners are tt (1.8 V, 27 C), ss_hot (1.71 V, 105 C, wcs passives), ss_cold 
 | enable to bias within 1% | at most 100 ns | 33.7 ns | 39.5 ns | ss_hot |
 | output from a -10 dBm drive | at least 3 dBm | 9.73 dBm | 7.85 dBm | ss_hot |
 | gain over 20 mismatch samples, tt | at least 16 dB | | 21.11 dB | sample 9 |
-| model P1dB minus the transistors' | within 0.5 dB | not built | | |
+| model P1dB minus the transistors' (model bench) | within 0.5 dB | +0.005 dB | +0.045 dB | ff_cold |
 | PAE at 3 dB compression, tt (stretch) | at least 30% | 23.8% (missed) | | |
 | AM-PM up to 1 dB compression, tt (stretch) | at most 10 deg | 4.65 deg | | |
 | g_drv and g_ps with en low (project row) | at most 50 mV | 8.5 mV | 13.5 mV | ss_hot |
@@ -79,11 +81,16 @@ The stress bench drives pa_stage and pa_stage_conv (both schematic, with the sam
 Its record, runs/crossings.md, has every product row met, with K of 29 or more (ss_cold) with the series-loss coil.
 At three fast cases the sweep leaves less than one step below the 1 dB point, which signoff/pending lists.
 
+The model bench fits a Rapp AM-AM and two-parameter AM-PM model (moiety/rapp.py) to its own eight-level sweep at each corner and finds the transistors' own 1 dB point from two runs 0.3 dB apart that bracket it.
+Its error stays within 0.05 dB at every corner.
+`make edr` drove the model fitted at tt and at ss_hot with pi/4-DQPSK, and every limit held up to -7 dBm of average input at tt (11.10 dBm out, 7.7% RMS DEVM) and -4 dBm at ss_hot, where the 3 MHz adjacent-channel power binds.
+`make overdrive` found that no device reaches 1.5 V drain-gate below -3.39 dBm of available input (M3, ff_cold).
+
 ## Set-up
 
 These tools must be on the machine: ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout with the kit's PCells, Magic and netgen (which signoff uses for LVS and extraction), GNU make, Python 3.11 with pip, and `signoff`, the sign-off command that judges every row of the specification.
 Only a run whose last line reads SIGNOFF PASS is signed off.
-The project is not signed off yet, because the rows and parts in `signoff/pending` are still open.
+The last whole run of `signoff/pa.toml` met every row of the specification and caught every planted fault. `signoff/pending` holds one project item, the sweep room at three corner crossings of `make crossings`, which no check of signoff reads.
 
 Run the whole amplifier at typical and print its figures:
 
@@ -93,20 +100,27 @@ Pass the tests (pytest, then `make gds` and `signoff run` on each configuration 
 
     make install && make test
 
-`make crossings` runs the corner crossings outside CI and rewrites runs/crossings.md.
+These targets run outside CI and rewrite their records:
+
+| target | record |
+| --- | --- |
+| `make crossings` | runs/crossings.md, every bench at the corner crossings and K with a series-loss coil |
+| `make overdrive` | runs/overdrive.md, device peaks from -8 to +6 dBm of input and the largest safe input |
+| `make edr` | runs/edr.md and doc/edr_spectrum.png, the fitted model driven with pi/4-DQPSK |
+| `make plots` | the PNG plots in doc/, from the last whole run, runs/edr.md's spectrum and the GDS |
 
 ## Files
 
 | folder | contents |
 | --- | --- |
 | cells/ | one hand-written SPICE subcircuit a block: pa_bias, pa_input, pa_driver, pa_stage, pa_stage_conv, pa_core, pa_outmatch, coil and pa_top |
-| benches/ | ngspice decks (sparam, compress, stress, startup, function), their Python post scripts, the sweep's shared control files and the crossings script |
+| benches/ | ngspice decks (sparam, compress, stress, startup, function, overdrive) and their Python post scripts, the model command bench, the sweep's shared control files, and the crossings, overdrive and EDR record scripts |
 | layout/ | pa_core.py, the klayout.db script that draws the core |
-| moiety/ | raw-file reader, FFT powers, PAE, device peaks and compression points |
+| moiety/ | raw-file reader, FFT powers, PAE, device peaks, compression points, the Rapp model and its fit, and the EDR drive |
 | signoff/ | pa.toml and pa_core.toml, the locked limits they include, and the pending list |
 | tests/ | pytest tests, with the inputs they write in tests/cases/ and the planted faults in tests/faults/ |
 | runs/ | records of runs outside CI |
-| doc/ | design review, design notes and the layout PNG |
+| doc/ | the datasheet, design review and design notes, and the plot script with the PNGs it generates |
 
 The benches probe d1, d3 and g_cas by name, on pa_core's own level, so the same names serve the schematic and the extracted netlist.
 They measure every RF figure on the last 10 cycles of a transient that starts with the enable step, after the bias has settled.
