@@ -90,7 +90,7 @@ Its error stays within 0.05 dB at every corner.
 
 These tools must be on the machine: ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout with the kit's PCells, Magic and netgen (which signoff uses for LVS and extraction), GNU make, Python 3.11 with pip, and `signoff`, the sign-off command that judges every row of the specification.
 Only a run whose last line reads SIGNOFF PASS is signed off.
-The last whole run of `signoff/pa.toml` met every row of the specification and caught every planted fault. `signoff/pending` holds one project item, the sweep room at three corner crossings of `make crossings`, which no check of signoff reads.
+In the last fresh-clone run of `.ci/run`, both configurations ended in SIGNOFF PASS, with every row of the specification met and every planted fault caught. `signoff/pending` holds one project item, the sweep room at three corner crossings of `make crossings`, which no check of signoff reads.
 
 Run the whole amplifier at typical and print its figures:
 
@@ -130,5 +130,5 @@ A run fails when a bias gate drifts more than 0.1% across that window or sits mo
 
 CI runs `.ci/run`, which installs the Python packages and calls `make test`.
 One compression level on the extracted core takes about 32 s at ss_hot (compress, nine transients in 289 s, run alone), against about 4 s on the schematic.
-`.ci/run` took 393 s of wall time in a fresh clone on an 8-core machine, with the five corners of each bench run in parallel. Of that, `signoff run signoff/pa.toml` took about 5 min and `signoff run signoff/pa_core.toml` under a minute.
-`signoff run signoff/pa.toml` ends in SIGNOFF OPEN, because the model row stands in `signoff/pending`, and `signoff run signoff/pa_core.toml` ends in SIGNOFF PASS.
+`.ci/run` took 626 s of wall time in a fresh clone on an 8-core machine, with the five corners of each bench run in parallel. Of that, the spec check of `signoff run signoff/pa.toml` took 558 s, its longest bench being the model bench (ten extracted transients, 384 s at tt run alone), and `signoff run signoff/pa_core.toml` under a minute.
+Both `signoff run signoff/pa.toml` and `signoff run signoff/pa_core.toml` end in SIGNOFF PASS.
