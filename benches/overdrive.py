@@ -1,31 +1,22 @@
 #!/usr/bin/env python3
 """Overdrive bench: device peaks past the 3 dB point, and the largest safe input."""
 import json
-import tomllib
-from pathlib import Path
 
 import numpy as np
 
 from moiety import compression, devices, pa, raw
 
-CONFIG = Path("signoff/pa.toml")
 LEVELS_DBM = -8.0 + 2.0 * np.arange(8)
 LEVEL_TOLERANCE_DB = 0.05
 
 
-def vdg_limit():
-    """The bound of the vdg_peak row, from the specification's limits file."""
-    with open(CONFIG, "rb") as handle:
-        limits = Path(tomllib.load(handle)["include"])
-    with open(limits, "rb") as handle:
-        rows = [row for row in tomllib.load(handle).get("spec", []) if row.get("name") == "vdg_peak"]
-    if len(rows) != 1 or "max" not in rows[0]:
-        raise SystemExit(f"overdrive: {limits} holds no single vdg_peak row with a max")
-    return float(rows[0]["max"])
-
+# read the drain-gate limit
+try:
+    limit = pa.spec_limit("vdg_peak", "max")
+except RuntimeError as error:
+    raise SystemExit(f"overdrive: {error}") from None
 
 # read the en-high levels and the eight runs
-limit = vdg_limit()
 directory = pa.run_dir()
 print(f"overdrive: reading {directory}, drain-gate limit {limit} V")
 levels = pa.op_levels(raw.read_raw(directory / "op.raw"))

@@ -10,6 +10,7 @@ import time
 from pathlib import Path
 
 from crossings import PRINT_LOCK, case_settings, load, report
+from moiety import pa
 
 CONFIG = Path("signoff/pa.toml")
 BENCH = "overdrive"
@@ -235,17 +236,13 @@ def write_record(corners, records, limit):
     report(f"overdrive: wrote {RECORD}")
 
 
-def vdg_limit():
-    rows = [row for row in load(Path(load(CONFIG)["include"])).get("spec", []) if row.get("name") == "vdg_peak"]
-    if len(rows) != 1 or "max" not in rows[0]:
-        raise SystemExit("overdrive: the limits hold no single vdg_peak row with a max")
-    return rows[0]["max"]
-
-
 def main():
     start = time.monotonic()
     corners = load(Path(load(CONFIG)["include"]))["corner"]
-    limit = vdg_limit()
+    try:
+        limit = pa.spec_limit("vdg_peak", "max", CONFIG)
+    except RuntimeError as error:
+        raise SystemExit(f"overdrive: {error}") from None
 
     # run at most three at once
     OUT.mkdir(parents=True, exist_ok=True)

@@ -1,5 +1,6 @@
 """Nets and devices of pa_top as the benches probe them, and the bias checks."""
 import os
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -108,3 +109,14 @@ def corner_supplies():
         return float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDD_CORE"])
     except KeyError as missing:
         raise RuntimeError(f"{missing} is not set; run the bench through signoff") from None
+
+
+def spec_limit(row, bound, config=Path("signoff/pa.toml")):
+    """One bound ("min" or "max") of a row of the specification, from the limits file that config includes."""
+    with open(config, "rb") as handle:
+        limits = Path(tomllib.load(handle)["include"])
+    with open(limits, "rb") as handle:
+        rows = [entry for entry in tomllib.load(handle).get("spec", []) if entry.get("name") == row]
+    if len(rows) != 1 or bound not in rows[0]:
+        raise RuntimeError(f"{limits} holds no single {row} row with a {bound}")
+    return float(rows[0][bound])
