@@ -102,7 +102,8 @@ at 2.44 GHz, and your coils must reach that Q. Rlis (about 1 kilohm across
 Lis) must stay with them, because K falls below 1 near 6 GHz without it when
 the coil's loss is in series.
 
-After en rises, every bias gate settles within 1% in at most 40 ns. Start
+After en rises, every bias gate settles within 1% in at most 40 ns (startup
+bench of the whole run below, extracted core). Start
 the RF drive after that.
 
 Electrical characteristics

@@ -83,8 +83,8 @@ At three fast cases the sweep leaves less than one step below the 1 dB point, wh
 
 The model bench fits a Rapp AM-AM and two-parameter AM-PM model (moiety/rapp.py) to its own eight-level sweep at each corner and finds the transistors' own 1 dB point from two runs 0.3 dB apart that bracket it.
 Its error stays within 0.05 dB at every corner.
-`make edr` drove the model fitted at tt and at ss_hot with pi/4-DQPSK, and every limit held up to -7 dBm of average input at tt (11.10 dBm out, 7.7% RMS DEVM) and -4 dBm at ss_hot, where the 3 MHz adjacent-channel power binds.
-`make overdrive` found that no device reaches 1.5 V drain-gate below -3.39 dBm of available input (M3, ff_cold).
+`make edr` (runs/edr.md) drove the model, fitted to the extracted core at tt and at ss_hot, with pi/4-DQPSK, and every limit held up to -7 dBm of average input at tt (11.10 dBm out, 7.7% RMS DEVM) and -4 dBm at ss_hot, where the 3 MHz adjacent-channel power binds.
+`make overdrive` (runs/overdrive.md, extracted core) found that no device reaches 1.5 V drain-gate below -3.39 dBm of available input (M3, ff_cold).
 
 ## Set-up
 
