@@ -130,5 +130,5 @@ A run fails when a bias gate drifts more than 0.1% across that window or sits mo
 
 CI runs `.ci/run`, which installs the Python packages and calls `make test`.
 One compression level on the extracted core takes about 32 s at ss_hot (compress, nine transients in 289 s, run alone), against about 4 s on the schematic.
-`.ci/run` took 626 s of wall time in a fresh clone on an 8-core machine, with the five corners of each bench run in parallel. Of that, the spec check of `signoff run signoff/pa.toml` took 558 s, its longest bench being the model bench (ten extracted transients, 384 s at tt run alone), and `signoff run signoff/pa_core.toml` under a minute.
+`.ci/run` took 691 s of wall time in a fresh clone on an 8-core machine, with the five corners of each bench run in parallel. Of that, the spec check of `signoff run signoff/pa.toml` took 614 s, its longest bench being the model bench (ten extracted transients, 384 s at tt run alone), and `signoff run signoff/pa_core.toml` under a minute.
 Both `signoff run signoff/pa.toml` and `signoff run signoff/pa_core.toml` end in SIGNOFF PASS.
