@@ -9,4 +9,9 @@ iref vdd iref 0.5m
 ven en_drive 0 dc {vdd_core} pulse(0 {vdd_core} 2n 100p 100p 1 1)
 ren en_drive en 100
 
-xdut rf_in rf_out en iref vdd vdd_core 0 pa_top
+* Hold slide low, so the bias is constant, unless a bench raises slide_on
+.param slide_on=0
+vslide slide_drive 0 dc {slide_on * vdd_core}
+rslide slide_drive slide 100
+
+xdut rf_in rf_out en iref slide vdd vdd_core 0 pa_top

@@ -1,13 +1,20 @@
 * PA bias mirror and enable
-.subckt pa_bias iref en vb_drv g_ps vcas_drv cas_off vdd vdd_core vss
+.subckt pa_bias iref en vb_drv g_ps vcas_drv cas_off ref_ps vdd vdd_core vss
 
-* 1 finger: the mirror unit, 0.5 mA from iref
-XMref iref iref vss vss sg13_lv_nmos w=5u l=0.13u ng=1
+* Two diodes split iref evenly, one for each stage, so the sliding sink in pa_slide can take from the power stage's
+* half alone. A 2.74 um finger at 0.25 mA sits within 2 mV of a 5 um finger at 0.5 mA over the corners, where
+* 2.5 um sits 17 to 19 mV high, so the mirror ratios of the single 5 um diode still hold.
+XMref_drv ref_drv ref_drv vss vss sg13_lv_nmos w=2.74u l=0.13u ng=1
+XMref_ps ref_ps ref_ps vss vss sg13_lv_nmos w=2.74u l=0.13u ng=1
+
+* 1 kilohm each: the split holds while the sink lowers ref_ps, so the driver slides less than the power stage
+XRsplit_drv iref ref_drv vss rppd w=1u l=7.2u b=0
+XRsplit_ps iref ref_ps vss rppd w=1u l=7.2u b=0
 
 * About 100 ohm: Cdc and the vb_drv bypass charge through it at turn-on
-XRiso_drv iref vb_drv vss rppd w=8u l=2.8u b=0
+XRiso_drv ref_drv vb_drv vss rppd w=8u l=2.8u b=0
 * About 2 kilohm: isolates the RF node g_ps from the mirror
-XRiso_ps iref g_ps vss rppd w=1u l=7.4u b=0
+XRiso_ps ref_ps g_ps vss rppd w=1u l=7.4u b=0
 
 * 2 um: pulls enb up through the pulldown gates in well under 1 ns
 XMinv_p enb en vdd_core vdd_core sg13_lv_pmos w=2u l=0.13u ng=1

@@ -22,7 +22,8 @@ DEVICES = {
     "m2": ("xdut.d_drv", "xdut.vcas_drv", "xdut.xcore.d1"),
     "m3": ("xdut.xcore.d3", "xdut.g_ps", "0"),
     "m4": ("xdut.d_ps", "xdut.xcore.g_cas", "xdut.xcore.d3"),
-    "mref": ("iref", "iref", "0"),
+    "mref_drv": ("xdut.xbias.ref_drv", "xdut.xbias.ref_drv", "0"),
+    "mref_ps": ("xdut.ref_ps", "xdut.ref_ps", "0"),
     "mpd_ref": ("iref", "xdut.xbias.enb", "0"),
     "mpd_drv": ("xdut.vb_drv", "xdut.xbias.enb", "0"),
     "mpd_ps": ("xdut.g_ps", "xdut.xbias.enb", "0"),
@@ -30,6 +31,18 @@ DEVICES = {
     "mcas_dn": ("xdut.xbias.cas_mid", "xdut.xbias.enb", "0"),
     "minv_n": ("xdut.xbias.enb", "en", "0"),
     "minv_p": ("xdut.xbias.enb", "en", "vdd_core"),
+    "mbuf1_n": ("xdut.xslide.slideb", "slide", "0"),
+    "mbuf1_p": ("xdut.xslide.slideb", "slide", "vdd_core"),
+    "mbuf2_n": ("xdut.xslide.slide_on", "xdut.xslide.slideb", "0"),
+    "mbuf2_p": ("xdut.xslide.slide_on", "xdut.xslide.slideb", "vdd_core"),
+    "msink": ("xdut.ref_ps", "xdut.xslide.sink_g", "xdut.xslide.sink_s"),
+    "msink_sw": ("xdut.xslide.sink_s", "xdut.xslide.slide_on", "0"),
+    "mrep": ("xdut.xslide.rep", "xdut.xslide.rep", "0"),
+    "mdet": ("xdut.xslide.sink_g", "xdut.xslide.det_g", "0"),
+    "mdet_ref": ("xdut.xslide.quiet", "xdut.xslide.rep", "0"),
+    "mq_in": ("xdut.xslide.quiet", "xdut.xslide.quiet", "xdut.xslide.slide_on"),
+    "mq_out": ("xdut.xslide.sink_g", "xdut.xslide.quiet", "xdut.xslide.slide_on"),
+    "mq_off": ("xdut.xslide.quiet", "xdut.xslide.slide_on", "vdd_core"),
 }
 
 # adjacent sweep levels that bracket a compression point lie at most 1.5 dB apart
@@ -58,20 +71,27 @@ def op_levels(op_record):
     return {gate: float(op_record[f"v({net})"][0]) for gate, net in BIAS_GATES.items()}
 
 
-def check_bias(record, levels, label):
-    """Fail a run whose bias gates drift or sit off their en-high levels over the window."""
+def check_bias(record, levels, label, offset_check=True):
+    """Fail a run whose bias gates drift or sit off their en-high levels over the window.
+
+    Returns each gate's mean over the window. Without offset_check only the drift is judged, for runs in
+    which the gates follow the drive by design.
+    """
     t = record.time
+    means = {}
     for gate, net in BIAS_GATES.items():
         t_w, v_w = spectrum.window(t, record[f"v({net})"], F0, CYCLES)
         half = v_w.size // 2
         drift = abs(v_w[half:].mean() - v_w[:half].mean()) / levels[gate]
         offset = abs(v_w.mean() - levels[gate]) / levels[gate]
+        means[gate] = float(v_w.mean())
         print(f"{label}: {gate} mean {v_w.mean():.4f} V, en-high {levels[gate]:.4f} V, "
               f"offset {100 * offset:.3f}%, drift {100 * drift:.4f}%")
         if drift > DRIFT_LIMIT:
             raise BiasError(f"{label}: {gate} drifts {100 * drift:.3f}% across the window")
-        if offset > OFFSET_LIMIT:
+        if offset_check and offset > OFFSET_LIMIT:
             raise BiasError(f"{label}: {gate} sits {100 * offset:.2f}% from its en-high level")
+    return means
 
 
 def level(record, vdd, vdd_core):

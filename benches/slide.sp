@@ -1,0 +1,70 @@
+Whole PA in the sliding bias mode at 2.44 GHz
+.include pa_fixture.inc
+.include rf_drive.inc
+.include probes.inc
+
+.control
+* record the constant levels and the sink and detector currents
+op
+let sink_a = @n.xdut.xslide.xmsink.nsg13_lv_nmos[ids]
+let detector_a = @n.xdut.xslide.xmdet.nsg13_lv_nmos[ids]
+write op_low.raw
+
+* constant mode: small signal, then two runs around 5 dBm out placed from its gain
+setplot const
+let constant_dbm = vector(3) * 0 - 30
+let gain_constant = 0
+let index = 0
+set appendwrite
+while const.index < 3
+  if const.index eq 1
+    let const.constant_dbm[1] = 4.8 - const.gain_constant
+    let const.constant_dbm[2] = 5.4 - const.gain_constant
+  end
+  let emf = sqrt(0.4 * 10^(const.constant_dbm[const.index] / 10))
+  alter vlevel dc = $&emf
+  tran 2p 100n 90n 4p
+  meas tran vrms rms v(rf_out) from=95.9016n to=100n
+  if const.index eq 0
+    let const.gain_constant = 10 * log10(vrms^2 / 50 / 1e-3) + 30
+  end
+  write constant.raw
+  let const.index = const.index + 1
+end
+unset appendwrite
+
+* raise slide and record the floor
+alterparam slide_on = 1
+reset
+op
+let sink_a = @n.xdut.xslide.xmsink.nsg13_lv_nmos[ids]
+let detector_a = @n.xdut.xslide.xmdet.nsg13_lv_nmos[ids]
+write op_high.raw
+
+* sliding sweep from the detector's knee past its own 3 dB point
+.include slide_levels.ctl
+
+* two runs around 5 dBm out, placed from the sweep
+setplot const
+let curve = -pout
+let target = -5
+let other = pout
+.include level_at.ctl
+if found
+  let bracket_dbm = vector(2) * 0.5 + cross_pin - 0.25
+  let index = 0
+  set appendwrite
+  while const.index < 2
+    let emf = sqrt(0.4 * 10^(const.bracket_dbm[const.index] / 10))
+    alter vlevel dc = $&emf
+    tran 2p 100n 90n 4p
+    write bracket.raw
+    let const.index = const.index + 1
+  end
+  unset appendwrite
+else
+  echo "slide: the sweep does not reach 5 dBm out"
+end
+.endc
+
+.end
