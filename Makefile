@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL_BENCHES := function sparam compress startup stress
 
-.PHONY: all install install-plot test pytest gds signoff sim clean crossings edr plots overdrive
+.PHONY: all install install-plot test pytest gds signoff sim clean crossings edr plots overdrive views
 
 all: test
 
@@ -48,6 +48,10 @@ overdrive: gds
 # Draw the datasheet's plots from the last whole run, the EDR record and the layout.
 plots: gds install-plot
 	$(PYTHON) doc/plots.py
+
+# Run sparam at each corner and gather the whole PA's Touchstone files into build/views.
+views: gds
+	$(PYTHON) benches/views.py
 
 # Draw pa_core with the kit's PCells into build/gds.
 gds:

@@ -1,9 +1,12 @@
 #!/usr/bin/env python3
 """S-parameter bench: gain, input match and stability."""
+import os
+
 import numpy as np
 import skrf
 
 from moiety import pa, raw
+from views import touchstone_name
 
 # read the sweep
 directory = pa.run_dir()
@@ -15,6 +18,14 @@ for row in (1, 2):
     for column in (1, 2):
         s[:, row - 1, column - 1] = record[f"s_{row}_{column}"]
 network = skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="hz"), s=s, z0=50)
+
+# write the Touchstone, named by corner because a bench's own name is not passed to its post script
+corner = os.environ.get("SIGNOFF_CORNER")
+if not corner:
+    raise SystemExit("sparam: SIGNOFF_CORNER is not set, so the Touchstone file cannot be named")
+touchstone = directory / touchstone_name(corner, os.environ.get("SIGNOFF_SEED", ""))
+network.write_touchstone(touchstone.stem, dir=directory, form="ri")
+print(f"sparam: wrote {touchstone}")
 
 # pick the band and the centre
 band = (frequency >= 2.402e9 - 1) & (frequency <= 2.48e9 + 1)

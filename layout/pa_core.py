@@ -353,7 +353,10 @@ for layer, text, box in (("Metal2", "g_drv", g_drv), ("TopMetal2", "d_drv", d_dr
                          ("TopMetal1", "d1", d1), ("TopMetal1", "d3", d3), ("Metal2", "g_cas", g_cas)):
     label(layer, text, box)
 
-# Write the GDS
+# Write the GDS without timestamps, so that a rebuild of the same script gives the same hash
 GDS.parent.mkdir(parents=True, exist_ok=True)
-layout.write(str(GDS))
+options = db.SaveLayoutOptions()
+options.format = "GDS2"
+options.gds2_write_timestamps = False
+layout.write(str(GDS), options)
 print(f"pa_core: wrote {GDS}, {top.dbbox().width():.2f} x {top.dbbox().height():.2f} um")
