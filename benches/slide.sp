@@ -1,30 +1,38 @@
 Whole PA in the sliding bias mode at 2.44 GHz
 .include pa_fixture.inc
-.include rf_drive.inc
+.include rf_envelope.inc
 .include probes.inc
 
 .control
+* keep the logic rail in the const plot, where every run can read it
+setplot const
+let core = @vcore[dc]
+let gain_constant = 0
+
 * record the constant levels and the sink and detector currents
 op
 let sink_a = @n.xdut.xslide.xmsink.nsg13_lv_nmos[ids]
 let detector_a = @n.xdut.xslide.xmdet.nsg13_lv_nmos[ids]
 write op_low.raw
 
-* constant mode: small signal, then two runs around 5 dBm out placed from its gain
+* Start every run from the en-high operating point with the drive from 2 ns, so no start-up is simulated.
+* The post script checks each run's bias against the operating point and its drift over the window.
 setplot const
+alter @ven[pulse] = [ $&core $&core 0 100p 100p 1 1 ]
+
+* constant mode: small signal, then two runs around 5 dBm out placed from its gain
 let constant_dbm = vector(3) * 0 - 30
-let gain_constant = 0
 let index = 0
 set appendwrite
 while const.index < 3
   if const.index eq 1
     let const.constant_dbm[1] = 4.8 - const.gain_constant
-    let const.constant_dbm[2] = 5.4 - const.gain_constant
+    let const.constant_dbm[2] = 5.8 - const.gain_constant
   end
   let emf = sqrt(0.4 * 10^(const.constant_dbm[const.index] / 10))
-  alter vlevel dc = $&emf
-  tran 2p 100n 90n 4p
-  meas tran vrms rms v(rf_out) from=95.9016n to=100n
+  alter @vlevel[pwl] = [ 0 0 2n 0 3n $&emf ]
+  tran 2p 42n 32n 4p
+  meas tran vrms rms v(rf_out) from=37.9016n to=42n > constant.meas
   if const.index eq 0
     let const.gain_constant = 10 * log10(vrms^2 / 50 / 1e-3) + 30
   end
@@ -40,6 +48,8 @@ op
 let sink_a = @n.xdut.xslide.xmsink.nsg13_lv_nmos[ids]
 let detector_a = @n.xdut.xslide.xmdet.nsg13_lv_nmos[ids]
 write op_high.raw
+setplot const
+alter @ven[pulse] = [ $&core $&core 0 100p 100p 1 1 ]
 
 * sliding sweep from the detector's knee past its own 3 dB point
 .include slide_levels.ctl
@@ -56,8 +66,8 @@ if found
   set appendwrite
   while const.index < 2
     let emf = sqrt(0.4 * 10^(const.bracket_dbm[const.index] / 10))
-    alter vlevel dc = $&emf
-    tran 2p 100n 90n 4p
+    alter @vlevel[pwl] = [ 0 0 2n 0 3n $&emf ]
+    tran 2p 42n 32n 4p
     write bracket.raw
     let const.index = const.index + 1
   end

@@ -15,9 +15,9 @@ let done = 0
 set appendwrite
 while const.index < const.most
   let emf = sqrt(0.4 * 10^(const.pin_dbm[const.index] / 10))
-  alter vlevel dc = $&emf
-  tran 2p 100n 90n 4p
-  meas tran vrms rms v(rf_out) from=95.9016n to=100n
+  alter @vlevel[pwl] = [ 0 0 2n 0 3n $&emf ]
+  tran 2p 42n 32n 4p
+  meas tran vrms rms v(rf_out) from=37.9016n to=42n > levels.meas
   let const.pout[const.index] = 10 * log10(vrms^2 / 50 / 1e-3)
   let const.gain[const.index] = const.pout[const.index] - const.pin_dbm[const.index]
   write levels.raw

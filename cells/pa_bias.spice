@@ -1,13 +1,13 @@
 * PA bias mirror and enable
 .subckt pa_bias iref en vb_drv g_ps vcas_drv cas_off ref_ps vdd vdd_core vss
 
-* Two diodes split iref evenly, one for each stage, so the sliding sink in pa_slide can take from the power stage's
-* half alone. A 2.74 um finger at 0.25 mA sits within 2 mV of a 5 um finger at 0.5 mA over the corners, where
-* 2.5 um sits 17 to 19 mV high, so the mirror ratios of the single 5 um diode still hold.
+* Two diodes share iref, one for each stage, so the sliding sink in pa_slide can take from the power stage's
+* share alone. Each is 2.74 um, not half of 5 um, because a 2.5 um finger at 0.25 mA sits 17 to 19 mV above
+* a 5 um finger at 0.5 mA, and 2.74 um sits within 2.5 mV over the corners, so the mirror ratios still hold.
 XMref_drv ref_drv ref_drv vss vss sg13_lv_nmos w=2.74u l=0.13u ng=1
 XMref_ps ref_ps ref_ps vss vss sg13_lv_nmos w=2.74u l=0.13u ng=1
 
-* 1 kilohm each: the split holds while the sink lowers ref_ps, so the driver slides less than the power stage
+* About 1.9 kilohm each: the split holds while the sink lowers ref_ps, so the driver slides by a few percent only
 XRsplit_drv iref ref_drv vss rppd w=1u l=7.2u b=0
 XRsplit_ps iref ref_ps vss rppd w=1u l=7.2u b=0
 

@@ -162,3 +162,65 @@ their offsets. A 5 pF capacitor from iref to ground, tried in a copy of the
 tt deck with an ideal capacitor, brought the shift at +6 dBm to 0.03%. It is
 not fitted, because no row is affected and it would add charge to the bias
 start-up.
+
+Half-width reference diodes sat high
+------------------------------------
+
+The sliding sink needs the power stage's share of iref on a node of its own,
+so the single 5 um reference diode was split into two, each fed through about
+1.9 kilohm from iref. Two 2.5 um fingers at 0.25 mA each sat 17 to 19 mV
+above the 5 um finger at 0.5 mA over the corners, 2.3% of the gate bias,
+because the narrow finger's threshold is higher. Each diode is now 2.74 um,
+and with slide low every bias gate's operating point stays within 0.35% of
+the single diode's (op of the whole PA at each corner, extracted core, before
+and after the split: g_ps 0.7757 and 0.7755 V at tt, 0.6995 and 0.6971 V at
+ff_hot).
+
+Detector leaking into the sink gate with slide low
+--------------------------------------------------
+
+In the first pa_slide the mirror that returns the detector's quiet current to
+sink_g had its sources and n-well on slide_on. With slide low that is 0 V, so
+the drain junction of the output device was forward biased from sink_g, and
+2.6 uA flowed out of ref_ps through Rth (slide, tt, schematic). The mirror now
+sits on vdd_core with its well, and the replica is switched off instead, so
+pa_slide draws under 1 nA from ref_ps with slide low.
+
+Quiet current of the detector shifted the floor
+-----------------------------------------------
+
+A detector that pulls sink_g down through Rth also pulls it down at no drive,
+by its quiet current times Rth (37 mV at tt). That offset moves the floor
+with the detector's bias, which changes by a factor of three over the
+corners. Mdet_ref, a copy of Mdet at the replica's level, now returns the
+quiet current to sink_g through a 1:1 PMOS mirror, so only the rectified
+excess pulls on the sink. The detector devices are 1 um long, because at
+0.13 um the drain-voltage difference between Mdet and Mdet_ref left sink_g
+up to 23 mV above ref_ps at ff_hot, which deepened the floor there.
+
+Floor settling too slowly at ss_cold
+------------------------------------
+
+With 96 fF on sink_g the floor had not settled at 100 ns at ss_cold, and
+g_ps drifted 0.17% across the measurement window, past the 0.1% the bias
+check allows (slide, ss_cold, schematic). Cth is now 24 fF, about 4 ns with
+Rth, which still filters the detector's RF current.
+
+Driver sliding through the reference split
+------------------------------------------
+
+With 1 kilohm in each arm of the split, lowering ref_ps drew 60 uA more into
+the power stage's arm and left the driver's diode 24% short, so the driver
+lost about 1 dB of gain for 1 mA of current. The arms are now about 1.9 kilohm
+each, and the driver's gate falls 17 to 22 mV at the floor instead of 32 to
+40 mV. iref now sits about 1.25 V above vss at tt (1.03 V with 1 kilohm).
+
+Replica gate pulled below vss by the enable edge
+------------------------------------------------
+
+With slide low the replica node rep floated, and when en fell the step on
+g_drv reached it through Cs and Rdb and pulled it to -0.18 V, so Mdet_ref
+held 1.501 V drain-gate at ff_hot (slide_step, ff_hot, schematic). A slide
+edge also kicked quiet to 1.47 V, because the mirror's sources then rose with
+slide_on. Mrep_off now grounds rep with slide low, and the mirror's sources
+stay on vdd_core.

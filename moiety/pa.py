@@ -40,9 +40,9 @@ DEVICES = {
     "mrep": ("xdut.xslide.rep", "xdut.xslide.rep", "0"),
     "mdet": ("xdut.xslide.sink_g", "xdut.xslide.det_g", "0"),
     "mdet_ref": ("xdut.xslide.quiet", "xdut.xslide.rep", "0"),
-    "mq_in": ("xdut.xslide.quiet", "xdut.xslide.quiet", "xdut.xslide.slide_on"),
-    "mq_out": ("xdut.xslide.sink_g", "xdut.xslide.quiet", "xdut.xslide.slide_on"),
-    "mq_off": ("xdut.xslide.quiet", "xdut.xslide.slide_on", "vdd_core"),
+    "mq_in": ("xdut.xslide.quiet", "xdut.xslide.quiet", "vdd_core"),
+    "mq_out": ("xdut.xslide.sink_g", "xdut.xslide.quiet", "vdd_core"),
+    "mrep_off": ("xdut.xslide.rep", "xdut.xslide.slideb", "0"),
 }
 
 # adjacent sweep levels that bracket a compression point lie at most 1.5 dB apart
