@@ -12,7 +12,8 @@ import skrf
 
 CONFIG = Path("signoff/pa.toml")
 LIMITS = Path("signoff/pa.limits.toml")
-BENCH = "sparam"
+# each bench and the prefix of its views: the constant mode, and the sliding bias mode with slide high
+BENCHES = {"sparam": "pa", "sparam_slide": "pa_slide"}
 RUNS = Path("build/signoff/views")
 VIEWS = Path("build/views")
 F0 = 2.44e9
@@ -30,13 +31,17 @@ def corners(limits=LIMITS):
         return [corner["name"] for corner in tomllib.load(handle)["corner"]]
 
 
-def simulate(corner, out):
+def view_name(bench, corner):
+    return f"{BENCHES[bench]}_{corner}.s2p"
+
+
+def simulate(bench, corner, out):
     """Run the bench at one corner, without mismatch samples, into its own emptied folder."""
-    command = ["signoff", "sim", str(CONFIG), BENCH, "--corner", corner, "--samples", "0", "--out", str(out)]
+    command = ["signoff", "sim", str(CONFIG), bench, "--corner", corner, "--samples", "0", "--out", str(out)]
     print(f"views: {' '.join(command)}", flush=True)
     result = subprocess.run(command)
     if result.returncode != 0:
-        raise SystemExit(f"views: {BENCH} at {corner} failed (exit code {result.returncode})")
+        raise SystemExit(f"views: {bench} at {corner} failed (exit code {result.returncode})")
 
 
 def printed_s21(folder):
@@ -66,16 +71,16 @@ def check(path, expected_db):
     return s21_db
 
 
-def gather(run, corner, views, since):
+def gather(run, corner, views, since, bench="sparam"):
     """Check one corner's fresh Touchstone in a signoff output folder, then copy it into views."""
-    folder = run / "spec" / BENCH / corner
+    folder = run / "spec" / bench / corner
     source = folder / touchstone_name(corner)
     if not source.is_file():
         raise SystemExit(f"views: {source} is missing")
     if source.stat().st_mtime < since:
         raise SystemExit(f"views: {source} is older than its run")
     s21_db = check(source, printed_s21(folder))
-    target = views / source.name
+    target = views / view_name(bench, corner)
     shutil.copyfile(source, target)
     print(f"views: {corner} -> {target}, S21 {s21_db:.3f} dB at 2.44 GHz", flush=True)
     return target
@@ -86,16 +91,18 @@ def main():
 
     # Remove every old view first, so that a failed run leaves none behind
     VIEWS.mkdir(parents=True, exist_ok=True)
-    for corner in names:
-        (VIEWS / touchstone_name(corner)).unlink(missing_ok=True)
+    for bench in BENCHES:
+        for corner in names:
+            (VIEWS / view_name(bench, corner)).unlink(missing_ok=True)
 
-    # Simulate and gather each corner in turn
-    for number, corner in enumerate(names, 1):
-        print(f"views: corner {number} of {len(names)}, {corner}", flush=True)
-        since = time.time()
-        simulate(corner, RUNS / corner)
-        gather(RUNS / corner, corner, VIEWS, since)
-    print(f"views: wrote {len(names)} Touchstone files to {VIEWS}")
+    # Simulate and gather each bench and corner in turn
+    for bench in BENCHES:
+        for number, corner in enumerate(names, 1):
+            print(f"views: {bench}, corner {number} of {len(names)}, {corner}", flush=True)
+            since = time.time()
+            simulate(bench, corner, RUNS / bench / corner)
+            gather(RUNS / bench / corner, corner, VIEWS, since, bench)
+    print(f"views: wrote {len(BENCHES) * len(names)} Touchstone files to {VIEWS}")
 
 
 if __name__ == "__main__":

@@ -19,10 +19,10 @@ def views():
     return module
 
 
-def fake_run(tmp_path, views, corner, gain=10.0, printed="20.000"):
+def fake_run(tmp_path, views, corner, gain=10.0, printed="20.000", bench="sparam"):
     """A signoff output folder whose sparam run at corner left a Touchstone and its post log."""
     run = tmp_path / "run"
-    folder = run / "spec" / "sparam" / corner
+    folder = run / "spec" / bench / corner
     folder.mkdir(parents=True)
     frequency = np.linspace(2.40e9, 2.48e9, 41)
     s = np.zeros((frequency.size, 2, 2), dtype=complex)
@@ -54,6 +54,15 @@ def test_gather_copies_and_checks(tmp_path, views):
     network = skrf.Network(str(target))
     assert network.nports == 2
     assert network.s_db[20, 1, 0] == pytest.approx(20.0)
+
+
+def test_slide_view_is_named_by_mode(tmp_path, views):
+    print("gathering tt of the slide-high bench under its own prefix")
+    since = time.time() - 5
+    run = fake_run(tmp_path, views, "tt", bench="sparam_slide")
+    target = views.gather(run, "tt", tmp_path, since, "sparam_slide")
+    assert target == tmp_path / "pa_slide_tt.s2p"
+    assert views.view_name("sparam", "tt") == "pa_tt.s2p"
 
 
 def test_missing_touchstone_fails(tmp_path, views):
