@@ -27,6 +27,8 @@ def stage_peaks(record, stage):
 directory = pa.run_dir()
 print(f"stress: reading {directory}")
 sweep = raw.read_raws(directory / "levels.raw")
+levels = [powers(record, "sb")[0] for record in sweep]
+print("stress: levels " + ", ".join(f"{level:.2f}" for level in levels) + " dBm")
 points = {}
 for stage in STAGES:
     pin, pout = np.array([powers(record, stage) for record in sweep]).T

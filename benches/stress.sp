@@ -49,23 +49,28 @@ xwire_d_conv d_conv 0 cparasitic c=20f
 .control
 * small-signal level first, the same levels for both stages
 setplot const
-let pin_dbm = vector(8) * 0 - 30
+let pin_dbm = vector(9) * 0 - 30
 let pout_sb = pin_dbm * 0
 let pout_conv = pin_dbm * 0
 let gain_sb = pin_dbm * 0
 let gain_conv = pin_dbm * 0
-let gain0 = 0
 let index = 0
 
-* Place the upper levels from the self-biased stage's gain. The middle level, at 14 dBm less that gain, lies
-* between the conventional stage's 3 dB input and the input where it matches the self-biased stage's output.
-let mid_out_dbm = 14
+* Place the levels from the self-biased stage's curve, 1.5 dB apart from 2.5 dB below its 3 dB point. The
+* conventional stage's 3 dB input and the input where it gives the self-biased stage's 3 dB output lie in
+* that span, because the conventional stage compresses first.
+compose place_points values 3
+let place_lead = 2.5
+let place_from = 3
+let place_fine = 1.5
+let place_coarse = 4.5
+let place_beyond = 0.5
 set appendwrite
 while const.index < length(const.pin_dbm)
-  if const.index eq 1
-    let const.gain0 = const.gain_sb[0]
+  if const.index gt 0
+    setplot const
+    let gain = gain_sb
     .include place_levels.ctl
-    print pin_dbm
   end
   let emf = sqrt(0.4 * 10^(const.pin_dbm[const.index] / 10))
   alter vlevel_sb dc = $&emf

@@ -1,30 +1,32 @@
-* Compression sweep: the en-high levels, one small-signal level and seven placed from its gain
+* Compression sweep: the en-high levels, one small-signal level and seven placed from the measured curve
 * compress and the model bench include this inside .control. It writes op.raw and levels.raw, and leaves
-* pin_dbm, gain and pout in the const plot.
+* pin_dbm, gain and pout in the const plot, with the probe as level 1, which levels.raw leaves out.
 * record the en-high levels
 op
 write op.raw
 
 * small-signal level first
 setplot const
-let pin_dbm = vector(8) * 0 - 30
+let pin_dbm = vector(9) * 0 - 30
 let gain = pin_dbm * 0
 let pout = pin_dbm * 0
-let gain0 = 0
 let index = 0
 
-* Place the upper levels from the measured gain. The corners with more gain also compress at a higher output,
-* so the middle level is set 0.21 dB higher for each dB of gain above 21.5 dB. Both figures were fitted to the
-* extracted core at the five corners, where ff_hot, whose 1 dB and 3 dB inputs lie 5.6 dB apart, leaves the
-* least room.
-let mid_out_dbm = 0
+* Place the bracketing pairs 1.5 dB apart and the highest level 2 dB past the 3 dB point. The probe gives
+* 3 dBm if linear, where every corner's gain has begun to fall by about 0.1 dB. The 1 dB point is predicted
+* from the probe and the level after it, which compress little, and falls up to 0.6 dB late at the slow
+* corners, so its pair starts 1 dB below it. The 3 dB point is predicted from that pair, where the curve
+* bends harder than beyond, and falls 0.2 to 1 dB early, so its pair starts 0.25 dB below it.
+compose place_points values 1 3
+compose place_lead values 1 0.25
+let place_from = 3
+let place_fine = 1.5
+let place_coarse = 4.5
+let place_beyond = 2
 set appendwrite
 while const.index < length(const.pin_dbm)
-  if const.index eq 1
-    let const.gain0 = const.gain[0]
-    let const.mid_out_dbm = 11.77 + 0.21 * (const.gain0 - 21.5)
+  if const.index gt 0
     .include place_levels.ctl
-    print pin_dbm
   end
   let emf = sqrt(0.4 * 10^(const.pin_dbm[const.index] / 10))
   alter vlevel dc = $&emf
@@ -32,7 +34,11 @@ while const.index < length(const.pin_dbm)
   meas tran vrms rms v(rf_out) from=95.9016n to=100n
   let const.pout[const.index] = 10 * log10(vrms^2 / 50 / 1e-3)
   let const.gain[const.index] = const.pout[const.index] - const.pin_dbm[const.index]
-  write levels.raw
+
+  * keep the probe out of levels.raw
+  if const.index ne 1
+    write levels.raw
+  end
   let const.index = const.index + 1
 end
 unset appendwrite
