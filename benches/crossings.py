@@ -14,7 +14,7 @@ CONFIG = Path("signoff/pa.toml")
 OUT = Path("build/crossings")
 RECORD = Path("runs/crossings.md")
 SERIES_COIL = "benches/crossings/coil_series.spice"
-BENCHES = ["sparam", "startup", "function", "compress", "stress"]
+BENCHES = ["sparam", "startup", "function", "compress", "stress", "sparam_slide"]
 WORKERS = 3
 
 CROSSINGS = [

@@ -1,19 +1,26 @@
 * Sliding sweep levels
-* The slide bench includes this inside .control with slide high. The first level is small signal. The next
-* starts 8 dB below the input that would give 5 dBm at that gain, near the detector's knee, and the levels rise
-* 2 dB a step until the gain has fallen 0.25 dB below its highest, then 1 dB a step until it has fallen 3 dB
-* below the first level's. It writes levels.raw and leaves pin_dbm, gain and pout in the const plot.
+* The slide bench includes this inside .control with slide high. It writes levels.raw and leaves pin_dbm, gain
+* and pout in the const plot.
 setplot const
-let most = 16
-let pin_dbm = vector(most) * 0 - 30
+let pin_dbm = vector(14) * 0 - 30
 let gain = pin_dbm * 0
 let pout = pin_dbm * 0
 let index = 0
-let step = 2
-let highest = -100
-let done = 0
+
+* Place the levels through the shared placement. The probe sits 8 dB below the input that would give 5 dBm at
+* the small-signal gain, near the detector's knee, then the levels rise 2 dB a step and 1 dB a step from 2 dB
+* below the predicted 1 dB point, past the mode's own 3 dB point.
+compose place_points values 1 3
+compose place_lead values 2 0.5
+let place_from = -3
+let place_fine = 1
+let place_coarse = 2
+let place_beyond = 0.5
 set appendwrite
-while const.index < const.most
+while const.index < length(const.pin_dbm)
+  if const.index gt 0
+    .include place_levels.ctl
+  end
   let emf = sqrt(0.4 * 10^(const.pin_dbm[const.index] / 10))
   alter @vlevel[pwl] = [ 0 0 2n 0 3n $&emf ]
   tran 2p 42n 32n 4p
@@ -21,36 +28,8 @@ while const.index < const.most
   let const.pout[const.index] = 10 * log10(vrms^2 / 50 / 1e-3)
   let const.gain[const.index] = const.pout[const.index] - const.pin_dbm[const.index]
   write levels.raw
-  setplot const
-
-  * place the next level from this one
-  if gain[index] gt highest
-    let highest = gain[index]
-  end
-  if highest - gain[index] ge 0.25
-    let step = 1
-  end
-  if gain[index] le gain[0] - 3
-    let done = 1
-  end
-  if index eq 0
-    let next = 5 - gain[0] - 8
-  else
-    let next = pin_dbm[index] + step
-  end
-  let index = index + 1
-  if done
-    break
-  end
-  if index lt most
-    let pin_dbm[index] = next
-  end
+  let const.index = const.index + 1
 end
 unset appendwrite
-
-* keep the levels that ran
-let pin_dbm = pin_dbm[0, index - 1]
-let gain = gain[0, index - 1]
-let pout = pout[0, index - 1]
-echo "slide: $&index levels"
+setplot const
 print pin_dbm gain
