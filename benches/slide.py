@@ -14,6 +14,7 @@ CLAMP_GATES = ("g_drv", "g_ps")
 def op_record(path):
     record = raw.read_raw(path)
     currents = {name: 1e6 * float(record[name][0]) for name in ("sink_a", "detector_a")}
+    currents["vdd_core_a"] = -1e6 * float(record["i(vcore)"][0])
     return pa.op_levels(record), currents
 
 
@@ -114,6 +115,7 @@ for mode, figures in modes.items():
 for mode, currents in (("low", low_currents), ("high", high_currents)):
     print(f"sink_{mode}_ua = {currents['sink_a']:.3f}")
     print(f"detector_{mode}_ua = {currents['detector_a']:.4f}")
+    print(f"vdd_core_{mode}_ua = {currents['vdd_core_a']:.4f}")
 for gate in pa.BIAS_GATES:
     print(f"constant_{gate}_v = {low[gate]:.4f}")
     print(f"floor_{gate}_v = {high[gate]:.4f}")

@@ -5,7 +5,8 @@ The plan was reviewed before design work by readers who had no part in it and
 who had only the requirements and the plan. They worked concrete cases through
 it and reported faults that they could show. A second reading of the plan
 against the specification added the cases S1 to S3, and a review of the first
-cut added F1 to F3. The table keeps each finding with the test or run that
+cut added F1 to F3. A review of the drawn core, the model and the datasheet
+added G1 and G2, and the review of the sliding bias plan added V1 to V5. The table keeps each finding with the test or run that
 covers it here. Figures come from one ``signoff run signoff/pa.toml`` with
 the extracted core unless another run is named.
 
@@ -85,8 +86,8 @@ the extracted core unless another run is named.
      - A bias fault moves the model and the transistors together, so the
        model row cannot catch it.
      - high
-     - The planted fault reference_fingers (XMref with two 5 um fingers)
-       names spec:gain, on the short sparam bench.
+     - The planted fault reference_fingers (each reference diode with two
+       fingers) names spec:gain, on the short sparam bench.
      - sparam with the fault: 13.79 dB at ff_hot and under 16 dB at three
        of the five corners, row missed, caught by ``signoff run``. The
        model bench, run once at tt with ``signoff sim`` in a copy with the
@@ -169,6 +170,80 @@ the extracted core unless another run is named.
      - compress at every corner: 1.84 dB at tt, 1.61 dB worst (ff_hot). At
        three crossing cases of ``make crossings`` it is 1.17 to 1.43 dB,
        listed in signoff/pending.
+   * - G1
+     - The sweep's placement was a fit to one mode's curves (11.77 dBm plus
+       0.21 dB per dB of gain), which left less than a step of room at three
+       crossing cases and would misplace a sliding sweep, whose gain stays
+       flat and then bends harder.
+     - medium
+     - Every sweep places its levels from measured points of its own curve
+       through one shared control file (benches/place_levels.ctl): a probe
+       level, then a prediction of each compression point from the last two
+       compressed levels, renewed at every level. compress and the model
+       bench gained one unrecorded probe run, and stress a ninth level.
+     - compress at every corner: sweep_inside 2.11 dB at tt, 2.09 dB worst
+       (ss_hot). The crossing cases: see ``make crossings``
+       (runs/crossings.md). The slide bench sweeps 14 levels, -20.9 to
+       -2.3 dBm at tt.
+   * - G2
+     - The GDS carried write timestamps, so two builds of the same script
+       differed byte for byte.
+     - low
+     - layout/pa_core.py writes the GDS with gds2_write_timestamps off.
+     - Two ``make gds`` runs gave the same sha256 (0f27ed3b...7566), and
+       KLayout's layout diff found the geometry unchanged.
+   * - V1
+     - A deep floor puts the sliding mode's own 3 dB point past the safe
+       input at the fast corners, where M3 would reach 1.55 to 1.89 V.
+     - high
+     - The mode is judged at its own 1 dB point, with every device's
+       drain-gate at most 1.5 V at every level up to it (row slide_vdg), and
+       its own 3 dB point is printed. The floor leaves a gain step of 2.9 to
+       4.0 dB. At the hot fast corner the detector has not finished raising
+       the bias at the own 1 dB point, so the stress there is set by the
+       floor and the detector together, not by the step alone.
+     - slide at every corner: 1.260 V at tt, 1.481 V worst (ff_hot). The own
+       3 dB point reaches 1.546 V at ff_cold and 1.692 V at ff_hot, printed
+       and not judged.
+   * - V2
+     - The rows contradicted each other with one ratio on both stages, and a
+       detector full at a fixed input expanded the gain by 1.1 to 2.1 dB.
+     - high
+     - pa_bias splits iref between two diodes, and pa_slide's sink takes
+       from the power stage's diode alone, so the power stage's gate falls
+       110 to 130 mV and the driver's 15 to 23 mV. The detector is a
+       weak-inversion device whose rectified excess rises smoothly with the
+       drive.
+     - slide at every corner: PAE at 5 dBm 8.79% at tt, 8.11% worst
+       (ff_hot), against 5.56% and 5.03% with slide low. Expansion 0.40 dB
+       worst (ff_cold), own 1 dB output 10.20 dBm worst (ss_hot).
+   * - V3
+     - The RF runs' bias check failed every sliding level above the knee.
+     - medium
+     - slide keeps the 0.1% drift test in every run, holds its small-signal
+       level within 1% of the slide-high operating point and its constant
+       runs within 1% of the slide-low one, and the row slide_clamp bounds
+       every sliding run's g_drv and g_ps by 1% above the slide-low levels.
+     - slide at every corner: the highest sliding bias is 0.998 of the
+       slide-low level (ss_cold) or lower.
+   * - V4
+     - Seven levels 1.5 dB apart around the mode's compression miss a gain
+       bump near the detector's knee.
+     - medium
+     - The slide bench sweeps 14 levels through the shared placement: a
+       probe 8 dB below the 5 dBm input, 2 dB steps, then 1 dB steps from
+       2 dB below the predicted 1 dB point past the own 3 dB point.
+     - slide at tt: -30, then -20.9 to -8.9 dBm in 2 dB steps and -7.9 to
+       -2.3 dBm in 1 to 1.6 dB steps.
+   * - V5
+     - A detector that adds current back to the diode would draw up to
+       0.3 mA from vdd at full drive.
+     - medium
+     - The detector throttles the steering sink, so the diode takes iref less
+       the sink, and only the replica and the detector draw from vdd_core
+       with slide high.
+     - slide, operating points at tt: vdd_core 5.6 uA with slide high and
+       0.8 nA with slide low, the sink 169 uA and 0 uA.
 
 Also found, with no fix: with vdd_core absent the pulldowns release, so the
 amplifier biases on if iref is present. iref and vdd_core must come from the

@@ -224,3 +224,45 @@ held 1.501 V drain-gate at ff_hot (slide_step, ff_hot, schematic). A slide
 edge also kicked quiet to 1.47 V, because the mirror's sources then rose with
 slide_on. Mrep_off now grounds rep with slide low, and the mirror's sources
 stay on vdd_core.
+
+Placement from a fitted constant
+--------------------------------
+
+Seven upper levels placed from the small-signal gain alone left 1.17 to
+1.43 dB of room at three crossing cases, and a sliding sweep bends where no
+gain-based rule predicts. The levels are now placed from the curve being
+swept (benches/place_levels.ctl). Six levels are needed by structure (one
+below the 1 dB pair, two pairs and one past the 3 dB point) and a seventh to
+measure the slope, so with seven upper levels nothing absorbed a prediction
+error, and a model of the rule in Python ran out of room at most cases. An
+unrecorded probe level now measures where compression begins.
+
+The first prediction of the 1 dB point from the probe and the next level
+fell 0.5 to 0.6 dB late at ss_hot and 1.2 dB late at ss_cold, because the
+compression steepens between 0.1 and 1 dB there, so the 1 dB pair starts
+1 dB below the prediction and an approach of more than 4.5 dB is split. The
+3 dB prediction falls 0.2 to 1 dB early, because the curve bends less past
+1 dB, so that pair starts 0.25 dB below it. stress needed a ninth level,
+because a prediction from levels compressing 0.1 to 0.5 dB fell 2 dB early at
+tt (compress and stress at each corner and crossing case, extracted core).
+
+More ngspice traps met
+----------------------
+
+A vector of length one cannot be indexed, so the placement pads its settings
+with ``compose``. ``compose`` reads a negative value in its list as a
+subtraction, so every setting given that way is positive. ``level_at.ctl``
+left ``cross_pin`` undefined when no level reached the target, so it now sets
+both results to 0 first and the deck's own message is printed. ``meas``
+prints its result as a ``name = number`` line that signoff would read as a
+figure, so the slide decks send it to a file.
+
+Reference pin raised by the split
+---------------------------------
+
+The two 1.9 kilohm arms that split iref lift the pin by about 0.47 V, to
+1.25 V at tt and 1.39 V at ss_cold (compress, extracted core). Mpd_ref, whose
+gate is grounded while the amplifier is enabled, holds that as drain-gate
+voltage, and at ss_cold it is now the worst device of the compress bench at
+1.389 V, under the 1.5 V limit. The reference source must hold 0.5 mA with
+its output at 1.4 V, so from a 1.71 V rail it needs 0.3 V of headroom.

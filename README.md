@@ -6,15 +6,19 @@ A plain cascode driver with a resistive input match feeds, through a tuned inter
 The power stage's cascode gate takes its DC level from its own drain through Rb and is held to ground by Cb, so it follows an in-phase share of the drain swing and the two stacked devices split the drain-gate stress (see "A 2.4-GHz 0.18-um CMOS Self-Biased Cascode Power Amplifier", Section II).
 A lumped L-match with a second-harmonic trap presents about 72 ohm to the stage, and a current mirror from a 0.5 mA reference biases both common-source gates, which the enable input grounds.
 With en low, pa_bias also grounds cas_off, so Rpd pulls the cascode gate to 2/3 vdd and no device of the stack holds more than 1.5 V while the amplifier is off.
+A second mode, the sliding bias, goes beyond the specification. With the slide pin high, pa_slide steers part of the power stage's reference to ground at small drive, and a detector on g_drv hands it back as the drive rises, so the amplifier draws about 20 mA instead of 31 mA at 5 dBm of output, for 2.9 to 4.0 dB less gain (slide bench of the whole run below).
+With slide low the bias is constant, every row of the specification is judged in that mode, and it is the default.
 
 doc/datasheet.rst is the user guide: ports, operating conditions, the electrical figures at every corner, the off state, the largest safe input, the modulated drive and the limitations.
 
 ```
 rf_in -[pa_input]- g_drv -[pa_driver]- d_drv -+- Lis || Rlis - is_mid -[Cblk]- g_ps -[pa_stage]- d_ps -[pa_outmatch]- rf_out
-        Cdc, Rmatch,        M1, M2        |   Cis, Rdamp                            M3, M4, Rb, Cb,     Lfeed, Cout,
-        bypass                  | vcas_drv Lload to vdd                              Rbleed, Rpd         Ltrap, Ctrap
-          vb_drv                |                                                  |         | cas_off
-            +------ Riso -----[pa_bias: iref, en, vdd_core]------ Riso ------------+---------+
+        Cdc, Rmatch,   |    M1, M2        |   Cis, Rdamp                            M3, M4, Rb, Cb,     Lfeed, Cout,
+        bypass         |        | vcas_drv Lload to vdd                              Rbleed, Rpd         Ltrap, Ctrap
+          vb_drv       |        |                                                  |         | cas_off
+            +-- Riso --|--[pa_bias: iref, en, vdd_core; diodes ref_drv and ref_ps]-- Riso --+---------+
+                       |                                  | ref_ps
+                       +--- Cs ---[pa_slide: detector, steering sink; slide, vdd_core]
                   pa_core = pa_driver + Cis + Rdamp + Cblk + pa_stage; the coils and Rlis stay outside it
 ```
 
