@@ -36,7 +36,7 @@ sim: gds
 crossings:
 	$(PYTHON) benches/crossings.py
 
-# Drive the fitted model with pi/4-DQPSK, outside CI, and record runs/edr.md and its spectrum.
+# Drive both bias modes' fitted models with pi/4-DQPSK, outside CI, and record runs/edr.md and its spectrum.
 edr: gds install-plot
 	$(PYTHON) benches/edr.py
 	$(PYTHON) doc/plots.py edr

@@ -114,6 +114,7 @@ except (raw.RawError, pa.BiasError) as error:
 pin = np.array([r["pin_dbm"] for r in swept])
 pout = np.array([r["pout_dbm"] for r in swept])
 phase = np.array([r["phase_deg"] for r in swept])
+idd = np.array([r["idd_ma"] for r in swept])
 gain_ss = pout[0] - pin[0]
 
 # fit the model
@@ -159,7 +160,8 @@ record = {
     "transistor_gain_db": gain_ss,
     "p1db_error_db": model_p1db - transistor_p1db,
     "fit_error_db": power_error, "fit_error_deg": phase_error,
-    "sweep": {"pin_dbm": pin.tolist(), "pout_dbm": pout.tolist(), "phase_deg": phase.tolist()},
+    "sweep": {"pin_dbm": pin.tolist(), "pout_dbm": pout.tolist(), "phase_deg": phase.tolist(),
+              "idd_ma": idd.tolist()},
     "bracket": {"pin_dbm": [b[0] for b in bracket], "pout_dbm": [b[1] for b in bracket]},
 }
 (directory / "model.json").write_text(json.dumps(record, indent=1) + "\n")

@@ -22,18 +22,23 @@ from PIL import Image, PngImagePlugin
 from moiety import compression, pa, raw
 
 ROOT = Path(__file__).resolve().parents[1]
+CONFIG = ROOT / "signoff" / "pa.toml"
 LIMITS = ROOT / "signoff" / "pa.limits.toml"
 RUN = ROOT / "build" / "signoff" / "pa"
 SPECTRUM = ROOT / "build" / "edr" / "spectrum.json"
 GDS = ROOT / "build" / "gds" / "pa_core.gds"
 OUT = ROOT / "doc"
 
-PLOTS = ("sweep", "sparam", "edr", "layout")
+PLOTS = ("sweep", "sparam", "edr", "layout", "slide_modes")
 FILES = {"sweep": "pa_sweep.png", "sparam": "pa_sparam.png", "edr": "edr_spectrum.png",
-         "layout": "pa_core_layout.png"}
+         "layout": "pa_core_layout.png", "slide_modes": "slide_modes.png"}
 GENERATOR = "make plots (doc/plots.py)"
 MAKERS = {"sweep": "a whole signoff run of signoff/pa.toml", "sparam": "a whole signoff run of signoff/pa.toml",
-          "edr": "make edr", "layout": "make gds"}
+          "edr": "make edr", "layout": "make gds", "slide_modes": "a whole signoff run of signoff/pa.toml"}
+
+# ff_hot has the lowest sliding PAE at 5 dBm output
+MODE_CORNERS = ["tt", "ff_hot"]
+MODE_TARGET_DBM = 5.0
 
 BAND_HZ = (2.402e9, 2.48e9)
 LEVELS = 8
@@ -103,8 +108,9 @@ def limit(rows, name, side):
 
 # Inputs of each plot
 
-def run_files(run, bench, names):
-    corners, _ = specification()
+def run_files(run, bench, names, corners=None):
+    if corners is None:
+        corners, _ = specification()
     return [run / "spec" / bench / corner / name for corner in corners for name in names]
 
 
@@ -116,6 +122,10 @@ def inputs(plot, args):
         return [args.run / "report.json"] + run_files(args.run, "sparam", ("sparam.raw", "cells.spice"))
     if plot == "edr":
         return [args.spectrum]
+    if plot == "slide_modes":
+        return ([args.run / "report.json"]
+                + run_files(args.run, "compress", ("levels.raw", "ninth.raw", "cells.spice"), MODE_CORNERS)
+                + run_files(args.run, "slide", ("slide.json", "cells.spice"), MODE_CORNERS))
     return [args.gds]
 
 
@@ -138,19 +148,19 @@ def check_inputs(plots, args):
         fail("missing inputs, nothing drawn:\n" + "\n".join(lines))
 
 
-def run_source(run, bench):
+def run_source(run, *benches, corners=None):
     """The footer's name of the run, and whether its pa_core was extracted at every corner."""
     report = read_json(run / "report.json")
     if not report.get("name"):
         fail(f"{shown(run / 'report.json')} names no configuration")
     kinds = set()
-    for path in run_files(run, bench, ("cells.spice",)):
+    for path in [path for bench in benches for path in run_files(run, bench, ("cells.spice",), corners)]:
         heads = [line for line in reading(path).read_text().splitlines() if line.startswith("* pa_core")]
         if not heads:
             fail(f"{shown(path)} holds no pa_core netlist")
         kinds.add("extracted" if "extracted" in heads[0] else "schematic")
     if len(kinds) != 1:
-        fail(f"the {bench} corners of {shown(run)} mix extracted and schematic pa_core")
+        fail(f"the {' and '.join(benches)} corners of {shown(run)} mix extracted and schematic pa_core")
     return f"signoff run signoff/{report['name']}.toml, {kinds.pop()} core"
 
 
@@ -433,7 +443,94 @@ def draw_layout(args):
          f"{shown(args.gds)}, drawn by make gds (layout/pa_core.py)")
 
 
-DRAW = {"sweep": draw_sweep, "sparam": draw_sparam, "edr": draw_edr, "layout": draw_layout}
+# Both bias modes
+
+def project_limit(name, side):
+    """A bound of one of the project's own rows in signoff/pa.toml."""
+    with open(reading(CONFIG), "rb") as file:
+        rows = {row["name"]: row for row in tomllib.load(file).get("spec", [])}
+    return limit(rows, name, side)
+
+
+def slide_record(run, corner):
+    """The sliding sweep and the constant runs of one corner's slide.json, as output, gain and PAE."""
+    path = run / "spec" / "slide" / corner / "slide.json"
+    record = read_json(path)
+    if record.get("corner") != corner:
+        fail(f"{shown(path)} holds corner {record.get('corner')!r}, not {corner!r}")
+    curves = {}
+    for part in ("sweep", "constant"):
+        if not isinstance(record.get(part), dict):
+            fail(f"{shown(path)} has no {part}")
+        values = {}
+        for key in ("pin_dbm", "pout_dbm", "pae_pct"):
+            if key not in record[part]:
+                fail(f"{shown(path)} has no {part}.{key}")
+            values[key] = finite(record[part][key], f"{part}.{key} in {shown(path)}")
+        if len({array.shape for array in values.values()}) != 1 or values["pin_dbm"].ndim != 1:
+            fail(f"the lists of {part} in {shown(path)} differ in length")
+        curves[part] = {"pout_dbm": values["pout_dbm"], "gain_db": values["pout_dbm"] - values["pin_dbm"],
+                        "pae_pct": values["pae_pct"]}
+    print(f"plots: {corner}: {curves['sweep']['pout_dbm'].size} sliding levels, "
+          f"{curves['sweep']['gain_db'][0]:.2f} dB small-signal")
+    return curves
+
+
+def draw_slide_modes(args):
+    # Read the slide bench, then the compress bench, at each corner
+    corners, _ = specification()
+    source = run_source(args.run, "compress", "slide", corners=MODE_CORNERS)
+    curves = {}
+    for corner in MODE_CORNERS:
+        if corner not in corners:
+            fail(f"{corner} is not a corner of {shown(LIMITS)}")
+        sliding = slide_record(args.run, corner)
+        points, _ = sweep_corner(args.run, corner, *corners[corner])
+        constant = {key: points[key] for key in ("pout_dbm", "gain_db", "pae_pct")}
+        curves[corner] = {"constant": constant, "slide": sliding["sweep"], "near": sliding["constant"]}
+    target = (MODE_TARGET_DBM, project_limit("slide_pae", "min"))
+    modes_figure(curves, target, args.out / FILES["slide_modes"], source)
+
+
+def modes_figure(curves, target, path, source):
+    """Gain and PAE against output power, solid for constant bias and dashed for sliding bias."""
+    fig = figure()
+    grid = fig.add_gridspec(1, 2, left=0.07, right=0.98, top=0.87, bottom=0.26, wspace=0.2)
+    styles = {"constant": ("-", "o", "constant bias (compress)"), "slide": ("--", "s", "sliding bias (slide)")}
+
+    # Leave out each sweep's small-signal level, which lies far below the rest
+    shown_out = np.concatenate([curve[mode]["pout_dbm"][1:] for curve in curves.values() for mode in styles])
+    for index, (key, name) in enumerate((("gain_db", "Gain (dB)"), ("pae_pct", "PAE (%)"))):
+        axis = fig.add_subplot(grid[index])
+        for colour, (corner, curve) in zip(COLOURS, curves.items()):
+            for mode, (line, marker, label) in styles.items():
+                axis.plot(curve[mode]["pout_dbm"][1:], curve[mode][key][1:], linestyle=line, marker=marker,
+                          color=colour, markersize=3, linewidth=1.2, label=f"{corner}, {label}")
+            axis.plot(curve["near"]["pout_dbm"][1:], curve["near"][key][1:], "^", color=colour,
+                      markerfacecolor="white", markersize=5, zorder=5)
+        if key == "pae_pct":
+            axis.hlines(target[1], target[0] - 1, target[0] + 1, **LIMIT_STYLE)
+            axis.annotate(f"limit {target[1]:g}% at {target[0]:g} dBm", (target[0] - 1, target[1]),
+                          xytext=(0, 3), textcoords="offset points", fontsize=7, color="tab:red", ha="right",
+                          va="bottom", bbox={"facecolor": "white", "edgecolor": "none", "alpha": 0.8, "pad": 1})
+        axis.set_xlim(shown_out.min() - 0.8, shown_out.max() + 0.8)
+        axis.set_title(name, fontsize=9, loc="left")
+        axis.grid(True, linewidth=0.4, alpha=0.5)
+        axis.tick_params(labelsize=8)
+
+    # Gather one legend below the panels
+    handles, names = axis.get_legend_handles_labels()
+    handles += [plt.Line2D([], [], marker="^", linestyle="", color="0.3", markerfacecolor="white"),
+                plt.Line2D([], [], **LIMIT_STYLE)]
+    names += [f"constant bias near {target[0]:g} dBm (slide)", "slide_pae limit"]
+    fig.legend(handles, names, fontsize=7, loc="lower center", ncol=3, bbox_to_anchor=(0.5, 0.035), frameon=False)
+    fig.supxlabel("Output power (dBm)", fontsize=9, y=0.16)
+    fig.suptitle(f"Constant and sliding bias at 2.44 GHz into 50 ohm, {' and '.join(curves)}", fontsize=11)
+    save(fig, path, "PA bias modes", source)
+
+
+DRAW = {"sweep": draw_sweep, "sparam": draw_sparam, "edr": draw_edr, "layout": draw_layout,
+        "slide_modes": draw_slide_modes}
 
 
 def main(argv=None):

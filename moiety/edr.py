@@ -3,8 +3,10 @@ import json
 import numbers
 
 import numpy as np
+from scipy.optimize import brentq
 from scipy.signal import max_len_seq, upfirdn, welch
 
+from moiety import supply
 from moiety.rapp import R0, Rapp, power_dbm
 
 SYMBOL_RATE = 1e6
@@ -145,6 +147,44 @@ def run(model, input_dbm, oversampling=OVERSAMPLING):
     }
 
 
+def average_pae(model, curve, vdd, input_dbm, oversampling=OVERSAMPLING):
+    """Average PAE and supply current of the EDR drive at input_dbm, over the steady part."""
+    x = envelope(_level(input_dbm), oversampling)[steady(symbols().size, oversampling)]
+    return supply.average_pae(model, curve, vdd, x)
+
+
+def output_dbm(model, input_dbm, oversampling=OVERSAMPLING):
+    """Average output power of the EDR drive at input_dbm, over the steady part."""
+    x = envelope(_level(input_dbm), oversampling)[steady(symbols().size, oversampling)]
+    return float(power_dbm(np.sqrt(np.mean(np.abs(model(x)) ** 2))))
+
+
+SEARCH_STEPS = 60
+SEARCH_TOLERANCE_DB = 1e-3
+
+
+def input_for_output(model, target_dbm, low_dbm, high_dbm, oversampling=OVERSAMPLING):
+    """Average input (dBm) at which the EDR drive gives target_dbm of average output.
+
+    The search is bounded by low_dbm and high_dbm, which must bracket the target, and by SEARCH_STEPS.
+    """
+    target = _level(target_dbm)
+    x0 = envelope(0.0, oversampling)[steady(symbols().size, oversampling)]
+
+    def excess(level):
+        y = model(x0 * 10 ** (level / 20))
+        return float(power_dbm(np.sqrt(np.mean(np.abs(y) ** 2)))) - target
+
+    low, high = _level(low_dbm), _level(high_dbm)
+    if not excess(low) <= 0 <= excess(high):
+        raise ValueError(f"{target} dBm of average output lies outside inputs of {low} to {high} dBm")
+    level, result = brentq(excess, low, high, xtol=SEARCH_TOLERANCE_DB, maxiter=SEARCH_STEPS, full_output=True,
+                           disp=False)
+    if not result.converged:
+        raise ValueError(f"no input within {SEARCH_TOLERANCE_DB} dB gives {target} dBm in {SEARCH_STEPS} steps")
+    return float(level)
+
+
 def misses(result):
     """Names of the limits that a run() result misses; a non-finite figure misses its limit."""
     checks = [("acp_2mhz", result["acp_2mhz_dbm"] <= ACP_LIMITS_DBM[2]),
@@ -196,3 +236,40 @@ def load_model(path, corner=None):
         if abs(value - numbers[key]) > MODEL_TOLERANCE_DB:
             raise ValueError(f"{path}: {key} is {numbers[key]}, but the parameters give {value:.4f}")
     return model, record
+
+
+SLIDE_KEYS = ("pin_dbm", "pout_dbm", "phase_deg", "idd_ma", "pae_pct")
+
+
+def load_sweep(path, corner=None):
+    """The sweep of a slide bench's slide.json, as a dict of arrays one entry a level.
+
+    A missing file or key, another corner, lists of unequal length or a value that is not a finite
+    number fail the read.
+    """
+    with open(path) as handle:
+        record = json.load(handle)
+    if not isinstance(record, dict) or not isinstance(record.get("sweep"), dict):
+        raise ValueError(f"{path}: expected an object with a sweep")
+    if "corner" not in record:
+        raise ValueError(f"{path}: missing corner")
+    if corner is not None and record["corner"] != corner:
+        raise ValueError(f"{path}: holds corner {record['corner']!r}, not {corner!r}")
+    missing = [f"sweep.{key}" for key in SLIDE_KEYS if key not in record["sweep"]]
+    if missing:
+        raise ValueError(f"{path}: missing {', '.join(missing)}")
+
+    # every level must carry every figure
+    sweep = {}
+    for key in SLIDE_KEYS:
+        try:
+            values = np.asarray(record["sweep"][key], dtype=float)
+        except (TypeError, ValueError):
+            raise ValueError(f"{path}: sweep.{key} is not a list of numbers") from None
+        if values.ndim != 1 or values.size == 0 or not np.all(np.isfinite(values)):
+            raise ValueError(f"{path}: sweep.{key} is not a list of finite numbers")
+        sweep[key] = values
+    sizes = {values.size for values in sweep.values()}
+    if len(sizes) != 1:
+        raise ValueError(f"{path}: the sweep's lists differ in length ({sorted(sizes)})")
+    return sweep
