@@ -12,7 +12,9 @@ stacked devices split the drain-gate stress ("A 2.4-GHz 0.18-um CMOS
 Self-Biased Cascode Power Amplifier", Section II). An L-match with a
 second-harmonic trap presents about 72 ohm to the stage. A current mirror from
 a 0.5 mA reference biases both common-source gates, and the enable input
-grounds them.
+grounds them. A second bias mode, the sliding bias, lowers the
+power stage's bias at small drive and raises it again as the drive rises, for
+a higher PAE below full power (see "Sliding bias").
 
 .. image:: pa_sweep.png
    :alt: Output power, gain and PAE against available input power at every corner
@@ -43,14 +45,20 @@ pa_bias, the drawn core pa_core, the interstage coils and pa_outmatch.
        pull.
    * - iref
      - current input
-     - 0.5 mA into the pin, from a source on vdd. The mirror diode sits on
-       this pin at about 0.78 V.
+     - 0.5 mA into the pin, from a source on vdd. The pin sits at about
+       1.25 V (1.39 V at ss_cold), so the source needs about 0.3 V of
+       headroom from a 1.71 V rail.
+   * - slide
+     - digital input
+     - Sliding bias on the vdd_core domain. High (vdd_core) selects the
+       sliding bias, low (vss) the constant bias of every figure in
+       "Electrical characteristics".
    * - vdd
      - supply
      - 1.8 V rail of both stages and the output match.
    * - vdd_core
      - supply
-     - Logic rail of the enable inverter.
+     - Logic rail of the enable inverter and of pa_slide.
    * - vss
      - ground
      - Common ground and substrate.
@@ -102,7 +110,7 @@ at 2.44 GHz, and your coils must reach that Q. Rlis (about 1 kilohm across
 Lis) must stay with them, because K falls below 1 near 6 GHz without it when
 the coil's loss is in series.
 
-After en rises, every bias gate settles within 1% in at most 40 ns (startup
+After en rises, every bias gate settles within 1% in at most 49 ns (startup
 bench of the whole run below, extracted core). Start
 the RF drive after that.
 
@@ -131,140 +139,298 @@ ff_hot (1.89 V, 105 C, bcs), with vdd_core at 1.2, 1.08 and 1.32 V.
      - Source
    * - Output power at 3 dB compression (dBm)
      - at least 9
-     - 11.41
-     - 10.95
-     - 11.52
-     - 11.54
-     - 11.03
+     - 11.37
+     - 10.92
+     - 11.49
+     - 11.51
+     - 10.99
      - extracted
    * - Available input at 3 dB compression (dBm)
      -
-     - -6.97
-     - -4.82
-     - -7.87
-     - -7.74
-     - -5.18
+     - -7.02
+     - -4.83
+     - -7.96
+     - -7.78
+     - -5.14
      - extracted
    * - Output power at 1 dB compression (dBm)
      -
-     - 8.28
-     - 8.05
-     - 8.81
-     - 8.17
-     - 7.41
+     - 8.24
+     - 8.02
+     - 8.79
+     - 8.13
+     - 7.37
      - extracted
    * - Small-signal gain at 2.44 GHz (dB)
      - at least 16
-     - 21.40
-     - 18.80
-     - 22.42
-     - 22.28
-     - 19.21
+     - 21.41
+     - 18.77
+     - 22.48
+     - 22.30
+     - 19.13
      - extracted
    * - S11, 2.402 to 2.48 GHz, worst (dB)
      - at most -7
-     - -10.38
-     - -10.77
-     - -10.77
-     - -9.62
-     - -9.64
+     - -10.24
+     - -10.67
+     - -10.65
+     - -9.46
+     - -9.50
      - extracted
    * - S22 at 2.44 GHz (dB)
      -
-     - -7.30
-     - -6.66
-     - -6.66
-     - -8.66
-     - -8.81
+     - -7.33
+     - -6.68
+     - -6.70
+     - -8.71
+     - -8.83
      - extracted
    * - PAE at 3 dB compression (%)
      - at least 15
-     - 23.8
+     - 23.7
      - 23.2
-     - 26.8
-     - 22.9
-     - 19.8
+     - 26.6
+     - 22.8
+     - 19.9
      - extracted
    * - Supply current at 3 dB compression (mA)
      - at most 40 (tt)
-     - 32.4
+     - 32.2
+     - 30.8
      - 31.1
-     - 31.1
+     - 33.1
      - 33.2
-     - 33.6
      - extracted
    * - Peak drain-gate voltage at 3 dB compression (V)
      - at most 1.5
-     - 1.263
-     - 1.173
-     - 1.243
-     - 1.332
-     - 1.336
+     - 1.276
+     - 1.372
+     - 1.389
+     - 1.328
+     - 1.339
      - extracted
    * - AM-PM up to 1 dB compression (deg)
      - at most 10 (tt, stretch)
-     - 4.65
-     - 3.42
-     - 3.85
-     - 5.54
-     - 5.18
+     - 4.59
+     - 3.40
+     - 3.81
+     - 5.48
+     - 5.13
      - extracted
    * - Second harmonic at 3 dB compression (dBc)
      -
+     - -25.3
      - -25.2
-     - -25.0
-     - -24.8
+     - -24.7
      - -24.0
-     - -24.5
+     - -24.6
      - extracted
    * - Lowest Rollett K, 0.1 to 10 GHz
      - above 1
-     - 370
-     - 600
-     - 409
-     - 263
-     - 356
+     - 2395
+     - 2638
+     - 2294
+     - 2445
+     - 2725
      - extracted
    * - Enable to every bias gate within 1% (ns)
      - at most 100
-     - 33.7
-     - 39.5
-     - 39.0
-     - 28.4
-     - 28.6
+     - 39.4
+     - 48.3
+     - 44.8
+     - 33.0
+     - 35.1
      - extracted
    * - Output from a -10 dBm drive after the enable step (dBm)
      - at least 3
      - 9.73
-     - 7.85
-     - 10.48
+     - 7.82
+     - 10.50
      - 10.32
-     - 8.00
+     - 7.94
      - extracted
    * - Model output power at 1 dB compression (dBm)
      -
-     - 8.28
-     - 8.02
-     - 8.79
-     - 8.21
-     - 7.44
+     - 8.25
+     - 7.98
+     - 8.80
+     - 8.25
+     - 7.51
      - model
    * - Model minus transistors at 1 dB compression (dB)
      - within 0.5
-     - +0.005
-     - -0.029
-     - -0.028
-     - +0.045
-     - +0.028
+     - +0.009
+     - -0.036
+     - +0.008
+     - +0.121
+     - +0.142
      - model, extracted
 
 The output power at 1 dB compression is the transistors' own, interpolated
 between the model bench's two runs 0.3 dB apart that bracket it. Over 20
 mismatch samples at tt (fixed seeds), the lowest small-signal gain is
-21.11 dB. PAE at tt misses the specification's stretch aim of 30%.
+21.10 dB. PAE at tt misses the specification's stretch aim of 30%.
 
 .. image:: pa_sparam.png
    :alt: S11 and S21 against frequency at every corner
+
+Sliding bias
+------------
+
+Set slide high when you transmit below full power. pa_slide then steers part
+of the power stage's reference to ground, so the amplifier starts from a bias
+floor at small drive, and a detector on g_drv hands the reference back as the
+drive rises. At 5 dBm of output the supply current falls from about 31 mA to
+about 20 mA and the PAE rises from about 5.5% to about 8.8% at tt. The gain
+is lower by a fixed step, and it stays flat within 0.4 dB up to the mode's
+own 1 dB point. Keep slide low for the highest output, for the figures of
+"Electrical characteristics" and whenever you need the full gain.
+
+The figures below come from the slide, slide_step, slide_function and
+sparam_slide benches of the same run (extracted core), which judge the
+sliding rows of ``signoff/pa.toml`` at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 9 9 9 9 9
+
+   * - Parameter
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - Small-signal gain, constant bias (dB)
+     -
+     - 21.39
+     - 18.75
+     - 22.45
+     - 22.30
+     - 19.13
+   * - Small-signal gain, sliding bias (dB)
+     -
+     - 17.88
+     - 15.90
+     - 19.34
+     - 18.30
+     - 15.43
+   * - Gain step (dB)
+     -
+     - 3.51
+     - 2.85
+     - 3.11
+     - 4.00
+     - 3.70
+   * - PAE at 5 dBm output, constant bias (%)
+     -
+     - 5.56
+     - 6.08
+     - 6.12
+     - 5.14
+     - 5.03
+   * - PAE at 5 dBm output, sliding bias (%)
+     - at least 8
+     - 8.79
+     - 9.29
+     - 9.40
+     - 8.35
+     - 8.11
+   * - Supply current at 5 dBm output, constant bias (mA)
+     -
+     - 31.5
+     - 30.2
+     - 30.2
+     - 32.5
+     - 33.0
+   * - Supply current at 5 dBm output, sliding bias (mA)
+     -
+     - 19.7
+     - 19.5
+     - 19.5
+     - 19.8
+     - 20.1
+   * - Gain above its small-signal value, up to its own 1 dB point (dB)
+     - at most 0.5
+     - 0.24
+     - 0.06
+     - 0.35
+     - 0.40
+     - 0.07
+   * - Output at its own 1 dB compression (dBm)
+     - at least 10
+     - 11.46
+     - 10.20
+     - 11.68
+     - 12.08
+     - 10.53
+   * - Peak drain-gate voltage up to its own 1 dB input (V)
+     - at most 1.5
+     - 1.260
+     - 1.333
+     - 1.375
+     - 1.390
+     - 1.481
+   * - Output at its own 3 dB compression (dBm)
+     -
+     - 12.55
+     - 11.91
+     - 12.61
+     - 12.79
+     - 12.14
+   * - Peak drain-gate voltage at its own 3 dB point (V)
+     -
+     - 1.40
+     - 1.37
+     - 1.40
+     - 1.55
+     - 1.69
+   * - Bias settling after a 10 dB input step (ns)
+     - at most 100
+     - 11.9
+     - 14.4
+     - 16.9
+     - 10.3
+     - 8.9
+   * - Peak drain-gate voltage while slide toggles or en falls (V)
+     - at most 1.5
+     - 1.276
+     - 1.373
+     - 1.389
+     - 1.355
+     - 1.476
+   * - S11, 2.402 to 2.48 GHz, worst (dB)
+     - at most -7
+     - -10.23
+     - -10.66
+     - -10.65
+     - -9.45
+     - -9.49
+   * - Sink current at small drive (uA)
+     -
+     - 169
+     - 163
+     - 160
+     - 177
+     - 177
+
+The power stage's gate falls by 110 to 130 mV at the floor and the driver's
+by 15 to 23 mV. The detector never raises either gate above its constant
+level: the highest sliding bias over every run is 0.998 of the constant
+level or lower. Full drive therefore gives the constant bias, and both modes
+share the figures above full bias, such as the overdrive behaviour.
+
+You can toggle slide while the amplifier transmits. The bias follows a 10 dB
+step of the drive within 17 ns, far inside a 1 us symbol, so the static
+models of both modes hold for modulated drive (runs/edr.md). The sliding
+mode's own 3 dB point lies past the safe input at the fast corners, so with
+slide high keep the available input at or below -3.6 dBm, where M3 reaches
+1.5 V drain-gate at ff_hot (slide bench, extracted core). With slide low the
+block draws under 0.04 uA, and with slide high its replica draws about 5 uA
+from vdd_core, also while en is low, so set slide low with en to save it.
+
+.. image:: slide_modes.png
+   :alt: Gain and PAE against output power in both modes at tt and ff_hot
 
 Off state
 ---------
@@ -288,11 +454,11 @@ the same run (extracted core).
      - ff_hot
    * - Largest of g_drv and g_ps (mV)
      - at most 50
-     - 8.5
-     - 13.5
-     - 10.1
-     - 6.6
-     - 9.5
+     - 4.3
+     - 7.6
+     - 5.5
+     - 3.0
+     - 4.9
    * - Largest device voltage (V)
      - at most 1.5
      - 1.29
@@ -369,16 +535,16 @@ stated limitation. The peaks come from the compress bench of the same run
      - 1.75
      - 1.81
    * - M4 peak drain-source (V)
-     - 1.78
-     - 1.69
+     - 1.77
+     - 1.68
      - 1.83
-     - 1.86
-     - 1.71
+     - 1.85
+     - 1.70
    * - Largest excess over 1.5 V (V)
-     - 0.28
-     - 0.19
+     - 0.27
+     - 0.18
      - 0.33
-     - 0.36
+     - 0.35
      - 0.31
 
 Modulated drive
@@ -424,6 +590,16 @@ One dB more input misses the 3 MHz limit at both corners, while DEVM stays
 under 10%. Because that limit is an absolute power, the 3 MHz adjacent
 channel sets how hard you can drive the amplifier with EDR packets.
 
+With slide high the same drive meets every limit up to -4 dBm of average
+input at tt (11.72 dBm out, 8.1% RMS DEVM) and -1 dBm at ss_hot and ff_hot,
+and the average PAE at the highest passing level is 29.0% against 22.0% with
+constant bias (tt, model). At 5 dBm of average output it is 8.8% against
+5.5%. The sliding mode's model misses the phase of its sweep by 2.56 deg at
+tt and 2.05 deg at ff_hot, more than the 2 deg that moiety/rapp.py accepts,
+because the phase turns back by about 3 deg past its own 3 dB point, so
+those figures come from a refused fit and ``make edr`` reports the refusal
+(runs/edr.md).
+
 .. image:: edr_spectrum.png
    :alt: EDR output spectrum at tt with the adjacent-channel limits
 
@@ -441,7 +617,7 @@ the input amplitude A (the incident wave's peak voltage in 50 ohm) are
 The model bench of ``signoff/pa.toml`` fits it at each corner to its own
 eight-level sweep of the whole PA and refuses a fit that misses any level by
 more than 0.25 dB or 2 deg. The fitted parameters of the same run are below
-(model, fitted to the extracted core).
+(model, fitted to the extracted core, constant bias).
 
 .. list-table::
    :header-rows: 1
@@ -454,47 +630,47 @@ more than 0.25 dB or 2 deg. The fitted parameters of the same run are below
      - ff_cold
      - ff_hot
    * - Gain 20 log10(g) (dB)
-     - 21.40
-     - 18.80
-     - 22.42
-     - 22.29
-     - 19.22
+     - 21.43
+     - 18.77
+     - 22.50
+     - 22.34
+     - 19.15
    * - Saturated output v_sat (dBm)
-     - 13.48
+     - 13.44
      - 12.87
-     - 13.22
-     - 13.79
-     - 13.62
+     - 13.17
+     - 13.68
+     - 13.47
    * - Smoothness p
-     - 1.193
-     - 1.245
-     - 1.316
-     - 1.141
-     - 1.070
+     - 1.194
+     - 1.239
+     - 1.325
+     - 1.161
+     - 1.095
    * - alpha (rad/V^2)
-     - -34.6
-     - -12.4
-     - -31.1
-     - -52.3
-     - -27.4
+     - -32.5
+     - -12.8
+     - -26.9
+     - -44.8
+     - -22.5
    * - beta (1/V^2)
-     - 222
-     - 95
-     - 237
-     - 272
-     - 155
+     - 214
+     - 104
+     - 198
+     - 227
+     - 127
    * - Largest power error over the sweep (dB)
-     - 0.053
-     - 0.044
-     - 0.062
-     - 0.045
-     - 0.033
+     - 0.070
+     - 0.043
+     - 0.047
+     - 0.081
+     - 0.058
    * - Largest phase error over the sweep (deg)
-     - 1.37
-     - 0.88
-     - 1.32
-     - 1.46
-     - 1.09
+     - 1.34
+     - 0.90
+     - 1.26
+     - 1.54
+     - 1.19
 
 Layout
 ------
@@ -513,15 +689,18 @@ Limitations
 -----------
 
 - M3 and M4 exceed the kit's 1.5 V drain-source rating at 3 dB compression
-  by up to 0.36 V (M4, ff_cold).
+  by up to 0.35 V (M4, ff_cold).
 - The coils are lumped models of Q = 10 at 2.44 GHz, outside the drawn core.
   With their loss in series the lowest K is 29 (runs/crossings.md).
 - The second-harmonic trap gives only -24 to -25 dBc, because the 5 nH coil
   has a Q near 6 at 4.88 GHz.
 - The model has no memory, and its AM-PM curve is monotonic, while the
-  amplifier's phase turns back by about 1.5 deg past 2 dB of compression.
+  amplifier's phase turns back by about 1.5 deg past 2 dB of compression
+  with constant bias and about 3 deg past the own 3 dB point with slide
+  high.
 - pa_top contains no pads or ESD devices.
-- At three corner crossings outside CI (ff with wcs passives, hot and cold,
-  and ff at 105 C and 1.71 V) the compression sweep leaves less than one
-  1.5 dB step below the 1 dB point. Both points stay bracketed there and
-  every row of the specification is met (runs/crossings.md).
+- With slide high the PAE at 5 dBm (8.11% at ff_hot), the drain-gate peak at
+  the own 1 dB point (1.481 V at ff_hot) and the own 1 dB output (10.20 dBm
+  at ss_hot) meet their rows with little margin.
+- The iref pin sits at up to 1.39 V (ss_cold), because the reference is split
+  through two 1.9 kilohm arms for the sliding bias.
