@@ -88,10 +88,11 @@ the extracted core unless another run is named.
      - high
      - The planted fault reference_fingers (each reference diode with two
        fingers) names spec:gain, on the short sparam bench.
-     - sparam with the fault: 13.79 dB at ff_hot and under 16 dB at three
-       of the five corners, row missed, caught by ``signoff run``. The
-       model bench, run once at tt with ``signoff sim`` in a copy with the
-       patch applied, moved with the transistors: fitted gain 15.85 dB
+     - sparam with the fault: 13.82 dB at ff_hot and under 16 dB at two
+       of the five corners, row missed, caught by ``signoff run``. Before
+       the reference was split, the model bench, run once at tt with
+       ``signoff sim`` in a copy with the single diode's patch applied,
+       moved with the transistors: fitted gain 15.85 dB
        (21.40 dB clean), saturation 13.34 dBm (13.48 dBm clean), and its
        row still read 0.151 dB (0.005 dB clean), so the model row alone
        would have passed the fault.
@@ -167,9 +168,8 @@ the extracted core unless another run is named.
        their first level, through one shared control file, and find their
        crossings through another. The row sweep_inside holds both points at
        least one 1.5 dB step inside the sweep.
-     - compress at every corner: 1.84 dB at tt, 1.61 dB worst (ff_hot). At
-       three crossing cases of ``make crossings`` it is 1.17 to 1.43 dB,
-       listed in signoff/pending.
+     - compress at every corner: 2.11 dB at tt, 2.09 dB worst (ss_hot),
+       since the placement of G1.
    * - G1
      - The sweep's placement was a fit to one mode's curves (11.77 dBm plus
        0.21 dB per dB of gain), which left less than a step of room at three
