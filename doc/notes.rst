@@ -266,3 +266,14 @@ gate is grounded while the amplifier is enabled, holds that as drain-gate
 voltage, and at ss_cold it is now the worst device of the compress bench at
 1.389 V, under the 1.5 V limit. The reference source must hold 0.5 mA with
 its output at 1.4 V, so from a 1.71 V rail it needs 0.3 V of headroom.
+
+Relief lost at a fast crossing
+------------------------------
+
+After the reference was split, the stress bench's relief at the crossing of
+ff transistors with wcs passives, hot, fell from 0.160 to 0.111 V, under the
+project's 0.15 V row, because the self-biased stage's M3 peaks 36 mV higher
+there (``make crossings``, schematic stages). A 2 pF capacitor from ref_ps to
+vss, tried in a copy to stop RF at the power stage's diode from shifting its
+bias, gave 0.104 V, so that is not the cause. The row is met at the five CI
+corners (0.229 V worst, ss_hot), and the case is open in signoff/pending.

@@ -117,7 +117,9 @@ The stress bench drives pa_stage and pa_stage_conv (both schematic, with the sam
 | conventional at its own 3 dB point: M3 / M4 (V) | 0.80 / 1.50 | 0.81 / 1.42 | 0.79 / 1.46 | 0.84 / 1.58 | 1.01 / 1.55 |
 | conventional at the same output: M3 / M4 (V) | 0.86 / 1.59 | 0.84 / 1.45 | 0.85 / 1.50 | 0.91 / 1.74 | 1.08 / 1.70 |
 
-CROSSINGS_PARAGRAPH
+`make crossings` (runs/crossings.md) ran every constant-mode bench once at ss transistors with bcs passives and ff with wcs passives (each hot and cold) and at ff, 105 C, 1.71 V, pa_slide's shortest bench (sparam_slide) at the same cases, and sparam at the five corners with a coil whose loss is in series, all on the extracted core.
+Of 100 rows, 99 were met. The sweep leaves 2.09 dB or more beyond both compression points at every case, and K is 53 or more (ss_cold) with the series-loss coil.
+The stress relief at ff_wcs_hot fell to 0.111 V against its 0.15 V row (0.162 V before the reference was split), which signoff/pending lists.
 
 The model bench fits a Rapp AM-AM and two-parameter AM-PM model (moiety/rapp.py) to its own eight-level sweep at each corner and finds the transistors' own 1 dB point from two runs 0.3 dB apart that bracket it.
 Its error stays within 0.15 dB at every corner.
