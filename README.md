@@ -177,6 +177,9 @@ The slide benches start their runs from the en-high operating point instead, kee
 ## CI
 
 CI runs `.ci/run`, which installs the Python packages and calls `make test`.
-One compression level on the extracted core takes about 32 s at ss_hot (compress, nine transients in 289 s, run alone), against about 4 s on the schematic.
-`.ci/run` took 691 s of wall time in a fresh clone on an 8-core machine, with the five corners of each bench run in parallel. Of that, the spec check of `signoff run signoff/pa.toml` took 614 s, its longest bench being the model bench (ten extracted transients, 384 s at tt run alone), and `signoff run signoff/pa_core.toml` under a minute.
-Both `signoff run signoff/pa.toml` and `signoff run signoff/pa_core.toml` end in SIGNOFF PASS.
+`.ci/run` took 1392 s (23.2 minutes) of wall time in a fresh clone of commit 23f4a51 on an 8-core machine, with an empty HOME and nothing else running, and ended with exit code 0.
+Of that, the spec check of `signoff run signoff/pa.toml` took 1215 s, its faults 105 s, and `signoff run signoff/pa_core.toml` about a minute.
+signoff ran up to eight bench corners at once, starting the benches in the order in which the rows first name them, so the rows of slide_step and slide come first in signoff/pa.toml.
+The longest single runs were the model bench (eleven extracted transients, 430 to 500 s a corner), compress (ten, 420 to 470 s), slide (nineteen op-started transients, 380 to 440 s) and slide_step (330 to 390 s).
+An earlier fresh-clone run with the slide rows listed last took 1535 s.
+Both `signoff run signoff/pa.toml` and `signoff run signoff/pa_core.toml` end in SIGNOFF PASS, and the figures of that run's values.csv equal those of the whole run that the tables above name.
