@@ -180,6 +180,6 @@ CI runs `.ci/run`, which installs the Python packages and calls `make test`.
 `.ci/run` took 1392 s (23.2 minutes) of wall time in a fresh clone of commit 23f4a51 on an 8-core machine, with an empty HOME and nothing else running, and ended with exit code 0.
 Of that, the spec check of `signoff run signoff/pa.toml` took 1215 s, its faults 105 s, and `signoff run signoff/pa_core.toml` about a minute.
 signoff ran up to eight bench corners at once, starting the benches in the order in which the rows first name them, so the rows of slide_step and slide come first in signoff/pa.toml.
-The longest single runs were the model bench (eleven extracted transients, 430 to 500 s a corner), compress (ten, 420 to 470 s), slide (nineteen op-started transients, 380 to 440 s) and slide_step (330 to 390 s).
+The longest single runs were the model bench (eleven extracted transients, 417 to 469 s a corner), compress (ten, 384 to 437 s), slide (nineteen op-started transients, 362 to 414 s) and slide_step (337 to 370 s).
 An earlier fresh-clone run with the slide rows listed last took 1535 s.
 Both `signoff run signoff/pa.toml` and `signoff run signoff/pa_core.toml` end in SIGNOFF PASS, and the figures of that run's values.csv equal those of the whole run that the tables above name.
