@@ -4,6 +4,7 @@ import numbers
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
+from moiety.compression import _levels
 from moiety.rapp import R0, Rapp, amplitude
 
 
@@ -20,16 +21,10 @@ class SupplyCurve:
     """
 
     def __init__(self, pin_dbm, idd_ma):
-        pin = np.asarray(pin_dbm, dtype=float)
-        idd = np.asarray(idd_ma, dtype=float)
-        if pin.ndim != 1 or pin.shape != idd.shape:
-            raise SupplyError(f"input levels and currents differ in shape: {pin.shape} and {idd.shape}")
-        if pin.size < 2:
-            raise SupplyError(f"need at least two levels, got {pin.size}")
-        if not (np.all(np.isfinite(pin)) and np.all(np.isfinite(idd))):
-            raise SupplyError("levels and currents must be finite numbers")
-        if not np.all(np.diff(pin) > 0):
-            raise SupplyError("input levels must be strictly ascending")
+        try:
+            pin, idd = _levels(pin_dbm, idd_ma)
+        except ValueError as error:
+            raise SupplyError(str(error)) from None
         if not np.all(idd > 0):
             raise SupplyError("supply currents must be positive")
         self.pin_dbm = pin
