@@ -18,10 +18,12 @@ vdd, vdd_core = pa.corner_supplies()
 # measure every level
 results = []
 for number, record in enumerate(sweep):
-    pa.check_bias(record, levels, f"compress level {number}")
+    means = pa.check_bias(record, levels, f"compress level {number}")
     result = pa.level(record, vdd, vdd_core)
+    result["means"] = means
     print(f"compress: level {number}: in {result['pin_dbm']:.2f} dBm, out {result['pout_dbm']:.3f} dBm, "
-          f"gain {result['pout_dbm'] - result['pin_dbm']:.3f} dB, idd {result['idd_ma']:.2f} mA")
+          f"gain {result['pout_dbm'] - result['pin_dbm']:.3f} dB, idd {result['idd_ma']:.2f} mA, "
+          f"iref RF {result['ripple_mv']['iref']:.2f} mV")
     results.append(result)
 pin = np.array([r["pin_dbm"] for r in results])
 pout = np.array([r["pout_dbm"] for r in results])
@@ -44,6 +46,7 @@ if abs(ninth["pin_dbm"] - pin3) > NINTH_TOLERANCE_DB:
                      f"not at the 3 dB input {pin3:.3f} dBm")
 worst_device, vdg_peak = devices.worst(ninth["peaks"], "vdg")
 top = results[-1]
+iref_rf = max(r["ripple_mv"]["iref"] for r in results + [ninth])
 _, vdg_top = devices.worst(top["peaks"], "vdg")
 print(f"compress: ninth run at {ninth['pin_dbm']:.3f} dBm, worst drain-gate on {worst_device}")
 
@@ -68,3 +71,8 @@ print(f"vdg_top_level_v = {vdg_top:.4f}")
 print(f"inside_1db_db = {inside_1db:.3f}")
 print(f"inside_3db_db = {inside_3db:.3f}")
 print(f"inside_db = {min(inside_1db, inside_3db):.3f}")
+print(f"iref_rf_mv = {iref_rf:.3f}")
+for name, value in top["ripple_mv"].items():
+    print(f"top_{name}_rf_mv = {value:.3f}")
+for gate, mean in top["means"].items():
+    print(f"top_{gate}_shift_pct = {100 * (mean - levels[gate]) / levels[gate]:.3f}")

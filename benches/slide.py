@@ -26,7 +26,8 @@ def measure(record, reference, label, offset_check):
     _, result["vdg_v"] = devices.worst(result["peaks"], "vdg")
     print(f"{label}: in {result['pin_dbm']:.2f} dBm, out {result['pout_dbm']:.3f} dBm, "
           f"gain {result['gain_db']:.3f} dB, idd {result['idd_ma']:.2f} mA, PAE {result['pae_pct']:.2f}%, "
-          f"g_ps {means['g_ps']:.4f} V, worst drain-gate {result['vdg_v']:.4f} V")
+          f"g_ps {means['g_ps']:.4f} V, worst drain-gate {result['vdg_v']:.4f} V, "
+          f"iref RF {result['ripple_mv']['iref']:.2f} mV")
     return result
 
 
@@ -69,6 +70,7 @@ expansion = slide.expansion_db(pin, gain, pin1)
 vdg_worst = np.array([r["vdg_v"] for r in sweep])
 vdg_p1db = slide.upto(pin, vdg_worst, pin1)
 vdg_p3db = float(np.interp(pin3, pin, vdg_worst))
+iref_rf = slide.upto(pin, [r["ripple_mv"]["iref"] for r in sweep], pin1)
 
 # the clamp over every sliding run, against the slide-low levels
 runs = sweep + bracket
@@ -107,6 +109,11 @@ print(f"vdg_p1db_slide_v = {vdg_p1db:.4f}")
 print(f"p3db_slide_dbm = {pout3:.3f}")
 print(f"pin_p3db_slide_dbm = {pin3:.3f}")
 print(f"vdg_p3db_slide_v = {vdg_p3db:.4f}")
+print(f"iref_rf_mv = {iref_rf:.3f}")
+for name, value in sweep[-1]["ripple_mv"].items():
+    print(f"top_{name}_rf_mv = {value:.3f}")
+for gate, mean in sweep[-1]["means"].items():
+    print(f"top_{gate}_shift_pct = {100 * (mean - high[gate]) / high[gate]:.3f}")
 print(f"clamp_pct = {clamp:.3f}")
 print(f"bias_ratio = {1 + clamp / 100:.5f}")
 for mode, figures in modes.items():

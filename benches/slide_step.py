@@ -180,6 +180,8 @@ def main():
     print(f"slide_step: slide-mode enable run: en falls at {1e9 * en_fall_slide:.1f} ns, "
           f"end at {1e9 * fall_end:.1f} ns")
     check_drift(fall, en_fall_slide, "before en falls with slide high")
+    full_drive = pa.check_bias(Before(fall, en_fall_slide), levels, "slide_step slide high at the upper drive",
+                               offset_check=False)
     en_fall_slide_vdg = worst_between(fall, en_fall_slide, fall_end, "en falls, slide high")
 
     # report
@@ -197,6 +199,8 @@ def main():
     print(f"toggle_down_vdg_v = {toggle_down_vdg:.4f}")
     print(f"en_fall_constant_vdg_v = {en_fall_constant_vdg:.4f}")
     print(f"en_fall_slide_vdg_v = {en_fall_slide_vdg:.4f}")
+    for gate in ("g_drv", "g_ps"):
+        print(f"full_drive_{gate}_ratio = {full_drive[gate] / levels[gate]:.4f}")
     print(f"mode_vdg_v = {max(toggle_up_vdg, toggle_down_vdg, en_fall_constant_vdg, en_fall_slide_vdg):.4f}")
 
 

@@ -16,6 +16,13 @@ XRiso_drv ref_drv vb_drv vss rppd w=8u l=2.8u b=0
 * About 2 kilohm: isolates the RF node g_ps from the mirror
 XRiso_ps ref_ps g_ps vss rppd w=1u l=7.4u b=0
 
+* RF filters
+* 2 pF: 33 ohm at 2.44 GHz against Riso_ps, so ref_ps keeps under 2% of g_ps's swing and the diode and sink
+* rectify none of it
+XCps ref_ps vss cap_cmim w=36.5u l=36.5u
+* 2 pF at the pin: each split arm meets 33 ohm, so neither stage's residue reaches iref or the other diode
+XCref iref vss cap_cmim w=36.5u l=36.5u
+
 * 2 um: pulls enb up through the pulldown gates in well under 1 ns
 XMinv_p enb en vdd_core vdd_core sg13_lv_pmos w=2u l=0.13u ng=1
 * 1 um: releases the pulldowns within 100 ps of the en edge

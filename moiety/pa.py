@@ -45,6 +45,14 @@ DEVICES = {
     "mrep_off": ("xdut.xslide.rep", "xdut.xslide.slideb", "0"),
 }
 
+# reference nets whose RF the benches print; iref is the pin on the SoC's reference line
+REFERENCE_NETS = {
+    "iref": "iref",
+    "ref_ps": "xdut.ref_ps",
+    "ref_drv": "xdut.xbias.ref_drv",
+    "sink_g": "xdut.xslide.sink_g",
+}
+
 # adjacent sweep levels that bracket a compression point lie at most 1.5 dB apart
 LEVEL_STEP_DB = 1.51
 
@@ -94,6 +102,12 @@ def check_bias(record, levels, label, offset_check=True):
     return means
 
 
+def ripple_mv(t, v, cycles=CYCLES):
+    """Peak-to-peak of a node over the last cycles at F0, in mV."""
+    _, v_w = spectrum.window(t, v, F0, cycles)
+    return 1e3 * float(np.max(v_w) - np.min(v_w))
+
+
 def level(record, vdd, vdd_core):
     """Powers, PAE, supply current and device peaks of one RF run, over its last cycles."""
     t = record.time
@@ -120,6 +134,7 @@ def level(record, vdd, vdd_core):
         "v1_d_ps": abs(spectrum.tone(t, node(record, "xdut.d_ps"), F0, CYCLES)),
         "v1_g_cas": abs(spectrum.tone(t, node(record, "xdut.xcore.g_cas"), F0, CYCLES)),
         "peaks": devices.peaks(waves),
+        "ripple_mv": {name: ripple_mv(t, node(record, net)) for name, net in REFERENCE_NETS.items()},
     }
 
 
