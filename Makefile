@@ -34,16 +34,16 @@ sim: gds
 
 # Run each bench once at the corner crossings, outside CI, and record them in runs/crossings.md.
 crossings:
-	$(PYTHON) benches/crossings.py
+	$(PYTHON) records/crossings.py
 
 # Drive both bias modes' fitted models with pi/4-DQPSK, outside CI, and record runs/edr.md and its spectrum.
 edr: gds install-plot
-	$(PYTHON) benches/edr.py
+	$(PYTHON) records/edr.py
 	$(PYTHON) doc/plots.py edr
 
 # Overdrive the PA past its 3 dB point, outside CI, and record runs/overdrive.md.
 overdrive: gds
-	$(PYTHON) benches/overdrive_record.py
+	$(PYTHON) records/overdrive_record.py
 
 # Draw the datasheet's plots from the last whole run, the EDR record and the layout.
 plots: gds install-plot
@@ -51,7 +51,7 @@ plots: gds install-plot
 
 # Run sparam at each corner and gather the whole PA's Touchstone files into build/views.
 views: gds
-	$(PYTHON) benches/views.py
+	$(PYTHON) records/views.py
 
 # Draw pa_core with the kit's PCells into build/gds.
 gds:

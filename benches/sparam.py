@@ -6,7 +6,6 @@ import numpy as np
 import skrf
 
 from moiety import pa, raw
-from views import touchstone_name
 
 # read the sweep
 directory = pa.run_dir()
@@ -23,7 +22,7 @@ network = skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="hz"), s=
 corner = os.environ.get("SIGNOFF_CORNER")
 if not corner:
     raise SystemExit("sparam: SIGNOFF_CORNER is not set, so the Touchstone file cannot be named")
-touchstone = directory / touchstone_name(corner, os.environ.get("SIGNOFF_SEED", ""))
+touchstone = directory / pa.touchstone_name(corner, os.environ.get("SIGNOFF_SEED", ""))
 network.write_touchstone(touchstone.stem, dir=directory, form="ri")
 print(f"sparam: wrote {touchstone}")
 

@@ -60,6 +60,11 @@ def run_dir():
     return Path(os.environ.get("SIGNOFF_DIR", "."))
 
 
+def touchstone_name(corner, seed=""):
+    """File name of one sparam run's Touchstone; a mismatch sample carries its seed."""
+    return f"pa_{corner}_seed_{seed}.s2p" if seed else f"pa_{corner}.s2p"
+
+
 def node(record, name, length=None):
     """A node voltage; ground and fixed supplies come back as constant arrays."""
     if name == "0":

@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 
 @pytest.fixture(scope="module")
 def views():
-    spec = importlib.util.spec_from_file_location("views", ROOT / "benches" / "views.py")
+    spec = importlib.util.spec_from_file_location("views", ROOT / "records" / "views.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module

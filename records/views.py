@@ -10,6 +10,8 @@ from pathlib import Path
 import numpy as np
 import skrf
 
+from moiety.pa import touchstone_name
+
 CONFIG = Path("signoff/pa.toml")
 LIMITS = Path("signoff/pa.limits.toml")
 # each bench and the prefix of its views: the constant mode, and the sliding bias mode with slide high
@@ -19,11 +21,6 @@ VIEWS = Path("build/views")
 F0 = 2.44e9
 
 S21_LINE = re.compile(r"^s21_db = ([-+\d.eE]+)$", re.MULTILINE)
-
-
-def touchstone_name(corner, seed=""):
-    """File name of one run's Touchstone; a mismatch sample carries its seed."""
-    return f"pa_{corner}_seed_{seed}.s2p" if seed else f"pa_{corner}.s2p"
 
 
 def corners(limits=LIMITS):

@@ -161,7 +161,8 @@ These targets run outside CI and rewrite their records:
 | folder | contents |
 | --- | --- |
 | cells/ | one hand-written SPICE subcircuit a block: pa_bias, pa_slide, pa_input, pa_driver, pa_stage, pa_stage_conv, pa_core, pa_outmatch, coil and pa_top |
-| benches/ | ngspice decks (sparam, compress, stress, startup, function, overdrive, slide, slide_step, slide_function, sparam_slide) and their Python post scripts, the model command bench, the sweeps' shared control files, and the crossings, overdrive, EDR and views scripts |
+| benches/ | what signoff runs: ngspice decks (sparam, compress, stress, startup, function, overdrive, slide, slide_step, slide_function, sparam_slide) and their Python post scripts, the model command bench and the sweeps' shared control files |
+| records/ | the scripts behind `make crossings`, `make overdrive`, `make edr` and `make views`, and the series-loss coil that crossings substitutes |
 | layout/ | pa_core.py, the klayout.db script that draws the core |
 | moiety/ | raw-file reader, FFT powers, PAE, device peaks, compression points, the sliding sweep's figures, settling times, the Rapp model and its fit, the supply-current curve and the EDR drive |
 | signoff/ | pa.toml and pa_core.toml, the locked limits they include, and the pending list |
