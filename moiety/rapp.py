@@ -8,6 +8,7 @@ R0 = 50.0
 
 # The fit must follow every swept level to these, or it is refused. The two-parameter AM-PM curve is
 # monotonic, while the whole PA's phase turns back by about 1.5 deg past its 1 dB point, so phase gets 2 deg.
+# The sliding bias turns back by about 3 deg, which only the turn-back term follows.
 TOLERANCE_DB = 0.25
 TOLERANCE_DEG = 2.0
 
@@ -30,9 +31,12 @@ class Rapp:
     """Output amplitude and phase shift of a memoryless amplifier against input amplitude A.
 
     A_out = g A / (1 + (g A / v_sat)^(2p))^(1/(2p))
-    phi   = alpha A^2 / (1 + beta A^2)
+    phi   = alpha A^2 / (1 + beta A^2 + gamma A^4)
 
-    A is the incident wave's peak voltage in 50 ohm, so 20 log10(g) is the transducer gain.
+    A is the incident wave's peak voltage in 50 ohm, so 20 log10(g) is the transducer gain. With
+    gamma = 0 the phase is the specification's two-parameter curve. A positive gamma lets the phase
+    turn back at A^2 = 1 / sqrt(gamma) and return to zero far above it, so it stays bounded by its
+    extreme alpha / (beta + 2 sqrt(gamma)).
     """
 
     gain: float       # g, small-signal voltage gain
@@ -40,6 +44,7 @@ class Rapp:
     p: float          # smoothness
     alpha: float = 0.0  # rad/V^2
     beta: float = 0.0   # 1/V^2
+    gamma: float = 0.0  # 1/V^4, turn-back term
 
     def am_am(self, a_in):
         a = np.asarray(a_in, dtype=float)
@@ -48,7 +53,7 @@ class Rapp:
 
     def am_pm(self, a_in):
         a2 = np.asarray(a_in, dtype=float) ** 2
-        return self.alpha * a2 / (1 + self.beta * a2)
+        return self.alpha * a2 / (1 + self.beta * a2 + self.gamma * a2 ** 2)
 
     def __call__(self, envelope):
         """Complex output envelope for a complex input envelope, both as peak volts."""
@@ -126,11 +131,13 @@ def check(model, pin_dbm, pout_dbm, phase_deg=None, tolerance_db=TOLERANCE_DB, t
     return power_error, phase_error
 
 
-def fit(pin_dbm, pout_dbm, phase_deg=None, tolerance_db=TOLERANCE_DB, tolerance_deg=TOLERANCE_DEG):
+def fit(pin_dbm, pout_dbm, phase_deg=None, tolerance_db=TOLERANCE_DB, tolerance_deg=TOLERANCE_DEG,
+        turn_back=False):
     """Fit g, v_sat and p to output power, then alpha and beta to phase, and check the result.
 
     pin_dbm is the available input power, pout_dbm the output power in 50 ohm and phase_deg the
-    output phase against the input at each level.
+    output phase against the input at each level. With turn_back, gamma is fitted too, starting from
+    the two-parameter fit, and the better of the two is kept.
     """
     pin, pout, phase = _sweep(pin_dbm, pout_dbm, phase_deg)
     a = amplitude(pin)
@@ -150,20 +157,44 @@ def fit(pin_dbm, pout_dbm, phase_deg=None, tolerance_db=TOLERANCE_DB, tolerance_
     gain, v_sat, p = np.exp(am.x)
 
     # fit AM-PM in degrees with a free small-signal phase
-    alpha = beta = 0.0
+    alpha = beta = gamma = 0.0
     if phase is not None:
-        def phase_residual(q):
-            shift = np.degrees(q[1] * a ** 2 / (1 + q[2] * a ** 2))
-            return q[0] + shift - phase
+        alpha, beta, gamma = _fit_am_pm(a, phase, turn_back)
 
-        a2_top = a[-1] ** 2
-        slope = np.radians(phase[-1] - phase[0]) / a2_top
-        pm = least_squares(phase_residual, [phase[0], slope, 0.0],
-                           bounds=([-np.inf, -np.inf, 0.0], [np.inf, np.inf, 1e3 / a2_top]), max_nfev=2000)
-        if not pm.success:
-            raise FitError(f"AM-PM fit did not converge: {pm.message}")
-        alpha, beta = float(pm.x[1]), float(pm.x[2])
-
-    model = Rapp(float(gain), float(v_sat), float(p), alpha, beta)
+    model = Rapp(float(gain), float(v_sat), float(p), alpha, beta, gamma)
     check(model, pin, pout, phase, tolerance_db, tolerance_deg)
     return model
+
+
+# Starts of gamma A^4 at the top level, for the turn-back fit
+TURN_BACK_STARTS = (0.0, 1.0, 10.0, 100.0, 1000.0)
+
+
+def _fit_am_pm(a, phase, turn_back):
+    """alpha, beta and gamma of the phase curve; gamma stays 0 without turn_back."""
+    a2 = a ** 2
+    a2_top = a2[-1]
+
+    def residual(q):
+        offset, alpha, beta = q[:3]
+        gamma = q[3] if q.size > 3 else 0.0
+        return offset + np.degrees(alpha * a2 / (1 + beta * a2 + gamma * a2 ** 2)) - phase
+
+    # fit the two-parameter curve
+    slope = np.radians(phase[-1] - phase[0]) / a2_top
+    lower, upper = [-np.inf, -np.inf, 0.0], [np.inf, np.inf, 1e3 / a2_top]
+    pm = least_squares(residual, [phase[0], slope, 0.0], bounds=(lower, upper), max_nfev=2000)
+    if not pm.success:
+        raise FitError(f"AM-PM fit did not converge: {pm.message}")
+    if not turn_back:
+        return float(pm.x[1]), float(pm.x[2]), 0.0
+
+    # Refit from the two-parameter curve with several starts of gamma and keep the best, because the cost
+    # has more than one minimum (a large start can end with the wrong sign of alpha).
+    best, cost = np.append(pm.x, 0.0), np.sum(pm.fun ** 2)
+    for start in TURN_BACK_STARTS:
+        turned = least_squares(residual, np.append(pm.x, start / a2_top ** 2),
+                               bounds=(lower + [0.0], upper + [1e6 / a2_top ** 2]), max_nfev=4000)
+        if turned.success and np.sum(turned.fun ** 2) < cost:
+            best, cost = turned.x, np.sum(turned.fun ** 2)
+    return float(best[1]), float(best[2]), float(best[3])

@@ -97,3 +97,74 @@ def test_envelope_keeps_phase_and_adds_am_pm():
     y = TRUE(x)
     assert np.abs(y) == pytest.approx(TRUE.am_am(np.abs(x)))
     assert np.angle(y) == pytest.approx(np.angle(x) + TRUE.am_pm(np.abs(x)))
+
+
+# a phase that falls 11 deg and turns back 3 deg, as the sliding bias does past its own 3 dB point
+TURN = Rapp(gain=10 ** (18.0 / 20), v_sat=float(amplitude(12.8)), p=2.4, alpha=-16.0, beta=5.0, gamma=1500.0)
+SLIDE_PIN = np.concatenate([[-30.0], -21.0 + 2.0 * np.arange(7), -6.0 + np.arange(5)])
+
+
+def slide_sweep(model):
+    a = amplitude(SLIDE_PIN)
+    return SLIDE_PIN, power_dbm(model.am_am(a)), np.degrees(model.am_pm(a)) + 29.0
+
+
+def test_turn_back_extreme_matches_closed_form():
+    print("phase extreme at A^2 = 1 / sqrt(gamma)")
+    a2 = np.linspace(1e-4, 0.2, 20001)
+    shift = TURN.am_pm(np.sqrt(a2))
+    assert a2[np.argmin(shift)] == pytest.approx(1 / np.sqrt(TURN.gamma), rel=1e-3)
+    assert shift.min() == pytest.approx(TURN.alpha / (TURN.beta + 2 * np.sqrt(TURN.gamma)), rel=1e-6)
+    assert abs(TURN.am_pm(1e3)) < 1e-3
+
+
+def test_turn_back_is_recovered():
+    print("two-parameter fit of a phase that turns back")
+    with pytest.raises(FitError, match="misses the phase"):
+        fit(*slide_sweep(TURN))
+    print("turn-back fit of the same sweep")
+    model = fit(*slide_sweep(TURN), turn_back=True)
+    assert model.alpha == pytest.approx(TURN.alpha, rel=0.01)
+    assert model.beta == pytest.approx(TURN.beta, rel=0.02)
+    assert model.gamma == pytest.approx(TURN.gamma, rel=0.01)
+    assert model.p1db_dbm() == pytest.approx(TURN.p1db_dbm(), abs=0.02)
+    _, phase_error = errors(model, *slide_sweep(TURN))
+    assert phase_error < 1e-2
+
+
+def test_turn_back_is_recovered_from_a_noisy_sweep():
+    print("turn-back fit with 0.02 dB and 0.2 deg of seeded noise")
+    rng = np.random.default_rng(3)
+    pin, pout, phase = slide_sweep(TURN)
+    model = fit(pin, pout + rng.normal(0, 0.02, pin.size), phase + rng.normal(0, 0.2, pin.size), turn_back=True)
+    assert model.gamma == pytest.approx(TURN.gamma, rel=0.1)
+    assert model.alpha == pytest.approx(TURN.alpha, rel=0.1)
+
+
+def test_two_parameter_curve_is_unchanged():
+    print("turn-back fit of a monotonic two-parameter curve")
+    plain = fit(*sweep(TRUE))
+    assert plain.gamma == 0.0
+    model = fit(*sweep(TRUE), turn_back=True)
+    top = amplitude(PIN[-1]) ** 2
+    assert model.gamma * top ** 2 < 1e-3
+    assert model.alpha == pytest.approx(plain.alpha, rel=0.01)
+    assert model.beta == pytest.approx(plain.beta, rel=0.02)
+    _, phase_error = errors(model, *sweep(TRUE))
+    assert phase_error < 1e-2
+
+
+@pytest.mark.parametrize("garble", ["spike", "nan", "short", "descending"])
+def test_garbled_turn_back_sweep_is_refused(garble):
+    print(f"turn-back fit of a sweep with a {garble}")
+    pin, pout, phase = (np.array(values) for values in slide_sweep(TURN))
+    if garble == "spike":
+        phase[6] += 5.0
+    elif garble == "nan":
+        phase[9] = np.nan
+    elif garble == "short":
+        phase = phase[:-1]
+    else:
+        pin, pout, phase = pin[::-1], pout[::-1], phase[::-1]
+    with pytest.raises(FitError):
+        fit(pin, pout, phase, turn_back=True)
