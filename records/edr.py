@@ -137,24 +137,33 @@ def slide_mode(corner, schematic):
     printed = figures(log)
     mode["printed"] = printed
     try:
-        sweep = edr.load_sweep(path, corner)
-        measured = [sweep[key] for key in edr.SWEEP_KEYS]
-
-        # fit with no tolerance and check the tolerances after, so that a refused fit is still recorded
-        model = rapp.fit(*measured, tolerance_db=math.inf, tolerance_deg=math.inf)
-        curve = supply.SupplyCurve(sweep["pin_dbm"], sweep["idd_ma"])
+        fitted = fit_slide(path, corner)
     except (ValueError, TypeError) as error:
         run["failure"] = run["failure"] or str(error)
         return mode
-    mode.update(model=model, curve=curve, path=path, sweep=sweep)
-    try:
-        rapp.check(model, *measured)
-    except rapp.FitError as error:
-        mode["refused"] = str(error)
-        print(f"edr: {corner} slide: the fit is refused: {error}", flush=True)
+    mode.update(fitted, path=path)
+    if mode.get("refused"):
+        print(f"edr: {corner} slide: the fit is refused: {mode['refused']}", flush=True)
     if "p1db_slide_dbm" in printed:
         mode["reference"] = ("own P1dB interpolated (slide bench)", printed["p1db_slide_dbm"])
     return mode
+
+
+def fit_slide(path, corner):
+    """The sliding model, with the turn-back term in its AM-PM, and the supply curve of a slide.json.
+
+    The fit runs with no tolerance and the tolerances are checked after, so that a refused fit is still
+    recorded.
+    """
+    sweep = edr.load_sweep(path, corner)
+    measured = [sweep[key] for key in edr.SWEEP_KEYS]
+    model = rapp.fit(*measured, tolerance_db=math.inf, tolerance_deg=math.inf, turn_back=True)
+    fitted = {"model": model, "curve": supply.SupplyCurve(sweep["pin_dbm"], sweep["idd_ma"]), "sweep": sweep}
+    try:
+        rapp.check(model, *measured)
+    except rapp.FitError as error:
+        fitted["refused"] = str(error)
+    return fitted
 
 
 def settling(corner, schematic):
@@ -276,8 +285,10 @@ def model_lines(mode):
              f"| v_sat | {model.v_sat:.5g} V ({model.sat_dbm:.3f} dBm) |",
              f"| p | {model.p:.4g} |",
              f"| alpha | {model.alpha:.5g} rad/V^2 |",
-             f"| beta | {model.beta:.5g} 1/V^2 |",
-             f"| model P1dB | {model.p1db_dbm():.3f} dBm at {model.p1db_input_dbm():.3f} dBm in |"]
+             f"| beta | {model.beta:.5g} 1/V^2 |"]
+    if mode["mode"] == "slide":
+        lines.append(f"| gamma | {model.gamma:.5g} 1/V^4 |")
+    lines.append(f"| model P1dB | {model.p1db_dbm():.3f} dBm at {model.p1db_input_dbm():.3f} dBm in |")
     if "reference" in mode:
         name, value = mode["reference"]
         lines += [f"| {name} | {value:.3f} dBm |", f"| P1dB error | {model.p1db_dbm() - value:+.3f} dB |"]
@@ -368,9 +379,12 @@ def write_record(modes, steps, results, extra, schematic):
         "# EDR modulated drive",
         "",
         "This record is outside CI. It covers both bias modes. For the constant bias the model bench of "
-        "signoff/pa.toml fits a Rapp AM-AM and AM-PM model to the whole PA at each corner below. For the "
-        "sliding bias (slide high) moiety/rapp.py fits the same model with the same code to the slide bench's "
-        f"sweep at the same corner. The runs used the {core}. The other cells are simulated from their netlists, "
+        "signoff/pa.toml fits a Rapp AM-AM and the two-parameter AM-PM curve alpha A^2 / (1 + beta A^2) to the "
+        "whole PA at each corner below. For the sliding bias (slide high) moiety/rapp.py fits, with the same "
+        "code, the same AM-AM and the curve alpha A^2 / (1 + beta A^2 + gamma A^4) to the slide bench's sweep at "
+        "the same corner, because that phase turns back past its own 3 dB point and the two-parameter curve "
+        "cannot follow it. Both fits are refused beyond "
+        f"{rapp.TOLERANCE_DB} dB or {rapp.TOLERANCE_DEG:g} deg at any swept level. The runs used the {core}. The other cells are simulated from their netlists, "
         "which is why signoff's row lines read 'on the schematic'. Every figure below, except the settling "
         "time, comes from the model.",
         "",
