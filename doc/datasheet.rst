@@ -594,11 +594,13 @@ With slide high the same drive meets every limit up to -4 dBm of average
 input at tt (11.72 dBm out, 8.1% RMS DEVM) and -1 dBm at ss_hot and ff_hot,
 and the average PAE at the highest passing level is 29.0% against 22.0% with
 constant bias (tt, model). At 5 dBm of average output it is 8.8% against
-5.5%. The sliding mode's model misses the phase of its sweep by 2.56 deg at
-tt and 2.05 deg at ff_hot, more than the 2 deg that moiety/rapp.py accepts,
-because the phase turns back by about 3 deg past its own 3 dB point, so
-those figures come from a refused fit and ``make edr`` reports the refusal
-(runs/edr.md).
+5.5%. These sliding figures come from a two-parameter fit that moiety/rapp.py
+refused, because it missed the phase of the sweep by more than 2 deg
+(runs/edr.md). The sliding model now carries the turn-back term of the
+behavioural model below, and ``make edr`` has not been rerun with it. With
+that curve a single -4 dBm drive at tt gives -37.3 dBm at 3 MHz, against
+-40.6 dBm from the refused fit, so expect the highest passing level to fall
+when the record is remade.
 
 .. image:: edr_spectrum.png
    :alt: EDR output spectrum at tt with the adjacent-channel limits
@@ -618,6 +620,43 @@ The model bench of ``signoff/pa.toml`` fits it at each corner to its own
 eight-level sweep of the whole PA and refuses a fit that misses any level by
 more than 0.25 dB or 2 deg. The fitted parameters of the same run are below
 (model, fitted to the extracted core, constant bias).
+
+With slide high the phase falls by about 8 deg and turns back by about
+3 deg past the mode's own 3 dB point, which the monotonic curve above
+cannot follow. ``make edr`` therefore fits the sliding model, with the same
+code and the same acceptance, to the phase curve
+
+.. math::
+
+   \phi = \frac{\alpha A^2}{1 + \beta A^2 + \gamma A^4}
+
+which is the curve above when gamma is zero. For a positive gamma the phase
+turns back at A^2 = 1/sqrt(gamma) and returns toward zero far above the
+sweep, so it never exceeds alpha / (beta + 2 sqrt(gamma)). Fitted to the
+slide bench's sweep (14 levels, extracted core), the two curves miss the
+phase by these amounts:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Sliding bias, largest error over the sweep
+     - tt
+     - ff_hot
+   * - Power (dB)
+     - 0.135
+     - 0.077
+   * - Phase, two-parameter curve (deg)
+     - 2.45
+     - 2.05
+   * - Phase, with gamma (deg)
+     - 0.96
+     - 0.73
+   * - alpha (rad/V^2) / gamma (1/V^4)
+     - -10.9 / 1418
+     - -6.46 / 436
+
+In both fits beta went to zero.
 
 .. list-table::
    :header-rows: 1
@@ -694,10 +733,10 @@ Limitations
   With their loss in series the lowest K is 29 (runs/crossings.md).
 - The second-harmonic trap gives only -24 to -25 dBc, because the 5 nH coil
   has a Q near 6 at 4.88 GHz.
-- The model has no memory, and its AM-PM curve is monotonic, while the
-  amplifier's phase turns back by about 1.5 deg past 2 dB of compression
-  with constant bias and about 3 deg past the own 3 dB point with slide
-  high.
+- The model has no memory. Its constant-bias AM-PM curve is monotonic,
+  while the amplifier's phase turns back by about 1.5 deg past 2 dB of
+  compression. The sliding model follows its turn-back of about 3 deg
+  through gamma, and outside the sweep either curve is an extrapolation.
 - pa_top contains no pads or ESD devices.
 - With slide high the PAE at 5 dBm (8.11% at ff_hot), the drain-gate peak at
   the own 1 dB point (1.481 V at ff_hot) and the own 1 dB output (10.20 dBm

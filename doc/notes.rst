@@ -137,6 +137,20 @@ power fit missed by 0.053 dB at most. Phase is now accepted within 2 deg, and
 the tests still refuse an AM-PM curve of the wrong sign (model, tt, extracted
 core).
 
+Sliding phase turns back
+------------------------
+
+With slide high the phase falls by about 8 deg and turns back by about
+3 deg past the mode's own 3 dB point. The two-parameter AM-PM curve missed
+the slide bench's sweep by 2.56 deg at tt and 2.05 deg at ff_hot in the EDR
+record, so its fit was refused. The sliding model adds gamma A^4 to the
+curve's denominator, which keeps the phase bounded above the sweep and gives
+the two-parameter curve back when gamma is zero. The fit starts gamma from
+the two-parameter result at several scales, because a large start can end
+in another minimum with the wrong sign of alpha. On fresh sweeps it misses by
+0.96 deg at tt and 0.73 deg at ff_hot (slide, extracted core). The constant
+bias keeps the specification's curve.
+
 Bracket runs placed from the sweep's straight line
 --------------------------------------------------
 

@@ -126,7 +126,9 @@ Its error stays within 0.15 dB at every corner.
 `make edr` (runs/edr.md) fits the same model to the model bench's sweep and, for the sliding mode, to the slide bench's sweep, at tt, ss_hot and ff_hot on the extracted core, and drives it with pi/4-DQPSK.
 Every limit held up to -7 dBm of average input at tt (11.09 dBm out, 7.8% RMS DEVM, 22.0% average PAE) with constant bias, and up to -4 dBm with slide high (11.72 dBm out, 29.0% average PAE), where the 3 MHz adjacent-channel power binds.
 At 5 dBm of average output the average PAE is 5.5% with constant bias and 8.8% with slide high (tt, model).
-The sliding mode's fit misses the phase by 2.56 deg at tt and 2.05 deg at ff_hot, more than the 2 deg that moiety/rapp.py accepts, so `make edr` fails and those figures come from the refused model (listed in signoff/pending).
+Those sliding figures come from a two-parameter fit that moiety/rapp.py refused, because the sliding phase falls about 8 deg and turns back about 3 deg past its own 3 dB point.
+The sliding model's AM-PM curve now has a third term, alpha A^2 / (1 + beta A^2 + gamma A^4), fitted by the same code within the same 2 deg (doc/datasheet.rst, "Behavioural model").
+On fresh slide bench sweeps it misses the phase by 0.96 deg at tt and 0.73 deg at ff_hot, where the two-parameter curve missed by 2.45 and 2.05 deg, and `make edr` has not been rerun with it (signoff/pending).
 The bias settles within 17 ns after a 10 dB input step, against the 1 us symbol period.
 `make overdrive` (runs/overdrive.md, extracted core, recorded before the reference was split) found that no device reaches 1.5 V drain-gate below -3.39 dBm of available input (M3, ff_cold).
 
