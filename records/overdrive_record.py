@@ -13,7 +13,8 @@ from crossings import PRINT_LOCK, case_settings, load, report
 from moiety import pa
 
 CONFIG = Path("signoff/pa.toml")
-BENCH = "overdrive"
+BENCHES = {"constant": "overdrive", "slide": "overdrive_slide"}
+MODES = {"constant": "slide low", "slide": "slide high"}
 OUT = Path("build/overdrive")
 RECORD = Path("runs/overdrive.md")
 LEVELS = 8
@@ -48,17 +49,17 @@ def check_summary(summary):
     return problems
 
 
-def run(corner, total, done):
-    name = corner["name"]
-    out = OUT / name
-    log = OUT / f"{name}.log"
-    command = ["signoff", "sim", str(CONFIG), BENCH, "--corner", name, "--out", str(out), "-j", "1"]
+def run(corner, mode, total, done):
+    name, bench = corner["name"], BENCHES[mode]
+    out = OUT / mode / name
+    log = OUT / mode / f"{name}.log"
+    command = ["signoff", "sim", str(CONFIG), bench, "--corner", name, "--out", str(out), "-j", "1"]
 
     # start from an empty folder, so that no table of an earlier run is read
     if out.exists():
         shutil.rmtree(out)
     out.mkdir(parents=True)
-    report(f"overdrive: start {name}")
+    report(f"overdrive: start {name}, {MODES[mode]}")
     start = time.monotonic()
     try:
         result = subprocess.run(command, capture_output=True, text=True)
@@ -69,10 +70,10 @@ def run(corner, total, done):
     log.write_text(text)
 
     # read the post script's table, and decide whether the run gave it
-    record = {"corner": corner, "command": " ".join(command), "log": str(log), "seconds": seconds,
-              "summary": None, "failures": [],
+    record = {"corner": corner, "mode": mode, "command": " ".join(command), "log": str(log),
+              "seconds": seconds, "summary": None, "failures": [],
               "last_lines": [line for line in text.splitlines() if line.strip()][-LAST_LINES:]}
-    table = out / "spec" / BENCH / name / "overdrive.json"
+    table = out / "spec" / bench / name / "overdrive.json"
     if table.exists():
         try:
             record["summary"] = json.loads(table.read_text())
@@ -85,13 +86,16 @@ def run(corner, total, done):
     else:
         record["failures"] += check_summary(record["summary"])
         record["failures"] += [f"bias: {failure}" for failure in record["summary"].get("bias_failures", [])]
-    if not any(line.startswith(f"{BENCH} {name}: ") for line in text.splitlines()):
+        if record["summary"].get("mode") != mode:
+            record["failures"].append(f"the table is of mode {record['summary'].get('mode')!r}, not {mode!r}")
+    if not any(line.startswith(f"{bench} {name}: ") for line in text.splitlines()):
         record["failures"].append("signoff printed no figure line")
 
     state = "FAILED" if record["failures"] else "ok"
     with PRINT_LOCK:
         done.append(record)
-        print(f"overdrive: [{len(done)}/{total}] {name}: {state}, {safe_text(record)}, {seconds:.0f} s", flush=True)
+        print(f"overdrive: [{len(done)}/{total}] {name}, {MODES[mode]}: {state}, {safe_text(record)}, "
+              f"{seconds:.0f} s", flush=True)
     return record
 
 
@@ -124,11 +128,13 @@ def safe_cells(summary):
     return number(summary["safe_input_dbm"], 2), number(summary["pout_at_safe_dbm"], 2), summary["first_device"]
 
 
-def lowest_text(records):
+def lowest_text(records, mode):
+    records = [record for record in records if record["mode"] == mode]
+    label = f"With {MODES[mode]} the"
     failed = [record["corner"]["name"] for record in records if record["failures"]]
     if failed:
         names = failed[0] if len(failed) == 1 else ", ".join(failed[:-1]) + " and " + failed[-1]
-        return f"The lowest safe input over the corners cannot be given, because the runs at {names} failed."
+        return f"{label} lowest safe input over the corners cannot be given, because the runs at {names} failed."
     keyed = []
     for record in records:
         summary = record["summary"]
@@ -141,11 +147,12 @@ def lowest_text(records):
     value, record = min(keyed, key=lambda item: (item[0], item[1]["corner"]["name"]))
     summary, name = record["summary"], record["corner"]["name"]
     if value == -math.inf:
-        return (f"The lowest safe input over the corners lies below the lowest level, "
+        return (f"{label} lowest safe input over the corners lies below the lowest level, "
                 f"{number(summary['levels'][0]['pin_dbm'], 0)} dBm, at {name}.")
     if value == math.inf:
-        return "No level reaches the drain-gate limit at any corner, so every safe input lies above the top level."
-    return (f"The lowest safe input over the corners is {number(value, 2)} dBm, at {name}, where "
+        return (f"With {MODES[mode]} no level reaches the drain-gate limit at any corner, so every safe input "
+                "lies above the top level.")
+    return (f"{label} lowest safe input over the corners is {number(value, 2)} dBm, at {name}, where "
             f"{summary['first_device']} reaches the limit first and the output is "
             f"{number(summary['pout_at_safe_dbm'], 2)} dBm.")
 
@@ -156,33 +163,42 @@ def write_record(corners, records, limit):
         "",
         "# Overdrive",
         "",
-        f"The overdrive bench of {CONFIG} drives the whole PA at 2.44 GHz from 50 ohm into 50 ohm, at "
-        f"{LEVELS} available input levels from -8 to 6 dBm in 2 dB steps, with the drive, window and saved "
-        "nodes of the compression bench. Each level is a 100 ns transient measured over its last 10 cycles. "
-        "The largest safe input is the available input power at which the worst drain-gate peak of any "
-        f"sg13_lv device first reaches {limit} V, the bound of the specification's vdg_peak row, "
-        "interpolated linearly in dB between the two levels that bracket it.",
+        f"Two benches of {CONFIG} drive the whole PA at 2.44 GHz from 50 ohm into 50 ohm, at "
+        f"{LEVELS} available input levels from -8 to 6 dBm in 2 dB steps, once in each bias mode. The "
+        "largest safe input is the available input power at which the worst drain-gate peak of any sg13_lv "
+        f"device first reaches {limit} V, the bound of the specification's vdg_peak row, interpolated "
+        "linearly in dB between the two levels that bracket it.",
         "",
-        "Every level is held to the compression bench's bias check (each bias gate within 1% of its en-high "
-        "level and settled to 0.1%). Far past the safe input the mirror diode rectifies the RF that reaches "
-        "iref and the gates sit over 1% low, so a level above the two that bracket the safe input may fail "
-        "that check. Such a level is listed with its offset and is not used. A failure at or below them fails "
-        "the corner.",
+        "| mode | bench | drive | each level | bias check |",
+        "| --- | --- | --- | --- | --- |",
+        "| slide low (constant bias) | overdrive | the compression bench's, from the enable step | 100 ns "
+        "transient | each bias gate within 1% of its en-high level and settled to 0.1% |",
+        "| slide high (sliding bias) | overdrive_slide | the slide bench's, from the slide-high operating "
+        "point with the drive after 2 ns | 42 ns transient | each bias gate settled to 0.1% |",
+        "",
+        "Every level is measured over its last 10 cycles. With slide high the gates follow the drive by "
+        "design, so only their drift is checked. With slide low, far past the safe input, the mirror diode "
+        "rectifies the RF that reaches iref and the gates sit over 1% low. A level above the two that bracket "
+        "the safe input may therefore fail its check, and such a level is listed with its error and is not "
+        "used. A failure at or below them fails the run.",
         "",
         "pa_core is simulated from its extracted layout (capacitance only), as signoff/pa.toml lists it, and "
-        "pa_bias, pa_input, pa_outmatch and the coils from their netlists, which is why signoff's lines read "
-        "'Schematic of ...'. These runs are outside CI. M4's drain-source peak passes the kit's 1.5 V rating "
-        "already at 3 dB compression at every corner, a stated limitation of the two-device stack, so the "
-        "drain-source peaks are listed here and bound nothing.",
+        "pa_bias, pa_slide, pa_input, pa_outmatch and the coils from their netlists, which is why signoff's "
+        "lines read 'Schematic of ...'. These runs are outside CI. M4's drain-source peak passes the kit's "
+        "1.5 V rating already at 3 dB compression at every corner, a stated limitation of the two-device "
+        "stack, so the drain-source peaks are listed here and bound nothing.",
         "",
-        "Each corner was run with this command, at most three at once.",
+        "Each corner and mode was run with one of these commands, at most three at once.",
         "",
-        f"    signoff sim {CONFIG} {BENCH} --corner CORNER --out {OUT}/CORNER -j 1",
+    ]
+    lines += [f"    signoff sim {CONFIG} {bench} --corner CORNER --out {OUT}/{mode}/CORNER -j 1"
+              for mode, bench in BENCHES.items()]
+    lines += [
         "",
         "## Largest safe input",
         "",
-        "| corner | run | safe input (dBm) | output there (dBm) | first past the limit |",
-        "| --- | --- | --- | --- | --- |",
+        "| corner | mode | run | safe input (dBm) | output there (dBm) | first past the limit |",
+        "| --- | --- | --- | --- | --- | --- |",
     ]
     for record in records:
         state = "failed" if record["failures"] else "ok"
@@ -190,8 +206,8 @@ def write_record(corners, records, limit):
             cells = ("", "", "")
         else:
             cells = safe_cells(record["summary"])
-        lines.append(f"| {record['corner']['name']} | {state} | {' | '.join(cells)} |")
-    lines += ["", lowest_text(records)]
+        lines.append(f"| {record['corner']['name']} | {MODES[record['mode']]} | {state} | {' | '.join(cells)} |")
+    lines += [""] + [lowest_text(records, mode) for mode in BENCHES]
     if any(record["failures"] and record["summary"] for record in records):
         lines += ["", "A failed run's figures are shown as its post script printed them. They are no "
                   "result, and none of them counts toward the lowest over the corners."]
@@ -201,12 +217,14 @@ def write_record(corners, records, limit):
               "| --- | --- | --- | --- | --- | --- |"]
     lines += [case_settings(corner) for corner in corners]
 
-    # every level of every corner
+    # every level of every corner and mode
     lines += ["", "## Levels", "",
-              "The worst device is taken over every sg13_lv device of the PA, M1 to M4 and the bias devices."]
+              "The worst device is taken over every sg13_lv device of the PA, M1 to M4, the bias devices and "
+              "pa_slide's devices."]
     for record in records:
         name, summary = record["corner"]["name"], record["summary"]
-        lines += ["", f"### {name}" + (" (run failed)" if record["failures"] else ""), ""]
+        title = f"### {name}, {MODES[record['mode']]}"
+        lines += ["", title + (" (run failed)" if record["failures"] else ""), ""]
         if summary is None or check_summary(summary):
             lines.append("No readable table.")
             continue
@@ -223,7 +241,7 @@ def write_record(corners, records, limit):
     failed = [record for record in records if record["failures"]]
     if failed:
         for record in failed:
-            lines.append(f"- {record['corner']['name']} (log {record['log']}):")
+            lines.append(f"- {record['corner']['name']}, {MODES[record['mode']]} (log {record['log']}):")
             lines += [f"  {failure}" for failure in record["failures"]]
             lines += ["", "  signoff's last lines:", "", "  ```"]
             lines += [f"  {line}" for line in record["last_lines"]]
@@ -244,17 +262,18 @@ def main():
     except RuntimeError as error:
         raise SystemExit(f"overdrive: {error}") from None
 
-    # run at most three at once
+    # run both modes at every corner, at most three at once
     OUT.mkdir(parents=True, exist_ok=True)
-    report(f"overdrive: {len(corners)} corners, {WORKERS} at once")
+    jobs = [(corner, mode) for corner in corners for mode in BENCHES]
+    report(f"overdrive: {len(corners)} corners in {len(BENCHES)} modes, {WORKERS} at once")
     done = []
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = [pool.submit(run, corner, len(corners), done) for corner in corners]
+        futures = [pool.submit(run, corner, mode, len(jobs), done) for corner, mode in jobs]
         records = [future.result() for future in futures]
 
     write_record(corners, records, limit)
-    failed = [record["corner"]["name"] for record in records if record["failures"]]
-    report(f"overdrive: {len(records) - len(failed)} of {len(records)} corners ok"
+    failed = [f"{record['corner']['name']} {MODES[record['mode']]}" for record in records if record["failures"]]
+    report(f"overdrive: {len(records) - len(failed)} of {len(records)} runs ok"
            + (f", failed: {', '.join(failed)}" if failed else "") + f", {time.monotonic() - start:.0f} s")
     return 1 if failed else 0
 
