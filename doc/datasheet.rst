@@ -509,6 +509,14 @@ Keep the available input at or below -3.4 dBm, which is about 4.3 dB above
 the 3 dB input at ff_cold. Above about +4 dBm the mirror diode rectifies the
 RF that reaches iref and the bias gates sit 1 to 2% low.
 
+The table was recorded with slide low. ``make overdrive`` now runs the same
+levels with slide high as well (overdrive_slide bench), starting each level
+from the slide-high operating point and checking only the drift of the bias
+gates, which follow the drive in that mode. At tt, on the split reference,
+the safe input came out at 0.17 dBm with slide high and 0.18 dBm with slide
+low, both limited by M3. The other corners have not been run with slide
+high yet.
+
 Drain-source voltage
 --------------------
 

@@ -153,7 +153,7 @@ These targets run outside CI and rewrite their records:
 | target | record |
 | --- | --- |
 | `make crossings` | runs/crossings.md, every bench at the corner crossings and K with a series-loss coil |
-| `make overdrive` | runs/overdrive.md, device peaks from -8 to +6 dBm of input and the largest safe input |
+| `make overdrive` | runs/overdrive.md, device peaks from -8 to +6 dBm of input and the largest safe input, with slide low and with slide high, at every corner |
 | `make edr` | runs/edr.md and doc/edr_spectrum.png, both modes' fitted models driven with pi/4-DQPSK |
 | `make plots` | the PNG plots in doc/, from the last whole run, runs/edr.md's spectrum and the GDS |
 | `make views` | build/views/, the whole PA's S-parameters at every corner in both modes as Touchstone files (pa_CORNER.s2p and pa_slide_CORNER.s2p) for system simulation |
@@ -163,7 +163,7 @@ These targets run outside CI and rewrite their records:
 | folder | contents |
 | --- | --- |
 | cells/ | one hand-written SPICE subcircuit a block: pa_bias, pa_slide, pa_input, pa_driver, pa_stage, pa_stage_conv, pa_core, pa_outmatch, coil and pa_top |
-| benches/ | what signoff runs: ngspice decks (sparam, compress, stress, startup, function, overdrive, slide, slide_step, slide_function, sparam_slide) and their Python post scripts, the model command bench and the sweeps' shared control files |
+| benches/ | what signoff runs: ngspice decks (sparam, compress, stress, startup, function, overdrive, overdrive_slide, slide, slide_step, slide_function, sparam_slide) and their Python post scripts, the model command bench and the sweeps' shared control files |
 | records/ | the scripts behind `make crossings`, `make overdrive`, `make edr` and `make views`, and the series-loss coil that crossings substitutes |
 | layout/ | pa_core.py, the klayout.db script that draws the core |
 | moiety/ | raw-file reader, FFT powers, PAE, device peaks, compression points, the sliding sweep's figures, settling times, the Rapp model and its fit, the supply-current curve and the EDR drive |
