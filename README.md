@@ -126,7 +126,9 @@ Its error stays within 0.15 dB at every corner.
 `make edr` (runs/edr.md) fits the same model to the model bench's sweep and, for the sliding mode, to the slide bench's sweep, at tt, ss_hot and ff_hot on the extracted core, and drives it with pi/4-DQPSK.
 Every limit held up to -7 dBm of average input at tt (11.09 dBm out, 7.8% RMS DEVM, 22.0% average PAE) with constant bias, and up to -4 dBm with slide high (11.72 dBm out, 29.0% average PAE), where the 3 MHz adjacent-channel power binds.
 At 5 dBm of average output the average PAE is 5.5% with constant bias and 8.8% with slide high (tt, model).
-The sliding mode's fit misses the phase by 2.56 deg at tt and 2.05 deg at ff_hot, more than the 2 deg that moiety/rapp.py accepts, so `make edr` fails and those figures come from the refused model (listed in signoff/pending).
+Those sliding figures come from a two-parameter fit that moiety/rapp.py refused, because the sliding phase falls about 8 deg and turns back about 3 deg past its own 3 dB point.
+The sliding model's AM-PM curve now has a third term, alpha A^2 / (1 + beta A^2 + gamma A^4), fitted by the same code within the same 2 deg (doc/datasheet.rst, "Behavioural model").
+On fresh slide bench sweeps it misses the phase by 0.96 deg at tt and 0.73 deg at ff_hot, where the two-parameter curve missed by 2.45 and 2.05 deg, and `make edr` has not been rerun with it (signoff/pending).
 The bias settles within 17 ns after a 10 dB input step, against the 1 us symbol period.
 `make overdrive` (runs/overdrive.md, extracted core, recorded before the reference was split) found that no device reaches 1.5 V drain-gate below -3.39 dBm of available input (M3, ff_cold).
 
@@ -151,7 +153,7 @@ These targets run outside CI and rewrite their records:
 | target | record |
 | --- | --- |
 | `make crossings` | runs/crossings.md, every bench at the corner crossings and K with a series-loss coil |
-| `make overdrive` | runs/overdrive.md, device peaks from -8 to +6 dBm of input and the largest safe input |
+| `make overdrive` | runs/overdrive.md, device peaks from -8 to +6 dBm of input and the largest safe input, with slide low and with slide high, at every corner |
 | `make edr` | runs/edr.md and doc/edr_spectrum.png, both modes' fitted models driven with pi/4-DQPSK |
 | `make plots` | the PNG plots in doc/, from the last whole run, runs/edr.md's spectrum and the GDS |
 | `make views` | build/views/, the whole PA's S-parameters at every corner in both modes as Touchstone files (pa_CORNER.s2p and pa_slide_CORNER.s2p) for system simulation |
@@ -161,7 +163,8 @@ These targets run outside CI and rewrite their records:
 | folder | contents |
 | --- | --- |
 | cells/ | one hand-written SPICE subcircuit a block: pa_bias, pa_slide, pa_input, pa_driver, pa_stage, pa_stage_conv, pa_core, pa_outmatch, coil and pa_top |
-| benches/ | ngspice decks (sparam, compress, stress, startup, function, overdrive, slide, slide_step, slide_function, sparam_slide) and their Python post scripts, the model command bench, the sweeps' shared control files, and the crossings, overdrive, EDR and views scripts |
+| benches/ | what signoff runs: ngspice decks (sparam, compress, stress, startup, function, overdrive, overdrive_slide, slide, slide_step, slide_function, sparam_slide) and their Python post scripts, the model command bench and the sweeps' shared control files |
+| records/ | the scripts behind `make crossings`, `make overdrive`, `make edr` and `make views`, and the series-loss coil that crossings substitutes |
 | layout/ | pa_core.py, the klayout.db script that draws the core |
 | moiety/ | raw-file reader, FFT powers, PAE, device peaks, compression points, the sliding sweep's figures, settling times, the Rapp model and its fit, the supply-current curve and the EDR drive |
 | signoff/ | pa.toml and pa_core.toml, the locked limits they include, and the pending list |
