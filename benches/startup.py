@@ -52,7 +52,7 @@ for gate, net in pa.BIAS_GATES.items():
 # peak terminal voltages with en low
 waves = {name: {key: pa.node(record, net)[off] for key, net in zip("dgs", nets)}
          for name, nets in pa.DEVICES.items()}
-peaks = devices.peaks(waves)
+peaks = devices.peaks(t[off], waves)
 off_vmax = max(max(p.values()) for p in peaks.values())
 for figure in devices.FIGURES:
     name, value = devices.worst(peaks, figure)

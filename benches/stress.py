@@ -20,7 +20,7 @@ def stage_peaks(record, stage):
     keep = record.time >= record.time[-1] - pa.CYCLES / pa.F0
     waves = {name: {key: pa.node(record, net)[keep] for key, net in zip("dgs", nets)}
              for name, nets in STAGES[stage].items()}
-    return devices.peaks(waves)
+    return devices.peaks(record.time[keep], waves)
 
 
 # read the sweep and find each stage's 3 dB point

@@ -119,7 +119,7 @@ def level(record, vdd, vdd_core):
         "h2_dbc": float(20 * np.log10(abs(second) / abs(ports["v_out"]))),
         "v1_d_ps": abs(spectrum.tone(t, node(record, "xdut.d_ps"), F0, CYCLES)),
         "v1_g_cas": abs(spectrum.tone(t, node(record, "xdut.xcore.g_cas"), F0, CYCLES)),
-        "peaks": devices.peaks(waves),
+        "peaks": devices.peaks(t[keep], waves),
     }
 
 

@@ -128,6 +128,6 @@ def interval_worst(t, waves, start, stop, period, figure="vdg"):
             if values.shape != keep.shape:
                 raise ValueError(f"{name}: {key} has shape {values.shape}, the record {keep.shape}")
             sliced[name][key] = values[keep]
-    peaks = devices.peaks(sliced)
+    peaks = devices.peaks(np.asarray(t, dtype=float)[keep], sliced)
     name, value = devices.worst(peaks, figure)
     return name, value, peaks
