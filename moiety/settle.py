@@ -1,10 +1,11 @@
 """Bias settling and stress over the intervals of a stepped run."""
 import numpy as np
 
-from moiety import devices
+from moiety import devices, spectrum
 
 POINTS_PER_PERIOD = 128
-MIN_POINTS_PER_PERIOD = 32
+# the cubic resampler and the peak search hold to 1e-4 of a sine from 20 points a period
+MIN_POINTS_PER_PERIOD = 20
 
 
 def span(t, start, stop, period, min_per_period=MIN_POINTS_PER_PERIOD):
@@ -67,7 +68,7 @@ def moving_average(t, v, period, start, stop):
     grid = start + step * np.arange(int(np.floor((stop - start) / step)) + 1)
     if grid.size <= POINTS_PER_PERIOD:
         raise ValueError(f"interval of {stop - start:.4g} s is not longer than one period")
-    samples = np.interp(grid, t, v)
+    samples = spectrum.resample(t, v, grid)
 
     # Average each run of POINTS_PER_PERIOD + 1 grid points with half weight on the ends,
     # the trapezoidal mean over exactly one period.
@@ -84,7 +85,7 @@ def final_level(t, v, period, stop, cycles=10):
     start = stop - cycles * period
     span(t, start, stop, period)
     grid = start + (np.arange(POINTS_PER_PERIOD * cycles) + 0.5) * period / POINTS_PER_PERIOD
-    return float(np.mean(np.interp(grid, t, np.asarray(v, dtype=float))))
+    return float(np.mean(spectrum.resample(t, v, grid)))
 
 
 def settle_time(t, v, period, start, stop, band=0.01, cycles=10):

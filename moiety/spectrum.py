@@ -1,7 +1,29 @@
 """Phasors and powers from transient waveforms."""
 import numpy as np
+from scipy.interpolate import CubicSpline
 
 POINTS_PER_PERIOD = 128
+
+# raw points kept beyond each end of a resampled span, so the spline's end conditions stay outside it
+MARGIN_POINTS = 8
+
+
+def resample(t, v, grid):
+    """v at the times of grid, from a cubic spline through the raw points around them.
+
+    t must be strictly increasing. Straight lines between the raw points would lose about 0.07 dB of a
+    sine sampled at 20 points a period, and the spline loses under 0.001 dB.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    grid = np.asarray(grid, dtype=float)
+    first = max(int(np.searchsorted(t, grid[0], side="right")) - 1 - MARGIN_POINTS, 0)
+    last = min(int(np.searchsorted(t, grid[-1], side="left")) + 1 + MARGIN_POINTS, t.size)
+    if last - first < 2:
+        raise ValueError("need at least two raw points around the resampled span")
+    if last - first < 4:
+        return np.interp(grid, t[first:last], v[first:last])
+    return CubicSpline(t[first:last], v[first:last])(grid)
 
 
 def window(t, v, f0, cycles=10):
@@ -20,7 +42,7 @@ def window(t, v, f0, cycles=10):
                          f"({span:.4g} s) at {f0:.4g} Hz")
     n = POINTS_PER_PERIOD * int(cycles)
     t_w = t[-1] - span + np.arange(n) / (POINTS_PER_PERIOD * f0)
-    return t_w, np.interp(t_w, t, v)
+    return t_w, resample(t, v, t_w)
 
 
 def tone(t, v, f0, cycles=10, harmonic=1):

@@ -43,6 +43,18 @@ def test_second_harmonic_and_dc():
     assert tone(t, v, F0, harmonic=0) == pytest.approx(0.2, abs=1e-4)
 
 
+@pytest.mark.parametrize("spread", [0.0, 0.5])
+def test_power_at_20_points_a_period(spread):
+    print(f"sine power at 20 points a period, steps spread by {spread}")
+    rng = np.random.default_rng(5)
+    for _ in range(50):
+        steps = 1 + spread * rng.uniform(-1, 1, 400)
+        t = rng.uniform(0, 1 / F0) + np.concatenate([[0], np.cumsum(steps)]) / (20 * F0)
+        v = 0.1 + 1.3 * np.cos(2 * np.pi * F0 * t + rng.uniform(0, 2 * np.pi))
+        assert 20 * np.log10(abs(tone(t, v, F0)) / 1.3) == pytest.approx(0, abs=0.01)
+        assert tone(t, v, F0, harmonic=0) == pytest.approx(0.1, abs=1e-4)
+
+
 def test_window_takes_the_last_whole_periods():
     t, v = record(np.cos)
     t_w, v_w = window(t, v, F0, cycles=4)
@@ -61,6 +73,8 @@ def test_window_rejects_bad_records():
     t_dup[10] = t_dup[9]
     with pytest.raises(ValueError, match="increasing"):
         window(t_dup, v, F0, cycles=2)
+    with pytest.raises(ValueError, match="equal length"):
+        window(t[:-1], v, F0, cycles=2)
 
 
 def test_dbm():
