@@ -4,6 +4,8 @@ Whole PA compression sweep at 2.44 GHz
 .include probes.inc
 
 .control
+.include step.ctl
+
 .include sweep_levels.ctl
 
 * interpolate the 3 dB input between the bracketing levels
@@ -20,7 +22,7 @@ if found
   echo "compress: ninth run at $&pin3 dBm"
   let emf = sqrt(0.4 * 10^(pin3 / 10))
   alter vlevel dc = $&emf
-  tran 2p 100n 90n 4p
+  tran 2p 100n 90n $rf_max_step
   write ninth.raw
 else
   echo "compress: the levels do not bracket the 3 dB point"

@@ -4,6 +4,8 @@ Whole PA overdrive at 2.44 GHz
 .include probes.inc
 
 .control
+.include step.ctl
+
 * record the en-high levels
 op
 write op.raw
@@ -18,7 +20,7 @@ set appendwrite
 while const.index < length(const.pin_dbm)
   let emf = sqrt(0.4 * 10^(const.pin_dbm[const.index] / 10))
   alter vlevel dc = $&emf
-  tran 2p 100n 90n 4p
+  tran 2p 100n 90n $rf_max_step
   write levels.raw
   let const.index = const.index + 1
 end

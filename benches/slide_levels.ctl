@@ -1,6 +1,6 @@
 * Sliding sweep levels
-* The slide bench includes this inside .control with slide high. It writes levels.raw and leaves pin_dbm, gain
-* and pout in the const plot.
+* The slide bench includes this inside .control with slide high, after step.ctl. It writes levels.raw and
+* leaves pin_dbm, gain and pout in the const plot.
 setplot const
 let pin_dbm = vector(14) * 0 - 30
 let gain = pin_dbm * 0
@@ -23,7 +23,7 @@ while const.index < length(const.pin_dbm)
   end
   let emf = sqrt(0.4 * 10^(const.pin_dbm[const.index] / 10))
   alter @vlevel[pwl] = [ 0 0 2n 0 3n $&emf ]
-  tran 2p 42n 32n 4p
+  tran 2p 42n 32n $rf_max_step
   meas tran vrms rms v(rf_out) from=37.9016n to=42n > levels.meas
   let const.pout[const.index] = 10 * log10(vrms^2 / 50 / 1e-3)
   let const.gain[const.index] = const.pout[const.index] - const.pin_dbm[const.index]

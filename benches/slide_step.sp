@@ -6,6 +6,8 @@ Sliding bias input steps, mode toggles and enable falls
 .save v(level) v(slide_drive) v(en_drive)
 
 .control
+.include step.ctl
+
 * keep the logic rail and the placement in the const plot, which every run can read
 setplot const
 let core = @vcore[dc]
@@ -25,7 +27,7 @@ alter @vslide[pulse] = [ 0 0 0 100p 100p 1 1 ]
 * measure the small-signal gain at -30 dBm
 let emf = sqrt(0.4 * 10^(-30 / 10))
 alter @vlevel[pwl] = [ 0 0 1n 0 2n $&emf ]
-tran 2p 20n 10n 4p
+tran 2p 20n 10n $rf_max_step
 * Send meas's line to a file, where signoff will not read it as a figure
 meas tran vrms rms v(rf_out) from=15.9016n to=20n > small.meas
 let const.gain_ss = 10 * log10(vrms^2 / 50 / 1e-3) + 30
@@ -44,7 +46,7 @@ echo "slide_step: small-signal gain $&gain_ss dB, drive $&p_lo and $&p_hi dBm"
 alter @ven[pulse] = [ 0 $&core 2n 100p 100p 1 1 ]
 alter @vslide[pulse] = [ $&core $&core 0 100p 100p 1 1 ]
 alter @vlevel[pwl] = [ 0 0 60n 0 61n $&emf_lo 120n $&emf_lo 121n $&emf_hi 240n $&emf_hi 241n $&emf_lo ]
-tran 2p 360n 55n 4p
+tran 2p 360n 55n $rf_max_step
 write step.raw
 setplot const
 
@@ -52,7 +54,7 @@ setplot const
 alter @ven[pulse] = [ $&core 0 182n 100p 100p 1 1 ]
 alter @vslide[pulse] = [ 0 $&core 62n 100p 100p 59.9n 1 ]
 alter @vlevel[pwl] = [ 0 0 2n 0 3n $&emf_hi ]
-tran 2p 242n 40n 4p
+tran 2p 242n 40n $rf_max_step
 write toggle.raw
 setplot const
 
@@ -60,7 +62,7 @@ setplot const
 alter @ven[pulse] = [ $&core 0 62n 100p 100p 1 1 ]
 alter @vslide[pulse] = [ $&core $&core 0 100p 100p 1 1 ]
 alter @vlevel[pwl] = [ 0 0 2n 0 3n $&emf_hi ]
-tran 2p 122n 40n 4p
+tran 2p 122n 40n $rf_max_step
 write slide_fall.raw
 .endc
 

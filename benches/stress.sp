@@ -47,6 +47,8 @@ xwire_d_conv d_conv 0 cparasitic c=20f
 .save v(src_conv) v(in_conv) v(out_conv) v(g_conv) v(d_conv) v(d3_conv) v(vdd)
 
 .control
+.include step.ctl
+
 * small-signal level first, the same levels for both stages
 setplot const
 let pin_dbm = vector(9) * 0 - 30
@@ -75,7 +77,7 @@ while const.index < length(const.pin_dbm)
   let emf = sqrt(0.4 * 10^(const.pin_dbm[const.index] / 10))
   alter vlevel_sb dc = $&emf
   alter vlevel_conv dc = $&emf
-  tran 2p 100n 90n 4p
+  tran 2p 100n 90n $rf_max_step
   meas tran vrms_sb rms v(out_sb) from=95.9016n to=100n
   meas tran vrms_conv rms v(out_conv) from=95.9016n to=100n
   let const.pout_sb[const.index] = 10 * log10(vrms_sb^2 / 50 / 1e-3)
@@ -117,11 +119,11 @@ if found_sb and found_conv and found_same
   alter vlevel_sb dc = $&emf
   let emf = sqrt(0.4 * 10^(const.pin_conv / 10))
   alter vlevel_conv dc = $&emf
-  tran 2p 100n 90n 4p
+  tran 2p 100n 90n $rf_max_step
   write own.raw
   let emf = sqrt(0.4 * 10^(const.pin_same / 10))
   alter vlevel_conv dc = $&emf
-  tran 2p 100n 90n 4p
+  tran 2p 100n 90n $rf_max_step
   write same.raw
 else
   echo "stress: the levels do not bracket both 3 dB points and the equal-output input"

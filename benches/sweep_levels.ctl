@@ -1,6 +1,6 @@
 * Compression sweep: the en-high levels, one small-signal level and seven placed from the measured curve
-* compress and the model bench include this inside .control. It writes op.raw and levels.raw, and leaves
-* pin_dbm, gain and pout in the const plot, with the probe as level 1, which levels.raw leaves out.
+* compress and the model bench include this inside .control, after step.ctl. It writes op.raw and levels.raw,
+* and leaves pin_dbm, gain and pout in the const plot, with the probe as level 1, which levels.raw leaves out.
 * record the en-high levels
 op
 write op.raw
@@ -30,7 +30,7 @@ while const.index < length(const.pin_dbm)
   end
   let emf = sqrt(0.4 * 10^(const.pin_dbm[const.index] / 10))
   alter vlevel dc = $&emf
-  tran 2p 100n 90n 4p
+  tran 2p 100n 90n $rf_max_step
   meas tran vrms rms v(rf_out) from=95.9016n to=100n
   let const.pout[const.index] = 10 * log10(vrms^2 / 50 / 1e-3)
   let const.gain[const.index] = const.pout[const.index] - const.pin_dbm[const.index]
