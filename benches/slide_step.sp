@@ -17,9 +17,9 @@ let gain_ss = 0
 op
 write op.raw
 
-* Start the small-signal and mode-change runs from the en-high operating point, so the bias is
-* settled at t = 0 and no start-up time is simulated. The post script checks the slide-low runs
-* against op.raw and the drift of every run before its events.
+* Start every run from the en-high operating point, so the bias is settled at t = 0 and no
+* start-up time is simulated. The post script checks the slide-low runs against op.raw and the
+* drift of every run before its events, which come 40 ns after the drive starts.
 setplot const
 alter @ven[pulse] = [ $&core $&core 0 100p 100p 1 1 ]
 alter @vslide[pulse] = [ 0 0 0 100p 100p 1 1 ]
@@ -42,27 +42,27 @@ let emf_hi = sqrt(0.4 * 10^(p_hi / 10))
 let emf_lo = sqrt(0.4 * 10^(p_lo / 10))
 echo "slide_step: small-signal gain $&gain_ss dB, drive $&p_lo and $&p_hi dBm"
 
-* step the drive 10 dB up and back down with slide high, after the fixture's en step at 2 ns
-alter @ven[pulse] = [ 0 $&core 2n 100p 100p 1 1 ]
+* step the drive 10 dB up and back down with slide high, 40 ns after the lower drive starts
+alter @ven[pulse] = [ $&core $&core 0 100p 100p 1 1 ]
 alter @vslide[pulse] = [ $&core $&core 0 100p 100p 1 1 ]
-alter @vlevel[pwl] = [ 0 0 60n 0 61n $&emf_lo 120n $&emf_lo 121n $&emf_hi 240n $&emf_hi 241n $&emf_lo ]
-tran 2p 360n 55n $rf_max_step
+alter @vlevel[pwl] = [ 0 0 2n 0 3n $&emf_lo 42n $&emf_lo 43n $&emf_hi 162n $&emf_hi 163n $&emf_lo ]
+tran 2p 282n 0 $rf_max_step
 write step.raw
 setplot const
 
-* toggle slide up at 62 ns and down at 122 ns at the upper drive, then drop en at 182 ns
-alter @ven[pulse] = [ $&core 0 182n 100p 100p 1 1 ]
-alter @vslide[pulse] = [ 0 $&core 62n 100p 100p 59.9n 1 ]
+* toggle slide up at 42 ns and down at 102 ns at the upper drive, then drop en at 162 ns
+alter @ven[pulse] = [ $&core 0 162n 100p 100p 1 1 ]
+alter @vslide[pulse] = [ 0 $&core 42n 100p 100p 59.9n 1 ]
 alter @vlevel[pwl] = [ 0 0 2n 0 3n $&emf_hi ]
-tran 2p 242n 40n $rf_max_step
+tran 2p 222n 20n $rf_max_step
 write toggle.raw
 setplot const
 
-* drop en at 62 ns at the upper drive with slide high
-alter @ven[pulse] = [ $&core 0 62n 100p 100p 1 1 ]
+* drop en at 42 ns at the upper drive with slide high
+alter @ven[pulse] = [ $&core 0 42n 100p 100p 1 1 ]
 alter @vslide[pulse] = [ $&core $&core 0 100p 100p 1 1 ]
 alter @vlevel[pwl] = [ 0 0 2n 0 3n $&emf_hi ]
-tran 2p 122n 40n $rf_max_step
+tran 2p 102n 20n $rf_max_step
 write slide_fall.raw
 .endc
 
