@@ -277,3 +277,105 @@ there (``make crossings``, schematic stages). A 2 pF capacitor from ref_ps to
 vss, tried in a copy to stop RF at the power stage's diode from shifting its
 bias, gave 0.104 V, so that is not the cause. The row is met at the five CI
 corners (0.229 V worst, ss_hot), and the case is open in signoff/pending.
+
+Largest step of the RF transients
+---------------------------------
+
+Every RF transient takes its largest step from ``$rf_max_step`` in
+benches/step.ctl. The post scripts read peaks from a quartic through the raw
+points around each sampled maximum and tones and means from a cubic spline,
+which hold to 1e-4 of a sine sampled at 20 points a period, so the step now
+limits the simulation alone.
+
+compress, slide and slide_step were run at tt with largest steps from 2 to
+16 ps (extracted core, ``method=gear reltol=1e-4``), and every printed figure
+was compared with the 2 ps run. The table gives the worst deviation of each
+kind over the three benches and the CPU time of ngspice for each bench. The
+4 ps runs are the decks as they stood, with the same post scripts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step (ps)
+     - dB, dBm and dBc
+     - the same without h2_dbc
+     - mA
+     - V
+     - %
+     - CPU compress / slide / slide_step (s)
+   * - 2
+     - reference
+     -
+     -
+     -
+     -
+     - 659 / 614 / 566
+   * - 4
+     - 0.18
+     - 0.010
+     - 0.015
+     - 0.0026
+     - 0.017
+     - 335 / 318 / 290
+   * - 6
+     - 0.46
+     - 0.031
+     - 0.037
+     - 0.0063
+     - 0.014
+     - 279 / 264 / 253
+   * - 8
+     - 0.73
+     - 0.066
+     - 0.055
+     - 0.0108
+     - 0.032
+     - 228 / 217 / 207
+   * - 10
+     - 0.91
+     - 0.131
+     - 0.063
+     - 0.0143
+     - 0.126
+     - 233 / 216 / 204
+   * - 12
+     - 0.99
+     - 0.209
+     - 0.055
+     - 0.0160
+     - 0.295
+     - 229 / 231 / 218
+   * - 16
+     - 1.02
+     - 0.454
+     - 0.079
+     - 0.0256
+     - 0.721
+     - 207 / 245 / 245
+
+At 4 ps nearly every step is taken at the maximum. From 6 ps on, ngspice's
+truncation control holds the step of the compressed levels near 5 to 6 ps
+(over the window of compress's top level, 5.1 ps on average at 6 ps, 5.7 ps
+at 8 ps and 5.8 ps at 16 ps), so a larger maximum mostly speeds up the part
+before the drive starts. Rejected steps make 12 and 16 ps no cheaper than
+8 ps for slide and slide_step. The step was also
+left to the truncation control on compress, with a 40 ps largest step. With
+trtol 0.3 the run took 354 s, more than at a fixed 4 ps, and with trtol 1 it
+moved gain_ss_db by 0.068 dB. The deviations are the error of the Gear
+integration, which grows with the square of the step.
+A 1 ps run of compress moved h2_dbc by 0.05 dB and no other figure by more
+than 0.003 dB, 0.004 mA or 0.4 mV from the 2 ps run. The second harmonic is
+the most sensitive figure, because the output trap resonates there.
+
+No step above 2 ps holds every figure within 0.01 dB, 0.01 mA and 1 mV of the
+2 ps runs. The 4 ps step of the signed-off runs already moves h2_dbc by
+0.18 dB, the supply current at 3 dB compression by 0.015 mA and the sliding
+mode's drain-gate peak at its own 3 dB input by 2.6 mV. The benches keep
+4 ps, because 2 ps doubles their CPU time.
+
+Trapezoidal integration was tried on compress alone, at tt. At 4 ps it stays
+within 0.01 dB (h2_dbc included), 0.001 mA and 0.1 mV of the Gear run at
+2 ps, in 420 s. At 8 ps it stays within 0.007 dB, 0.012 mA and 0.8 mV, with
+h2_dbc 0.13 dB off, in 248 s. It is not used, because Gear integration was
+chosen against 'timestep too small' stops of the kit's MOS models and no
+other corner was run with it.
