@@ -4,6 +4,8 @@ Whole PA overdrive with slide high at 2.44 GHz
 .include probes.inc
 
 .control
+.include step.ctl
+
 * keep the logic rail in the const plot, where every run can read it
 setplot const
 let core = @vcore[dc]
@@ -28,7 +30,7 @@ set appendwrite
 while const.index < length(const.pin_dbm)
   let emf = sqrt(0.4 * 10^(const.pin_dbm[const.index] / 10))
   alter @vlevel[pwl] = [ 0 0 2n 0 3n $&emf ]
-  tran 2p 42n 32n 4p
+  tran 2p 42n 32n $rf_max_step
   write levels.raw
   let const.index = const.index + 1
 end
