@@ -1,0 +1,69 @@
+Sliding bias PAE at 5 dBm output, one mismatch sample
+.include pa_fixture.inc
+.include rf_envelope.inc
+.include probes.inc
+
+.control
+* keep the logic rail and the gain in the const plot, where every run can read them
+setplot const
+let core = @vcore[dc]
+let gain_slide = 0
+let bracket_dbm = vector(3) * 0
+let bracket_out = vector(3) * 0
+let runs = 2
+let index = 0
+
+* raise slide and record the floor and the sink and detector currents
+alterparam slide_on = 1
+reset
+op
+let sink_a = @n.xdut.xslide.xmsink.nsg13_lv_nmos[ids]
+let detector_a = @n.xdut.xslide.xmdet.nsg13_lv_nmos[ids]
+write op_high.raw
+
+* Start every run from the en-high operating point with the drive from 2 ns
+setplot const
+alter @ven[pulse] = [ $&core $&core 0 100p 100p 1 1 ]
+
+* measure the small-signal gain at -30 dBm
+let emf = sqrt(0.4 * 10^(-30 / 10))
+alter @vlevel[pwl] = [ 0 0 2n 0 3n $&emf ]
+tran 2p 42n 32n 4p
+meas tran vrms rms v(rf_out) from=37.9016n to=42n > mismatch.meas
+let const.gain_slide = 10 * log10(vrms^2 / 50 / 1e-3) + 30
+write small.raw
+
+* Place two runs 0.3 dB either side of 5 dBm out at the small-signal gain. When both land on one side,
+* a third run 0.6 dB further out is added, and the post script takes the pair that brackets 5 dBm.
+setplot const
+let bracket_dbm[0] = 4.7 - gain_slide
+let bracket_dbm[1] = 5.3 - gain_slide
+set appendwrite
+while const.index < const.runs
+  let emf = sqrt(0.4 * 10^(const.bracket_dbm[const.index] / 10))
+  alter @vlevel[pwl] = [ 0 0 2n 0 3n $&emf ]
+  tran 2p 42n 32n 4p
+  meas tran vrms rms v(rf_out) from=37.9016n to=42n > mismatch.meas
+  let const.bracket_out[const.index] = 10 * log10(vrms^2 / 50 / 1e-3)
+  write bracket.raw
+  setplot const
+  if index eq 1
+    if bracket_out[0] gt 5
+      let bracket_dbm[2] = bracket_dbm[0] - 0.6
+      let runs = 3
+      echo "slide_mismatch: both runs above 5 dBm out, one more run 0.6 dB lower"
+    end
+    if bracket_out[1] lt 5
+      let bracket_dbm[2] = bracket_dbm[1] + 0.6
+      let runs = 3
+      echo "slide_mismatch: both runs below 5 dBm out, one more run 0.6 dB higher"
+    end
+  end
+  let const.index = const.index + 1
+end
+unset appendwrite
+setplot const
+echo "slide_mismatch: small-signal gain $&gain_slide dB, $&runs driven runs"
+.endc
+
+.end
