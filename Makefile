@@ -26,11 +26,12 @@ signoff:
 
 test: pytest gds signoff
 
-# Run the whole PA at typical and print its figures.
+# Run the whole PA at typical in both bias modes and print its figures.
 sim: gds
 	@for bench in $(TYPICAL_BENCHES); do \
 		signoff sim signoff/pa.toml $$bench --corner tt || exit 1; \
 	done
+	signoff sim signoff/pa.toml slide_mismatch --corner tt --samples 0
 
 # Run each bench once at the corner crossings, outside CI, and record them in runs/crossings.md.
 crossings:

@@ -4,6 +4,8 @@ Sliding bias PAE at 5 dBm output, one mismatch sample
 .include probes.inc
 
 .control
+.include step.ctl
+
 * keep the logic rail and the gain in the const plot, where every run can read them
 setplot const
 let core = @vcore[dc]
@@ -28,7 +30,7 @@ alter @ven[pulse] = [ $&core $&core 0 100p 100p 1 1 ]
 * measure the small-signal gain at -30 dBm
 let emf = sqrt(0.4 * 10^(-30 / 10))
 alter @vlevel[pwl] = [ 0 0 2n 0 3n $&emf ]
-tran 2p 42n 32n 4p
+tran 2p 42n 32n $rf_max_step
 meas tran vrms rms v(rf_out) from=37.9016n to=42n > mismatch.meas
 let const.gain_slide = 10 * log10(vrms^2 / 50 / 1e-3) + 30
 write small.raw
@@ -42,7 +44,7 @@ set appendwrite
 while const.index < const.runs
   let emf = sqrt(0.4 * 10^(const.bracket_dbm[const.index] / 10))
   alter @vlevel[pwl] = [ 0 0 2n 0 3n $&emf ]
-  tran 2p 42n 32n 4p
+  tran 2p 42n 32n $rf_max_step
   meas tran vrms rms v(rf_out) from=37.9016n to=42n > mismatch.meas
   let const.bracket_out[const.index] = 10 * log10(vrms^2 / 50 / 1e-3)
   write bracket.raw
