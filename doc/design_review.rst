@@ -6,8 +6,10 @@ who had only the requirements and the plan. They worked concrete cases through
 it and reported faults that they could show. A second reading of the plan
 against the specification added the cases S1 to S3, and a review of the first
 cut added F1 to F3. A review of the drawn core, the model and the datasheet
-added G1 and G2, and the review of the sliding bias plan added V1 to V5. The table keeps each finding with the test or run that
-covers it here. Figures come from one ``signoff run signoff/pa.toml`` with
+added G1 and G2, and the review of the sliding bias plan added V1 to V5.
+The review of the sliding bias as built added H1 to H5, and the review of the
+bias filter and drawn-block plan added W1 to W5, of which W2 to W4 are closed
+here. The table keeps each finding with the test or run that covers it here. Figures come from one ``signoff run signoff/pa.toml`` with
 the extracted core unless another run is named.
 
 .. list-table::
@@ -244,6 +246,73 @@ the extracted core unless another run is named.
        with slide high.
      - slide, operating points at tt: vdd_core 5.6 uA with slide high and
        0.8 nA with slide low, the sink 169 uA and 0 uA.
+   * - H1
+     - The bias nodes carried RF. At the top compress level at ff_hot ref_ps
+       held 0.14 V peak-to-peak and the iref pin 74 mV, which the diodes and
+       the sink rectified and which left on the reference line of the SoC.
+     - high
+     - A 2 pF cmim at ref_ps against Riso_ps and another at the iref pin
+       against each split arm (Cps and Cref in pa_bias). Rows iref_rf and
+       slide_iref_rf hold the pin at 10 mV peak-to-peak or less, and compress
+       and slide print ref_ps, ref_drv and sink_g at their top levels.
+     - compress at every corner: 1.13 mV at tt, 2.03 mV worst (ff_hot).
+       slide up to its own 1 dB input: 1.13 mV at tt, 1.87 mV worst (ff_hot).
+       ref_ps at the top compress level 9.0 mV at tt, 10.8 mV at ff_hot.
+       Start-up 47.2 ns at tt, 57.5 ns worst (ss_hot).
+   * - H2
+     - The datasheet said that full drive gives the constant bias.
+     - medium
+     - The bias stays below the constant mode's at full drive (W3), the
+       datasheet says so, slide_step prints g_ps with slide high at its upper
+       drive over the slide-low level, and ``make overdrive`` records the
+       safe input in both modes.
+     - slide_step at every corner: 0.911 at tt, 0.866 lowest (ff_hot).
+       runs/overdrive.md gives both modes.
+   * - H3
+     - CI took 1556 s in a fresh clone, past the 25 minutes that the sliding
+       bias was given.
+     - medium
+     - Peaks read through a quartic around each sampled maximum and tones
+       through a cubic-spline resample, then a convergence check of the
+       largest step at tt (doc/notes.rst, "Largest step of the RF
+       transients"). No step above 2 ps holds every figure within 0.01 dB,
+       0.01 mA and 1 mV of the 2 ps runs, so the benches keep 4 ps. slide_step
+       starts its step run from the operating point, 626 ns simulated instead
+       of 744 ns.
+     - .ci/run in a fresh clone, wall time in the README.
+   * - H4
+     - No sliding row was run with mismatch.
+     - medium
+     - The short bench slide_mismatch with the row slide_mismatch_pae at
+       ff_hot (W4).
+     - See W4.
+   * - H5
+     - ``make sim`` ran the constant mode only.
+     - low
+     - ``make sim`` also runs slide_mismatch at tt with no mismatch.
+     - ``make sim``: PAE at 5 dBm 8.76% at tt with slide high.
+   * - W2
+     - 166 CPU minutes leave no room on 8 cores for the new rows.
+     - high
+     - As H3. Every run feeds a row or a printed figure, so none was dropped.
+     - The convergence record in doc/notes.rst, CPU times in the README.
+   * - W3
+     - Handing back the full bias by the constant 3 dB input would expand the
+       sliding gain past its row.
+     - medium
+     - The bias stays below the constant mode's at full drive, and the
+       constant rows are no longer said to cover the sliding mode there.
+     - slide_step, as H2. Expansion 0.44 dB worst (ff_cold).
+   * - W4
+     - A mismatch row at tt cannot fail. The thin corner is ff_hot.
+     - medium
+     - slide_mismatch at ff_hot, 10 fixed-seed samples, PAE at 5 dBm at
+       least 8% at the mean less three sigma. Re-centring the floor and the
+       detector was tried three times (doc/notes.rst) and the row stays
+       open in signoff/pending.
+     - slide_mismatch at ff_hot: 7.90 to 8.25%, mean 8.09%, sigma 0.12,
+       mean less three sigma 7.73% (unmet). Sink 165 to 190 uA, floor of g_ps
+       0.561 to 0.571 V.
 
 Also found, with no fix: with vdd_core absent the pulldowns release, so the
 amplifier biases on if iref is present. iref and vdd_core must come from the

@@ -169,13 +169,14 @@ and +6 dBm of available input the bias gates sat 1.1 to 2.2% below their
 en-high levels (overdrive, extracted core). RF reaches iref from g_drv
 through Rmatch and Riso_drv (111 mV at +6 dBm, tt), and the diode-connected
 Mref, held at 0.5 mA on average, rectifies it, so the shared bias drops. The
-shift is steady (drift under 0.001%), and it appears only well past the level
-at which a drain-gate peak reaches 1.5 V. The bench now takes the safe input
-from levels that pass the bias check and lists the levels above them with
-their offsets. A 5 pF capacitor from iref to ground, tried in a copy of the
-tt deck with an ideal capacitor, brought the shift at +6 dBm to 0.03%. It is
-not fitted, because no row is affected and it would add charge to the bias
-start-up.
+bench takes the safe input from levels that pass the bias check and lists
+the levels above them with their offsets. After the reference was split the
+shift reached the levels around the safe input, and g_ps sat 1.05% and 1.54%
+low at 0 and +2 dBm (overdrive at tt), so the record could not be made. The
+filters at ref_ps and iref (see "RF on the reference nets") fixed it: at tt
+g_ps now sits at most 0.25% low up to +4 dBm, and only g_drv at +6 dBm, past
+the safe input, is 1.6% off (``signoff sim signoff/pa.toml overdrive
+--corner tt``).
 
 Half-width reference diodes sat high
 ------------------------------------
@@ -292,6 +293,17 @@ vss, tried in a copy to stop RF at the power stage's diode from shifting its
 bias, gave 0.104 V, so that is not the cause. The row is met at the five CI
 corners (0.229 V worst, ss_hot), and the case is open in signoff/pending.
 
+With the filters at ref_ps and iref the relief there fell to 0.085 V, and the
+self-biased M3 peaks at 1.498 V (``python3 records/crossings.py --bench
+stress --case ff_wcs_hot``). M3 is the worst device of the self-biased stage
+there while M4 stays near 1.30 V, so a smaller gate share k should help. Two
+more attempts raised Cb in the stress bench's schematic stage. With 1.89 pF
+the relief is 0.106 V, and with 2.2 pF it is 0.137 V (M3 1.431 V), but M4 at
+ff_cold then rises from 1.39 to 1.45 V in the same bench, and Cb is drawn in
+the core. The row needs about 2.4 pF, which would leave M4 near 1.47 V at
+ff_cold against the 1.5 V limit, so Cb stays at 1.7 pF and the case stays
+open with these three attempts.
+
 Largest step of the RF transients
 ---------------------------------
 
@@ -393,3 +405,20 @@ within 0.01 dB (h2_dbc included), 0.001 mA and 0.1 mV of the Gear run at
 h2_dbc 0.13 dB off, in 248 s. It is not used, because Gear integration was
 chosen against 'timestep too small' stops of the kit's MOS models and no
 other corner was run with it.
+
+RF on the reference nets
+------------------------
+
+The bias nodes carried RF. At the top compress level at ff_hot, ref_ps held
+0.14 V peak-to-peak of g_ps's swing through Riso_ps, because the 2 kilohm
+met a diode node of a few femtofarads, and the split carried it with the
+driver's residue onto the iref pin (74 mV). The diodes and the sink rectified
+it, and RF left on the reference line of the SoC. pa_bias now has a 2 pF
+cmim at ref_ps (Cps, 33 ohm at 2.44 GHz against Riso_ps) and another at the
+iref pin (Cref, against each 1.9 kilohm split arm). At ff_hot the iref pin
+carries 2.0 mV at the worst compress level and 1.9 mV up to the sliding
+mode's own 1 dB input, and ref_ps 16 mV at the top of the sliding sweep
+(compress and slide, extracted core). ref_drv keeps 0.16 V there, because it
+sits behind 100 ohm from vb_drv and a capacitor of sensible size cannot
+filter it, and Cref keeps that off the pin. The filters add about 4.7 pC of
+start-up charge, and start-up at ss_hot rose from 48.3 to 57.5 ns (startup).

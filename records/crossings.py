@@ -82,7 +82,7 @@ def toml_text(config, header):
 
 
 def base_config():
-    """pa.toml merged with its locked limits, without corners, include, faults or typical-only rows."""
+    """pa.toml merged with its locked limits, without corners, include, faults or rows bound at named corners."""
     project = load(CONFIG)
     limits = load(Path(project["include"]))
     merged = {}
@@ -102,10 +102,10 @@ def base_config():
 
     rows = []
     for row in merged.get("spec", []):
-        if row.get("corners") == ["tt"]:
-            print(f"crossings: dropping row {row['name']}, bound at tt only")
+        if "corners" in row:
+            print(f"crossings: dropping row {row['name']}, bound at {', '.join(row['corners'])} only")
             continue
-        rows.append({key: value for key, value in row.items() if key != "samples"})
+        rows.append({key: value for key, value in row.items() if key not in ("samples", "statistic")})
     merged["spec"] = rows
     return merged
 
@@ -261,7 +261,7 @@ def write_record(configs, crossing, series, records, benches, record_path, origi
         "",
         "These runs are outside CI. Each crossing case runs the benches "
         + ", ".join(benches) + " of signoff/pa.toml once, against the rows of the specification "
-        "that hold at every corner. Rows bound at tt alone are left out, and gain_mismatch runs as "
+        "that hold at every corner. Rows bound at named corners alone (tt, and ff_hot for slide_mismatch_pae) are left out, and gain_mismatch runs as "
         "one nominal run, so it repeats the gain row. pa_core is simulated from its extracted layout, "
         "as signoff/pa.toml lists it, and the other cells from their netlists, which is why signoff's "
         "row lines read 'on the schematic'.",
