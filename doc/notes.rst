@@ -422,3 +422,46 @@ mode's own 1 dB input, and ref_ps 16 mV at the top of the sliding sweep
 sits behind 100 ohm from vb_drv and a capacitor of sensible size cannot
 filter it, and Cref keeps that off the pin. The filters add about 4.7 pC of
 start-up charge, and start-up at ss_hot rose from 48.3 to 57.5 ns (startup).
+
+
+Sliding PAE spread at ff_hot
+----------------------------
+
+The first run of slide_mismatch, ten fixed-seed samples at ff_hot on the
+circuit with the 2 pF filters, gave a PAE at 5 dBm of 7.89 to 8.24% (mean
+8.09%, sigma 0.120), so the mean less three sigma was 7.73% against the
+row's 8%. The PAE follows the power stage's floor, falling about 0.3 points
+for 10 mV more on g_ps, and the floor spread by 3.5 mV. Most of that came
+from the quiet-current cancellation: Mdet against Mdet_ref and the Mq pair
+moved sink_g by 6 mV (sigma) through the 148 kilohm Rth. With mismatch turned
+off in those four devices (mm_ok=0), sigma fell to 0.089, and with Msink and
+Mref_ps also off, to 0.056. The nominal figure itself (8.08%) left no room
+for any spread, so the floor had to move as well.
+
+Larger detector devices weakened the detector
+---------------------------------------------
+
+Mdet and Mdet_ref were made 2 by 2 um and the Mq pair 4 by 2 um, four times
+the area at the same ratios. Over the same samples at ff_hot the PAE came to
+a mean of 8.23% with a sigma of 0.104, so 7.92%. The own 1 dB output fell to
+9.54 dBm at ss_hot, under the slide_p1db row, because Mdet's larger gate
+capacitance divides the drive that the 30 fF Cs couples onto det_g, and the
+weak-inversion detector rectifies far less from a smaller swing. At 3 by 3 um
+the own 1 dB output was 8.40 dBm at ff_hot and 8.60 dBm at ss_hot. Restoring
+the detector's strength through Rth would carry Mdet's mismatch back into the
+floor in the same proportion, so Mdet stays 1 by 1 um (slide and
+slide_mismatch, extracted core).
+
+Deeper floor cost the own 1 dB point at ss_hot
+----------------------------------------------
+
+A 4.6 um Msink alone lowered the floor at ff_hot by 9 mV and raised the PAE
+at 5 dBm to 8.32%, but M3 then reached 1.533 V drain-gate at the own 1 dB
+input. M3's peak follows the input level, whatever the bias, and a lower
+small-signal gain moves the own 1 dB point to a higher input. A weaker
+detector moves it back down. With Msink at 4.6 um and Rth cut to 107 kilohm
+(36 um), ff_hot held 1.490 V and the samples gave a mean of 8.34% with a
+sigma of 0.110, so 8.01%, but the own 1 dB output at ss_hot fell to
+9.98 dBm. The replica is fed from vdd_core, so the detector is strongest at
+the fast corners (1.32 V) and weakest at the slow ones (1.08 V), the opposite
+of what ff_hot and ss_hot need (slide and slide_mismatch, extracted core).

@@ -140,8 +140,8 @@ The stress bench drives pa_stage and pa_stage_conv (both schematic, with the sam
 | conventional at the same output: M3 / M4 (V) | 0.87 / 1.59 | 0.87 / 1.46 | 0.86 / 1.50 | 0.91 / 1.75 | 1.09 / 1.70 |
 
 `make crossings` (runs/crossings.md) ran every constant-mode bench once at ss transistors with bcs passives and ff with wcs passives (each hot and cold) and at ff, 105 C, 1.71 V, pa_slide's shortest bench (sparam_slide) at the same cases, and sparam at the five corners with a coil whose loss is in series, all on the extracted core.
-Of 100 rows, 99 were met. The sweep leaves 2.09 dB or more beyond both compression points at every case, and K is 53 or more (ss_cold) with the series-loss coil.
-The stress relief at ff_wcs_hot fell to 0.111 V against its 0.15 V row (0.162 V before the reference was split), which signoff/pending lists.
+It was rerun on the filtered build. Of 105 rows, 104 were met. The sweep leaves 2.09 dB or more beyond both compression points at every case, the iref pin carries at most 2.58 mV (ss_bcs_hot), and K is 61 or more (ss_cold) with the series-loss coil.
+The stress relief at ff_wcs_hot is 0.085 V against its 0.15 V row (0.162 V before the reference was split, 0.111 V before the filters), which signoff/pending lists with three attempts (doc/notes.rst, "Relief lost at a fast crossing").
 
 The model bench fits a Rapp AM-AM and two-parameter AM-PM model (moiety/rapp.py) to its own eight-level sweep at each corner and finds the transistors' own 1 dB point from two runs 0.3 dB apart that bracket it.
 Its error stays within 0.15 dB at every corner.
