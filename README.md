@@ -216,9 +216,24 @@ The slide benches start their runs from the en-high operating point instead, kee
 ## CI
 
 CI runs `.ci/run`, which installs the Python packages and calls `make test`.
-`.ci/run` took 1392 s (23.2 minutes) of wall time in a fresh clone of commit 23f4a51 on an 8-core machine, with an empty HOME and nothing else running, and ended with exit code 0.
-Of that, the spec check of `signoff run signoff/pa.toml` took 1215 s, its faults 105 s, and `signoff run signoff/pa_core.toml` about a minute.
-signoff ran up to eight bench corners at once, starting the benches in the order in which the rows first name them, so the rows of slide_step and slide come first in signoff/pa.toml.
-The longest single runs were the model bench (eleven extracted transients, 417 to 469 s a corner), compress (ten, 384 to 437 s), slide (nineteen op-started transients, 362 to 414 s) and slide_step (337 to 370 s).
-An earlier fresh-clone run with the slide rows listed last took 1535 s.
-Both `signoff run signoff/pa.toml` and `signoff run signoff/pa_core.toml` end in SIGNOFF PASS, and the figures of that run's values.csv equal those of the whole run that the tables above name.
+In a fresh clone of commit 4c59cd9 on an 8-core machine, with an empty HOME, `.ci/run` ended with exit code 0 after 2301 s of wall time.
+That run shared the machine with one `make edr` simulation and up to three sizing runs of pa_slide, so its wall time is longer than CI alone would take.
+The spec check of `signoff run signoff/pa.toml` took 2115 s, its faults 112 s, and `signoff run signoff/pa_core.toml` (SIGNOFF PASS) about a minute.
+signoff/pa.toml ends in SIGNOFF OPEN, because the sliding mismatch row is open in signoff/pending, and its values.csv equals the whole run's that the tables above name.
+
+The CPU time of each bench, sampled from its ngspice processes during that run, is given below in seconds per corner (one thread each).
+
+| bench | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+| --- | --- | --- | --- | --- | --- |
+| compress | 459 | 542 | 457 | 475 | 461 |
+| model | (not sampled) | 602 | (not sampled) | 518 | 530 |
+| slide | 454 | 410 | 422 | 431 | 405 |
+| slide_step | 358 | 345 | 366 | 368 | 363 |
+| stress | 95 | 94 | 95 | 91 | 92 |
+| function | 46 | 57 | 43 | 45 | 51 |
+| slide_function | 41 | 36 | 39 | 40 | 39 |
+| startup | 7 | 7 | 6 | 9 | 8 |
+
+slide_mismatch took 633 s over its 10 samples at ff_hot, and sparam, sparam_slide and the 20 gain samples a few seconds each.
+The sampled total is about 9900 CPU seconds, and the model bench's unsampled runs add about 900, so a perfectly packed run needs about 23 minutes on 8 cores.
+That is past the 20 minutes aimed at. The convergence check of the largest time step (doc/notes.rst, "Largest step of the RF transients") shows that no step above the 4 ps in use keeps every figure within 0.01 dB, 0.01 mA and 1 mV of 2 ps runs, so the step stays at 4 ps.
