@@ -279,7 +279,9 @@ the extracted core unless another run is named.
        0.01 mA and 1 mV of the 2 ps runs, so the benches keep 4 ps. slide_step
        starts its step run from the operating point, 626 ns simulated instead
        of 744 ns.
-     - .ci/run in a fresh clone, wall time in the README.
+     - .ci/run in a fresh clone: exit 0 in 2301 s with other runs sharing
+       the machine. The sampled CPU time packs into about 23 minutes on 8
+       cores, still over the 20 minutes aimed at (README).
    * - H4
      - No sliding row was run with mismatch.
      - medium
