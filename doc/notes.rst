@@ -465,3 +465,28 @@ sigma of 0.110, so 8.01%, but the own 1 dB output at ss_hot fell to
 9.98 dBm. The replica is fed from vdd_core, so the detector is strongest at
 the fast corners (1.32 V) and weakest at the slow ones (1.08 V), the opposite
 of what ff_hot and ss_hot need (slide and slide_mismatch, extracted core).
+
+Detector strength set by vdd_core
+---------------------------------
+
+A fourth attempt draws the replica's current through Rrep from the iref pin
+and a switch (Mrep_sw) instead of from slide_on. The pin sits at 1.06 V at ff_hot and
+1.28 V at ss_hot, the reverse of vdd_core, so the detector's quiet current
+fell by a quarter at ff_hot and rose by a fifth at ss_hot. That leaves room
+for a deeper floor and a weaker detector at ff_hot without losing the own
+1 dB point at ss_hot. In it Msink is 4.65 um and Rth 107 kilohm (36 um).
+Mdet_ref is four fingers of Mdet's geometry and the quiet mirror 4:1, which
+cut the copy's share of the mismatch without loading det_g. Over the same
+samples at ff_hot the PAE at 5 dBm is 8.27 to 8.59% (mean 8.44%, sigma
+0.105), so 8.13%. Every sliding row holds at the five corners, with the
+least margin in the drain-gate peak at ff_hot (1.493 V), the own 1 dB output
+at ss_hot (10.15 dBm) and the expansion at ss_cold (0.36 dB). With slide low
+the switch is open and the pin carries no replica current, and with en low
+the pin is grounded, so the replica draws nothing (slide, slide_step,
+slide_function, sparam_slide and slide_mismatch, extracted core).
+
+This fourth attempt is not in the cells yet. It was run only with ``signoff
+sim`` on the sliding benches, and the whole run, the records and CI have not
+been run on it, so signoff/pending keeps the row open with it named. With
+its weaker detector the sliding curve bends more slowly, and the slide
+bench needs 15 levels instead of 14 to bracket its own 3 dB point at ff_hot.
