@@ -746,17 +746,13 @@ One dB more input misses the 3 MHz limit at both corners, while DEVM stays
 under 10%. Because that limit is an absolute power, the 3 MHz adjacent
 channel sets how hard you can drive the amplifier with EDR packets.
 
-With slide high the same drive meets every limit up to -4 dBm of average
-input at tt (11.72 dBm out, 8.1% RMS DEVM) and -1 dBm at ss_hot and ff_hot,
-and the average PAE at the highest passing level is 29.0% against 22.0% with
-constant bias (tt, model). At 5 dBm of average output it is 8.8% against
-5.5%. These sliding figures come from a two-parameter fit that moiety/rapp.py
-refused, because it missed the phase of the sweep by more than 2 deg
-(runs/edr.md). The sliding model now carries the turn-back term of the
-behavioural model below, and ``make edr`` has not been rerun with it. With
-that curve a single -4 dBm drive at tt gives -37.3 dBm at 3 MHz, against
--40.6 dBm from the refused fit, so expect the highest passing level to fall
-when the record is remade.
+With slide high the same drive meets every limit up to -6 dBm of average
+input at tt (10.83 dBm out, 4.8% RMS DEVM), -2 dBm at ss_hot and -3 dBm at
+ff_hot, and the average PAE at the highest passing level is 25.3% against
+21.8% with constant bias (tt, model). At 5 dBm of average output it is 8.7%
+against 5.5%. The sliding model carries the turn-back term of the
+behavioural model below, and both modes' fits were accepted (``make edr`` on
+the filtered build, runs/edr.md).
 
 .. image:: edr_spectrum.png
    :alt: EDR output spectrum at tt with the adjacent-channel limits

@@ -146,11 +146,10 @@ The stress relief at ff_wcs_hot is 0.085 V against its 0.15 V row (0.162 V befor
 The model bench fits a Rapp AM-AM and two-parameter AM-PM model (moiety/rapp.py) to its own eight-level sweep at each corner and finds the transistors' own 1 dB point from two runs 0.3 dB apart that bracket it.
 Its error stays within 0.15 dB at every corner.
 `make edr` (runs/edr.md) fits the same model to the model bench's sweep and, for the sliding mode, to the slide bench's sweep, at tt, ss_hot and ff_hot on the extracted core, and drives it with pi/4-DQPSK.
-Every limit held up to -7 dBm of average input at tt (11.09 dBm out, 7.8% RMS DEVM, 22.0% average PAE) with constant bias, and up to -4 dBm with slide high (11.72 dBm out, 29.0% average PAE), where the 3 MHz adjacent-channel power binds.
-At 5 dBm of average output the average PAE is 5.5% with constant bias and 8.8% with slide high (tt, model).
-Those sliding figures come from a two-parameter fit that moiety/rapp.py refused, because the sliding phase falls about 8 deg and turns back about 3 deg past its own 3 dB point.
-The sliding model's AM-PM curve now has a third term, alpha A^2 / (1 + beta A^2 + gamma A^4), fitted by the same code within the same 2 deg (doc/datasheet.rst, "Behavioural model").
-On fresh slide bench sweeps it misses the phase by 0.96 deg at tt and 0.73 deg at ff_hot, where the two-parameter curve missed by 2.45 and 2.05 deg, and `make edr` has not been rerun with it (signoff/pending).
+`make edr` was rerun on the filtered build and exited 0, with both modes' fits accepted.
+Every limit held up to -7 dBm of average input at tt (11.09 dBm out, 21.8% average PAE) with constant bias, and up to -6 dBm with slide high (10.83 dBm out, 25.3% average PAE), where the 3 MHz adjacent-channel power binds.
+At 5 dBm of average output the average PAE is 5.5% with constant bias and 8.7% with slide high (tt, model).
+The sliding model's AM-PM curve has a third term, alpha A^2 / (1 + beta A^2 + gamma A^4), fitted by the same code within the same 2 deg (doc/datasheet.rst, "Behavioural model"), because the sliding phase turns back past its own 3 dB point.
 The bias settles within 19 ns after a 10 dB input step, against the 1 us symbol period.
 
 ![Gain and PAE in both modes](doc/slide_modes.png)
