@@ -727,20 +727,20 @@ from the model, fitted to the extracted core.
      - -4
    * - Average output power (dBm)
      -
-     - 11.10
-     - 10.99
+     - 11.09
+     - 10.96
    * - Adjacent-channel power at 2 MHz, 1 MHz band (dBm)
      - at most -20
-     - -25.04
-     - -23.83
+     - -25.07
+     - -24.00
    * - Adjacent-channel power at 3 MHz, 1 MHz band (dBm)
      - at most -40
-     - -42.53
-     - -40.95
+     - -42.66
+     - -41.28
    * - RMS DEVM (%)
      - at most 20
      - 7.74
-     - 8.83
+     - 8.71
 
 One dB more input misses the 3 MHz limit at both corners, while DEVM stays
 under 10%. Because that limit is an absolute power, the 3 MHz adjacent
