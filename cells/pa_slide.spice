@@ -1,5 +1,5 @@
 * Sliding bias detector and sink
-.subckt pa_slide ref_ps g_drv slide vdd_core vss
+.subckt pa_slide iref ref_ps g_drv slide vdd_core vss
 
 * Slide buffer
 * 1 um and 0.5 um: a light load on the slide pin
@@ -10,19 +10,24 @@ XMbuf2_p slide_on slideb vdd_core vdd_core sg13_lv_pmos w=2u l=0.13u ng=1
 XMbuf2_n slide_on slideb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * Steering sink
-* 4.15 um beside the 2.74 um diode: at small drive it takes about 60% of the power stage's share of iref
-XMsink ref_ps sink_g sink_s vss sg13_lv_nmos w=4.15u l=0.13u ng=1
+* 4.65 um beside the 2.74 um diode: takes about 180 uA at small drive, deep enough for the PAE at 5 dBm at
+* ff_hot to hold over mismatch
+XMsink ref_ps sink_g sink_s vss sg13_lv_nmos w=4.65u l=0.13u ng=1
 * 10 um: opens the sink with slide low, and drops under 10 mV at 0.18 mA with slide high
 XMsink_sw sink_s slide_on vss vss sg13_lv_nmos w=10u l=0.13u ng=2
-* 148 kilohm: turns the detector's excess current into the sink's gate drive. It is rhigh, as Rrep is,
-* so the drive per unit of rectified current holds over the resistor corners.
-XRth ref_ps sink_g vss rhigh w=0.5u l=50u b=0
-* 24 fF: filters the detector's RF current at sink_g, about 4 ns with Rth
+* 107 kilohm: turns the detector's excess current into the sink's gate drive. It is rhigh, as Rrep is,
+* so the drive per unit of rectified current holds over the resistor corners. A larger value carries the
+* detector's mismatch into the floor and raises the own 1 dB input at ff_hot, where M3 nears 1.5 V.
+XRth ref_ps sink_g vss rhigh w=0.5u l=36u b=0
+* 24 fF: filters the detector's RF current at sink_g, about 3 ns with Rth
 XCth sink_g vss cap_cmim w=4u l=4u
 
 * Detector and its replica
-* 192 kilohm from slide_on: about 4 uA into the replica with slide high, none with slide low
-XRrep slide_on rep vss rhigh w=0.5u l=65u b=0
+* 192 kilohm from the iref pin, about 5 uA into the replica with slide high. The pin sits low where vdd_core is
+* high (ff) and high where it is low (ss), so the detector weakens at the fast corners instead of strengthening.
+XRrep iref rep_top vss rhigh w=0.5u l=65u b=0
+* 1 um: opens the replica with slide low, so the pin carries none of its current
+XMrep_sw rep_top slide_on rep vss sg13_lv_nmos w=1u l=0.13u ng=1
 * 6.5 um: sets the detector's quiet current to a sixth of the replica's, in weak inversion
 XMrep rep rep vss vss sg13_lv_nmos w=6.5u l=1u ng=1
 * 100 kilohm: biases det_g at the replica's level, 3 ns with Cs
@@ -32,9 +37,12 @@ XCs g_drv det_g cap_cmim w=4.5u l=4.5u
 * 1 um, 1 um long: weak inversion, so its mean current rises with the drive's amplitude at g_drv
 XMdet sink_g det_g vss vss sg13_lv_nmos w=1u l=1u ng=1
 * Mdet's copy without drive. Its current is mirrored into sink_g, so only the rectified excess pulls on the sink.
-XMdet_ref quiet rep vss vss sg13_lv_nmos w=1u l=1u ng=1
-* 2 um, 1 um long: a 1:1 mirror. The sources sit on vdd_core, not slide_on, so that a slide edge does not kick quiet.
-XMq_in quiet quiet vdd_core vdd_core sg13_lv_pmos w=2u l=1u ng=1
+* Four fingers of Mdet's size: the copy adds half the mismatch that a single one would, and Mdet itself
+* cannot grow, because its gate capacitance would divide the drive coupled through Cs.
+XMdet_ref quiet rep vss vss sg13_lv_nmos w=4u l=1u ng=4
+* 2 um fingers, 1 um long: a 4:1 mirror that returns a quarter of the copy's current. The sources sit on
+* vdd_core, not slide_on, so that a slide edge does not kick quiet.
+XMq_in quiet quiet vdd_core vdd_core sg13_lv_pmos w=8u l=1u ng=4
 XMq_out sink_g quiet vdd_core vdd_core sg13_lv_pmos w=2u l=1u ng=1
 * 0.5 um: grounds rep with slide low, so that an en edge coupled in from g_drv cannot pull Mdet_ref's gate below vss
 XMrep_off rep slideb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1

@@ -38,6 +38,7 @@ DEVICES = {
     "msink": ("xdut.ref_ps", "xdut.xslide.sink_g", "xdut.xslide.sink_s"),
     "msink_sw": ("xdut.xslide.sink_s", "xdut.xslide.slide_on", "0"),
     "mrep": ("xdut.xslide.rep", "xdut.xslide.rep", "0"),
+    "mrep_sw": ("xdut.xslide.rep_top", "xdut.xslide.slide_on", "xdut.xslide.rep"),
     "mdet": ("xdut.xslide.sink_g", "xdut.xslide.det_g", "0"),
     "mdet_ref": ("xdut.xslide.quiet", "xdut.xslide.rep", "0"),
     "mq_in": ("xdut.xslide.quiet", "xdut.xslide.quiet", "vdd_core"),
