@@ -2,7 +2,7 @@
 * The slide bench includes this inside .control with slide high, after step.ctl. It writes levels.raw and
 * leaves pin_dbm, gain and pout in the const plot.
 setplot const
-let pin_dbm = vector(14) * 0 - 30
+let pin_dbm = vector(15) * 0 - 30
 let gain = pin_dbm * 0
 let pout = pin_dbm * 0
 let index = 0
