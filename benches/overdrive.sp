@@ -9,6 +9,7 @@ Whole PA overdrive at 2.44 GHz
 * record the en-high levels
 op
 write op.raw
+.include en_high.ctl
 
 * fixed levels from -8 to 6 dBm
 setplot const
@@ -20,7 +21,7 @@ set appendwrite
 while const.index < length(const.pin_dbm)
   let emf = sqrt(0.4 * 10^(const.pin_dbm[const.index] / 10))
   alter vlevel dc = $&emf
-  tran 2p 100n 90n $rf_max_step
+  tran 2p 42n 32n $rf_max_step
   write levels.raw
   let const.index = const.index + 1
 end

@@ -5,12 +5,13 @@ Self-biased and conventional power stages side by side
 .include ../cells/pa_stage_conv.spice
 .include ../cells/pa_outmatch.spice
 
-.param f0=2.44e9 t_rf=60n t_ramp=1n
+.param f0=2.44e9 t_rf=2n t_ramp=1n
 
 * supplies, enable and reference for each stage's own mirror
 vdd vdd 0 {vdd}
 vcore vdd_core 0 {vdd_core}
-ven en_drive 0 dc {vdd_core} pulse(0 {vdd_core} 2n 100p 100p 1 1)
+* en high from t = 0: every tran starts from the en-high operating point, with the drive from 2 ns
+ven en_drive 0 dc {vdd_core}
 ren en_drive en 100
 iref_sb vdd iref_sb 0.5m
 iref_conv vdd iref_conv 0.5m
@@ -77,9 +78,9 @@ while const.index < length(const.pin_dbm)
   let emf = sqrt(0.4 * 10^(const.pin_dbm[const.index] / 10))
   alter vlevel_sb dc = $&emf
   alter vlevel_conv dc = $&emf
-  tran 2p 100n 90n $rf_max_step
-  meas tran vrms_sb rms v(out_sb) from=95.9016n to=100n
-  meas tran vrms_conv rms v(out_conv) from=95.9016n to=100n
+  tran 2p 42n 32n $rf_max_step
+  meas tran vrms_sb rms v(out_sb) from=37.9016n to=42n
+  meas tran vrms_conv rms v(out_conv) from=37.9016n to=42n
   let const.pout_sb[const.index] = 10 * log10(vrms_sb^2 / 50 / 1e-3)
   let const.pout_conv[const.index] = 10 * log10(vrms_conv^2 / 50 / 1e-3)
   let const.gain_sb[const.index] = const.pout_sb[const.index] - const.pin_dbm[const.index]
@@ -119,11 +120,11 @@ if found_sb and found_conv and found_same
   alter vlevel_sb dc = $&emf
   let emf = sqrt(0.4 * 10^(const.pin_conv / 10))
   alter vlevel_conv dc = $&emf
-  tran 2p 100n 90n $rf_max_step
+  tran 2p 42n 32n $rf_max_step
   write own.raw
   let emf = sqrt(0.4 * 10^(const.pin_same / 10))
   alter vlevel_conv dc = $&emf
-  tran 2p 100n 90n $rf_max_step
+  tran 2p 42n 32n $rf_max_step
   write same.raw
 else
   echo "stress: the levels do not bracket both 3 dB points and the equal-output input"
