@@ -393,18 +393,78 @@ A 1 ps run of compress moved h2_dbc by 0.05 dB and no other figure by more
 than 0.003 dB, 0.004 mA or 0.4 mV from the 2 ps run. The second harmonic is
 the most sensitive figure, because the output trap resonates there.
 
-No step above 2 ps holds every figure within 0.01 dB, 0.01 mA and 1 mV of the
-2 ps runs. The 4 ps step of the signed-off runs already moves h2_dbc by
-0.18 dB, the supply current at 3 dB compression by 0.015 mA and the sliding
-mode's drain-gate peak at its own 3 dB input by 2.6 mV. The benches keep
-4 ps, because 2 ps doubles their CPU time.
+No Gear step above 2 ps holds every figure within 0.01 dB, 0.01 mA and 1 mV
+of the 2 ps runs. The 4 ps step already moves h2_dbc by 0.18 dB, the supply
+current at 3 dB compression by 0.015 mA and the sliding mode's drain-gate
+peak at its own 3 dB input by 2.6 mV.
 
-Trapezoidal integration was tried on compress alone, at tt. At 4 ps it stays
-within 0.01 dB (h2_dbc included), 0.001 mA and 0.1 mV of the Gear run at
-2 ps, in 420 s. At 8 ps it stays within 0.007 dB, 0.012 mA and 0.8 mV, with
-h2_dbc 0.13 dB off, in 248 s. It is not used, because Gear integration was
-chosen against 'timestep too small' stops of the kit's MOS models and no
-other corner was run with it.
+Trapezoidal integration was first tried on compress alone, at tt. At 4 ps it
+stayed within 0.01 dB (h2_dbc included), 0.001 mA and 0.1 mV of the Gear run
+at 2 ps, in 420 s, and at 8 ps h2_dbc moved by 0.13 dB.
+
+The check was then run again on the decks as they now stand, in which every
+constant-mode run starts from the en-high operating point with the drive
+from 2 ns (no start-up simulated, the same 40 ns from the drive's start to
+the end of the window), with the fourth sliding mismatch attempt in pa_slide.
+compress, slide and slide_step ran at tt with Gear at 2 and 4 ps and
+trapezoidal integration at 4, 5 and 6 ps (``signoff sim`` at tt, extracted
+core, ``reltol=1e-4``), and every printed figure was compared with the Gear
+2 ps run. The table gives the worst deviation of each kind over the three
+benches and the CPU time of each bench, read by ``time`` around ``signoff
+sim`` with eight runs sharing the eight cores (trapezoidal 5 ps slide_step
+ran beside a whole run).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Method and step
+     - dB, dBm and dBc
+     - the same without h2_dbc
+     - mA
+     - V
+     - CPU compress / slide / slide_step (s)
+   * - Gear 2 ps
+     - reference
+     -
+     -
+     -
+     - 427 / 802 / 544
+   * - Gear 4 ps
+     - 0.19 (h2_dbc)
+     - 0.010
+     - 0.016
+     - 0.0014
+     - 246 / 447 / 302
+   * - trapezoidal 4 ps
+     - 0.01 (h2_dbc)
+     - 0.010
+     - 0.003
+     - 0.0008
+     - 230 / 473 / 297
+   * - trapezoidal 5 ps
+     - 0.03 (h2_dbc)
+     - 0.020
+     - 0.006
+     - 0.0015
+     - 198 / 338 / 236
+   * - trapezoidal 6 ps
+     - 0.06 (h2_dbc)
+     - 0.031
+     - 0.009
+     - 0.0022
+     - 171 / 303 / 227
+
+The dB figures are printed to 0.01 dB, so 0.01 is one step of the last digit.
+Trapezoidal integration at 4 ps is the only setting above 2 ps that holds
+every figure within 0.01 dB, 0.01 mA and 1 mV, and it costs no more than Gear
+at the same step: at 5 ps h2_dbc moves by 0.03 dB and the sliding 3 dB input
+by 0.02 dB, and at 6 ps the second harmonic moves by 0.06 dB. The RF
+transients now integrate trapezoidally at 4 ps (benches/step.ctl); the
+configuration's Gear stays for the start-up and AC benches, whose steps are
+set by their edges. Starting the constant-mode runs from the operating point
+cut compress from 335 s (the 4 ps row of the first table) to 246 s at tt with Gear at 4 ps. The percentages
+printed as bias shifts move by 0.026% (0.2 mV on g_ps) at Gear and
+trapezoidal 4 ps alike.
 
 RF on the reference nets
 ------------------------

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 # EDR modulated record
 import argparse
+import concurrent.futures
 import json
 import math
 import re
@@ -24,6 +25,8 @@ GENERATED_BY = "make edr (python3 records/edr.py)"
 # sliding PAE at 5 dBm output
 CORNERS = ["tt", "ss_hot", "ff_hot"]
 MODES = {"constant": "constant bias", "slide": "sliding bias"}
+# benches run at once, one ngspice thread each
+WORKERS = 3
 LOWEST_LEVEL_DBM = -20
 ABOVE_P1DB_DB = 6
 TARGET_DBM = 5.0
@@ -517,12 +520,15 @@ def main(argv=None):
     if SPECTRUM.exists():
         SPECTRUM.unlink()
 
-    # run one bench after the other, since each run takes minutes
-    modes, steps = {}, {}
-    for corner in CORNERS:
-        modes[("constant", corner)] = constant_mode(corner, args.schematic)
-        modes[("slide", corner)] = slide_mode(corner, args.schematic)
-        steps[corner] = settling(corner, args.schematic)
+    # run the benches on a few threads, each bench and corner in its own folder with one ngspice thread
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        pending = {}
+        for corner in CORNERS:
+            pending[("constant", corner)] = pool.submit(constant_mode, corner, args.schematic)
+            pending[("slide", corner)] = pool.submit(slide_mode, corner, args.schematic)
+            pending[corner] = pool.submit(settling, corner, args.schematic)
+    modes = {key: pending[key].result() for key in pending if isinstance(key, tuple)}
+    steps = {corner: pending[corner].result() for corner in CORNERS}
 
     # drive every model that was fitted
     results = {}

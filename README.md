@@ -208,9 +208,11 @@ These targets run outside CI and rewrite their records:
 | doc/ | the datasheet, design review and design notes, and the plot script with the PNGs it generates |
 
 The benches probe d1, d3 and g_cas by name, on pa_core's own level, so the same names serve the schematic and the extracted netlist.
-They measure every RF figure on the last 10 cycles of a transient that starts with the enable step, after the bias has settled.
-A run fails when a bias gate drifts more than 0.1% across that window or sits more than 1% from its en-high operating point.
-The slide benches start their runs from the en-high operating point instead, keep the drift test in every run, and hold only their small-signal runs to the operating point, because with slide high the gates follow the drive by design.
+They measure every RF figure on the last 10 cycles of a transient that starts from the en-high operating point, with the drive ramped in from 2 ns and the window ending 40 ns after the drive starts, so no start-up is simulated.
+The function bench alone starts with the enable step and drives from 60 ns, after the bias has settled at every corner, because its row reads the output after the enable step.
+A constant-mode run fails when a bias gate drifts more than 0.1% across the window or sits more than 1% from its en-high operating point.
+The slide benches keep the drift test in every run and hold only their small-signal runs to the operating point, because with slide high the gates follow the drive by design.
+The RF transients integrate trapezoidally with a largest step of 4 ps (benches/step.ctl), chosen by the convergence check in doc/notes.rst, "Largest step of the RF transients".
 
 ## CI
 
