@@ -9,6 +9,9 @@ STAGES = {
     "conv": {"m3": ("d3_conv", "g_conv", "0"), "m4": ("d_conv", "vdd", "d3_conv")},
 }
 
+# bias nets that must have settled over every run's window; the runs start from the en-high operating point
+BIAS_NETS = {"g_sb": "g_sb", "g_cas_sb": "g_cas_sb", "g_conv": "g_conv"}
+
 
 def powers(record, stage):
     ports = rf.port_powers(record.time, record[f"v(src_{stage})"], record[f"v(in_{stage})"],
@@ -27,6 +30,8 @@ def stage_peaks(record, stage):
 directory = pa.run_dir()
 print(f"stress: reading {directory}")
 sweep = raw.read_raws(directory / "levels.raw")
+for number, record in enumerate(sweep):
+    pa.check_drift(record, BIAS_NETS, f"stress level {number}")
 levels = [powers(record, "sb")[0] for record in sweep]
 print("stress: levels " + ", ".join(f"{level:.2f}" for level in levels) + " dBm")
 points = {}
@@ -37,6 +42,7 @@ for stage in STAGES:
 
 # each stage at its own 3 dB input
 own = raw.read_raw(directory / "own.raw")
+pa.check_drift(own, BIAS_NETS, "stress own 3 dB run")
 own_peaks = {stage: stage_peaks(own, stage) for stage in STAGES}
 for stage in STAGES:
     pin, pout = powers(own, stage)
@@ -48,6 +54,7 @@ for stage in STAGES:
 
 # the conventional stage at the self-biased stage's 3 dB output power
 same = raw.read_raw(directory / "same.raw")
+pa.check_drift(same, BIAS_NETS, "stress equal-output run")
 pin, pout = powers(same, "conv")
 if abs(pout - points["sb"][1]) > 0.25:
     raise SystemExit(f"stress: the conventional stage gave {pout:.3f} dBm, "

@@ -85,21 +85,44 @@ def op_levels(op_record):
     return {gate: float(op_record[f"v({net})"][0]) for gate, net in BIAS_GATES.items()}
 
 
+def window_drift(t, v):
+    """A net's mean over the window, and how far the mean of its second half lies from the first's."""
+    _, v_w = spectrum.window(t, v, F0, CYCLES)
+    half = v_w.size // 2
+    return float(v_w.mean()), float(v_w[half:].mean() - v_w[:half].mean())
+
+
+def check_drift(record, nets, label):
+    """Fail a run in which a bias net's mean moves by more than DRIFT_LIMIT of itself across the window.
+
+    For benches with no operating point of the whole PA to hold the nets to. Returns each net's mean.
+    """
+    means = {}
+    for name, net in nets.items():
+        mean, change = window_drift(record.time, record[f"v({net})"])
+        if mean <= 0:
+            raise BiasError(f"{label}: {name} has a mean of {mean:.4f} V over the window, so no drift can be judged")
+        drift = abs(change) / mean
+        means[name] = mean
+        print(f"{label}: {name} mean {mean:.4f} V, drift {100 * drift:.4f}%")
+        if drift > DRIFT_LIMIT:
+            raise BiasError(f"{label}: {name} drifts {100 * drift:.3f}% across the window")
+    return means
+
+
 def check_bias(record, levels, label, offset_check=True):
     """Fail a run whose bias gates drift or sit off their en-high levels over the window.
 
     Returns each gate's mean over the window. Without offset_check only the drift is judged, for runs in
     which the gates follow the drive by design.
     """
-    t = record.time
     means = {}
     for gate, net in BIAS_GATES.items():
-        t_w, v_w = spectrum.window(t, record[f"v({net})"], F0, CYCLES)
-        half = v_w.size // 2
-        drift = abs(v_w[half:].mean() - v_w[:half].mean()) / levels[gate]
-        offset = abs(v_w.mean() - levels[gate]) / levels[gate]
-        means[gate] = float(v_w.mean())
-        print(f"{label}: {gate} mean {v_w.mean():.4f} V, en-high {levels[gate]:.4f} V, "
+        mean, change = window_drift(record.time, record[f"v({net})"])
+        drift = abs(change) / levels[gate]
+        offset = abs(mean - levels[gate]) / levels[gate]
+        means[gate] = mean
+        print(f"{label}: {gate} mean {mean:.4f} V, en-high {levels[gate]:.4f} V, "
               f"offset {100 * offset:.3f}%, drift {100 * drift:.4f}%")
         if drift > DRIFT_LIMIT:
             raise BiasError(f"{label}: {gate} drifts {100 * drift:.3f}% across the window")
