@@ -10,7 +10,7 @@ Each run is started with one of these commands.
     signoff sim build/crossings/crossings.toml BENCH --corner CASE --out build/crossings/... -j 1
     signoff sim build/crossings/series_coil.toml sparam --corner CORNER --out build/crossings/... -j 1
 
-Of the rows, 104 were met and 1 missed. Of the 35 runs, 0 failed to give their figures.
+Of the rows, 105 were met and 0 missed. Of the 35 runs, 0 failed to give their figures.
 
 ## Cases
 
@@ -52,7 +52,7 @@ The series-coil recheck uses the CI corners with the series-loss coil (records/c
 | ff_wcs_hot | startup | 4 | 0 | ok |
 | ff_wcs_hot | function | 1 | 0 | ok |
 | ff_wcs_hot | compress | 5 | 0 | ok |
-| ff_wcs_hot | stress | 0 | 1 | ok |
+| ff_wcs_hot | stress | 1 | 0 | ok |
 | ff_wcs_hot | sparam_slide | 2 | 0 | ok |
 | ff_wcs_cold | sparam | 4 | 0 | ok |
 | ff_wcs_cold | startup | 4 | 0 | ok |
@@ -74,9 +74,7 @@ The series-coil recheck uses the CI corners with the series-loss coil (records/c
 
 ## Rows missed
 
-| case | bench | row line |
-| --- | --- | --- |
-| ff_wcs_hot | stress | row relief, missed on the schematic: 0.0846 V (at least 0.15) at ff_wcs_hot |
+No row was missed.
 
 ## Failed runs
 
@@ -89,11 +87,11 @@ Figures are those that the rows bind, with off_vmax_v, off_idd_ua, k_min and the
 ### ss_bcs_hot, sparam
 
 ```
-s21_db = 16.461, s11_max_db = -9.510, k_min = 2206.2333
+s21_db = 16.461, s11_max_db = -9.510, k_min = 2206.4008
 sparam: K lowest at 2.704 GHz
 row gain, met on the schematic: 16.461 dB (at least 16) at ss_bcs_hot
 row s11, met on the schematic: -9.51 dB (at most -7) at ss_bcs_hot
-row stability, met on the schematic: 2206.233 (at least 1) at ss_bcs_hot
+row stability, met on the schematic: 2206.401 (at least 1) at ss_bcs_hot
 row gain_mismatch, met on the schematic: 16.461 dB (at least 16) at ss_bcs_hot
 ```
 
@@ -118,52 +116,52 @@ row function, met on the schematic: 5.923 dBm (at least 3) at ss_bcs_hot
 ### ss_bcs_hot, compress
 
 ```
-pout_p3db_dbm = 10.249, pae_p3db_pct = 19.875, vdg_peak_v = 1.2579, vdg_m1_v = 0.7174
-vds_m1_v = 0.7070, vdg_m2_v = 0.6576, vds_m2_v = 1.3150, vdg_m3_v = 0.8962, vds_m3_v = 1.4884
-vdg_m4_v = 1.1685, vds_m4_v = 1.7027, inside_db = 2.095, iref_rf_mv = 2.582
-row pout_p3db, met on the schematic: 10.249 dBm (at least 9) at ss_bcs_hot
-row vdg_peak, met on the schematic: 1.2579 V (at most 1.5) at ss_bcs_hot
-row pae_p3db, met on the schematic: 19.875 % (at least 15) at ss_bcs_hot
-row iref_rf, met on the schematic: 2.582 mV (at most 10) at ss_bcs_hot
-row sweep_inside, met on the schematic: 2.095 dB (at least 1.5) at ss_bcs_hot
+pout_p3db_dbm = 10.250, pae_p3db_pct = 19.883, vdg_peak_v = 1.2580, vdg_m1_v = 0.7174
+vds_m1_v = 0.7070, vdg_m2_v = 0.6576, vds_m2_v = 1.3155, vdg_m3_v = 0.8964, vds_m3_v = 1.4887
+vdg_m4_v = 1.1694, vds_m4_v = 1.7036, inside_db = 2.100, iref_rf_mv = 2.586
+row pout_p3db, met on the schematic: 10.25 dBm (at least 9) at ss_bcs_hot
+row vdg_peak, met on the schematic: 1.258 V (at most 1.5) at ss_bcs_hot
+row pae_p3db, met on the schematic: 19.883 % (at least 15) at ss_bcs_hot
+row iref_rf, met on the schematic: 2.586 mV (at most 10) at ss_bcs_hot
+row sweep_inside, met on the schematic: 2.1 dB (at least 1.5) at ss_bcs_hot
 ```
 
 ### ss_bcs_hot, stress
 
 ```
-sb_vdg_m3_v = 1.0213, sb_vds_m3_v = 1.5310, sb_vdg_m4_v = 1.2864, sb_vds_m4_v = 1.7775
-conv_vdg_m3_v = 0.7575, conv_vds_m3_v = 1.2297, conv_vdg_m4_v = 1.5392, conv_vds_m4_v = 2.0224
-conv_same_vdg_m3_v = 0.8117, conv_same_vds_m3_v = 1.2403, conv_same_vdg_m4_v = 1.5844
-conv_same_vds_m4_v = 2.0569, relief_v = 0.2981
-row relief, met on the schematic: 0.2981 V (at least 0.15) at ss_bcs_hot
+sb_vdg_m3_v = 0.9779, sb_vds_m3_v = 1.5187, sb_vdg_m4_v = 1.2948, sb_vds_m4_v = 1.7990
+conv_vdg_m3_v = 0.7648, conv_vds_m3_v = 1.2148, conv_vdg_m4_v = 1.5488, conv_vds_m4_v = 2.0457
+conv_same_vdg_m3_v = 0.8179, conv_same_vds_m3_v = 1.2254, conv_same_vdg_m4_v = 1.5954
+conv_same_vds_m4_v = 2.0817, relief_v = 0.3006
+row relief, met on the schematic: 0.3006 V (at least 0.15) at ss_bcs_hot
 ```
 
 ### ss_bcs_hot, sparam_slide
 
 ```
-s11_max_db = -9.497, k_min = 2680.1502
-sparam: K lowest at 2.730 GHz
+s11_max_db = -9.497, k_min = 2759.3382
+sparam: K lowest at 2.734 GHz
 row slide_s11, met on the schematic: -9.497 dB (at most -7) at ss_bcs_hot
-row slide_stability, met on the schematic: 2680.15 (at least 1) at ss_bcs_hot
+row slide_stability, met on the schematic: 2759.338 (at least 1) at ss_bcs_hot
 ```
 
 ### ss_bcs_cold, sparam
 
 ```
-s21_db = 20.255, s11_max_db = -9.471, k_min = 1845.8723
+s21_db = 20.255, s11_max_db = -9.471, k_min = 1846.0178
 sparam: K lowest at 2.680 GHz
 row gain, met on the schematic: 20.255 dB (at least 16) at ss_bcs_cold
 row s11, met on the schematic: -9.471 dB (at most -7) at ss_bcs_cold
-row stability, met on the schematic: 1845.872 (at least 1) at ss_bcs_cold
+row stability, met on the schematic: 1846.018 (at least 1) at ss_bcs_cold
 row gain_mismatch, met on the schematic: 20.255 dB (at least 16) at ss_bcs_cold
 ```
 
 ### ss_bcs_cold, startup
 
 ```
-settle_ns = 42.530, off_gate_mv = 6.21, on_gate_v = 0.8502, off_vmax_v = 1.1689
+settle_ns = 42.552, off_gate_mv = 6.21, on_gate_v = 0.8502, off_vmax_v = 1.1689
 off_idd_ua = 209.995
-row startup, met on the schematic: 42.53 ns (at most 100) at ss_bcs_cold
+row startup, met on the schematic: 42.552 ns (at most 100) at ss_bcs_cold
 row enable_off, met on the schematic: 6.21 mV (at most 50) at ss_bcs_cold
 row enable_on, met on the schematic: 0.8502 V (at least 0.5) at ss_bcs_cold
 row off_vmax, met on the schematic: 1.1689 V (at most 1.5) at ss_bcs_cold
@@ -172,50 +170,50 @@ row off_vmax, met on the schematic: 1.1689 V (at most 1.5) at ss_bcs_cold
 ### ss_bcs_cold, function
 
 ```
-pout_dbm = 9.000
-row function, met on the schematic: 9 dBm (at least 3) at ss_bcs_cold
+pout_dbm = 9.003
+row function, met on the schematic: 9.003 dBm (at least 3) at ss_bcs_cold
 ```
 
 ### ss_bcs_cold, compress
 
 ```
-pout_p3db_dbm = 10.866, pae_p3db_pct = 23.427, vdg_peak_v = 1.2821, vdg_m1_v = 0.6762
-vds_m1_v = 0.6096, vdg_m2_v = 0.6312, vds_m2_v = 1.3686, vdg_m3_v = 0.8537, vds_m3_v = 1.4314
-vdg_m4_v = 1.2477, vds_m4_v = 1.8580, inside_db = 2.093, iref_rf_mv = 1.740
-row pout_p3db, met on the schematic: 10.866 dBm (at least 9) at ss_bcs_cold
+pout_p3db_dbm = 10.867, pae_p3db_pct = 23.439, vdg_peak_v = 1.2821, vdg_m1_v = 0.6760
+vds_m1_v = 0.6097, vdg_m2_v = 0.6311, vds_m2_v = 1.3688, vdg_m3_v = 0.8543, vds_m3_v = 1.4316
+vdg_m4_v = 1.2485, vds_m4_v = 1.8589, inside_db = 2.092, iref_rf_mv = 1.740
+row pout_p3db, met on the schematic: 10.867 dBm (at least 9) at ss_bcs_cold
 row vdg_peak, met on the schematic: 1.2821 V (at most 1.5) at ss_bcs_cold
-row pae_p3db, met on the schematic: 23.427 % (at least 15) at ss_bcs_cold
+row pae_p3db, met on the schematic: 23.439 % (at least 15) at ss_bcs_cold
 row iref_rf, met on the schematic: 1.74 mV (at most 10) at ss_bcs_cold
-row sweep_inside, met on the schematic: 2.093 dB (at least 1.5) at ss_bcs_cold
+row sweep_inside, met on the schematic: 2.092 dB (at least 1.5) at ss_bcs_cold
 ```
 
 ### ss_bcs_cold, stress
 
 ```
-sb_vdg_m3_v = 0.8967, sb_vds_m3_v = 1.4529, sb_vdg_m4_v = 1.3239, sb_vds_m4_v = 1.9006
-conv_vdg_m3_v = 0.7771, conv_vds_m3_v = 1.1430, conv_vdg_m4_v = 1.5778, conv_vds_m4_v = 2.1479
-conv_same_vdg_m3_v = 0.8319, conv_same_vds_m3_v = 1.1537, conv_same_vdg_m4_v = 1.6271
-conv_same_vds_m4_v = 2.1863, relief_v = 0.3032
-row relief, met on the schematic: 0.3032 V (at least 0.15) at ss_bcs_cold
+sb_vdg_m3_v = 0.8995, sb_vds_m3_v = 1.4402, sb_vdg_m4_v = 1.3325, sb_vds_m4_v = 1.9227
+conv_vdg_m3_v = 0.7792, conv_vds_m3_v = 1.1270, conv_vdg_m4_v = 1.5854, conv_vds_m4_v = 2.1704
+conv_same_vdg_m3_v = 0.8347, conv_same_vds_m3_v = 1.1385, conv_same_vdg_m4_v = 1.6377
+conv_same_vds_m4_v = 2.2112, relief_v = 0.3052
+row relief, met on the schematic: 0.3052 V (at least 0.15) at ss_bcs_cold
 ```
 
 ### ss_bcs_cold, sparam_slide
 
 ```
-s11_max_db = -9.463, k_min = 2328.2759
-sparam: K lowest at 2.712 GHz
-row slide_s11, met on the schematic: -9.463 dB (at most -7) at ss_bcs_cold
-row slide_stability, met on the schematic: 2328.276 (at least 1) at ss_bcs_cold
+s11_max_db = -9.462, k_min = 2405.5866
+sparam: K lowest at 2.716 GHz
+row slide_s11, met on the schematic: -9.462 dB (at most -7) at ss_bcs_cold
+row slide_stability, met on the schematic: 2405.587 (at least 1) at ss_bcs_cold
 ```
 
 ### ff_wcs_hot, sparam
 
 ```
-s21_db = 21.280, s11_max_db = -10.630, k_min = 1145.3117
+s21_db = 21.280, s11_max_db = -10.630, k_min = 1145.3581
 sparam: K lowest at 2.414 GHz
 row gain, met on the schematic: 21.28 dB (at least 16) at ff_wcs_hot
 row s11, met on the schematic: -10.63 dB (at most -7) at ff_wcs_hot
-row stability, met on the schematic: 1145.312 (at least 1) at ff_wcs_hot
+row stability, met on the schematic: 1145.358 (at least 1) at ff_wcs_hot
 row gain_mismatch, met on the schematic: 21.28 dB (at least 16) at ff_wcs_hot
 ```
 
@@ -233,59 +231,59 @@ row off_vmax, met on the schematic: 1.3718 V (at most 1.5) at ff_wcs_hot
 ### ff_wcs_hot, function
 
 ```
-pout_dbm = 9.513
-row function, met on the schematic: 9.513 dBm (at least 3) at ff_wcs_hot
+pout_dbm = 9.527
+row function, met on the schematic: 9.527 dBm (at least 3) at ff_wcs_hot
 ```
 
 ### ff_wcs_hot, compress
 
 ```
-pout_p3db_dbm = 11.559, pae_p3db_pct = 22.187, vdg_peak_v = 1.3241, vdg_m1_v = 0.3502
-vds_m1_v = 0.8824, vdg_m2_v = 0.6907, vds_m2_v = 1.2843, vdg_m3_v = 1.3241, vds_m3_v = 1.7661
-vdg_m4_v = 1.2485, vds_m4_v = 1.6707, inside_db = 2.141, iref_rf_mv = 0.855
-row pout_p3db, met on the schematic: 11.559 dBm (at least 9) at ff_wcs_hot
-row vdg_peak, met on the schematic: 1.3241 V (at most 1.5) at ff_wcs_hot
-row pae_p3db, met on the schematic: 22.187 % (at least 15) at ff_wcs_hot
-row iref_rf, met on the schematic: 0.855 mV (at most 10) at ff_wcs_hot
+pout_p3db_dbm = 11.561, pae_p3db_pct = 22.205, vdg_peak_v = 1.3227, vdg_m1_v = 0.3499
+vds_m1_v = 0.8825, vdg_m2_v = 0.6901, vds_m2_v = 1.2840, vdg_m3_v = 1.3227, vds_m3_v = 1.7655
+vdg_m4_v = 1.2463, vds_m4_v = 1.6691, inside_db = 2.141, iref_rf_mv = 0.841
+row pout_p3db, met on the schematic: 11.561 dBm (at least 9) at ff_wcs_hot
+row vdg_peak, met on the schematic: 1.3227 V (at most 1.5) at ff_wcs_hot
+row pae_p3db, met on the schematic: 22.205 % (at least 15) at ff_wcs_hot
+row iref_rf, met on the schematic: 0.841 mV (at most 10) at ff_wcs_hot
 row sweep_inside, met on the schematic: 2.141 dB (at least 1.5) at ff_wcs_hot
 ```
 
 ### ff_wcs_hot, stress
 
 ```
-sb_vdg_m3_v = 1.4983, sb_vds_m3_v = 1.8215, sb_vdg_m4_v = 1.2985, sb_vds_m4_v = 1.6640
-conv_vdg_m3_v = 1.1634, conv_vds_m3_v = 1.5295, conv_vdg_m4_v = 1.4749, conv_vds_m4_v = 1.8368
-conv_same_vdg_m3_v = 1.2297, conv_same_vds_m3_v = 1.5544, conv_same_vdg_m4_v = 1.5829
-conv_same_vds_m4_v = 1.9288, relief_v = 0.0846
-row relief, missed on the schematic: 0.0846 V (at least 0.15) at ff_wcs_hot
+sb_vdg_m3_v = 1.3712, sb_vds_m3_v = 1.7804, sb_vdg_m4_v = 1.3202, sb_vds_m4_v = 1.7253
+conv_vdg_m3_v = 1.0321, conv_vds_m3_v = 1.4860, conv_vdg_m4_v = 1.4760, conv_vds_m4_v = 1.8807
+conv_same_vdg_m3_v = 1.0964, conv_same_vds_m3_v = 1.5094, conv_same_vdg_m4_v = 1.6075
+conv_same_vds_m4_v = 1.9911, relief_v = 0.2363
+row relief, met on the schematic: 0.2363 V (at least 0.15) at ff_wcs_hot
 ```
 
 ### ff_wcs_hot, sparam_slide
 
 ```
-s11_max_db = -10.612, k_min = 1534.5606
-sparam: K lowest at 2.448 GHz
-row slide_s11, met on the schematic: -10.612 dB (at most -7) at ff_wcs_hot
-row slide_stability, met on the schematic: 1534.561 (at least 1) at ff_wcs_hot
+s11_max_db = -10.615, k_min = 1566.5708
+sparam: K lowest at 2.450 GHz
+row slide_s11, met on the schematic: -10.615 dB (at most -7) at ff_wcs_hot
+row slide_stability, met on the schematic: 1566.571 (at least 1) at ff_wcs_hot
 ```
 
 ### ff_wcs_cold, sparam
 
 ```
-s21_db = 24.380, s11_max_db = -10.614, k_min = 1044.6166
+s21_db = 24.380, s11_max_db = -10.614, k_min = 1044.6585
 sparam: K lowest at 2.398 GHz
 row gain, met on the schematic: 24.38 dB (at least 16) at ff_wcs_cold
 row s11, met on the schematic: -10.614 dB (at most -7) at ff_wcs_cold
-row stability, met on the schematic: 1044.617 (at least 1) at ff_wcs_cold
+row stability, met on the schematic: 1044.659 (at least 1) at ff_wcs_cold
 row gain_mismatch, met on the schematic: 24.38 dB (at least 16) at ff_wcs_cold
 ```
 
 ### ff_wcs_cold, startup
 
 ```
-settle_ns = 50.128, off_gate_mv = 2.63, on_gate_v = 0.7417, off_vmax_v = 1.3922
+settle_ns = 50.176, off_gate_mv = 2.63, on_gate_v = 0.7417, off_vmax_v = 1.3922
 off_idd_ua = 188.456
-row startup, met on the schematic: 50.128 ns (at most 100) at ff_wcs_cold
+row startup, met on the schematic: 50.176 ns (at most 100) at ff_wcs_cold
 row enable_off, met on the schematic: 2.63 mV (at most 50) at ff_wcs_cold
 row enable_on, met on the schematic: 0.7417 V (at least 0.5) at ff_wcs_cold
 row off_vmax, met on the schematic: 1.3922 V (at most 1.5) at ff_wcs_cold
@@ -294,50 +292,50 @@ row off_vmax, met on the schematic: 1.3922 V (at most 1.5) at ff_wcs_cold
 ### ff_wcs_cold, function
 
 ```
-pout_dbm = 11.653
-row function, met on the schematic: 11.653 dBm (at least 3) at ff_wcs_cold
+pout_dbm = 11.664
+row function, met on the schematic: 11.664 dBm (at least 3) at ff_wcs_cold
 ```
 
 ### ff_wcs_cold, compress
 
 ```
-pout_p3db_dbm = 12.014, pae_p3db_pct = 24.732, vdg_peak_v = 1.3207, vdg_m1_v = 0.3006
-vds_m1_v = 0.7969, vdg_m2_v = 0.6594, vds_m2_v = 1.3373, vdg_m3_v = 1.1762, vds_m3_v = 1.6945
-vdg_m4_v = 1.3068, vds_m4_v = 1.8122, inside_db = 2.153, iref_rf_mv = 0.614
-row pout_p3db, met on the schematic: 12.014 dBm (at least 9) at ff_wcs_cold
+pout_p3db_dbm = 12.016, pae_p3db_pct = 24.750, vdg_peak_v = 1.3207, vdg_m1_v = 0.2991
+vds_m1_v = 0.7976, vdg_m2_v = 0.6579, vds_m2_v = 1.3362, vdg_m3_v = 1.1746, vds_m3_v = 1.6938
+vdg_m4_v = 1.3041, vds_m4_v = 1.8101, inside_db = 2.150, iref_rf_mv = 0.608
+row pout_p3db, met on the schematic: 12.016 dBm (at least 9) at ff_wcs_cold
 row vdg_peak, met on the schematic: 1.3207 V (at most 1.5) at ff_wcs_cold
-row pae_p3db, met on the schematic: 24.732 % (at least 15) at ff_wcs_cold
-row iref_rf, met on the schematic: 0.614 mV (at most 10) at ff_wcs_cold
-row sweep_inside, met on the schematic: 2.153 dB (at least 1.5) at ff_wcs_cold
+row pae_p3db, met on the schematic: 24.75 % (at least 15) at ff_wcs_cold
+row iref_rf, met on the schematic: 0.608 mV (at most 10) at ff_wcs_cold
+row sweep_inside, met on the schematic: 2.15 dB (at least 1.5) at ff_wcs_cold
 ```
 
 ### ff_wcs_cold, stress
 
 ```
-sb_vdg_m3_v = 1.3304, sb_vds_m3_v = 1.7403, sb_vdg_m4_v = 1.3376, sb_vds_m4_v = 1.7917
-conv_vdg_m3_v = 0.9941, conv_vds_m3_v = 1.4426, conv_vdg_m4_v = 1.5210, conv_vds_m4_v = 1.9621
-conv_same_vdg_m3_v = 1.0538, conv_same_vds_m3_v = 1.4638, conv_same_vdg_m4_v = 1.6316
-conv_same_vds_m4_v = 2.0682, relief_v = 0.2940
-row relief, met on the schematic: 0.294 V (at least 0.15) at ff_wcs_cold
+sb_vdg_m3_v = 1.2070, sb_vds_m3_v = 1.7022, sb_vdg_m4_v = 1.3626, sb_vds_m4_v = 1.8554
+conv_vdg_m3_v = 0.8599, conv_vds_m3_v = 1.3969, conv_vdg_m4_v = 1.5066, conv_vds_m4_v = 2.0010
+conv_same_vdg_m3_v = 0.9231, conv_same_vds_m3_v = 1.4212, conv_same_vdg_m4_v = 1.6614
+conv_same_vds_m4_v = 2.1342, relief_v = 0.2987
+row relief, met on the schematic: 0.2987 V (at least 0.15) at ff_wcs_cold
 ```
 
 ### ff_wcs_cold, sparam_slide
 
 ```
-s11_max_db = -10.599, k_min = 1467.3691
-sparam: K lowest at 2.438 GHz
-row slide_s11, met on the schematic: -10.599 dB (at most -7) at ff_wcs_cold
-row slide_stability, met on the schematic: 1467.369 (at least 1) at ff_wcs_cold
+s11_max_db = -10.601, k_min = 1502.7068
+sparam: K lowest at 2.440 GHz
+row slide_s11, met on the schematic: -10.601 dB (at most -7) at ff_wcs_cold
+row slide_stability, met on the schematic: 1502.707 (at least 1) at ff_wcs_cold
 ```
 
 ### ff_hot_low, sparam
 
 ```
-s21_db = 18.453, s11_max_db = -9.484, k_min = 1581.9081
+s21_db = 18.453, s11_max_db = -9.484, k_min = 1582.0249
 sparam: K lowest at 2.678 GHz
 row gain, met on the schematic: 18.453 dB (at least 16) at ff_hot_low
 row s11, met on the schematic: -9.484 dB (at most -7) at ff_hot_low
-row stability, met on the schematic: 1581.908 (at least 1) at ff_hot_low
+row stability, met on the schematic: 1582.025 (at least 1) at ff_hot_low
 row gain_mismatch, met on the schematic: 18.453 dB (at least 16) at ff_hot_low
 ```
 
@@ -355,93 +353,93 @@ row off_vmax, met on the schematic: 1.189 V (at most 1.5) at ff_hot_low
 ### ff_hot_low, function
 
 ```
-pout_dbm = 7.294
-row function, met on the schematic: 7.294 dBm (at least 3) at ff_hot_low
+pout_dbm = 7.296
+row function, met on the schematic: 7.296 dBm (at least 3) at ff_hot_low
 ```
 
 ### ff_hot_low, compress
 
 ```
-pout_p3db_dbm = 10.100, pae_p3db_pct = 18.585, vdg_peak_v = 1.1739, vdg_m1_v = 0.4265
-vds_m1_v = 0.7646, vdg_m2_v = 0.6356, vds_m2_v = 1.2225, vdg_m3_v = 1.0999, vds_m3_v = 1.5912
-vdg_m4_v = 1.1378, vds_m4_v = 1.5815, inside_db = 2.091, iref_rf_mv = 1.966
-row pout_p3db, met on the schematic: 10.1 dBm (at least 9) at ff_hot_low
-row vdg_peak, met on the schematic: 1.1739 V (at most 1.5) at ff_hot_low
-row pae_p3db, met on the schematic: 18.585 % (at least 15) at ff_hot_low
-row iref_rf, met on the schematic: 1.966 mV (at most 10) at ff_hot_low
+pout_p3db_dbm = 10.102, pae_p3db_pct = 18.598, vdg_peak_v = 1.1743, vdg_m1_v = 0.4265
+vds_m1_v = 0.7646, vdg_m2_v = 0.6356, vds_m2_v = 1.2229, vdg_m3_v = 1.1000, vds_m3_v = 1.5915
+vdg_m4_v = 1.1386, vds_m4_v = 1.5824, inside_db = 2.091, iref_rf_mv = 1.967
+row pout_p3db, met on the schematic: 10.102 dBm (at least 9) at ff_hot_low
+row vdg_peak, met on the schematic: 1.1743 V (at most 1.5) at ff_hot_low
+row pae_p3db, met on the schematic: 18.598 % (at least 15) at ff_hot_low
+row iref_rf, met on the schematic: 1.967 mV (at most 10) at ff_hot_low
 row sweep_inside, met on the schematic: 2.091 dB (at least 1.5) at ff_hot_low
 ```
 
 ### ff_hot_low, stress
 
 ```
-sb_vdg_m3_v = 1.1862, sb_vds_m3_v = 1.6214, sb_vdg_m4_v = 1.2263, sb_vds_m4_v = 1.6388
-conv_vdg_m3_v = 0.8271, conv_vds_m3_v = 1.3036, conv_vdg_m4_v = 1.4325, conv_vds_m4_v = 1.8419
-conv_same_vdg_m3_v = 0.8805, conv_same_vds_m3_v = 1.3236, conv_same_vdg_m4_v = 1.5383
-conv_same_vds_m4_v = 1.9278, relief_v = 0.3119
-row relief, met on the schematic: 0.3119 V (at least 0.15) at ff_hot_low
+sb_vdg_m3_v = 1.1486, sb_vds_m3_v = 1.6095, sb_vdg_m4_v = 1.2286, sb_vds_m4_v = 1.6527
+conv_vdg_m3_v = 0.7887, conv_vds_m3_v = 1.2903, conv_vdg_m4_v = 1.4320, conv_vds_m4_v = 1.8537
+conv_same_vdg_m3_v = 0.8414, conv_same_vds_m3_v = 1.3106, conv_same_vdg_m4_v = 1.5410
+conv_same_vds_m4_v = 1.9426, relief_v = 0.3124
+row relief, met on the schematic: 0.3124 V (at least 0.15) at ff_hot_low
 ```
 
 ### ff_hot_low, sparam_slide
 
 ```
-s11_max_db = -9.468, k_min = 1993.2898
-sparam: K lowest at 2.710 GHz
-row slide_s11, met on the schematic: -9.468 dB (at most -7) at ff_hot_low
-row slide_stability, met on the schematic: 1993.29 (at least 1) at ff_hot_low
+s11_max_db = -9.469, k_min = 2052.6828
+sparam: K lowest at 2.712 GHz
+row slide_s11, met on the schematic: -9.469 dB (at most -7) at ff_hot_low
+row slide_stability, met on the schematic: 2052.683 (at least 1) at ff_hot_low
 ```
 
 ### tt with the series-loss coil, sparam
 
 ```
-s21_db = 21.218, s11_max_db = -10.228, k_min = 204.6361
+s21_db = 21.218, s11_max_db = -10.228, k_min = 204.6273
 sparam: K lowest at 5.810 GHz
 row gain, met on the schematic: 21.218 dB (at least 16) at tt
 row s11, met on the schematic: -10.228 dB (at most -7) at tt
-row stability, met on the schematic: 204.6361 (at least 1) at tt
+row stability, met on the schematic: 204.6273 (at least 1) at tt
 row gain_mismatch, met on the schematic: 21.218 dB (at least 16) at tt
 ```
 
 ### ss_hot with the series-loss coil, sparam
 
 ```
-s21_db = 18.563, s11_max_db = -10.659, k_min = 142.6369
+s21_db = 18.563, s11_max_db = -10.659, k_min = 142.6322
 sparam: K lowest at 5.716 GHz
 row gain, met on the schematic: 18.563 dB (at least 16) at ss_hot
 row s11, met on the schematic: -10.659 dB (at most -7) at ss_hot
-row stability, met on the schematic: 142.6369 (at least 1) at ss_hot
+row stability, met on the schematic: 142.6322 (at least 1) at ss_hot
 row gain_mismatch, met on the schematic: 18.563 dB (at least 16) at ss_hot
 ```
 
 ### ss_cold with the series-loss coil, sparam
 
 ```
-s21_db = 22.265, s11_max_db = -10.644, k_min = 61.1320
+s21_db = 22.265, s11_max_db = -10.644, k_min = 61.1295
 sparam: K lowest at 5.658 GHz
 row gain, met on the schematic: 22.265 dB (at least 16) at ss_cold
 row s11, met on the schematic: -10.644 dB (at most -7) at ss_cold
-row stability, met on the schematic: 61.132 (at least 1) at ss_cold
+row stability, met on the schematic: 61.1295 (at least 1) at ss_cold
 row gain_mismatch, met on the schematic: 22.265 dB (at least 16) at ss_cold
 ```
 
 ### ff_cold with the series-loss coil, sparam
 
 ```
-s21_db = 22.146, s11_max_db = -9.446, k_min = 326.2762
+s21_db = 22.146, s11_max_db = -9.446, k_min = 326.2580
 sparam: K lowest at 5.954 GHz
 row gain, met on the schematic: 22.146 dB (at least 16) at ff_cold
 row s11, met on the schematic: -9.446 dB (at most -7) at ff_cold
-row stability, met on the schematic: 326.2762 (at least 1) at ff_cold
+row stability, met on the schematic: 326.258 (at least 1) at ff_cold
 row gain_mismatch, met on the schematic: 22.146 dB (at least 16) at ff_cold
 ```
 
 ### ff_hot with the series-loss coil, sparam
 
 ```
-s21_db = 18.977, s11_max_db = -9.486, k_min = 375.9755
+s21_db = 18.977, s11_max_db = -9.486, k_min = 375.9597
 sparam: K lowest at 5.998 GHz
 row gain, met on the schematic: 18.977 dB (at least 16) at ff_hot
 row s11, met on the schematic: -9.486 dB (at most -7) at ff_hot
-row stability, met on the schematic: 375.9755 (at least 1) at ff_hot
+row stability, met on the schematic: 375.9597 (at least 1) at ff_hot
 row gain_mismatch, met on the schematic: 18.977 dB (at least 16) at ff_hot
 ```

@@ -24,12 +24,12 @@ The level given is the highest up to which every level of the sweep meets all th
 
 | mode | corner | input (dBm) | output (dBm) | ACP 2 MHz (dBm) | ACP 3 MHz (dBm) | RMS DEVM (%) | average PAE (%) | top of sweep |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| constant bias | tt | -7 | 11.09 | -25.07 | -42.66 | 7.74 | 21.84 | no |
-| sliding bias | tt | -6 | 10.83 | -28.59 | -42.94 | 4.80 | 25.34 | no |
-| constant bias | ss_hot | -4 | 10.96 | -24.00 | -41.28 | 8.71 | 22.99 | no |
-| sliding bias | ss_hot | -2 | 11.25 | -24.73 | -40.37 | 8.12 | 27.54 | no |
-| constant bias | ff_hot | -4 | 11.20 | -23.88 | -40.05 | 8.46 | 20.39 | yes |
-| sliding bias | ff_hot | -3 | 10.73 | -27.55 | -41.63 | 5.73 | 23.26 | no |
+| constant bias | tt | -7 | 11.10 | -25.04 | -42.61 | 7.76 | 21.87 | no |
+| sliding bias | tt | -5 | 11.09 | -27.40 | -41.36 | 5.66 | 27.47 | no |
+| constant bias | ss_hot | -4 | 10.97 | -23.96 | -41.21 | 8.75 | 23.03 | no |
+| sliding bias | ss_hot | -2 | 11.07 | -25.53 | -41.52 | 7.56 | 27.76 | no |
+| constant bias | ff_hot | -4 | 11.20 | -23.87 | -40.03 | 8.47 | 20.40 | yes |
+| sliding bias | ff_hot | -2 | 10.95 | -26.40 | -40.41 | 6.61 | 24.90 | no |
 
 Every level was measured.
 
@@ -39,18 +39,18 @@ The supply current is a monotone piecewise-cubic (PCHIP) curve of the vdd curren
 
 | mode | corner | level | input (dBm) | output (dBm) | supply (mA) | average PAE (%) | above the sweep (%) | CW PAE at 5 dBm (%) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| constant bias | tt | highest level meeting every limit | -7.00 | 11.09 | 32.20 | 21.84 | 4.0 | |
-| constant bias | tt | 5 dBm average output | -15.92 | 5.00 | 31.57 | 5.52 | 0.0 | 5.55 |
-| sliding bias | tt | highest level meeting every limit | -6.00 | 10.83 | 25.99 | 25.34 | 0.0 | |
-| sliding bias | tt | 5 dBm average output | -12.92 | 5.00 | 19.83 | 8.72 | 0.0 | 8.76 |
-| constant bias | ss_hot | highest level meeting every limit | -4.00 | 10.96 | 30.75 | 22.99 | 25.0 | |
-| constant bias | ss_hot | 5 dBm average output | -13.23 | 5.00 | 30.21 | 6.03 | 0.0 | 6.07 |
-| sliding bias | ss_hot | highest level meeting every limit | -2.00 | 11.25 | 26.96 | 27.54 | 20.8 | |
-| sliding bias | ss_hot | 5 dBm average output | -10.77 | 5.00 | 19.53 | 9.22 | 0.0 | 9.26 |
-| constant bias | ff_hot | highest level meeting every limit | -4.00 | 11.20 | 33.14 | 20.39 | 31.0 | |
-| constant bias | ff_hot | 5 dBm average output | -13.50 | 5.00 | 33.03 | 4.99 | 0.0 | 5.03 |
-| sliding bias | ff_hot | highest level meeting every limit | -3.00 | 10.73 | 25.79 | 23.26 | 0.0 | |
-| sliding bias | ff_hot | 5 dBm average output | -10.30 | 5.00 | 20.19 | 8.04 | 0.0 | 8.08 |
+| constant bias | tt | highest level meeting every limit | -7.00 | 11.10 | 32.19 | 21.87 | 4.2 | |
+| constant bias | tt | 5 dBm average output | -15.93 | 5.00 | 31.57 | 5.52 | 0.0 | 5.55 |
+| sliding bias | tt | highest level meeting every limit | -5.00 | 11.09 | 25.33 | 27.47 | 0.0 | |
+| sliding bias | tt | 5 dBm average output | -12.50 | 5.00 | 18.84 | 9.16 | 0.0 | 9.20 |
+| constant bias | ss_hot | highest level meeting every limit | -4.00 | 10.97 | 30.75 | 23.03 | 25.4 | |
+| constant bias | ss_hot | 5 dBm average output | -13.25 | 5.00 | 30.22 | 6.03 | 0.0 | 6.07 |
+| sliding bias | ss_hot | highest level meeting every limit | -2.00 | 11.07 | 25.61 | 27.76 | 9.9 | |
+| sliding bias | ss_hot | 5 dBm average output | -10.38 | 5.00 | 18.59 | 9.66 | 0.0 | 9.71 |
+| constant bias | ff_hot | highest level meeting every limit | -4.00 | 11.20 | 33.13 | 20.40 | 31.0 | |
+| constant bias | ff_hot | 5 dBm average output | -13.51 | 5.00 | 33.03 | 4.99 | 0.0 | 5.03 |
+| sliding bias | ff_hot | highest level meeting every limit | -2.00 | 10.95 | 25.10 | 24.90 | 0.0 | |
+| sliding bias | ff_hot | 5 dBm average output | -9.92 | 5.00 | 19.37 | 8.36 | 0.0 | 8.40 |
 
 ## Bias settling
 
@@ -58,17 +58,17 @@ The slide_step bench steps the input by 10 dB, up and down, with slide high, and
 
 | corner | settling after a 10 dB step (ns) | symbol period (ns) | core | run |
 | --- | --- | --- | --- | --- |
-| tt | 13.30 | 1000 | extracted core | `signoff sim signoff/pa.toml slide_step --corner tt --out build/edr/slide_step/tt -j 1` |
-| ss_hot | 16.12 | 1000 | extracted core | `signoff sim signoff/pa.toml slide_step --corner ss_hot --out build/edr/slide_step/ss_hot -j 1` |
-| ff_hot | 10.17 | 1000 | extracted core | `signoff sim signoff/pa.toml slide_step --corner ff_hot --out build/edr/slide_step/ff_hot -j 1` |
+| tt | 10.96 | 1000 | extracted core | `signoff sim signoff/pa.toml slide_step --corner tt --out build/edr/slide_step/tt -j 1` |
+| ss_hot | 13.54 | 1000 | extracted core | `signoff sim signoff/pa.toml slide_step --corner ss_hot --out build/edr/slide_step/ss_hot -j 1` |
+| ff_hot | 8.47 | 1000 | extracted core | `signoff sim signoff/pa.toml slide_step --corner ff_hot --out build/edr/slide_step/ff_hot -j 1` |
 
 ```
-row slide_settle, met on the schematic: 13.3 ns (at most 100) at tt
-row slide_mode_vdg, met on the schematic: 1.2768 V (at most 1.5) at tt
-row slide_settle, met on the schematic: 16.12 ns (at most 100) at ss_hot
-row slide_mode_vdg, met on the schematic: 1.3702 V (at most 1.5) at ss_hot
-row slide_settle, met on the schematic: 10.17 ns (at most 100) at ff_hot
-row slide_mode_vdg, met on the schematic: 1.4529 V (at most 1.5) at ff_hot
+row slide_settle, met on the schematic: 10.96 ns (at most 100) at tt
+row slide_mode_vdg, met on the schematic: 1.2912 V (at most 1.5) at tt
+row slide_settle, met on the schematic: 13.54 ns (at most 100) at ss_hot
+row slide_mode_vdg, met on the schematic: 1.3899 V (at most 1.5) at ss_hot
+row slide_settle, met on the schematic: 8.47 ns (at most 100) at ff_hot
+row slide_mode_vdg, met on the schematic: 1.4656 V (at most 1.5) at ff_hot
 ```
 
 ## Failures
@@ -81,98 +81,98 @@ Every run and every fit succeeded.
 
 | parameter | value |
 | --- | --- |
-| gain g | 11.721 (21.379 dB) |
-| v_sat | 1.4888 V (13.457 dBm) |
-| p | 1.197 |
-| alpha | -32.583 rad/V^2 |
-| beta | 215.76 1/V^2 |
-| model P1dB | 8.292 dBm at -12.087 dBm in |
-| transistors' P1dB (model bench) | 8.280 dBm |
-| P1dB error | +0.013 dB |
-| largest fit error over the sweep | 0.070 dB, 1.35 deg |
-| swept levels | 8, -30.00 to -4.83 dBm in |
-| supply current over the sweep | 31.14 to 32.43 mA, 31.14 mA at the lowest level and 31.98 mA at the highest |
+| gain g | 11.732 (21.388 dB) |
+| v_sat | 1.4869 V (13.446 dBm) |
+| p | 1.2 |
+| alpha | -32.6 rad/V^2 |
+| beta | 213.08 1/V^2 |
+| model P1dB | 8.304 dBm at -12.083 dBm in |
+| transistors' P1dB (model bench) | 8.289 dBm |
+| P1dB error | +0.016 dB |
+| largest fit error over the sweep | 0.069 dB, 1.34 deg |
+| swept levels | 8, -30.00 to -4.84 dBm in |
+| supply current over the sweep | 31.14 to 32.41 mA, 31.14 mA at the lowest level and 31.96 mA at the highest |
 
 The run was `signoff sim signoff/pa.toml model --corner tt --out build/edr/model/tt -j 1` on the extracted core (log build/edr/model/tt.log). It left build/edr/model/tt/spec/model/tt/model.json.
 
 ```
-row model_p1db, met on the schematic: 0.013 dB (at least -0.5, at most 0.5) at tt
+row model_p1db, met on the schematic: 0.016 dB (at least -0.5, at most 0.5) at tt
 ```
 
 ### Constant bias levels
 
 | input (dBm) | output (dBm) | ACP 2 MHz (dBm) | ACP 3 MHz (dBm) | RMS DEVM (%) | supply (mA) | average PAE (%) | limits |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| -20 | 1.22 | -56.03 | -73.01 | 0.78 | 31.33 | 2.33 | met |
-| -19 | 2.17 | -53.42 | -71.64 | 0.92 | 31.38 | 2.90 | met |
-| -18 | 3.11 | -50.81 | -70.00 | 1.10 | 31.43 | 3.59 | met |
-| -17 | 4.03 | -48.21 | -68.06 | 1.32 | 31.49 | 4.43 | met |
-| -16 | 4.93 | -45.62 | -65.82 | 1.59 | 31.56 | 5.43 | met |
-| -15 | 5.80 | -43.06 | -63.38 | 1.92 | 31.64 | 6.62 | met |
-| -14 | 6.63 | -40.53 | -60.84 | 2.32 | 31.74 | 7.99 | met |
-| -13 | 7.43 | -38.06 | -58.26 | 2.81 | 31.84 | 9.57 | met |
-| -12 | 8.18 | -35.65 | -55.68 | 3.40 | 31.95 | 11.33 | met |
-| -11 | 8.88 | -33.33 | -53.12 | 4.08 | 32.06 | 13.26 | met |
-| -10 | 9.53 | -31.10 | -50.56 | 4.87 | 32.16 | 15.31 | met |
-| -9 | 10.11 | -28.98 | -47.97 | 5.75 | 32.23 | 17.46 | met |
-| -8 | 10.63 | -26.97 | -45.33 | 6.71 | 32.25 | 19.65 | met |
-| -7 | 11.09 | -25.07 | -42.66 | 7.74 | 32.20 | 21.84 | met |
-| -6 | 11.49 | -23.30 | -39.99 | 8.79 | 32.13 | 23.95 | missed acp_3mhz |
+| -20 | 1.23 | -56.01 | -73.00 | 0.78 | 31.34 | 2.34 | met |
+| -19 | 2.18 | -53.39 | -71.64 | 0.93 | 31.38 | 2.90 | met |
+| -18 | 3.12 | -50.78 | -70.00 | 1.11 | 31.43 | 3.60 | met |
+| -17 | 4.04 | -48.18 | -68.05 | 1.33 | 31.49 | 4.44 | met |
+| -16 | 4.94 | -45.59 | -65.81 | 1.60 | 31.56 | 5.44 | met |
+| -15 | 5.81 | -43.03 | -63.36 | 1.92 | 31.65 | 6.63 | met |
+| -14 | 6.64 | -40.50 | -60.81 | 2.33 | 31.74 | 8.01 | met |
+| -13 | 7.44 | -38.02 | -58.22 | 2.82 | 31.84 | 9.59 | met |
+| -12 | 8.19 | -35.62 | -55.64 | 3.41 | 31.95 | 11.36 | met |
+| -11 | 8.89 | -33.29 | -53.07 | 4.09 | 32.06 | 13.29 | met |
+| -10 | 9.53 | -31.07 | -50.50 | 4.89 | 32.15 | 15.34 | met |
+| -9 | 10.12 | -28.95 | -47.91 | 5.77 | 32.22 | 17.49 | met |
+| -8 | 10.64 | -26.93 | -45.28 | 6.73 | 32.24 | 19.68 | met |
+| -7 | 11.10 | -25.04 | -42.61 | 7.76 | 32.19 | 21.87 | met |
+| -6 | 11.50 | -23.27 | -39.94 | 8.82 | 32.12 | 23.97 | missed acp_3mhz |
 
 ### Sliding bias model
 
 | parameter | value |
 | --- | --- |
-| gain g | 7.9075 (17.961 dB) |
-| v_sat | 1.401 V (12.929 dBm) |
-| p | 2.445 |
-| alpha | -10.76 rad/V^2 |
-| beta | 3.3055e-15 1/V^2 |
-| gamma | 1396.4 1/V^4 |
-| model P1dB | 11.432 dBm at -5.528 dBm in |
-| own P1dB interpolated (slide bench) | 11.549 dBm |
-| P1dB error | -0.117 dB |
-| largest fit error over the sweep | 0.154 dB, 0.95 deg |
-| swept levels | 14, -30.00 to -1.27 dBm in |
-| supply current over the sweep | 17.34 to 31.00 mA, 17.34 mA at the lowest level and 31.00 mA at the highest |
+| gain g | 7.5386 (17.546 dB) |
+| v_sat | 1.4059 V (12.959 dBm) |
+| p | 2.295 |
+| alpha | -9.6233 rad/V^2 |
+| beta | 2.3282e-15 1/V^2 |
+| gamma | 1161.8 1/V^4 |
+| model P1dB | 11.274 dBm at -5.272 dBm in |
+| own P1dB interpolated (slide bench) | 11.410 dBm |
+| P1dB error | -0.136 dB |
+| largest fit error over the sweep | 0.128 dB, 1.00 deg |
+| swept levels | 15, -30.00 to -0.81 dBm in |
+| supply current over the sweep | 16.50 to 30.26 mA, 16.50 mA at the lowest level and 30.26 mA at the highest |
 
 The run was `signoff sim signoff/pa.toml slide --corner tt --out build/edr/slide/tt -j 1` on the extracted core (log build/edr/slide/tt.log). It left build/edr/slide/tt/spec/slide/tt/slide.json.
 
 ```
-row slide_pae, met on the schematic: 8.762 % (at least 8) at tt
-row slide_expansion, met on the schematic: 0.265 dB (at most 0.5) at tt
-row slide_p1db, met on the schematic: 11.549 dBm (at least 10) at tt
-row slide_vdg, met on the schematic: 1.2644 V (at most 1.5) at tt
-row slide_clamp, met on the schematic: 0.99542 (at most 1.01) at tt
-row slide_iref_rf, met on the schematic: 1.128 mV (at most 10) at tt
+row slide_pae, met on the schematic: 9.204 % (at least 8) at tt
+row slide_expansion, met on the schematic: 0.216 dB (at most 0.5) at tt
+row slide_p1db, met on the schematic: 11.41 dBm (at least 10) at tt
+row slide_vdg, met on the schematic: 1.2519 V (at most 1.5) at tt
+row slide_clamp, met on the schematic: 0.99124 (at most 1.01) at tt
+row slide_iref_rf, met on the schematic: 1.132 mV (at most 10) at tt
 ```
 
 ### Sliding bias levels
 
 | input (dBm) | output (dBm) | ACP 2 MHz (dBm) | ACP 3 MHz (dBm) | RMS DEVM (%) | supply (mA) | average PAE (%) | limits |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| -20 | -2.04 | -66.41 | -76.55 | 0.39 | 17.82 | 1.92 | met |
-| -19 | -1.04 | -63.91 | -75.56 | 0.44 | 17.95 | 2.40 | met |
-| -18 | -0.04 | -61.29 | -74.57 | 0.52 | 18.12 | 2.99 | met |
-| -17 | 0.96 | -58.57 | -73.57 | 0.61 | 18.33 | 3.72 | met |
-| -16 | 1.95 | -55.81 | -72.57 | 0.74 | 18.59 | 4.61 | met |
-| -15 | 2.95 | -53.06 | -71.51 | 0.89 | 18.91 | 5.70 | met |
-| -14 | 3.94 | -50.34 | -70.24 | 1.07 | 19.31 | 7.01 | met |
-| -13 | 4.93 | -47.69 | -68.39 | 1.28 | 19.79 | 8.59 | met |
-| -12 | 5.90 | -45.11 | -65.46 | 1.51 | 20.36 | 10.44 | met |
-| -11 | 6.86 | -42.58 | -61.48 | 1.74 | 21.05 | 12.59 | met |
-| -10 | 7.78 | -39.98 | -57.12 | 1.98 | 21.85 | 15.01 | met |
-| -9 | 8.67 | -37.15 | -53.03 | 2.26 | 22.79 | 17.62 | met |
-| -8 | 9.48 | -34.14 | -49.45 | 2.74 | 23.82 | 20.32 | met |
-| -7 | 10.21 | -31.20 | -46.20 | 3.58 | 24.91 | 22.95 | met |
-| -6 | 10.83 | -28.59 | -42.94 | 4.80 | 25.99 | 25.34 | met |
-| -5 | 11.34 | -26.37 | -39.83 | 6.31 | 27.03 | 27.34 | missed acp_3mhz |
-| -4 | 11.74 | -24.38 | -37.41 | 7.96 | 28.00 | 28.86 | missed acp_3mhz |
-| -3 | 12.05 | -22.41 | -35.95 | 9.64 | 28.85 | 29.94 | missed acp_3mhz |
-| -2 | 12.29 | -20.45 | -35.11 | 11.28 | 29.50 | 30.72 | missed acp_3mhz |
-| -1 | 12.46 | -18.62 | -33.85 | 12.81 | 29.95 | 31.24 | missed acp_2mhz, acp_3mhz |
-| 0 | 12.60 | -17.03 | -31.50 | 14.18 | 30.25 | 31.56 | missed acp_2mhz, acp_3mhz |
-| 1 | 12.69 | -15.73 | -28.81 | 15.36 | 30.47 | 31.61 | missed acp_2mhz, acp_3mhz |
+| -20 | -2.46 | -67.50 | -76.97 | 0.37 | 16.90 | 1.83 | met |
+| -19 | -1.46 | -65.08 | -75.98 | 0.41 | 17.02 | 2.29 | met |
+| -18 | -0.46 | -62.51 | -74.98 | 0.48 | 17.16 | 2.86 | met |
+| -17 | 0.54 | -59.83 | -73.99 | 0.56 | 17.34 | 3.56 | met |
+| -16 | 1.54 | -57.09 | -73.00 | 0.67 | 17.57 | 4.43 | met |
+| -15 | 2.53 | -54.32 | -71.97 | 0.81 | 17.84 | 5.48 | met |
+| -14 | 3.52 | -51.58 | -70.80 | 0.98 | 18.19 | 6.76 | met |
+| -13 | 4.51 | -48.88 | -69.22 | 1.18 | 18.60 | 8.29 | met |
+| -12 | 5.48 | -46.25 | -66.75 | 1.40 | 19.10 | 10.10 | met |
+| -11 | 6.44 | -43.66 | -63.18 | 1.64 | 19.70 | 12.21 | met |
+| -10 | 7.38 | -41.06 | -58.96 | 1.89 | 20.41 | 14.60 | met |
+| -9 | 8.27 | -38.30 | -54.79 | 2.17 | 21.24 | 17.23 | met |
+| -8 | 9.10 | -35.37 | -51.07 | 2.58 | 22.18 | 19.98 | met |
+| -7 | 9.86 | -32.42 | -47.75 | 3.26 | 23.21 | 22.71 | met |
+| -6 | 10.53 | -29.73 | -44.53 | 4.31 | 24.27 | 25.26 | met |
+| -5 | 11.09 | -27.40 | -41.36 | 5.66 | 25.33 | 27.47 | met |
+| -4 | 11.54 | -25.34 | -38.70 | 7.21 | 26.37 | 29.20 | missed acp_3mhz |
+| -3 | 11.90 | -23.37 | -36.90 | 8.84 | 27.38 | 30.39 | missed acp_3mhz |
+| -2 | 12.17 | -21.41 | -35.87 | 10.46 | 28.23 | 31.21 | missed acp_3mhz |
+| -1 | 12.38 | -19.52 | -34.82 | 12.01 | 28.86 | 31.78 | missed acp_2mhz, acp_3mhz |
+| 0 | 12.54 | -17.82 | -32.82 | 13.44 | 29.27 | 32.16 | missed acp_2mhz, acp_3mhz |
+| 1 | 12.66 | -16.39 | -30.14 | 14.69 | 29.54 | 32.31 | missed acp_2mhz, acp_3mhz |
 
 ## ss_hot
 
@@ -180,102 +180,102 @@ row slide_iref_rf, met on the schematic: 1.128 mV (at most 10) at tt
 
 | parameter | value |
 | --- | --- |
-| gain g | 8.6262 (18.716 dB) |
-| v_sat | 1.3932 V (12.880 dBm) |
-| p | 1.241 |
-| alpha | -12.781 rad/V^2 |
-| beta | 104.71 1/V^2 |
-| model P1dB | 8.008 dBm at -9.708 dBm in |
-| transistors' P1dB (model bench) | 8.043 dBm |
-| P1dB error | -0.035 dB |
-| largest fit error over the sweep | 0.043 dB, 0.91 deg |
-| swept levels | 8, -30.00 to -2.66 dBm in |
-| supply current over the sweep | 29.81 to 30.92 mA, 29.81 mA at the lowest level and 30.69 mA at the highest |
+| gain g | 8.6443 (18.735 dB) |
+| v_sat | 1.392 V (12.873 dBm) |
+| p | 1.244 |
+| alpha | -12.866 rad/V^2 |
+| beta | 104.11 1/V^2 |
+| model P1dB | 8.018 dBm at -9.716 dBm in |
+| transistors' P1dB (model bench) | 8.050 dBm |
+| P1dB error | -0.032 dB |
+| largest fit error over the sweep | 0.042 dB, 0.92 deg |
+| swept levels | 8, -30.00 to -2.67 dBm in |
+| supply current over the sweep | 29.82 to 30.91 mA, 29.82 mA at the lowest level and 30.68 mA at the highest |
 
 The run was `signoff sim signoff/pa.toml model --corner ss_hot --out build/edr/model/ss_hot -j 1` on the extracted core (log build/edr/model/ss_hot.log). It left build/edr/model/ss_hot/spec/model/ss_hot/model.json.
 
 ```
-row model_p1db, met on the schematic: -0.035 dB (at least -0.5, at most 0.5) at ss_hot
+row model_p1db, met on the schematic: -0.032 dB (at least -0.5, at most 0.5) at ss_hot
 ```
 
 ### Constant bias levels
 
 | input (dBm) | output (dBm) | ACP 2 MHz (dBm) | ACP 3 MHz (dBm) | RMS DEVM (%) | supply (mA) | average PAE (%) | limits |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| -20 | -1.36 | -64.39 | -75.98 | 0.44 | 29.92 | 1.41 | met |
-| -19 | -0.38 | -61.75 | -75.00 | 0.51 | 29.95 | 1.76 | met |
-| -18 | 0.58 | -59.02 | -73.98 | 0.61 | 29.98 | 2.20 | met |
-| -17 | 1.54 | -56.24 | -72.89 | 0.74 | 30.01 | 2.74 | met |
-| -16 | 2.48 | -53.42 | -71.67 | 0.90 | 30.05 | 3.40 | met |
-| -15 | 3.41 | -50.59 | -70.25 | 1.10 | 30.10 | 4.20 | met |
-| -14 | 4.32 | -47.77 | -68.56 | 1.36 | 30.16 | 5.16 | met |
-| -13 | 5.20 | -44.98 | -66.57 | 1.69 | 30.23 | 6.31 | met |
-| -12 | 6.05 | -42.24 | -64.30 | 2.09 | 30.31 | 7.64 | met |
-| -11 | 6.85 | -39.56 | -61.80 | 2.58 | 30.40 | 9.17 | met |
-| -10 | 7.62 | -36.98 | -59.11 | 3.18 | 30.50 | 10.88 | met |
-| -9 | 8.33 | -34.50 | -56.27 | 3.88 | 30.59 | 12.76 | met |
-| -8 | 8.98 | -32.14 | -53.31 | 4.68 | 30.67 | 14.77 | met |
-| -7 | 9.57 | -29.91 | -50.29 | 5.59 | 30.74 | 16.85 | met |
-| -6 | 10.10 | -27.80 | -47.25 | 6.57 | 30.78 | 18.95 | met |
-| -5 | 10.56 | -25.83 | -44.23 | 7.62 | 30.78 | 21.02 | met |
-| -4 | 10.96 | -24.00 | -41.28 | 8.71 | 30.75 | 22.99 | met |
-| -3 | 11.31 | -22.31 | -38.45 | 9.82 | 30.73 | 24.77 | missed acp_3mhz |
+| -20 | -1.34 | -64.34 | -75.96 | 0.44 | 29.93 | 1.42 | met |
+| -19 | -0.37 | -61.70 | -74.98 | 0.52 | 29.96 | 1.77 | met |
+| -18 | 0.60 | -58.97 | -73.96 | 0.61 | 29.99 | 2.21 | met |
+| -17 | 1.56 | -56.18 | -72.87 | 0.74 | 30.02 | 2.75 | met |
+| -16 | 2.50 | -53.37 | -71.65 | 0.90 | 30.06 | 3.41 | met |
+| -15 | 3.43 | -50.54 | -70.22 | 1.11 | 30.11 | 4.22 | met |
+| -14 | 4.34 | -47.72 | -68.51 | 1.37 | 30.17 | 5.18 | met |
+| -13 | 5.22 | -44.93 | -66.51 | 1.69 | 30.24 | 6.33 | met |
+| -12 | 6.06 | -42.18 | -64.24 | 2.10 | 30.32 | 7.67 | met |
+| -11 | 6.87 | -39.51 | -61.73 | 2.59 | 30.41 | 9.20 | met |
+| -10 | 7.63 | -36.92 | -59.03 | 3.19 | 30.51 | 10.92 | met |
+| -9 | 8.34 | -34.45 | -56.18 | 3.89 | 30.60 | 12.80 | met |
+| -8 | 8.99 | -32.09 | -53.23 | 4.70 | 30.68 | 14.81 | met |
+| -7 | 9.58 | -29.86 | -50.21 | 5.61 | 30.74 | 16.89 | met |
+| -6 | 10.11 | -27.76 | -47.17 | 6.60 | 30.78 | 19.00 | met |
+| -5 | 10.57 | -25.79 | -44.16 | 7.65 | 30.77 | 21.07 | met |
+| -4 | 10.97 | -23.96 | -41.21 | 8.75 | 30.75 | 23.03 | met |
+| -3 | 11.31 | -22.27 | -38.39 | 9.85 | 30.72 | 24.81 | missed acp_3mhz |
 
 ### Sliding bias model
 
 | parameter | value |
 | --- | --- |
-| gain g | 6.2325 (15.893 dB) |
-| v_sat | 1.3597 V (12.669 dBm) |
-| p | 1.877 |
-| alpha | -4.6822 rad/V^2 |
-| beta | 2.4023e-14 1/V^2 |
-| gamma | 462.9 1/V^4 |
-| model P1dB | 10.247 dBm at -4.646 dBm in |
-| own P1dB interpolated (slide bench) | 10.300 dBm |
-| P1dB error | -0.053 dB |
-| largest fit error over the sweep | 0.073 dB, 0.73 deg |
-| swept levels | 14, -30.00 to -0.49 dBm in |
-| supply current over the sweep | 17.14 to 29.17 mA, 17.14 mA at the lowest level and 29.17 mA at the highest |
+| gain g | 5.976 (15.528 dB) |
+| v_sat | 1.3637 V (12.695 dBm) |
+| p | 1.807 |
+| alpha | -4.1511 rad/V^2 |
+| beta | 5.0533e-17 1/V^2 |
+| gamma | 368.38 1/V^4 |
+| model P1dB | 10.103 dBm at -4.425 dBm in |
+| own P1dB interpolated (slide bench) | 10.155 dBm |
+| P1dB error | -0.052 dB |
+| largest fit error over the sweep | 0.068 dB, 0.74 deg |
+| swept levels | 15, -30.00 to -0.09 dBm in |
+| supply current over the sweep | 16.26 to 28.26 mA, 16.26 mA at the lowest level and 28.26 mA at the highest |
 
 The run was `signoff sim signoff/pa.toml slide --corner ss_hot --out build/edr/slide/ss_hot -j 1` on the extracted core (log build/edr/slide/ss_hot.log). It left build/edr/slide/ss_hot/spec/slide/ss_hot/slide.json.
 
 ```
-row slide_pae, met on the schematic: 9.262 % (at least 8) at ss_hot
-row slide_expansion, met on the schematic: 0.075 dB (at most 0.5) at ss_hot
-row slide_p1db, met on the schematic: 10.3 dBm (at least 10) at ss_hot
-row slide_vdg, met on the schematic: 1.3095 V (at most 1.5) at ss_hot
-row slide_clamp, met on the schematic: 0.99344 (at most 1.01) at ss_hot
-row slide_iref_rf, met on the schematic: 0.901 mV (at most 10) at ss_hot
+row slide_pae, met on the schematic: 9.707 % (at least 8) at ss_hot
+row slide_expansion, met on the schematic: 0.056 dB (at most 0.5) at ss_hot
+row slide_p1db, met on the schematic: 10.155 dBm (at least 10) at ss_hot
+row slide_vdg, met on the schematic: 1.2936 V (at most 1.5) at ss_hot
+row slide_clamp, met on the schematic: 0.98861 (at most 1.01) at ss_hot
+row slide_iref_rf, met on the schematic: 0.917 mV (at most 10) at ss_hot
 ```
 
 ### Sliding bias levels
 
 | input (dBm) | output (dBm) | ACP 2 MHz (dBm) | ACP 3 MHz (dBm) | RMS DEVM (%) | supply (mA) | average PAE (%) | limits |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| -20 | -4.11 | -72.26 | -78.63 | 0.29 | 17.42 | 1.27 | met |
-| -19 | -3.11 | -70.51 | -77.64 | 0.31 | 17.50 | 1.59 | met |
-| -18 | -2.11 | -68.53 | -76.65 | 0.33 | 17.60 | 1.99 | met |
-| -17 | -1.12 | -66.32 | -75.67 | 0.36 | 17.73 | 2.49 | met |
-| -16 | -0.12 | -63.89 | -74.69 | 0.41 | 17.88 | 3.10 | met |
-| -15 | 0.87 | -61.28 | -73.71 | 0.47 | 18.08 | 3.85 | met |
-| -14 | 1.86 | -58.53 | -72.71 | 0.56 | 18.32 | 4.77 | met |
-| -13 | 2.84 | -55.67 | -71.64 | 0.68 | 18.61 | 5.89 | met |
-| -12 | 3.82 | -52.74 | -70.37 | 0.83 | 18.98 | 7.23 | met |
-| -11 | 4.78 | -49.74 | -68.67 | 1.03 | 19.42 | 8.81 | met |
-| -10 | 5.72 | -46.70 | -66.27 | 1.28 | 19.94 | 10.65 | met |
-| -9 | 6.63 | -43.62 | -63.10 | 1.61 | 20.56 | 12.74 | met |
-| -8 | 7.50 | -40.52 | -59.47 | 2.03 | 21.29 | 15.03 | met |
-| -7 | 8.32 | -37.42 | -55.81 | 2.57 | 22.12 | 17.45 | met |
-| -6 | 9.08 | -34.41 | -52.36 | 3.30 | 23.05 | 19.88 | met |
-| -5 | 9.75 | -31.60 | -49.09 | 4.23 | 24.04 | 22.22 | met |
-| -4 | 10.34 | -29.07 | -45.88 | 5.38 | 25.05 | 24.32 | met |
-| -3 | 10.84 | -26.81 | -42.87 | 6.70 | 26.06 | 26.09 | met |
-| -2 | 11.25 | -24.73 | -40.37 | 8.12 | 26.96 | 27.54 | met |
-| -1 | 11.58 | -22.78 | -38.42 | 9.59 | 27.63 | 28.76 | missed acp_3mhz |
-| 0 | 11.84 | -20.93 | -36.64 | 11.03 | 28.09 | 29.72 | missed acp_3mhz |
-| 1 | 12.04 | -19.24 | -34.48 | 12.40 | 28.38 | 30.40 | missed acp_2mhz, acp_3mhz |
-| 2 | 12.20 | -17.76 | -31.96 | 13.66 | 28.61 | 30.71 | missed acp_2mhz, acp_3mhz |
+| -20 | -4.47 | -72.94 | -79.00 | 0.29 | 16.52 | 1.23 | met |
+| -19 | -3.48 | -71.30 | -78.01 | 0.30 | 16.59 | 1.54 | met |
+| -18 | -2.48 | -69.43 | -77.02 | 0.32 | 16.68 | 1.93 | met |
+| -17 | -1.48 | -67.33 | -76.04 | 0.34 | 16.79 | 2.41 | met |
+| -16 | -0.49 | -64.99 | -75.06 | 0.38 | 16.93 | 3.00 | met |
+| -15 | 0.51 | -62.44 | -74.08 | 0.44 | 17.10 | 3.73 | met |
+| -14 | 1.49 | -59.71 | -73.09 | 0.52 | 17.32 | 4.63 | met |
+| -13 | 2.48 | -56.85 | -72.05 | 0.62 | 17.58 | 5.72 | met |
+| -12 | 3.45 | -53.89 | -70.88 | 0.76 | 17.91 | 7.02 | met |
+| -11 | 4.41 | -50.86 | -69.40 | 0.95 | 18.31 | 8.57 | met |
+| -10 | 5.36 | -47.79 | -67.36 | 1.19 | 18.78 | 10.38 | met |
+| -9 | 6.28 | -44.68 | -64.57 | 1.50 | 19.35 | 12.44 | met |
+| -8 | 7.16 | -41.57 | -61.18 | 1.90 | 20.01 | 14.73 | met |
+| -7 | 8.00 | -38.48 | -57.54 | 2.42 | 20.78 | 17.17 | met |
+| -6 | 8.77 | -35.47 | -54.00 | 3.08 | 21.65 | 19.67 | met |
+| -5 | 9.47 | -32.62 | -50.66 | 3.93 | 22.60 | 22.09 | met |
+| -4 | 10.09 | -30.00 | -47.43 | 4.97 | 23.60 | 24.32 | met |
+| -3 | 10.62 | -27.65 | -44.29 | 6.20 | 24.62 | 26.23 | met |
+| -2 | 11.07 | -25.53 | -41.52 | 7.56 | 25.61 | 27.76 | met |
+| -1 | 11.43 | -23.55 | -39.28 | 8.98 | 26.40 | 29.05 | missed acp_3mhz |
+| 0 | 11.73 | -21.68 | -37.39 | 10.41 | 26.98 | 30.08 | missed acp_3mhz |
+| 1 | 11.96 | -19.94 | -35.37 | 11.79 | 27.33 | 30.89 | missed acp_2mhz, acp_3mhz |
+| 2 | 12.14 | -18.39 | -32.98 | 13.07 | 27.58 | 31.33 | missed acp_2mhz, acp_3mhz |
 
 ## ff_hot
 
@@ -283,99 +283,99 @@ row slide_iref_rf, met on the schematic: 0.901 mV (at most 10) at ss_hot
 
 | parameter | value |
 | --- | --- |
-| gain g | 9.0157 (19.100 dB) |
-| v_sat | 1.4931 V (13.482 dBm) |
-| p | 1.099 |
-| alpha | -22.427 rad/V^2 |
-| beta | 127.49 1/V^2 |
-| model P1dB | 7.562 dBm at -10.538 dBm in |
-| transistors' P1dB (model bench) | 7.414 dBm |
-| P1dB error | +0.149 dB |
-| largest fit error over the sweep | 0.058 dB, 1.20 deg |
+| gain g | 9.0162 (19.100 dB) |
+| v_sat | 1.4918 V (13.474 dBm) |
+| p | 1.101 |
+| alpha | -22.389 rad/V^2 |
+| beta | 126.05 1/V^2 |
+| model P1dB | 7.573 dBm at -10.527 dBm in |
+| transistors' P1dB (model bench) | 7.422 dBm |
+| P1dB error | +0.151 dB |
+| largest fit error over the sweep | 0.057 dB, 1.19 deg |
 | swept levels | 8, -30.00 to -2.96 dBm in |
-| supply current over the sweep | 32.66 to 33.49 mA, 32.66 mA at the lowest level and 32.91 mA at the highest |
+| supply current over the sweep | 32.66 to 33.48 mA, 32.66 mA at the lowest level and 32.89 mA at the highest |
 
 The run was `signoff sim signoff/pa.toml model --corner ff_hot --out build/edr/model/ff_hot -j 1` on the extracted core (log build/edr/model/ff_hot.log). It left build/edr/model/ff_hot/spec/model/ff_hot/model.json.
 
 ```
-row model_p1db, met on the schematic: 0.149 dB (at least -0.5, at most 0.5) at ff_hot
+row model_p1db, met on the schematic: 0.151 dB (at least -0.5, at most 0.5) at ff_hot
 ```
 
 ### Constant bias levels
 
 | input (dBm) | output (dBm) | ACP 2 MHz (dBm) | ACP 3 MHz (dBm) | RMS DEVM (%) | supply (mA) | average PAE (%) | limits |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| -20 | -1.02 | -60.43 | -75.57 | 0.63 | 32.78 | 1.26 | met |
-| -19 | -0.06 | -57.82 | -74.49 | 0.74 | 32.81 | 1.57 | met |
-| -18 | 0.90 | -55.21 | -73.29 | 0.88 | 32.83 | 1.96 | met |
-| -17 | 1.84 | -52.63 | -71.86 | 1.05 | 32.87 | 2.43 | met |
-| -16 | 2.77 | -50.07 | -70.13 | 1.25 | 32.90 | 3.00 | met |
-| -15 | 3.68 | -47.55 | -68.05 | 1.49 | 32.95 | 3.70 | met |
-| -14 | 4.57 | -45.07 | -65.65 | 1.77 | 33.00 | 4.53 | met |
-| -13 | 5.43 | -42.63 | -63.05 | 2.10 | 33.06 | 5.51 | met |
-| -12 | 6.26 | -40.24 | -60.36 | 2.49 | 33.12 | 6.65 | met |
-| -11 | 7.05 | -37.91 | -57.66 | 2.96 | 33.18 | 7.96 | met |
-| -10 | 7.80 | -35.64 | -55.00 | 3.51 | 33.24 | 9.44 | met |
-| -9 | 8.50 | -33.45 | -52.41 | 4.14 | 33.30 | 11.06 | met |
-| -8 | 9.15 | -31.35 | -49.88 | 4.86 | 33.36 | 12.80 | met |
-| -7 | 9.75 | -29.33 | -47.39 | 5.67 | 33.38 | 14.65 | met |
-| -6 | 10.29 | -27.41 | -44.93 | 6.54 | 33.34 | 16.56 | met |
-| -5 | 10.77 | -25.59 | -42.48 | 7.48 | 33.25 | 18.50 | met |
-| -4 | 11.20 | -23.88 | -40.05 | 8.46 | 33.14 | 20.39 | met |
+| -20 | -1.02 | -60.44 | -75.57 | 0.63 | 32.78 | 1.26 | met |
+| -19 | -0.06 | -57.82 | -74.50 | 0.74 | 32.81 | 1.57 | met |
+| -18 | 0.90 | -55.22 | -73.29 | 0.88 | 32.83 | 1.96 | met |
+| -17 | 1.84 | -52.63 | -71.87 | 1.05 | 32.87 | 2.43 | met |
+| -16 | 2.77 | -50.07 | -70.14 | 1.25 | 32.90 | 3.00 | met |
+| -15 | 3.68 | -47.55 | -68.06 | 1.49 | 32.95 | 3.70 | met |
+| -14 | 4.57 | -45.06 | -65.67 | 1.77 | 33.00 | 4.53 | met |
+| -13 | 5.43 | -42.62 | -63.07 | 2.10 | 33.06 | 5.51 | met |
+| -12 | 6.26 | -40.23 | -60.37 | 2.50 | 33.12 | 6.66 | met |
+| -11 | 7.06 | -37.89 | -57.66 | 2.96 | 33.18 | 7.97 | met |
+| -10 | 7.80 | -35.63 | -54.99 | 3.51 | 33.24 | 9.44 | met |
+| -9 | 8.51 | -33.44 | -52.39 | 4.14 | 33.30 | 11.07 | met |
+| -8 | 9.16 | -31.33 | -49.85 | 4.87 | 33.35 | 12.81 | met |
+| -7 | 9.75 | -29.32 | -47.37 | 5.67 | 33.37 | 14.66 | met |
+| -6 | 10.29 | -27.39 | -44.91 | 6.55 | 33.34 | 16.57 | met |
+| -5 | 10.77 | -25.58 | -42.46 | 7.49 | 33.24 | 18.51 | met |
+| -4 | 11.20 | -23.87 | -40.03 | 8.47 | 33.13 | 20.40 | met |
 
 ### Sliding bias model
 
 | parameter | value |
 | --- | --- |
-| gain g | 5.8985 (15.415 dB) |
-| v_sat | 1.4053 V (12.955 dBm) |
-| p | 1.853 |
-| alpha | -6.4475 rad/V^2 |
-| beta | 2.4645e-18 1/V^2 |
-| gamma | 428.71 1/V^4 |
-| model P1dB | 10.478 dBm at -3.937 dBm in |
-| own P1dB interpolated (slide bench) | 10.705 dBm |
-| P1dB error | -0.227 dB |
-| largest fit error over the sweep | 0.068 dB, 0.73 deg |
-| swept levels | 14, -30.00 to 0.48 dBm in |
-| supply current over the sweep | 18.07 to 29.64 mA, 18.07 mA at the lowest level and 29.64 mA at the highest |
+| gain g | 5.6804 (15.088 dB) |
+| v_sat | 1.4125 V (13.000 dBm) |
+| p | 1.695 |
+| alpha | -5.6761 rad/V^2 |
+| beta | 2.7377e-19 1/V^2 |
+| gamma | 358.44 1/V^4 |
+| model P1dB | 10.105 dBm at -3.983 dBm in |
+| own P1dB interpolated (slide bench) | 10.304 dBm |
+| P1dB error | -0.199 dB |
+| largest fit error over the sweep | 0.083 dB, 0.75 deg |
+| swept levels | 15, -30.00 to 0.88 dBm in |
+| supply current over the sweep | 17.40 to 28.30 mA, 17.40 mA at the lowest level and 28.30 mA at the highest |
 
 The run was `signoff sim signoff/pa.toml slide --corner ff_hot --out build/edr/slide/ff_hot -j 1` on the extracted core (log build/edr/slide/ff_hot.log). It left build/edr/slide/ff_hot/spec/slide/ff_hot/slide.json.
 
 ```
-row slide_pae, met on the schematic: 8.076 % (at least 8) at ff_hot
-row slide_expansion, met on the schematic: 0.088 dB (at most 0.5) at ff_hot
-row slide_p1db, met on the schematic: 10.705 dBm (at least 10) at ff_hot
-row slide_vdg, met on the schematic: 1.4895 V (at most 1.5) at ff_hot
-row slide_clamp, met on the schematic: 0.98494 (at most 1.01) at ff_hot
-row slide_iref_rf, met on the schematic: 1.868 mV (at most 10) at ff_hot
+row slide_pae, met on the schematic: 8.398 % (at least 8) at ff_hot
+row slide_expansion, met on the schematic: 0.061 dB (at most 0.5) at ff_hot
+row slide_p1db, met on the schematic: 10.304 dBm (at least 10) at ff_hot
+row slide_vdg, met on the schematic: 1.493 V (at most 1.5) at ff_hot
+row slide_clamp, met on the schematic: 0.97587 (at most 1.01) at ff_hot
+row slide_iref_rf, met on the schematic: 1.854 mV (at most 10) at ff_hot
 ```
 
 ### Sliding bias levels
 
 | input (dBm) | output (dBm) | ACP 2 MHz (dBm) | ACP 3 MHz (dBm) | RMS DEVM (%) | supply (mA) | average PAE (%) | limits |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| -20 | -4.59 | -71.62 | -79.11 | 0.32 | 18.30 | 0.98 | met |
-| -19 | -3.59 | -69.56 | -78.11 | 0.34 | 18.36 | 1.23 | met |
-| -18 | -2.59 | -67.28 | -77.12 | 0.38 | 18.44 | 1.54 | met |
-| -17 | -1.59 | -64.80 | -76.14 | 0.43 | 18.54 | 1.92 | met |
-| -16 | -0.60 | -62.18 | -75.15 | 0.50 | 18.66 | 2.40 | met |
-| -15 | 0.40 | -59.45 | -74.17 | 0.59 | 18.82 | 2.99 | met |
-| -14 | 1.39 | -56.65 | -73.17 | 0.72 | 19.02 | 3.72 | met |
-| -13 | 2.38 | -53.83 | -72.11 | 0.87 | 19.25 | 4.61 | met |
-| -12 | 3.36 | -51.01 | -70.86 | 1.06 | 19.55 | 5.69 | met |
-| -11 | 4.33 | -48.21 | -69.14 | 1.30 | 19.90 | 6.99 | met |
-| -10 | 5.28 | -45.47 | -66.56 | 1.57 | 20.33 | 8.52 | met |
-| -9 | 6.21 | -42.79 | -63.01 | 1.87 | 20.85 | 10.30 | met |
-| -8 | 7.12 | -40.13 | -58.91 | 2.21 | 21.46 | 12.30 | met |
-| -7 | 7.98 | -37.45 | -54.84 | 2.58 | 22.18 | 14.49 | met |
-| -6 | 8.78 | -34.75 | -51.14 | 3.04 | 23.01 | 16.78 | met |
-| -5 | 9.51 | -32.10 | -47.82 | 3.68 | 23.92 | 19.08 | met |
-| -4 | 10.17 | -29.68 | -44.66 | 4.58 | 24.85 | 21.28 | met |
-| -3 | 10.73 | -27.55 | -41.63 | 5.73 | 25.79 | 23.26 | met |
-| -2 | 11.21 | -25.65 | -39.08 | 7.07 | 26.72 | 24.91 | missed acp_3mhz |
-| -1 | 11.60 | -23.82 | -37.31 | 8.51 | 27.56 | 26.23 | missed acp_3mhz |
-| 0 | 11.92 | -21.99 | -36.20 | 9.98 | 28.19 | 27.30 | missed acp_3mhz |
-| 1 | 12.17 | -20.19 | -35.15 | 11.41 | 28.63 | 28.10 | missed acp_3mhz |
-| 2 | 12.36 | -18.54 | -33.37 | 12.75 | 28.90 | 28.63 | missed acp_2mhz, acp_3mhz |
-| 3 | 12.51 | -17.11 | -30.95 | 13.97 | 29.11 | 28.78 | missed acp_2mhz, acp_3mhz |
+| -20 | -4.92 | -72.45 | -79.44 | 0.30 | 17.60 | 0.94 | met |
+| -19 | -3.92 | -70.51 | -78.45 | 0.33 | 17.65 | 1.18 | met |
+| -18 | -2.92 | -68.34 | -77.46 | 0.36 | 17.72 | 1.48 | met |
+| -17 | -1.92 | -65.95 | -76.48 | 0.40 | 17.80 | 1.85 | met |
+| -16 | -0.93 | -63.39 | -75.50 | 0.46 | 17.91 | 2.31 | met |
+| -15 | 0.06 | -60.69 | -74.52 | 0.54 | 18.05 | 2.88 | met |
+| -14 | 1.05 | -57.89 | -73.53 | 0.65 | 18.21 | 3.59 | met |
+| -13 | 2.04 | -55.04 | -72.49 | 0.79 | 18.42 | 4.45 | met |
+| -12 | 3.01 | -52.17 | -71.33 | 0.97 | 18.67 | 5.49 | met |
+| -11 | 3.98 | -49.31 | -69.83 | 1.19 | 18.98 | 6.75 | met |
+| -10 | 4.93 | -46.49 | -67.66 | 1.46 | 19.34 | 8.24 | met |
+| -9 | 5.86 | -43.72 | -64.57 | 1.77 | 19.79 | 9.97 | met |
+| -8 | 6.76 | -41.01 | -60.74 | 2.13 | 20.31 | 11.93 | met |
+| -7 | 7.62 | -38.32 | -56.70 | 2.53 | 20.94 | 14.09 | met |
+| -6 | 8.43 | -35.64 | -52.88 | 3.00 | 21.66 | 16.38 | met |
+| -5 | 9.17 | -33.01 | -49.45 | 3.59 | 22.47 | 18.71 | met |
+| -4 | 9.85 | -30.55 | -46.25 | 4.38 | 23.33 | 20.98 | met |
+| -3 | 10.44 | -28.35 | -43.17 | 5.40 | 24.21 | 23.08 | met |
+| -2 | 10.95 | -26.40 | -40.41 | 6.61 | 25.10 | 24.90 | met |
+| -1 | 11.38 | -24.58 | -38.31 | 7.94 | 25.97 | 26.36 | missed acp_3mhz |
+| 0 | 11.73 | -22.78 | -36.91 | 9.33 | 26.66 | 27.57 | missed acp_3mhz |
+| 1 | 12.02 | -21.00 | -35.80 | 10.71 | 27.17 | 28.52 | missed acp_3mhz |
+| 2 | 12.24 | -19.32 | -34.24 | 12.04 | 27.48 | 29.23 | missed acp_2mhz, acp_3mhz |
+| 3 | 12.43 | -17.84 | -32.02 | 13.26 | 27.71 | 29.57 | missed acp_2mhz, acp_3mhz |

@@ -22,19 +22,19 @@ Each corner and mode was run with one of these commands, at most three at once.
 
 | corner | mode | run | safe input (dBm) | output there (dBm) | first past the limit |
 | --- | --- | --- | --- | --- | --- |
-| tt | slide low | ok | 0.35 | 12.95 | m3 |
-| tt | slide high | ok | 0.34 | 12.94 | m3 |
+| tt | slide low | ok | 0.35 | 12.94 | m3 |
+| tt | slide high | ok | 0.30 | 12.90 | m3 |
 | ss_hot | slide low | ok | above 6 |  | none |
 | ss_hot | slide high | ok | above 6 |  | none |
-| ss_cold | slide low | ok | 2.71 | 13.14 | mpd_ps |
-| ss_cold | slide high | ok | 2.74 | 13.13 | mpd_ps |
-| ff_cold | slide low | ok | -3.38 | 12.72 | m3 |
-| ff_cold | slide high | ok | -3.18 | 12.66 | m3 |
+| ss_cold | slide low | ok | 2.63 | 13.13 | mpd_ps |
+| ss_cold | slide high | ok | 2.81 | 13.13 | mpd_ps |
+| ff_cold | slide low | ok | -3.37 | 12.72 | m3 |
+| ff_cold | slide high | ok | -3.36 | 12.47 | m3 |
 | ff_hot | slide low | ok | -2.53 | 11.92 | m3 |
-| ff_hot | slide high | ok | -3.47 | 10.78 | m3 |
+| ff_hot | slide high | ok | -3.63 | 10.36 | m3 |
 
-With slide low the lowest safe input over the corners is -3.38 dBm, at ff_cold, where m3 reaches the limit first and the output is 12.72 dBm.
-With slide high the lowest safe input over the corners is -3.47 dBm, at ff_hot, where m3 reaches the limit first and the output is 10.78 dBm.
+With slide low the lowest safe input over the corners is -3.37 dBm, at ff_cold, where m3 reaches the limit first and the output is 12.72 dBm.
+With slide high the lowest safe input over the corners is -3.63 dBm, at ff_hot, where m3 reaches the limit first and the output is 10.36 dBm.
 
 ## Corners
 
@@ -54,131 +54,131 @@ The worst device is taken over every sg13_lv device of the PA, M1 to M4, the bia
 
 | input (dBm) | output (dBm) | gain (dB) | worst drain-gate (V) | device | worst drain-source (V) | device | bias |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| -8.00 | 10.91 | 18.91 | 1.256 | mpd_ref | 1.722 | m4 | ok |
+| -8.00 | 10.92 | 18.92 | 1.256 | mpd_ref | 1.722 | m4 | ok |
 | -6.00 | 11.79 | 17.79 | 1.307 | m4 | 1.812 | m4 | ok |
-| -4.00 | 12.36 | 16.36 | 1.387 | m4 | 1.863 | m4 | ok |
-| -2.00 | 12.72 | 14.72 | 1.434 | m4 | 1.890 | m4 | ok |
-| 0.00 | 12.93 | 12.93 | 1.482 | m3 | 1.911 | m4 | ok |
-| 2.00 | 13.05 | 11.05 | 1.585 | m3 | 1.925 | m4 | ok |
-| 4.00 | 13.13 | 9.13 | 1.676 | m3 | 1.931 | m4 | ok, not used |
-| 6.00 | 13.17 | 7.17 | 1.756 | m3 | 1.932 | m4 | g_drv sits 1.60% from its en-high level, past the safe input, not used |
+| -4.00 | 12.36 | 16.36 | 1.385 | m4 | 1.861 | m4 | ok |
+| -2.00 | 12.71 | 14.71 | 1.431 | m4 | 1.886 | m4 | ok |
+| 0.00 | 12.92 | 12.92 | 1.482 | m3 | 1.907 | m4 | ok |
+| 2.00 | 13.05 | 11.05 | 1.585 | m3 | 1.920 | m4 | ok |
+| 4.00 | 13.12 | 9.12 | 1.676 | m3 | 1.926 | m4 | ok, not used |
+| 6.00 | 13.17 | 7.17 | 1.756 | m3 | 1.927 | m4 | g_drv sits 1.61% from its en-high level, past the safe input, not used |
 
 ### tt, slide high
 
 | input (dBm) | output (dBm) | gain (dB) | worst drain-gate (V) | device | worst drain-source (V) | device | bias |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| -8.00 | 9.65 | 17.65 | 1.244 | mcas_dn | 1.553 | m3 | ok |
-| -6.00 | 11.15 | 17.15 | 1.245 | mcas_dn | 1.674 | m4 | ok |
-| -4.00 | 12.10 | 16.10 | 1.328 | m4 | 1.790 | m4 | ok |
-| -2.00 | 12.64 | 14.64 | 1.414 | m4 | 1.866 | m4 | ok |
-| 0.00 | 12.92 | 12.92 | 1.482 | m3 | 1.907 | m4 | ok |
-| 2.00 | 13.04 | 11.04 | 1.585 | m3 | 1.922 | m4 | ok |
-| 4.00 | 13.12 | 9.12 | 1.677 | m3 | 1.928 | m4 | ok, not used |
-| 6.00 | 13.17 | 7.17 | 1.756 | m3 | 1.931 | m4 | ok, not used |
+| -8.00 | 9.24 | 17.24 | 1.244 | mcas_dn | 1.549 | m3 | ok |
+| -6.00 | 10.82 | 16.82 | 1.245 | mcas_dn | 1.620 | m3 | ok |
+| -4.00 | 11.90 | 15.90 | 1.287 | m4 | 1.741 | m4 | ok |
+| -2.00 | 12.51 | 14.51 | 1.384 | m3 | 1.829 | m4 | ok |
+| 0.00 | 12.87 | 12.87 | 1.485 | m3 | 1.893 | m4 | ok |
+| 2.00 | 13.03 | 11.03 | 1.585 | m3 | 1.918 | m4 | ok |
+| 4.00 | 13.11 | 9.11 | 1.676 | m3 | 1.925 | m4 | ok, not used |
+| 6.00 | 13.16 | 7.16 | 1.756 | m3 | 1.927 | m4 | ok, not used |
 
 ### ss_hot, slide low
 
 | input (dBm) | output (dBm) | gain (dB) | worst drain-gate (V) | device | worst drain-source (V) | device | bias |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| -8.00 | 9.18 | 17.18 | 1.351 | mpd_ref | 1.516 | m4 | ok |
-| -6.00 | 10.36 | 16.36 | 1.351 | mpd_ref | 1.621 | m4 | ok |
-| -4.00 | 11.26 | 15.26 | 1.351 | mpd_ref | 1.707 | m4 | ok |
-| -2.00 | 11.86 | 13.86 | 1.351 | mpd_ref | 1.763 | m4 | ok |
-| 0.00 | 12.25 | 12.25 | 1.351 | mpd_ref | 1.795 | m4 | ok |
-| 2.00 | 12.48 | 10.48 | 1.375 | m4 | 1.818 | m4 | ok |
-| 4.00 | 12.61 | 8.61 | 1.392 | m4 | 1.834 | m4 | ok |
-| 6.00 | 12.69 | 6.69 | 1.420 | mpd_ps | 1.842 | m4 | ok |
+| -8.00 | 9.19 | 17.19 | 1.351 | mpd_ref | 1.517 | m4 | ok |
+| -6.00 | 10.37 | 16.37 | 1.351 | mpd_ref | 1.621 | m4 | ok |
+| -4.00 | 11.27 | 15.27 | 1.351 | mpd_ref | 1.707 | m4 | ok |
+| -2.00 | 11.87 | 13.87 | 1.351 | mpd_ref | 1.761 | m4 | ok |
+| 0.00 | 12.25 | 12.25 | 1.351 | mpd_ref | 1.793 | m4 | ok |
+| 2.00 | 12.47 | 10.47 | 1.372 | m4 | 1.815 | m4 | ok |
+| 4.00 | 12.60 | 8.60 | 1.388 | m4 | 1.830 | m4 | ok |
+| 6.00 | 12.68 | 6.68 | 1.422 | mpd_ps | 1.839 | m4 | ok |
 
 ### ss_hot, slide high
 
 | input (dBm) | output (dBm) | gain (dB) | worst drain-gate (V) | device | worst drain-source (V) | device | bias |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| -8.00 | 7.63 | 15.63 | 1.293 | mpd_ref | 1.371 | m3 | ok |
-| -6.00 | 9.26 | 15.26 | 1.301 | mpd_ref | 1.433 | m4 | ok |
-| -4.00 | 10.64 | 14.64 | 1.313 | mpd_ref | 1.569 | m4 | ok |
-| -2.00 | 11.60 | 13.60 | 1.328 | mpd_ref | 1.682 | m4 | ok |
-| 0.00 | 12.17 | 12.17 | 1.343 | mpd_ref | 1.769 | m4 | ok |
-| 2.00 | 12.46 | 10.46 | 1.371 | m4 | 1.814 | m4 | ok |
-| 4.00 | 12.60 | 8.60 | 1.389 | m4 | 1.830 | m4 | ok |
-| 6.00 | 12.68 | 6.68 | 1.418 | mpd_ps | 1.840 | m4 | ok |
+| -8.00 | 7.28 | 15.28 | 1.278 | mpd_ref | 1.372 | m3 | ok |
+| -6.00 | 8.93 | 14.93 | 1.285 | mpd_ref | 1.426 | m3 | ok |
+| -4.00 | 10.37 | 14.37 | 1.295 | mpd_ref | 1.521 | m4 | ok |
+| -2.00 | 11.41 | 13.41 | 1.309 | mpd_ref | 1.636 | m4 | ok |
+| 0.00 | 12.06 | 12.06 | 1.326 | mpd_ref | 1.731 | m4 | ok |
+| 2.00 | 12.43 | 10.43 | 1.360 | m4 | 1.802 | m4 | ok |
+| 4.00 | 12.58 | 8.58 | 1.384 | m4 | 1.826 | m4 | ok |
+| 6.00 | 12.67 | 6.67 | 1.418 | m3 | 1.835 | m4 | ok |
 
 ### ss_cold, slide low
 
 | input (dBm) | output (dBm) | gain (dB) | worst drain-gate (V) | device | worst drain-source (V) | device | bias |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| -8.00 | 11.49 | 19.49 | 1.373 | mpd_ref | 1.822 | m4 | ok |
-| -6.00 | 12.17 | 18.17 | 1.373 | mpd_ref | 1.889 | m4 | ok |
-| -4.00 | 12.60 | 16.60 | 1.392 | m4 | 1.933 | m4 | ok |
-| -2.00 | 12.86 | 14.86 | 1.430 | m4 | 1.964 | m4 | ok |
-| 0.00 | 13.02 | 13.02 | 1.452 | m4 | 1.987 | m4 | ok |
-| 2.00 | 13.12 | 11.12 | 1.473 | mpd_ps | 2.001 | m4 | ok |
-| 4.00 | 13.18 | 9.18 | 1.549 | mpd_ps | 2.008 | m4 | ok |
-| 6.00 | 13.22 | 7.22 | 1.613 | mpd_ps | 2.010 | m4 | g_drv sits 1.08% from its en-high level, past the safe input, not used |
+| -8.00 | 11.50 | 19.50 | 1.373 | mpd_ref | 1.821 | m4 | ok |
+| -6.00 | 12.17 | 18.17 | 1.373 | mpd_ref | 1.888 | m4 | ok |
+| -4.00 | 12.60 | 16.60 | 1.389 | m4 | 1.930 | m4 | ok |
+| -2.00 | 12.86 | 14.86 | 1.426 | m4 | 1.960 | m4 | ok |
+| 0.00 | 13.02 | 13.02 | 1.448 | m4 | 1.983 | m4 | ok |
+| 2.00 | 13.12 | 11.12 | 1.476 | mpd_ps | 1.997 | m4 | ok |
+| 4.00 | 13.18 | 9.18 | 1.552 | mpd_ps | 2.004 | m4 | ok |
+| 6.00 | 13.21 | 7.21 | 1.617 | mpd_ps | 2.005 | m4 | g_drv sits 1.08% from its en-high level, past the safe input, not used |
 
 ### ss_cold, slide high
 
 | input (dBm) | output (dBm) | gain (dB) | worst drain-gate (V) | device | worst drain-source (V) | device | bias |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| -8.00 | 10.93 | 18.93 | 1.347 | mpd_ref | 1.701 | m4 | ok |
-| -6.00 | 11.99 | 17.99 | 1.360 | mpd_ref | 1.834 | m4 | ok |
-| -4.00 | 12.57 | 16.57 | 1.384 | m4 | 1.923 | m4 | ok |
-| -2.00 | 12.85 | 14.85 | 1.428 | m4 | 1.961 | m4 | ok |
-| 0.00 | 13.01 | 13.01 | 1.449 | m4 | 1.983 | m4 | ok |
-| 2.00 | 13.11 | 11.11 | 1.472 | mpd_ps | 1.997 | m4 | ok |
-| 4.00 | 13.17 | 9.17 | 1.548 | mpd_ps | 2.005 | m4 | ok |
-| 6.00 | 13.22 | 7.22 | 1.613 | mpd_ps | 2.009 | m4 | ok, not used |
+| -8.00 | 10.67 | 18.67 | 1.334 | mpd_ref | 1.655 | m4 | ok |
+| -6.00 | 11.83 | 17.83 | 1.347 | mpd_ref | 1.794 | m4 | ok |
+| -4.00 | 12.50 | 16.50 | 1.363 | m4 | 1.898 | m4 | ok |
+| -2.00 | 12.84 | 14.84 | 1.424 | m4 | 1.958 | m4 | ok |
+| 0.00 | 13.00 | 13.00 | 1.446 | m4 | 1.980 | m4 | ok |
+| 2.00 | 13.10 | 11.10 | 1.469 | mpd_ps | 1.994 | m4 | ok |
+| 4.00 | 13.17 | 9.17 | 1.545 | mpd_ps | 2.002 | m4 | ok |
+| 6.00 | 13.21 | 7.21 | 1.611 | mpd_ps | 2.005 | m4 | ok, not used |
 
 ### ff_cold, slide low
 
 | input (dBm) | output (dBm) | gain (dB) | worst drain-gate (V) | device | worst drain-source (V) | device | bias |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| -8.00 | 11.43 | 19.43 | 1.321 | mrep_off | 1.837 | m4 | ok |
-| -6.00 | 12.17 | 18.17 | 1.411 | m4 | 1.911 | m4 | ok |
+| -8.00 | 11.43 | 19.43 | 1.321 | mrep_off | 1.839 | m4 | ok |
+| -6.00 | 12.17 | 18.17 | 1.412 | m4 | 1.911 | m4 | ok |
 | -4.00 | 12.63 | 16.63 | 1.470 | m4 | 1.940 | m4 | ok |
-| -2.00 | 12.92 | 14.92 | 1.567 | m3 | 1.950 | m4 | ok |
-| 0.00 | 13.08 | 13.08 | 1.681 | m3 | 1.959 | m4 | ok, not used |
-| 2.00 | 13.19 | 11.19 | 1.788 | m3 | 1.964 | m4 | g_drv sits 1.02% from its en-high level, past the safe input, not used |
-| 4.00 | 13.25 | 9.25 | 1.889 | m3 | 1.965 | m4 | g_drv sits 1.64% from its en-high level, past the safe input, not used |
-| 6.00 | 13.28 | 7.28 | 1.981 | m3 | 1.963 | m4 | g_drv sits 2.65% from its en-high level, past the safe input, not used |
+| -2.00 | 12.91 | 14.91 | 1.566 | m3 | 1.948 | m4 | ok |
+| 0.00 | 13.08 | 13.08 | 1.680 | m3 | 1.956 | m4 | ok, not used |
+| 2.00 | 13.18 | 11.18 | 1.787 | m3 | 1.961 | m4 | g_drv sits 1.03% from its en-high level, past the safe input, not used |
+| 4.00 | 13.24 | 9.24 | 1.888 | m3 | 1.962 | m4 | g_drv sits 1.65% from its en-high level, past the safe input, not used |
+| 6.00 | 13.28 | 7.28 | 1.981 | m3 | 1.959 | m4 | g_drv sits 2.66% from its en-high level, past the safe input, not used |
 
 ### ff_cold, slide high
 
 | input (dBm) | output (dBm) | gain (dB) | worst drain-gate (V) | device | worst drain-source (V) | device | bias |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| -8.00 | 10.35 | 18.35 | 1.321 | minv_n | 1.718 | m3 | ok |
-| -6.00 | 11.75 | 17.75 | 1.340 | m3 | 1.810 | m4 | ok |
-| -4.00 | 12.50 | 16.50 | 1.453 | m3 | 1.902 | m4 | ok |
-| -2.00 | 12.89 | 14.89 | 1.568 | m3 | 1.944 | m4 | ok |
-| 0.00 | 13.07 | 13.07 | 1.681 | m3 | 1.957 | m4 | ok, not used |
-| 2.00 | 13.18 | 11.18 | 1.788 | m3 | 1.962 | m4 | ok, not used |
-| 4.00 | 13.24 | 9.24 | 1.889 | m3 | 1.963 | m4 | ok, not used |
-| 6.00 | 13.28 | 7.28 | 1.981 | m3 | 1.962 | m4 | ok, not used |
+| -8.00 | 9.89 | 17.89 | 1.321 | minv_n | 1.709 | m3 | ok |
+| -6.00 | 11.43 | 17.43 | 1.350 | m3 | 1.793 | m3 | ok |
+| -4.00 | 12.32 | 16.32 | 1.465 | m3 | 1.859 | m3 | ok |
+| -2.00 | 12.80 | 14.80 | 1.574 | m3 | 1.920 | m4 | ok |
+| 0.00 | 13.06 | 13.06 | 1.680 | m3 | 1.953 | m4 | ok, not used |
+| 2.00 | 13.16 | 11.16 | 1.787 | m3 | 1.960 | m4 | ok, not used |
+| 4.00 | 13.23 | 9.23 | 1.889 | m3 | 1.961 | m4 | ok, not used |
+| 6.00 | 13.27 | 7.27 | 1.981 | m3 | 1.959 | m4 | ok, not used |
 
 ### ff_hot, slide low
 
 | input (dBm) | output (dBm) | gain (dB) | worst drain-gate (V) | device | worst drain-source (V) | device | bias |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| -8.00 | 9.33 | 17.33 | 1.322 | mrep_off | 1.691 | m3 | ok |
-| -6.00 | 10.56 | 16.56 | 1.323 | mrep_off | 1.772 | m3 | ok |
+| -8.00 | 9.33 | 17.33 | 1.322 | mrep_off | 1.692 | m3 | ok |
+| -6.00 | 10.57 | 16.57 | 1.322 | mrep_off | 1.772 | m3 | ok |
 | -4.00 | 11.48 | 15.48 | 1.402 | m3 | 1.848 | m3 | ok |
 | -2.00 | 12.08 | 14.08 | 1.535 | m3 | 1.914 | m3 | ok |
-| 0.00 | 12.46 | 12.46 | 1.669 | m3 | 1.970 | m3 | ok, not used |
-| 2.00 | 12.69 | 10.69 | 1.788 | m3 | 2.006 | m3 | ok, not used |
-| 4.00 | 12.81 | 8.81 | 1.887 | m3 | 2.021 | m3 | g_drv sits 1.41% from its en-high level, past the safe input, not used |
-| 6.00 | 12.88 | 6.88 | 1.973 | m3 | 2.028 | m3 | g_drv sits 2.27% from its en-high level, past the safe input, not used |
+| 0.00 | 12.46 | 12.46 | 1.668 | m3 | 1.971 | m3 | ok, not used |
+| 2.00 | 12.68 | 10.68 | 1.787 | m3 | 2.007 | m3 | ok, not used |
+| 4.00 | 12.81 | 8.81 | 1.887 | m3 | 2.021 | m3 | g_drv sits 1.42% from its en-high level, past the safe input, not used |
+| 6.00 | 12.88 | 6.88 | 1.973 | m3 | 2.028 | m3 | g_drv sits 2.28% from its en-high level, past the safe input, not used |
 
 ### ff_hot, slide high
 
 | input (dBm) | output (dBm) | gain (dB) | worst drain-gate (V) | device | worst drain-source (V) | device | bias |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| -8.00 | 7.16 | 15.16 | 1.321 | minv_n | 1.682 | m3 | ok |
-| -6.00 | 8.90 | 14.90 | 1.353 | m3 | 1.755 | m3 | ok |
-| -4.00 | 10.48 | 14.48 | 1.469 | m3 | 1.837 | m3 | ok |
-| -2.00 | 11.60 | 13.60 | 1.588 | m3 | 1.912 | m3 | ok |
-| 0.00 | 12.24 | 12.24 | 1.698 | m3 | 1.968 | m3 | ok, not used |
-| 2.00 | 12.61 | 10.61 | 1.797 | m3 | 2.002 | m3 | ok, not used |
-| 4.00 | 12.79 | 8.79 | 1.889 | m3 | 2.019 | m3 | ok, not used |
-| 6.00 | 12.88 | 6.88 | 1.973 | m3 | 2.027 | m3 | ok, not used |
+| -8.00 | 6.80 | 14.80 | 1.321 | minv_n | 1.678 | m3 | ok |
+| -6.00 | 8.53 | 14.53 | 1.361 | m3 | 1.749 | m3 | ok |
+| -4.00 | 10.13 | 14.13 | 1.477 | m3 | 1.830 | m3 | ok |
+| -2.00 | 11.35 | 13.35 | 1.600 | m3 | 1.907 | m3 | ok |
+| 0.00 | 12.06 | 12.06 | 1.713 | m3 | 1.963 | m3 | ok, not used |
+| 2.00 | 12.48 | 10.48 | 1.809 | m3 | 1.996 | m3 | ok, not used |
+| 4.00 | 12.74 | 8.74 | 1.894 | m3 | 2.015 | m3 | ok, not used |
+| 6.00 | 12.85 | 6.85 | 1.974 | m3 | 2.025 | m3 | ok, not used |
 
 ## Failed runs
 
