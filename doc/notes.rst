@@ -304,6 +304,21 @@ the core. The row needs about 2.4 pF, which would leave M4 near 1.47 V at
 ff_cold against the 1.5 V limit, so Cb stays at 1.7 pF and the case stays
 open with these three attempts.
 
+The cause was the bench, not the stage. The stress bench stepped en at 2 ns
+and drove from 60 ns, as the whole-PA benches did, but its gates sit behind a
+10 pF cmim from the source, which the mirror charges through Riso_ps: about
+(2.2 kilohm + the diode's 1 kilohm) times 12 pF, near 38 ns with wcs
+passives. At ff_wcs_hot g_sb was still at 0.649 V in the window of the
+self-biased stage's 3 dB run, against 0.697 V settled, and moving 0.45% across
+it, and the stress bench, unlike the whole-PA benches, checked no bias. The
+same deck with the drive from 200 ns gave a relief of 0.239 V there (M3 at
+1.374 V), and the bench as it now stands, started from the en-high operating
+point, gives 0.236 V (``make crossings``, 105 of 105 rows met). The three
+attempts above chased that error. stress.py now fails a run in which g_sb,
+g_cas_sb or g_conv drifts more than 0.1% across the window (at most 0.021%
+over the five CI corners and the crossing cases; the 60 ns deck at
+ff_wcs_hot fails it at 0.45%), and Cb stays at 1.7 pF.
+
 Largest step of the RF transients
 ---------------------------------
 

@@ -6,7 +6,7 @@ A plain cascode driver with a resistive input match feeds, through a tuned inter
 The power stage's cascode gate takes its DC level from its own drain through Rb and is held to ground by Cb, so it follows an in-phase share of the drain swing and the two stacked devices split the drain-gate stress (see "A 2.4-GHz 0.18-um CMOS Self-Biased Cascode Power Amplifier", Section II).
 A lumped L-match with a second-harmonic trap presents about 72 ohm to the stage, and a current mirror from a 0.5 mA reference biases both common-source gates, which the enable input grounds.
 With en low, pa_bias also grounds cas_off, so Rpd pulls the cascode gate to 2/3 vdd and no device of the stack holds more than 1.5 V while the amplifier is off.
-A second mode, the sliding bias, goes beyond the specification. With the slide pin high, pa_slide steers part of the power stage's reference to ground at small drive, and a detector on g_drv hands part of it back as the drive rises, so the amplifier draws about 20 mA instead of 32 mA at 5 dBm of output, for 2.9 to 4.0 dB less gain (slide bench of the whole run below).
+A second mode, the sliding bias, goes beyond the specification. With the slide pin high, pa_slide steers part of the power stage's reference to ground at small drive, and a detector on g_drv hands part of it back as the drive rises, so the amplifier draws about 19 mA instead of 32 mA at 5 dBm of output, for 3.2 to 4.3 dB less gain (slide bench of the whole run below).
 With slide low the bias is constant, every row of the specification is judged in that mode, and it is the default.
 
 doc/datasheet.rst is the user guide: ports, operating conditions, the electrical figures at every corner, the off state, the largest safe input, the modulated drive and the limitations.
@@ -29,79 +29,79 @@ The stage's drain, M3's source and the ground strap run on TopMetal1 and TopMeta
 
 ## Results
 
-The figures below come from one `signoff run signoff/pa.toml` of this tree, in which pa_core is its extracted layout (capacitance only) and pa_bias, pa_slide, pa_input and pa_outmatch are their netlists, with the coils modelled at Q = 10.
+The figures below come from one `signoff run signoff/pa.toml` of commit 4d68e59, in which pa_core is its extracted layout (capacitance only) and pa_bias, pa_slide, pa_input and pa_outmatch are their netlists, with the coils modelled at Q = 10.
 signoff labels these rows "met on the schematic" because those cells are simulated from their netlists.
 The corners are tt (1.8 V, 27 C), ss_hot (1.71 V, 105 C, wcs passives), ss_cold (1.71 V, -40 C, wcs), ff_cold (1.89 V, -40 C, bcs) and ff_hot (1.89 V, 105 C, bcs).
-The run passed its lock check and caught all 4 planted faults, and its spec check met 29 of 30 rows.
-The row it missed, the sliding PAE over mismatch, is listed in signoff/pending, so the run ended in SIGNOFF OPEN and the amplifier is not signed off.
+The run passed its lock check, caught all 4 planted faults and met all 30 rows of its spec check.
+It ended in SIGNOFF FAIL only because signoff/pending still listed the sliding mismatch row, which the run met; the next commit (e030b04) took the row off the list, and the fresh-clone CI run under "CI" below is the verdict of the tree as it stands.
 
 | row | limit | tt | worst | at |
 | --- | --- | --- | --- | --- |
 | output power at 3 dB compression | at least 9 dBm | 11.40 dBm | 10.94 dBm | ss_hot |
-| peak drain-gate voltage at 3 dB compression | at most 1.5 V | 1.262 V | 1.373 V | ss_cold |
+| peak drain-gate voltage at 3 dB compression | at most 1.5 V | 1.261 V | 1.373 V | ss_cold |
 | small-signal gain, 2.44 GHz | at least 16 dB | 21.36 dB | 18.72 dB | ss_hot |
 | PAE at 3 dB compression | at least 15% | 23.8% | 19.9% | ff_hot |
 | S11, 2.402 to 2.48 GHz | at most -7 dB | -10.23 dB | -9.45 dB | ff_cold |
-| supply current at 3 dB compression | at most 40 mA (tt) | 32.4 mA | | |
+| supply current at 3 dB compression | at most 40 mA (tt) | 32.3 mA | | |
 | Rollett K, 0.1 to 10 GHz | above 1 | 1419 | 1342 | ff_cold |
 | enable to bias within 1% | at most 100 ns | 47.2 ns | 57.5 ns | ss_hot |
-| output from a -10 dBm drive | at least 3 dBm | 9.71 dBm | 7.78 dBm | ss_hot |
-| gain over 20 mismatch samples, tt | at least 16 dB | | 21.13 dB | sample 9 |
-| model P1dB minus the transistors' (model bench) | within 0.5 dB | +0.013 dB | +0.149 dB | ff_hot |
+| output from a -10 dBm drive | at least 3 dBm | 9.72 dBm | 7.80 dBm | ss_hot |
+| gain over 20 mismatch samples, tt | at least 16 dB | | 21.09 dB | sample 9 |
+| model P1dB minus the transistors' (model bench) | within 0.5 dB | +0.016 dB | +0.151 dB | ff_hot |
 | PAE at 3 dB compression, tt (stretch) | at least 30% | 23.8% (missed) | | |
-| AM-PM up to 1 dB compression, tt (stretch) | at most 10 deg | 4.63 deg | | |
+| AM-PM up to 1 dB compression, tt (stretch) | at most 10 deg | 4.66 deg | | |
 | g_drv and g_ps with en low (project row) | at most 50 mV | 4.3 mV | 7.6 mV | ss_hot |
 | g_drv and g_ps with en high (project row) | at least 0.5 V | 0.776 V | 0.697 V | ff_hot |
 | largest device voltage with en low (project row) | at most 1.5 V | 1.294 V | 1.374 V | ff_cold |
-| stress relief, conventional less self-biased (project row) | at least 0.15 V | 0.280 V | 0.235 V | ss_hot |
-| room beyond both compression points in the sweep (project row) | at least 1.5 dB | 2.11 dB | 2.10 dB | ss_hot |
+| stress relief, conventional less self-biased (project row) | at least 0.15 V | 0.281 V | 0.236 V | ss_hot |
+| room beyond both compression points in the sweep (project row) | at least 1.5 dB | 2.11 dB | 2.09 dB | ss_hot |
 | RF on the iref pin, peak-to-peak, every compression level and the 3 dB run (project row iref_rf) | at most 10 mV | 1.13 mV | 2.03 mV | ff_hot |
 
 At 3 dB compression the worst drain-gate voltage is Mpd_ref's at ss_cold, the static voltage of the iref pin, which the reference split raised (doc/notes.rst, "Reference pin raised by the split").
 M3 and M4 peak at 1.34 V (ff_hot) and 1.33 V (ff_cold).
-With the 2 pF filters Cps and Cref in pa_bias, the iref pin carries at most 2.03 mV over the ranges that its two rows bind, and 3.03 mV at the top of the sliding sweep (ff_hot). Their charge slowed the enable settling at ss_hot from 48.3 to 57.5 ns (doc/notes.rst, "RF on the reference nets").
+With the 2 pF filters Cps and Cref in pa_bias, the iref pin carries at most 2.03 mV over the ranges that its two rows bind, and 3.18 mV at the top of the sliding sweep (ff_hot). Their charge slowed the enable settling at ss_hot from 48.3 to 57.5 ns (doc/notes.rst, "RF on the reference nets").
 
 The sliding bias mode is judged by the project's own rows, with slide high, at every corner of the same run:
 
 | row | limit | tt | worst | at |
 | --- | --- | --- | --- | --- |
-| g_ps rise from small signal to the 10 dBm drive (slide_function) | at least 3% | 6.17% | 5.79% | ff_hot |
-| PAE at 5 dBm output | at least 8% | 8.76% | 8.08% | ff_hot |
-| PAE at 5 dBm output, mean less three sigma of 10 mismatch samples at ff_hot (slide_mismatch_pae) | at least 8% | | 7.73% (unmet, open) | ff_hot |
-| gain expansion up to its own 1 dB input | at most 0.5 dB | 0.27 dB | 0.44 dB | ff_cold |
-| output at its own 1 dB compression | at least 10 dBm | 11.55 dBm | 10.30 dBm | ss_hot |
-| drain-gate peak up to its own 1 dB input | at most 1.5 V | 1.264 V | 1.490 V | ff_hot |
-| RF on the iref pin, peak-to-peak, up to its own 1 dB input (slide_iref_rf) | at most 10 mV | 1.13 mV | 1.87 mV | ff_hot |
-| bias over the slide-low level, every sliding run | at most 1.01 | 0.995 | 0.998 | ss_cold |
-| bias settling after a 10 dB input step | at most 100 ns | 13.3 ns | 18.4 ns | ss_cold |
-| drain-gate peak while slide toggles and en falls | at most 1.5 V | 1.277 V | 1.453 V | ff_hot |
+| g_ps rise from small signal to the 10 dBm drive (slide_function) | at least 3% | 5.27% | 4.54% | ff_hot |
+| PAE at 5 dBm output | at least 8% | 9.20% | 8.40% | ff_hot |
+| PAE at 5 dBm output, mean less three sigma of 10 mismatch samples at ff_hot (slide_mismatch_pae) | at least 8% | | 8.13% | ff_hot |
+| gain expansion up to its own 1 dB input | at most 0.5 dB | 0.22 dB | 0.36 dB | ss_cold |
+| output at its own 1 dB compression | at least 10 dBm | 11.41 dBm | 10.16 dBm | ss_hot |
+| drain-gate peak up to its own 1 dB input | at most 1.5 V | 1.252 V | 1.493 V | ff_hot |
+| RF on the iref pin, peak-to-peak, up to its own 1 dB input (slide_iref_rf) | at most 10 mV | 1.13 mV | 1.85 mV | ff_hot |
+| bias over the slide-low level, every sliding run | at most 1.01 | 0.991 | 0.996 | ss_cold |
+| bias settling after a 10 dB input step | at most 100 ns | 11.0 ns | 14.7 ns | ss_cold |
+| drain-gate peak while slide toggles and en falls | at most 1.5 V | 1.291 V | 1.466 V | ff_hot |
 | S11 with slide high | at most -7 dB | -10.22 dB | -9.43 dB | ff_cold |
-| Rollett K with slide high | above 1 | 1849 | 1810 | ff_cold |
+| Rollett K with slide high | above 1 | 1907 | 1856 | ff_cold |
 
-The slide_mismatch bench ran 10 fixed-seed mismatch samples at ff_hot. Their PAE at 5 dBm averages 8.09% with a standard deviation of 0.12%, and two samples fall below 8% (7.90% and 7.97%), and the mean less three sigma is 7.73%.
-signoff/pending lists this row as open, and the attempts to re-centre the floor and the detector are in doc/notes.rst.
-The other thin margins of the sliding mode are the drain-gate peak up to its own 1 dB input (1.490 V at ff_hot), the nominal PAE at 5 dBm (8.08% at ff_hot), the gain expansion (0.44 dB at ff_cold) and the output at its own 1 dB point (10.30 dBm at ss_hot).
+The slide_mismatch bench ran 10 fixed-seed mismatch samples at ff_hot. Their PAE at 5 dBm runs from 8.27 to 8.59%, with a mean of 8.45% and a standard deviation of 0.105%, so the mean less three sigma is 8.13%; their g_ps floor spreads over 554 to 562 mV and their sink current over 176 to 188 uA.
+The row holds after the detector's replica was fed from the iref pin through a switch, the sink widened to 4.65 um, Rth cut to 107 kilohm and the quiet copy given four fingers with a 4:1 mirror; the three attempts before it and this fourth are in doc/notes.rst, from "Sliding PAE spread at ff_hot" on.
+The thin margins of the sliding mode are the drain-gate peak up to its own 1 dB input (1.493 V at ff_hot), the output at its own 1 dB point (10.16 dBm at ss_hot), the gain expansion (0.36 dB at ss_cold) and the mismatch row itself (8.13%).
 The same run printed both modes side by side (slide and slide_step benches, extracted core):
 
 | figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 | --- | --- | --- | --- | --- | --- |
-| small-signal gain, constant / sliding (dB) | 21.34 / 17.81 | 18.70 / 15.83 | 22.41 / 19.28 | 22.25 / 18.23 | 19.08 / 15.36 |
-| gain step (dB) | 3.53 | 2.87 | 3.13 | 4.02 | 3.72 |
-| PAE at 5 dBm, constant / sliding (%) | 5.55 / 8.76 | 6.07 / 9.26 | 6.12 / 9.37 | 5.13 / 8.32 | 5.03 / 8.08 |
-| supply current at 5 dBm, constant / sliding (mA) | 31.6 / 19.8 | 30.2 / 19.5 | 30.2 / 19.6 | 32.6 / 19.9 | 33.0 / 20.2 |
-| sliding own 3 dB point: output (dBm) / drain-gate (V) | 12.60 / 1.41 | 11.95 / 1.34 | 12.64 / 1.39 | 12.83 / 1.55 | 12.19 / 1.69 |
-| sink current, slide high (uA) | 169 | 163 | 160 | 177 | 177 |
-| detector current, slide high (uA) | 0.55 | 0.47 | 0.21 | 0.73 | 1.24 |
-| g_drv / g_ps floor (V) | 0.758 / 0.658 | 0.797 / 0.689 | 0.835 / 0.742 | 0.724 / 0.627 | 0.674 / 0.566 |
-| g_ps / g_drv at full drive over slide low (slide_step) | 0.911 / 0.986 | 0.915 / 0.985 | 0.946 / 0.992 | 0.913 / 0.986 | 0.866 / 0.975 |
-| slide sweep's top level, available input (dBm) | -1.27 | -0.49 | -2.92 | -1.73 | 0.48 |
-| RF there on iref / ref_ps / ref_drv / sink_g (mV peak-to-peak) | 1.78 / 13.1 / 115 / 31.3 | 1.58 / 10.2 / 111 / 28.8 | 1.18 / 10.1 / 82 / 22.5 | 2.29 / 15.2 / 125 / 36.9 | 3.03 / 15.8 / 164 / 42.0 |
-| shift there of g_drv / g_ps / g_cas from the slide-high operating point (%) | +1.88 / +16.7 / -0.50 | +1.88 / +15.7 / -0.52 | +1.56 / +14.3 / -0.58 | +1.93 / +17.8 / -0.45 | +1.84 / +16.8 / -0.37 |
+| small-signal gain, constant / sliding (dB) | 21.35 / 17.42 | 18.71 / 15.47 | 22.42 / 18.90 | 22.25 / 17.92 | 19.08 / 15.05 |
+| gain step (dB) | 3.93 | 3.24 | 3.52 | 4.33 | 4.03 |
+| PAE at 5 dBm, constant / sliding (%) | 5.56 / 9.20 | 6.07 / 9.71 | 6.12 / 9.84 | 5.13 / 8.70 | 5.03 / 8.40 |
+| supply current at 5 dBm, constant / sliding (mA) | 31.6 / 18.8 | 30.2 / 18.6 | 30.2 / 18.6 | 32.6 / 19.0 | 33.0 / 19.4 |
+| sliding own 3 dB point: output (dBm) / drain-gate (V) | 12.54 / 1.39 | 11.89 / 1.32 | 12.66 / 1.39 | 12.77 / 1.57 | 12.06 / 1.71 |
+| sink current, slide high (uA) | 176 | 171 | 169 | 182 | 181 |
+| detector current, slide high (uA) | 0.53 | 0.56 | 0.27 | 0.58 | 0.96 |
+| g_drv / g_ps floor (V) | 0.755 / 0.649 | 0.794 / 0.679 | 0.833 / 0.733 | 0.722 / 0.621 | 0.671 / 0.559 |
+| g_ps / g_drv at full drive over slide low (slide_step) | 0.886 / 0.980 | 0.891 / 0.980 | 0.926 / 0.988 | 0.888 / 0.980 | 0.841 / 0.968 |
+| slide sweep's top level, available input (dBm) | -0.81 | -0.09 | -2.19 | -1.49 | 0.88 |
+| RF there on iref / ref_ps / ref_drv / sink_g (mV peak-to-peak) | 1.83 / 13.7 / 121 / 33.4 | 1.58 / 10.6 / 116 / 31.8 | 1.26 / 10.8 / 89 / 28.1 | 2.34 / 15.8 / 129 / 36.5 | 3.18 / 16.4 / 172 / 42.0 |
+| shift there of g_drv / g_ps / g_cas from the slide-high operating point (%) | +1.81 / +16.5 / -0.49 | +1.80 / +15.3 / -0.51 | +1.66 / +15.5 / -0.60 | +1.81 / +17.1 / -0.44 | +1.40 / +14.4 / -0.34 |
 
 The detector never lifts a gate above its slide-low level, and it does not return the bias to that level at full drive either.
-At slide_step's upper drive, placed near the constant mode's 3 dB input (-6.94 dBm at tt), g_ps with slide high sits at 0.866 (ff_hot) to 0.946 (ss_cold) of its slide-low level and g_drv at 0.975 to 0.992.
+At slide_step's upper drive, placed near the constant mode's 3 dB input (-6.95 dBm at tt), g_ps with slide high sits at 0.841 (ff_hot) to 0.926 (ss_cold) of its slide-low level and g_drv at 0.968 to 0.988.
 The sliding mode therefore runs a lower bias than the constant mode at the same drive, and its stress and largest safe input are its own.
-With slide low the sink and detector draw under 0.04 uA at every corner, and the vdd_core rail draws 0.8 nA at tt with slide low and 5.6 uA with slide high (slide bench operating points).
+With slide low the sink and detector draw under 0.04 uA at every corner, and the vdd_core rail draws 1.5 nA at tt with slide low and 1.2 to 5.7 uA with slide high (slide bench operating points). With slide high the replica draws about 5 uA from the iref pin through Rrep; with slide low its switch is open and the pin carries none of it.
 
 `make overdrive` (runs/overdrive.md) drove both modes of this build from -8 to +6 dBm of available input at every corner, on the extracted core.
 With slide low no device reaches 1.5 V drain-gate below -3.38 dBm (M3, ff_cold), and with slide high none below -3.47 dBm (M3, ff_hot).
@@ -114,30 +114,30 @@ The same `signoff/pa.toml` run printed these figures, which no row binds (compre
 
 | figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 | --- | --- | --- | --- | --- | --- |
-| output at 1 dB compression (dBm) | 8.24 | 8.01 | 8.78 | 8.16 | 7.40 |
+| output at 1 dB compression (dBm) | 8.25 | 8.01 | 8.79 | 8.17 | 7.41 |
 | gate share k at 3 dB compression | 0.225 | 0.203 | 0.201 | 0.250 | 0.252 |
 | M3 drain-gate / drain-source (V) | 1.05 / 1.60 | 0.90 / 1.46 | 0.85 / 1.40 | 1.21 / 1.75 | 1.34 / 1.81 |
 | M4 drain-gate / drain-source (V) | 1.26 / 1.78 | 1.17 / 1.68 | 1.24 / 1.83 | 1.33 / 1.86 | 1.26 / 1.70 |
-| second harmonic at rf_out (dBc) | -25.2 | -25.1 | -24.6 | -24.0 | -24.6 |
-| sweep's top level, available input (dBm) | -4.83 | -2.66 | -5.76 | -5.58 | -2.96 |
+| second harmonic at rf_out (dBc) | -25.4 | -25.4 | -24.9 | -24.0 | -24.6 |
+| sweep's top level, available input (dBm) | -4.84 | -2.67 | -5.78 | -5.58 | -2.96 |
 | worst drain-gate at the sweep's top level (V) | 1.36 | 1.35 | 1.37 | 1.43 | 1.47 |
-| RF there on iref / ref_ps / ref_drv / sink_g (mV peak-to-peak) | 1.13 / 9.0 / 76 / 5.8 | 1.12 / 8.3 / 86 / 7.9 | 0.75 / 7.6 / 59 / 5.0 | 1.46 / 9.9 / 80 / 5.5 | 2.03 / 10.8 / 110 / 10.5 |
-| shift there of g_drv / g_ps / g_cas from the en-high operating point (%) | -0.13 / -0.02 / -0.06 | -0.12 / -0.03 / -0.09 | -0.07 / -0.01 / -0.10 | -0.18 / -0.03 / -0.03 | -0.28 / -0.07 / -0.02 |
+| RF there on iref / ref_ps / ref_drv / sink_g (mV peak-to-peak) | 1.13 / 9.0 / 76 / 5.9 | 1.08 / 8.3 / 86 / 8.0 | 0.73 / 7.6 / 59 / 5.0 | 1.46 / 9.9 / 80 / 5.5 | 2.03 / 10.8 / 110 / 10.6 |
+| shift there of g_drv / g_ps / g_cas from the en-high operating point (%) | -0.13 / -0.02 / -0.05 | -0.11 / -0.02 / -0.07 | -0.07 / -0.01 / -0.09 | -0.18 / -0.03 / -0.02 | -0.28 / -0.06 / -0.02 |
 | supply current with en low, less iref (uA) | 210 | 179 | 161 | 250 | 289 |
 
 The drain-source peaks of M3 and M4 exceed the kit's 1.5 V rating at 3 dB compression.
 The specification binds drain-gate voltage and a two-device stack, and d_ps peaks near vdd plus the swing, so this is a stated limitation of the design.
-ref_drv keeps 59 to 164 mV of RF in either mode, because it sits behind 100 ohm from vb_drv, and Cref keeps it off the iref pin.
+ref_drv keeps 59 to 172 mV of RF in either mode, because it sits behind 100 ohm from vb_drv, and Cref keeps it off the iref pin.
 
 The stress bench drives pa_stage and pa_stage_conv (both schematic, with the same 20 fF of estimated wiring on their gate, d3 and drain) through the same 50-ohm gate network and output match, at every corner of the same run:
 
 | stress bench, schematic stages | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 | --- | --- | --- | --- | --- | --- |
-| self-biased: output at its 3 dB point (dBm) | 11.74 | 11.48 | 11.79 | 11.77 | 11.45 |
-| self-biased: M3 / M4 drain-gate (V) | 1.16 / 1.31 | 1.11 / 1.22 | 0.94 / 1.26 | 1.26 / 1.40 | 1.42 / 1.35 |
-| conventional at its own 3 dB point: output (dBm) | 11.06 | 11.09 | 11.41 | 10.68 | 10.45 |
-| conventional at its own 3 dB point: M3 / M4 (V) | 0.82 / 1.51 | 0.84 / 1.42 | 0.80 / 1.47 | 0.85 / 1.59 | 1.02 / 1.56 |
-| conventional at the same output: M3 / M4 (V) | 0.87 / 1.59 | 0.87 / 1.46 | 0.86 / 1.50 | 0.91 / 1.75 | 1.09 / 1.70 |
+| self-biased: output at its 3 dB point (dBm) | 11.73 | 11.55 | 11.85 | 11.76 | 11.43 |
+| self-biased: M3 / M4 drain-gate (V) | 1.08 / 1.33 | 0.98 / 1.27 | 0.91 / 1.30 | 1.23 / 1.40 | 1.39 / 1.36 |
+| conventional at its own 3 dB point: output (dBm) | 11.00 | 11.13 | 11.39 | 10.64 | 10.42 |
+| conventional at its own 3 dB point: M3 / M4 (V) | 0.74 / 1.51 | 0.78 / 1.45 | 0.80 / 1.49 | 0.81 / 1.59 | 0.98 / 1.56 |
+| conventional at the same output: M3 / M4 (V) | 0.79 / 1.61 | 0.84 / 1.50 | 0.86 / 1.54 | 0.88 / 1.76 | 1.05 / 1.71 |
 
 `make crossings` (runs/crossings.md) ran every constant-mode bench once at ss transistors with bcs passives and ff with wcs passives (each hot and cold) and at ff, 105 C, 1.71 V, pa_slide's shortest bench (sparam_slide) at the same cases, and sparam at the five corners with a coil whose loss is in series, all on the extracted core.
 It was rerun on the filtered build. Of 105 rows, 104 were met. The sweep leaves 2.09 dB or more beyond both compression points at every case, the iref pin carries at most 2.58 mV (ss_bcs_hot), and K is 61 or more (ss_cold) with the series-loss coil.
