@@ -200,12 +200,12 @@ the extracted core unless another run is named.
      - high
      - The mode is judged at its own 1 dB point, with every device's
        drain-gate at most 1.5 V at every level up to it (row slide_vdg), and
-       its own 3 dB point is printed. The floor leaves a gain step of 2.9 to
-       4.0 dB. At the hot fast corner the detector has not finished raising
+       its own 3 dB point is printed. The floor leaves a gain step of 3.2 to
+       4.3 dB. At the hot fast corner the detector has not finished raising
        the bias at the own 1 dB point, so the stress there is set by the
        floor and the detector together, not by the step alone.
-     - slide at every corner: 1.260 V at tt, 1.481 V worst (ff_hot). The own
-       3 dB point reaches 1.546 V at ff_cold and 1.692 V at ff_hot, printed
+     - slide at every corner: 1.252 V at tt, 1.493 V worst (ff_hot). The own
+       3 dB point reaches 1.566 V at ff_cold and 1.713 V at ff_hot, printed
        and not judged.
    * - V2
      - The rows contradicted each other with one ratio on both stages, and a
@@ -213,12 +213,12 @@ the extracted core unless another run is named.
      - high
      - pa_bias splits iref between two diodes, and pa_slide's sink takes
        from the power stage's diode alone, so the power stage's gate falls
-       110 to 130 mV and the driver's 15 to 23 mV. The detector is a
+       117 to 139 mV and the driver's 17 to 26 mV. The detector is a
        weak-inversion device whose rectified excess rises smoothly with the
        drive.
-     - slide at every corner: PAE at 5 dBm 8.79% at tt, 8.11% worst
-       (ff_hot), against 5.56% and 5.03% with slide low. Expansion 0.40 dB
-       worst (ff_cold), own 1 dB output 10.20 dBm worst (ss_hot).
+     - slide at every corner: PAE at 5 dBm 9.20% at tt, 8.40% worst
+       (ff_hot), against 5.56% and 5.03% with slide low. Expansion 0.36 dB
+       worst (ss_cold), own 1 dB output 10.16 dBm worst (ss_hot).
    * - V3
      - The RF runs' bias check failed every sliding level above the knee.
      - medium
@@ -226,17 +226,17 @@ the extracted core unless another run is named.
        level within 1% of the slide-high operating point and its constant
        runs within 1% of the slide-low one, and the row slide_clamp bounds
        every sliding run's g_drv and g_ps by 1% above the slide-low levels.
-     - slide at every corner: the highest sliding bias is 0.998 of the
+     - slide at every corner: the highest sliding bias is 0.996 of the
        slide-low level (ss_cold) or lower.
    * - V4
      - Seven levels 1.5 dB apart around the mode's compression miss a gain
        bump near the detector's knee.
      - medium
-     - The slide bench sweeps 14 levels through the shared placement: a
+     - The slide bench sweeps 15 levels through the shared placement: a
        probe 8 dB below the 5 dBm input, 2 dB steps, then 1 dB steps from
        2 dB below the predicted 1 dB point past the own 3 dB point.
-     - slide at tt: -30, then -20.9 to -8.9 dBm in 2 dB steps and -7.9 to
-       -2.3 dBm in 1 to 1.6 dB steps.
+     - slide at tt: -30, then -20.4 to -8.4 dBm in 2 dB steps and -7.4 to
+       -0.8 dBm in 1 to 1.6 dB steps.
    * - V5
      - A detector that adds current back to the diode would draw up to
        0.3 mA from vdd at full drive.
@@ -244,8 +244,9 @@ the extracted core unless another run is named.
      - The detector throttles the steering sink, so the diode takes iref less
        the sink, and only the replica and the detector draw from vdd_core
        with slide high.
-     - slide, operating points at tt: vdd_core 5.6 uA with slide high and
-       0.8 nA with slide low, the sink 169 uA and 0 uA.
+     - slide, operating points at tt: vdd_core 2.9 uA with slide high and
+       1.5 nA with slide low, the sink 176 uA and 0 uA. The replica now
+       draws its 5 uA from the iref pin, not from vdd_core.
    * - H1
      - The bias nodes carried RF. At the top compress level at ff_hot ref_ps
        held 0.14 V peak-to-peak and the iref pin 74 mV, which the diodes and
@@ -256,7 +257,7 @@ the extracted core unless another run is named.
        slide_iref_rf hold the pin at 10 mV peak-to-peak or less, and compress
        and slide print ref_ps, ref_drv and sink_g at their top levels.
      - compress at every corner: 1.13 mV at tt, 2.03 mV worst (ff_hot).
-       slide up to its own 1 dB input: 1.13 mV at tt, 1.87 mV worst (ff_hot).
+       slide up to its own 1 dB input: 1.13 mV at tt, 1.85 mV worst (ff_hot).
        ref_ps at the top compress level 9.0 mV at tt, 10.8 mV at ff_hot.
        Start-up 47.2 ns at tt, 57.5 ns worst (ss_hot).
    * - H2
@@ -266,8 +267,9 @@ the extracted core unless another run is named.
        datasheet says so, slide_step prints g_ps with slide high at its upper
        drive over the slide-low level, and ``make overdrive`` records the
        safe input in both modes.
-     - slide_step at every corner: 0.911 at tt, 0.866 lowest (ff_hot).
-       runs/overdrive.md gives both modes.
+     - slide_step at every corner: 0.886 at tt, 0.841 lowest (ff_hot).
+       runs/overdrive.md gives both modes, -3.37 dBm with slide low
+       (ff_cold) and -3.63 dBm with slide high (ff_hot).
    * - H3
      - CI took 1556 s in a fresh clone, past the 25 minutes that the sliding
        bias was given.
@@ -275,10 +277,14 @@ the extracted core unless another run is named.
      - Peaks read through a quartic around each sampled maximum and tones
        through a cubic-spline resample, then a convergence check of the
        largest step at tt (doc/notes.rst, "Largest step of the RF
-       transients"). No step above 2 ps holds every figure within 0.01 dB,
-       0.01 mA and 1 mV of the 2 ps runs, so the benches keep 4 ps. slide_step
-       starts its step run from the operating point, 626 ns simulated instead
-       of 744 ns.
+       transients"). No Gear step above 2 ps holds every figure within
+       0.01 dB, 0.01 mA and 1 mV of the 2 ps runs, and trapezoidal
+       integration at 4 ps does, at no more cost than Gear at 4 ps, while
+       5 ps moves h2_dbc by 0.03 dB, so the RF transients now integrate
+       trapezoidally at 4 ps. Every RF run starts from the en-high operating
+       point with the drive from 2 ns (R2's 60 ns of settling is no longer
+       simulated, and its bias checks stay), except the function run, whose
+       row reads the output after the enable step.
      - .ci/run in a fresh clone: exit 0 in 2301 s with other runs sharing
        the machine. The sampled CPU time packs into about 23 minutes on 8
        cores, still over the 20 minutes aimed at (README).
@@ -292,7 +298,7 @@ the extracted core unless another run is named.
      - ``make sim`` ran the constant mode only.
      - low
      - ``make sim`` also runs slide_mismatch at tt with no mismatch.
-     - ``make sim``: PAE at 5 dBm 8.76% at tt with slide high.
+     - ``make sim``: PAE at 5 dBm 9.20% at tt with slide high.
    * - W2
      - 166 CPU minutes leave no room on 8 cores for the new rows.
      - high
@@ -304,17 +310,20 @@ the extracted core unless another run is named.
      - medium
      - The bias stays below the constant mode's at full drive, and the
        constant rows are no longer said to cover the sliding mode there.
-     - slide_step, as H2. Expansion 0.44 dB worst (ff_cold).
+     - slide_step, as H2. Expansion 0.36 dB worst (ss_cold).
    * - W4
      - A mismatch row at tt cannot fail. The thin corner is ff_hot.
      - medium
      - slide_mismatch at ff_hot, 10 fixed-seed samples, PAE at 5 dBm at
-       least 8% at the mean less three sigma. Re-centring the floor and the
-       detector was tried three times (doc/notes.rst) and the row stays
-       open in signoff/pending.
-     - slide_mismatch at ff_hot: 7.90 to 8.25%, mean 8.09%, sigma 0.12,
-       mean less three sigma 7.73% (unmet). Sink 165 to 190 uA, floor of g_ps
-       0.561 to 0.571 V.
+       least 8% at the mean less three sigma. Three attempts to re-centre
+       the floor and the detector fell short (doc/notes.rst). The fourth
+       feeds the detector's replica from the iref pin through a switch, so
+       the detector weakens at the fast corners, and deepens the floor with
+       a 4.65 um sink, Rth at 107 kilohm and a four-finger quiet copy behind
+       a 4:1 mirror.
+     - slide_mismatch at ff_hot: 8.27 to 8.59%, mean 8.45%, sigma 0.105,
+       mean less three sigma 8.13% (met). Sink 176 to 188 uA, floor of g_ps
+       0.554 to 0.562 V. Before the fourth attempt: 7.73%.
 
 Also found, with no fix: with vdd_core absent the pulldowns release, so the
 amplifier biases on if iref is present. iref and vdd_core must come from the

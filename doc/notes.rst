@@ -560,8 +560,10 @@ the switch is open and the pin carries no replica current, and with en low
 the pin is grounded, so the replica draws nothing (slide, slide_step,
 slide_function, sparam_slide and slide_mismatch, extracted core).
 
-This fourth attempt is not in the cells yet. It was run only with ``signoff
-sim`` on the sliding benches, and the whole run, the records and CI have not
-been run on it, so signoff/pending keeps the row open with it named. With
-its weaker detector the sliding curve bends more slowly, and the slide
+With its weaker detector the sliding curve bends more slowly, and the slide
 bench needs 15 levels instead of 14 to bracket its own 3 dB point at ff_hot.
+This attempt is now in the cells. The whole run of commit 4d68e59 (extracted
+core, trapezoidal integration) met every row, with the mismatch row at 8.13%
+(mean 8.45%, sigma 0.105), the drain-gate peak up to the own 1 dB input at
+1.493 V (ff_hot), the own 1 dB output at 10.16 dBm (ss_hot) and the
+expansion at 0.36 dB (ss_cold).

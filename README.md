@@ -104,8 +104,8 @@ The sliding mode therefore runs a lower bias than the constant mode at the same 
 With slide low the sink and detector draw under 0.04 uA at every corner, and the vdd_core rail draws 1.5 nA at tt with slide low and 1.2 to 5.7 uA with slide high (slide bench operating points). With slide high the replica draws about 5 uA from the iref pin through Rrep; with slide low its switch is open and the pin carries none of it.
 
 `make overdrive` (runs/overdrive.md) drove both modes of this build from -8 to +6 dBm of available input at every corner, on the extracted core.
-With slide low no device reaches 1.5 V drain-gate below -3.38 dBm (M3, ff_cold), and with slide high none below -3.47 dBm (M3, ff_hot).
-At ff_hot the sliding mode reaches the limit 0.94 dB below the constant mode's -2.53 dBm, as M3 peaks higher with slide high at the same drive (1.469 V against 1.402 V at -4 dBm). At the other corners the two modes' safe inputs lie within 0.2 dB of each other.
+With slide low no device reaches 1.5 V drain-gate below -3.37 dBm (M3, ff_cold), and with slide high none below -3.63 dBm (M3, ff_hot).
+At ff_hot the sliding mode reaches the limit 1.10 dB below the constant mode's -2.53 dBm, as M3 peaks higher with slide high at the same drive (1.477 V against 1.402 V at -4 dBm). At the other corners the two modes' safe inputs lie within 0.2 dB of each other.
 The sliding mode's own 3 dB point lies past its safe input at ff_cold and ff_hot and is printed, not judged.
 
 `signoff run signoff/pa_core.toml` signs off the drawn core alone: DRC with no error, an LVS match, 6972 um^2, and the core's function row (at least 3 dBm from a -10 dBm drive) at 9.73 dBm at tt and 7.82 dBm at worst (ss_hot), extracted.
@@ -140,17 +140,17 @@ The stress bench drives pa_stage and pa_stage_conv (both schematic, with the sam
 | conventional at the same output: M3 / M4 (V) | 0.79 / 1.61 | 0.84 / 1.50 | 0.86 / 1.54 | 0.88 / 1.76 | 1.05 / 1.71 |
 
 `make crossings` (runs/crossings.md) ran every constant-mode bench once at ss transistors with bcs passives and ff with wcs passives (each hot and cold) and at ff, 105 C, 1.71 V, pa_slide's shortest bench (sparam_slide) at the same cases, and sparam at the five corners with a coil whose loss is in series, all on the extracted core.
-It was rerun on the filtered build. Of 105 rows, 104 were met. The sweep leaves 2.09 dB or more beyond both compression points at every case, the iref pin carries at most 2.58 mV (ss_bcs_hot), and K is 61 or more (ss_cold) with the series-loss coil.
-The stress relief at ff_wcs_hot is 0.085 V against its 0.15 V row (0.162 V before the reference was split, 0.111 V before the filters), which signoff/pending lists with three attempts (doc/notes.rst, "Relief lost at a fast crossing").
+It was rerun on this build, and all 105 rows were met. The sweep leaves 2.09 dB or more beyond both compression points at every case, the iref pin carries at most 2.58 mV (ss_bcs_hot), and K is 61 or more (ss_cold) with the series-loss coil.
+The stress relief at ff_wcs_hot is 0.236 V. The 0.085 V recorded there before was the stress bench's own error: its gates sit behind a 10 pF DC block and had not settled when the old bench's drive began at 60 ns, and the bench now starts from the en-high operating point and fails a run whose gate bias drifts (doc/notes.rst, "Relief lost at a fast crossing").
 
 The model bench fits a Rapp AM-AM and two-parameter AM-PM model (moiety/rapp.py) to its own eight-level sweep at each corner and finds the transistors' own 1 dB point from two runs 0.3 dB apart that bracket it.
 Its error stays within 0.15 dB at every corner.
 `make edr` (runs/edr.md) fits the same model to the model bench's sweep and, for the sliding mode, to the slide bench's sweep, at tt, ss_hot and ff_hot on the extracted core, and drives it with pi/4-DQPSK.
-`make edr` was rerun on the filtered build and exited 0, with both modes' fits accepted.
-Every limit held up to -7 dBm of average input at tt (11.09 dBm out, 21.8% average PAE) with constant bias, and up to -6 dBm with slide high (10.83 dBm out, 25.3% average PAE), where the 3 MHz adjacent-channel power binds.
-At 5 dBm of average output the average PAE is 5.5% with constant bias and 8.7% with slide high (tt, model).
+`make edr` was rerun on this build and exited 0, with both modes' fits accepted.
+Every limit held up to -7 dBm of average input at tt (11.10 dBm out, 21.9% average PAE) with constant bias, and up to -5 dBm with slide high (11.09 dBm out, 27.5% average PAE). In both modes the 3 MHz adjacent-channel power is the first limit missed, 1 dB higher.
+At 5 dBm of average output the average PAE is 5.5% with constant bias and 9.2% with slide high (tt, model).
 The sliding model's AM-PM curve has a third term, alpha A^2 / (1 + beta A^2 + gamma A^4), fitted by the same code within the same 2 deg (doc/datasheet.rst, "Behavioural model"), because the sliding phase turns back past its own 3 dB point.
-The bias settles within 19 ns after a 10 dB input step, against the 1 us symbol period.
+The bias settles within 14 ns after a 10 dB input step at tt, ss_hot and ff_hot (14.7 ns at ss_cold in the whole run), against the 1 us symbol period.
 
 ![Gain and PAE in both modes](doc/slide_modes.png)
 
@@ -158,9 +158,8 @@ The bias settles within 19 ns after a 10 dB input step, against the 1 us symbol 
 
 These tools must be on the machine: ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout with the kit's PCells, Magic and netgen (which signoff uses for LVS and extraction), GNU make, Python 3.11 with pip, and `signoff`, the sign-off command that judges every row of the specification.
 Only a run whose last line reads SIGNOFF PASS is signed off.
-`signoff run signoff/pa.toml` of this tree ends in SIGNOFF OPEN on its unmet row slide_mismatch_pae, and the amplifier is therefore not signed off in that configuration.
-signoff reads an item of `signoff/pending` that names a row (pa:spec:slide_mismatch_pae) and reports that row as open instead of failed.
-The other items there are the project's own open records.
+`signoff/pending` lists what is still open. An item that names a row (for example pa:spec:gain) makes signoff report that row as open instead of failed, and an item without a colon is a part of the project not yet built, which signoff does not judge.
+It now lists the three blocks beside the core that are still to be drawn (pa_bias, pa_slide and pa_input).
 
 Run the whole amplifier at typical in both bias modes and print its figures:
 
@@ -168,16 +167,16 @@ Run the whole amplifier at typical in both bias modes and print its figures:
 
 `make sim` runs function, sparam, compress, startup and stress at tt with slide low, then `signoff sim signoff/pa.toml slide_mismatch --corner tt --samples 0`, one nominal run with slide high.
 slide_mismatch starts from the slide-high operating point, runs at small signal, and places two runs that bracket 5 dBm of output.
-On the cells of this tree (extracted core) it printed these figures at tt:
+On the cells of commit c25517b (extracted core) it printed these figures at tt:
 
 | figure | printed as | tt |
 | --- | --- | --- |
-| PAE at 5 dBm output | pae_5dbm_pct | 8.76% |
-| supply current at 5 dBm output | idd_5dbm_ma | 19.8 mA |
-| available input for 5 dBm output | pin_5dbm_dbm | -13.07 dBm |
-| small-signal gain, slide high | gain_slide_db | 17.81 dB |
-| g_ps / g_drv floor | floor_g_ps_v, floor_g_drv_v | 0.658 / 0.758 V |
-| sink / detector current | sink_ua, detector_ua | 169 / 0.55 uA |
+| PAE at 5 dBm output | pae_5dbm_pct | 9.20% |
+| supply current at 5 dBm output | idd_5dbm_ma | 18.8 mA |
+| available input for 5 dBm output | pin_5dbm_dbm | -12.64 dBm |
+| small-signal gain, slide high | gain_slide_db | 17.42 dB |
+| g_ps / g_drv floor | floor_g_ps_v, floor_g_drv_v | 0.649 / 0.755 V |
+| sink / detector current | sink_ua, detector_ua | 176 / 0.53 uA |
 
 Pass the tests (pytest, then `make gds` and `signoff run` on each configuration in signoff/):
 
