@@ -23,7 +23,8 @@ Ports
 -----
 
 You instantiate ``pa_top`` (cells/pa_top.spice), which contains pa_input,
-pa_bias, the drawn core pa_core, the interstage coils and pa_outmatch.
+pa_bias, pa_slide, the drawn core pa_core, the interstage coils and
+pa_outmatch.
 
 .. list-table::
    :header-rows: 1
@@ -48,7 +49,9 @@ pa_bias, the drawn core pa_core, the interstage coils and pa_outmatch.
      - 0.5 mA into the pin, from a source on vdd. The pin sits at about
        1.26 V (1.37 V at ss_cold), so the source needs about 0.3 V of
        headroom from a 1.71 V rail. pa_bias holds 2 pF to vss on the pin
-       (see "Reference-pin RF").
+       (see "Reference-pin RF"). With slide high, pa_slide also draws about
+       5 uA of the reference from the pin into its replica, and none with
+       slide low.
    * - slide
      - digital input
      - Sliding bias on the vdd_core domain. High (vdd_core) selects the
@@ -112,22 +115,35 @@ Lis) must stay with them, because K falls below 1 near 6 GHz without it when
 the coil's loss is in series.
 
 After en rises, every bias gate settles within 1% in at most 58 ns (57.5 ns
-at ss_hot, startup bench of the whole run below, extracted core). Start the
-RF drive after that.
+at ss_hot, startup bench of the whole run of commit 4d68e59, extracted
+core). Start the RF drive after that.
 
 Electrical characteristics
 --------------------------
 
-Every figure in this table comes from one ``signoff run signoff/pa.toml``, in
-which pa_core is simulated from its extracted layout (capacitance only) and
-pa_bias, pa_slide, pa_input, pa_outmatch and the coils from their netlists,
-with slide low. The model
-rows come from the Rapp model that the model bench of the same run fitted at
-that corner. The corners are tt (1.8 V, 27 C), ss_hot (1.71 V, 105 C, wcs
-passives), ss_cold (1.71 V, -40 C, wcs), ff_cold (1.89 V, -40 C, bcs) and
-ff_hot (1.89 V, 105 C, bcs), with vdd_core at 1.2, 1.08 and 1.32 V. Every
-row of this table is met. The run ended in SIGNOFF OPEN, because one sliding
-row is unmet over mismatch (see "Sliding bias").
+Every figure in this table comes from the whole run of commit 4d68e59
+(``signoff run signoff/pa.toml``), in which pa_core is simulated from its
+extracted layout (capacitance only) and pa_bias, pa_slide, pa_input,
+pa_outmatch and the coils from their netlists, with slide low. signoff labels
+its rows "met on the schematic" because those cells are simulated from their
+netlists. The model rows come from the Rapp model that the model bench of the
+same run fitted at that corner. The corners are tt (1.8 V, 27 C), ss_hot
+(1.71 V, 105 C, wcs passives), ss_cold (1.71 V, -40 C, wcs), ff_cold (1.89 V,
+-40 C, bcs) and ff_hot (1.89 V, 105 C, bcs), with vdd_core at 1.2, 1.08 and
+1.32 V.
+
+The constant-mode RF benches (compress, model, stress and overdrive) start
+from the en-high operating point, ramp the drive in from 2 ns and measure the
+last 10 cycles of a window that ends 40 ns after the drive starts. The
+function bench alone steps en at 2 ns and drives from 60 ns, because its row
+reads the output after the enable step. The RF transients integrate
+trapezoidally with a largest step of 4 ps (doc/notes.rst, "Largest step of the
+RF transients").
+
+The run met all 30 rows of its spec check, which include every limit in this
+table, and caught all 4 planted faults. It ended in SIGNOFF FAIL only because
+signoff/pending still listed the sliding mismatch row, which the run met at
+8.13% (see "Sliding bias"). The next commit took that row off the list.
 
 .. list-table::
    :header-rows: 1
@@ -145,25 +161,25 @@ row is unmet over mismatch (see "Sliding bias").
      - at least 9
      - 11.40
      - 10.94
-     - 11.51
-     - 11.54
+     - 11.52
+     - 11.55
      - 11.02
      - extracted
    * - Available input at 3 dB compression (dBm)
      -
-     - -6.94
-     - -4.75
-     - -7.89
+     - -6.95
+     - -4.77
+     - -7.91
      - -7.71
      - -5.06
      - extracted
    * - Output power at 1 dB compression (dBm)
      -
-     - 8.28
-     - 8.04
-     - 8.82
-     - 8.17
-     - 7.41
+     - 8.29
+     - 8.05
+     - 8.83
+     - 8.18
+     - 7.42
      - extracted
    * - Small-signal gain at 2.44 GHz (dB)
      - at least 16
@@ -192,14 +208,14 @@ row is unmet over mismatch (see "Sliding bias").
    * - PAE at 3 dB compression (%)
      - at least 15
      - 23.8
-     - 23.2
+     - 23.3
      - 26.7
-     - 22.8
+     - 22.9
      - 19.9
      - extracted
    * - Supply current at 3 dB compression (mA)
      - at most 40 (tt)
-     - 32.4
+     - 32.3
      - 30.9
      - 31.3
      - 33.3
@@ -207,25 +223,25 @@ row is unmet over mismatch (see "Sliding bias").
      - extracted
    * - Peak drain-gate voltage at 3 dB compression (V)
      - at most 1.5
-     - 1.262
+     - 1.261
      - 1.351
      - 1.373
-     - 1.333
+     - 1.334
      - 1.339
      - extracted
    * - AM-PM up to 1 dB compression (deg)
      - at most 10 (tt, stretch)
-     - 4.63
-     - 3.42
-     - 3.84
-     - 5.54
-     - 5.18
+     - 4.66
+     - 3.45
+     - 3.87
+     - 5.57
+     - 5.20
      - extracted
    * - Second harmonic at 3 dB compression (dBc)
      -
-     - -25.2
-     - -25.1
-     - -24.6
+     - -25.4
+     - -25.4
+     - -24.9
      - -24.0
      - -24.6
      - extracted
@@ -243,37 +259,37 @@ row is unmet over mismatch (see "Sliding bias").
      - 57.5
      - 53.8
      - 39.6
-     - 41.8
+     - 41.9
      - extracted
    * - Output from a -10 dBm drive after the enable step (dBm)
      - at least 3
-     - 9.71
-     - 7.78
-     - 10.49
+     - 9.72
+     - 7.80
+     - 10.50
      - 10.31
      - 7.91
      - extracted
    * - Model output power at 1 dB compression (dBm)
      -
-     - 8.29
-     - 8.01
-     - 8.83
      - 8.30
-     - 7.56
+     - 8.02
+     - 8.84
+     - 8.31
+     - 7.57
      - model
    * - Model minus transistors at 1 dB compression (dB)
      - within 0.5
-     - +0.013
-     - -0.035
-     - +0.009
-     - +0.130
-     - +0.149
+     - +0.016
+     - -0.032
+     - +0.011
+     - +0.135
+     - +0.151
      - model, extracted
 
 The output power at 1 dB compression is the transistors' own, interpolated
 between the model bench's two runs 0.3 dB apart that bracket it. Over 20
 mismatch samples at tt (fixed seeds), the lowest small-signal gain is
-21.13 dB. PAE at tt misses the specification's stretch aim of 30%.
+21.09 dB. PAE at tt misses the specification's stretch aim of 30%.
 
 .. image:: pa_sparam.png
    :alt: S11 and S21 against frequency at every corner
@@ -285,15 +301,32 @@ Set slide high when you transmit below full power. pa_slide then steers part
 of the power stage's reference to ground, so the amplifier starts from a bias
 floor at small drive, and a detector on g_drv hands part of the reference
 back as the drive rises. At 5 dBm of output the supply current falls from
-31.6 mA to 19.8 mA and the PAE rises from 5.55% to 8.76% at tt. The gain is
-lower by a fixed step, and it stays flat within 0.44 dB up to the mode's own
+31.6 mA to 18.8 mA and the PAE rises from 5.56% to 9.20% at tt. The gain is
+lower by a fixed step, and it stays flat within 0.36 dB up to the mode's own
 1 dB point. Keep slide low for the highest output, for the figures of
 "Electrical characteristics" and whenever you need the full gain.
 
+The steering sink Msink (4.65 um) sits at ref_ps beside the power stage's
+2.74 um reference diode, in series with the switch Msink_sw, and takes its gate
+from ref_ps through Rth (107 kilohm). With no detector current its gate sits
+at ref_ps, and it steers part of the reference to ground (the sink current in
+the table below). The detector Mdet (1 um by 1 um, in weak inversion) sees
+g_drv through the 30 fF Cs and draws its current from sink_g through Rth. Its
+mean current rises with the drive, pulls sink_g down and hands the current
+back to the diode. Mdet_ref, a copy of Mdet without drive made of four fingers
+of its geometry, draws four times its quiet current, and the 4:1 mirror Mq_in
+and Mq_out returns a quarter of that into sink_g. Only the rectified excess
+therefore pulls on the sink. Mdet and Mdet_ref are biased from the replica
+Mrep, whose current is drawn from the iref pin through Rrep (192 kilohm,
+rhigh) and the 1 um switch Mrep_sw, whose gate is slide_on. With slide high
+the replica takes about 5 uA of the 0.5 mA reference. With slide low the
+switch is open, and with en low the pin is grounded, so it then takes none
+(cells/pa_slide.spice).
+
 The figures below come from the slide, slide_step, slide_function and
 sparam_slide benches of the same run, and the mismatch row from its
-slide_mismatch bench at ff_hot (extracted core). They judge the sliding rows
-of ``signoff/pa.toml``.
+slide_mismatch bench at ff_hot (extracted core). The slide bench sweeps 15
+levels. The figures judge the sliding rows of ``signoff/pa.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -308,39 +341,39 @@ of ``signoff/pa.toml``.
      - ff_hot
    * - Small-signal gain, constant bias (dB)
      -
-     - 21.34
-     - 18.70
-     - 22.41
+     - 21.35
+     - 18.71
+     - 22.42
      - 22.25
      - 19.08
    * - Small-signal gain, sliding bias (dB)
      -
-     - 17.81
-     - 15.83
-     - 19.28
-     - 18.23
-     - 15.36
+     - 17.42
+     - 15.47
+     - 18.90
+     - 17.92
+     - 15.05
    * - Gain step (dB)
      -
-     - 3.53
-     - 2.87
-     - 3.13
-     - 4.02
-     - 3.72
+     - 3.93
+     - 3.24
+     - 3.52
+     - 4.33
+     - 4.03
    * - PAE at 5 dBm output, constant bias (%)
      -
-     - 5.55
+     - 5.56
      - 6.07
      - 6.12
      - 5.13
      - 5.03
    * - PAE at 5 dBm output, sliding bias (%)
      - at least 8
-     - 8.76
-     - 9.26
-     - 9.37
-     - 8.32
-     - 8.08
+     - 9.20
+     - 9.71
+     - 9.84
+     - 8.70
+     - 8.40
    * - PAE at 5 dBm output, sliding bias, mean less three sigma over 10
        mismatch samples (%)
      - at least 8
@@ -348,7 +381,7 @@ of ``signoff/pa.toml``.
      -
      -
      -
-     - 7.73 (missed)
+     - 8.13
    * - Supply current at 5 dBm output, constant bias (mA)
      -
      - 31.6
@@ -358,60 +391,60 @@ of ``signoff/pa.toml``.
      - 33.0
    * - Supply current at 5 dBm output, sliding bias (mA)
      -
-     - 19.8
-     - 19.5
-     - 19.6
-     - 19.9
-     - 20.2
+     - 18.8
+     - 18.6
+     - 18.6
+     - 19.0
+     - 19.4
    * - Gain above its small-signal value, up to its own 1 dB point (dB)
      - at most 0.5
-     - 0.27
-     - 0.08
-     - 0.37
-     - 0.44
-     - 0.09
+     - 0.22
+     - 0.06
+     - 0.36
+     - 0.32
+     - 0.06
    * - Output at its own 1 dB compression (dBm)
      - at least 10
-     - 11.55
-     - 10.30
+     - 11.41
+     - 10.16
      - 11.75
-     - 12.14
-     - 10.71
+     - 11.97
+     - 10.30
    * - Peak drain-gate voltage up to its own 1 dB input (V)
      - at most 1.5
-     - 1.264
-     - 1.310
-     - 1.357
-     - 1.391
-     - 1.490
+     - 1.252
+     - 1.294
+     - 1.346
+     - 1.411
+     - 1.493
    * - Output at its own 3 dB compression (dBm)
      -
-     - 12.60
-     - 11.95
-     - 12.64
-     - 12.83
-     - 12.19
+     - 12.54
+     - 11.89
+     - 12.66
+     - 12.77
+     - 12.06
    * - Peak drain-gate voltage at its own 3 dB point (V)
      -
-     - 1.41
-     - 1.34
      - 1.39
-     - 1.55
-     - 1.69
+     - 1.32
+     - 1.39
+     - 1.57
+     - 1.71
    * - Bias settling after a 10 dB input step (ns)
      - at most 100
-     - 13.3
-     - 16.1
-     - 18.4
-     - 11.5
-     - 10.2
+     - 11.0
+     - 13.5
+     - 14.7
+     - 9.5
+     - 8.5
    * - Peak drain-gate voltage while slide toggles or en falls (V)
      - at most 1.5
-     - 1.277
-     - 1.370
-     - 1.400
-     - 1.355
-     - 1.453
+     - 1.291
+     - 1.390
+     - 1.427
+     - 1.374
+     - 1.466
    * - S11, 2.402 to 2.48 GHz, worst (dB)
      - at most -7
      - -10.22
@@ -421,62 +454,75 @@ of ``signoff/pa.toml``.
      - -9.47
    * - Sink current at small drive (uA)
      -
+     - 176
+     - 171
      - 169
-     - 163
-     - 160
-     - 177
-     - 177
+     - 182
+     - 181
    * - Lowest Rollett K, 0.1 to 10 GHz
      - above 1
-     - 1849
-     - 2157
-     - 1906
-     - 1810
-     - 1927
+     - 1907
+     - 2219
+     - 1968
+     - 1856
+     - 1973
+   * - Rise of g_ps from small signal to the drive for 10 dBm at the
+       small-signal gain (%)
+     - at least 3
+     - 5.27
+     - 5.70
+     - 6.17
+     - 5.95
+     - 4.54
+   * - Highest g_drv or g_ps over every run, over its slide-low level
+     - at most 1.01
+     - 0.991
+     - 0.989
+     - 0.996
+     - 0.991
+     - 0.976
    * - g_ps at full drive over its slide-low level
      -
-     - 0.911
-     - 0.915
-     - 0.946
-     - 0.913
-     - 0.866
+     - 0.886
+     - 0.891
+     - 0.926
+     - 0.888
+     - 0.841
    * - g_drv at full drive over its slide-low level
      -
-     - 0.986
-     - 0.985
-     - 0.992
-     - 0.986
-     - 0.975
+     - 0.980
+     - 0.980
+     - 0.988
+     - 0.980
+     - 0.968
 
-The power stage's gate falls by 108 to 131 mV at the floor and the driver's
-by 15 to 23 mV. The detector never raises either gate above its constant
-level, and the highest sliding bias over every run is 0.998 of that level
-(ss_cold). Nor does it restore the constant bias at full drive. The
+The power stage's gate falls by 117 to 139 mV at the floor and the driver's
+by 17 to 26 mV. The detector never raises either gate above its constant
+level, and it does not restore the constant bias at full drive either. The
 full-drive rows come from slide_step's upper drive, which is placed near the
-constant mode's 3 dB input (-6.94 dBm at tt). There g_ps with slide high sits
-at 0.866 to 0.946 of its slide-low level and g_drv at 0.975 to 0.992. The
+constant mode's 3 dB input (-6.95 dBm at tt). There g_ps with slide high sits
+at 0.841 to 0.926 of its slide-low level and g_drv at 0.968 to 0.988. The
 sliding mode therefore runs a lower bias than the constant mode at the same
 drive, and its compression, stress and largest safe input are its own (see
 "Largest safe input").
 
-The sliding PAE at 5 dBm holds its 8% at every corner, but not over
-mismatch. Over 10 fixed-seed mismatch samples at ff_hot it averages 8.09%
-with a standard deviation of 0.12%, two samples fall below 8% (the lowest at
-7.90%), and the mean less three sigma is 7.73% against the project's bound of
-at least 8%. signoff reports the row as open from signoff/pending, so
-``signoff run signoff/pa.toml`` ends in SIGNOFF OPEN and the amplifier is not
-signed off. Budget for less than 8% at ff_hot if you rely on the sliding
-mode's efficiency.
+The sliding PAE at 5 dBm holds its 8% at every corner and over mismatch.
+Over 10 fixed-seed mismatch samples at ff_hot it runs from 8.27 to 8.59%,
+with a mean of 8.45% and a standard deviation of 0.105%. The mean less three
+sigma is 8.13% against the project's bound of at least 8%, a margin of only
+0.13 points. Over the same samples the g_ps floor spreads over 554 to 562 mV
+and the sink current over 176 to 188 uA.
 
 You can toggle slide while the amplifier transmits. The bias follows a 10 dB
-step of the drive within 19 ns (18.35 ns at ss_cold), far inside a 1 us
+step of the drive within 15 ns (14.67 ns at ss_cold), far inside a 1 us
 symbol, so the static models of both modes hold for modulated drive
 (runs/edr.md). The sliding mode's own 3 dB point lies past its safe input at
 ff_cold and ff_hot, so with slide high keep the available input at or below
--3.5 dBm (see "Largest safe input"). With slide low the block draws under
-0.04 uA. With slide high it draws 5.6 uA from vdd_core at tt and up to
-11.2 uA at ff_hot (slide bench), also while en is low, so set slide low with
-en to save it.
+-3.7 dBm (see "Largest safe input"). With slide low the sink and the detector
+draw under 0.04 uA, and the vdd_core rail carries 1.5 nA at tt and at most
+0.14 uA (ff_hot). With slide high the vdd_core rail carries 2.9 uA at tt and
+up to 5.7 uA at ff_hot (slide bench operating points), and the replica takes
+about 5 uA from the iref pin.
 
 .. image:: slide_modes.png
    :alt: Gain and PAE against output power in both modes at tt and ff_hot
@@ -511,61 +557,61 @@ operating point of the mode.
    * - RF on iref, every compression level and the 3 dB run (mV)
      - at most 10
      - 1.13
-     - 1.12
-     - 0.75
+     - 1.08
+     - 0.73
      - 1.46
      - 2.03
    * - RF on iref, slide high, up to its own 1 dB input (mV)
      - at most 10
      - 1.13
-     - 0.90
-     - 0.79
-     - 1.62
-     - 1.87
+     - 0.92
+     - 0.72
+     - 1.60
+     - 1.85
    * - Compress top level, available input (dBm)
      -
-     - -4.83
-     - -2.66
-     - -5.76
+     - -4.84
+     - -2.67
+     - -5.78
      - -5.58
      - -2.96
    * - RF there on ref_ps / ref_drv / sink_g (mV)
      -
-     - 9.0 / 76 / 5.8
-     - 8.3 / 86 / 7.9
+     - 9.0 / 76 / 5.9
+     - 8.3 / 86 / 8.0
      - 7.6 / 59 / 5.0
      - 9.9 / 80 / 5.5
-     - 10.8 / 110 / 10.5
+     - 10.8 / 110 / 10.6
    * - Shift there of g_drv / g_ps / g_cas (%)
      -
-     - -0.13 / -0.02 / -0.06
-     - -0.12 / -0.03 / -0.09
-     - -0.07 / -0.01 / -0.10
-     - -0.18 / -0.03 / -0.03
-     - -0.28 / -0.07 / -0.02
+     - -0.13 / -0.02 / -0.05
+     - -0.11 / -0.02 / -0.07
+     - -0.07 / -0.01 / -0.09
+     - -0.18 / -0.03 / -0.02
+     - -0.28 / -0.06 / -0.02
    * - Slide top level, available input (dBm)
      -
-     - -1.27
-     - -0.49
-     - -2.92
-     - -1.73
-     - 0.48
+     - -0.81
+     - -0.09
+     - -2.19
+     - -1.49
+     - 0.88
    * - RF there on iref / ref_ps / ref_drv / sink_g (mV)
      -
-     - 1.78 / 13.1 / 115 / 31.3
-     - 1.58 / 10.2 / 111 / 28.8
-     - 1.18 / 10.1 / 82 / 22.5
-     - 2.29 / 15.2 / 125 / 36.9
-     - 3.03 / 15.8 / 164 / 42.0
+     - 1.83 / 13.7 / 121 / 33.4
+     - 1.58 / 10.6 / 116 / 31.8
+     - 1.26 / 10.8 / 89 / 28.1
+     - 2.34 / 15.8 / 129 / 36.5
+     - 3.18 / 16.4 / 172 / 42.0
    * - Shift there of g_drv / g_ps / g_cas (%)
      -
-     - +1.88 / +16.7 / -0.50
-     - +1.88 / +15.7 / -0.52
-     - +1.56 / +14.3 / -0.58
-     - +1.93 / +17.8 / -0.45
-     - +1.84 / +16.8 / -0.37
+     - +1.81 / +16.5 / -0.49
+     - +1.80 / +15.3 / -0.51
+     - +1.66 / +15.5 / -0.60
+     - +1.81 / +17.1 / -0.44
+     - +1.40 / +14.4 / -0.34
 
-ref_drv keeps 59 to 164 mV, because it sits behind 100 ohm from vb_drv and
+ref_drv keeps 59 to 172 mV, because it sits behind 100 ohm from vb_drv and
 a capacitor of practical size cannot filter it. Cref keeps that off the pin.
 With slide low every gate stays within 0.3% of its operating point at the
 top level. With slide high the rise of g_ps is the detector's intended
@@ -577,10 +623,11 @@ Off state
 ---------
 
 With en low, the pulldowns ground g_drv, g_ps and iref, and pa_bias grounds
-cas_off, so Rpd pulls the cascode gate to 2/3 vdd. The reference current
-still flows into the pulldown, so switch it off with the amplifier if you
-need the lowest standby current. The figures come from the startup bench of
-the same run (extracted core).
+cas_off, so Rpd pulls the cascode gate to 2/3 vdd. The grounded pin also
+leaves pa_slide's replica without current. The reference current still flows
+into the pulldown, so switch it off with the amplifier if you need the lowest
+standby current. The figures come from the startup bench of the same run
+(extracted core), with slide low.
 
 .. list-table::
    :header-rows: 1
@@ -640,24 +687,25 @@ in parentheses, the device that reaches 1.5 V first.
    * - Slide low
      - 0.35 (M3)
      - above 6 (none)
-     - 2.71 (Mpd_ps)
-     - -3.38 (M3)
+     - 2.63 (Mpd_ps)
+     - -3.37 (M3)
      - -2.53 (M3)
    * - Slide high
-     - 0.34 (M3)
+     - 0.30 (M3)
      - above 6 (none)
-     - 2.74 (Mpd_ps)
-     - -3.18 (M3)
-     - -3.47 (M3)
+     - 2.81 (Mpd_ps)
+     - -3.36 (M3)
+     - -3.63 (M3)
 
 With slide low keep the available input at or below -3.4 dBm, which is about
 4.3 dB above the 3 dB input at ff_cold. With slide high keep it at or below
--3.5 dBm, which ff_hot sets. There the sliding bias stays below the constant
-one at the same drive, M3 peaks higher (1.469 V against 1.402 V at -4 dBm),
-and the limit comes 0.94 dB earlier than with slide low. At the other corners
-the two modes lie within 0.2 dB of each other. If you toggle slide while you
-transmit, -3.5 dBm covers both modes. Note that at ff_hot the sliding mode's
-own 1 dB input (-3.65 dBm, slide bench) lies only 0.18 dB below that limit.
+-3.7 dBm, because ff_hot reaches the limit at -3.63 dBm. There the sliding
+bias stays below the constant one at the same drive, M3 peaks higher
+(1.477 V against 1.402 V at -4 dBm), and the limit comes 1.10 dB earlier than
+with slide low. At the other corners the two modes lie within 0.2 dB of each
+other. If you toggle slide while you transmit, -3.7 dBm covers both modes.
+Note that at ff_hot the sliding mode's own 1 dB input (-3.74 dBm, slide bench
+of the whole run) lies only 0.11 dB below the safe input.
 
 With slide low, past the safe input, the mirror diode rectifies the RF that
 reaches iref, and g_drv sits 1.0 to 2.7% from its en-high level from +2 dBm
@@ -727,32 +775,32 @@ from the model, fitted to the extracted core.
      - -4
    * - Average output power (dBm)
      -
-     - 11.09
-     - 10.96
+     - 11.10
+     - 10.97
    * - Adjacent-channel power at 2 MHz, 1 MHz band (dBm)
      - at most -20
-     - -25.07
-     - -24.00
+     - -25.04
+     - -23.96
    * - Adjacent-channel power at 3 MHz, 1 MHz band (dBm)
      - at most -40
-     - -42.66
-     - -41.28
+     - -42.61
+     - -41.21
    * - RMS DEVM (%)
      - at most 20
-     - 7.74
-     - 8.71
+     - 7.76
+     - 8.75
 
 One dB more input misses the 3 MHz limit at both corners, while DEVM stays
 under 10%. Because that limit is an absolute power, the 3 MHz adjacent
 channel sets how hard you can drive the amplifier with EDR packets.
 
-With slide high the same drive meets every limit up to -6 dBm of average
-input at tt (10.83 dBm out, 4.8% RMS DEVM), -2 dBm at ss_hot and -3 dBm at
-ff_hot, and the average PAE at the highest passing level is 25.3% against
-21.8% with constant bias (tt, model). At 5 dBm of average output it is 8.7%
+With slide high the same drive meets every limit up to -5 dBm of average
+input at tt (11.09 dBm out, 5.7% RMS DEVM) and -2 dBm at ss_hot and at
+ff_hot, and the average PAE at the highest passing level is 27.5% against
+21.9% with constant bias (tt, model). At 5 dBm of average output it is 9.2%
 against 5.5%. The sliding model carries the turn-back term of the
 behavioural model below, and both modes' fits were accepted (``make edr`` on
-the filtered build, runs/edr.md).
+this build, runs/edr.md).
 
 .. image:: edr_spectrum.png
    :alt: EDR output spectrum at tt with the adjacent-channel limits
@@ -773,43 +821,6 @@ eight-level sweep of the whole PA and refuses a fit that misses any level by
 more than 0.25 dB or 2 deg. The fitted parameters of the same run are below
 (model, fitted to the extracted core, constant bias).
 
-With slide high the phase falls by about 8 deg and turns back by about
-3 deg past the mode's own 3 dB point, which the monotonic curve above
-cannot follow. ``make edr`` therefore fits the sliding model, with the same
-code and the same acceptance, to the phase curve
-
-.. math::
-
-   \phi = \frac{\alpha A^2}{1 + \beta A^2 + \gamma A^4}
-
-which is the curve above when gamma is zero. For a positive gamma the phase
-turns back at A^2 = 1/sqrt(gamma) and returns toward zero far above the
-sweep, so it never exceeds alpha / (beta + 2 sqrt(gamma)). Fitted to the
-slide bench's sweep (14 levels, extracted core), the two curves miss the
-phase by these amounts:
-
-.. list-table::
-   :header-rows: 1
-   :widths: 52 24 24
-
-   * - Sliding bias, largest error over the sweep
-     - tt
-     - ff_hot
-   * - Power (dB)
-     - 0.135
-     - 0.077
-   * - Phase, two-parameter curve (deg)
-     - 2.45
-     - 2.05
-   * - Phase, with gamma (deg)
-     - 0.96
-     - 0.73
-   * - alpha (rad/V^2) / gamma (1/V^4)
-     - -10.9 / 1418
-     - -6.46 / 436
-
-In both fits beta went to zero.
-
 .. list-table::
    :header-rows: 1
    :widths: 40 12 12 12 12 12
@@ -821,47 +832,86 @@ In both fits beta went to zero.
      - ff_cold
      - ff_hot
    * - Gain 20 log10(g) (dB)
-     - 21.38
-     - 18.72
-     - 22.45
+     - 21.39
+     - 18.74
+     - 22.47
      - 22.29
      - 19.10
    * - Saturated output v_sat (dBm)
-     - 13.46
-     - 12.88
-     - 13.19
-     - 13.69
-     - 13.48
+     - 13.45
+     - 12.87
+     - 13.18
+     - 13.68
+     - 13.47
    * - Smoothness p
-     - 1.197
-     - 1.241
-     - 1.328
-     - 1.166
-     - 1.099
+     - 1.200
+     - 1.244
+     - 1.331
+     - 1.169
+     - 1.101
    * - alpha (rad/V^2)
      - -32.6
-     - -12.8
-     - -26.9
+     - -12.9
+     - -27.0
      - -44.7
      - -22.4
    * - beta (1/V^2)
-     - 216
-     - 105
-     - 200
-     - 228
-     - 127
+     - 213
+     - 104
+     - 198
+     - 225
+     - 126
    * - Largest power error over the sweep (dB)
-     - 0.070
-     - 0.043
-     - 0.047
-     - 0.081
-     - 0.058
+     - 0.069
+     - 0.042
+     - 0.046
+     - 0.080
+     - 0.057
    * - Largest phase error over the sweep (deg)
-     - 1.35
-     - 0.91
+     - 1.34
+     - 0.92
      - 1.27
-     - 1.56
-     - 1.20
+     - 1.55
+     - 1.19
+
+With slide high the phase falls by 5.7 to 9.5 deg and then, from near the
+mode's own 1 dB point, turns back by up to 4.0 deg within the sweep (slide
+bench of the same run). The monotonic curve above cannot follow that.
+``make edr`` therefore fits the sliding model, with the same code and the
+same acceptance, to the phase curve
+
+.. math::
+
+   \phi = \frac{\alpha A^2}{1 + \beta A^2 + \gamma A^4}
+
+which is the curve above when gamma is zero. For a positive gamma the phase
+turns back at A^2 = 1/sqrt(gamma) and returns toward zero far above the
+sweep, so it never exceeds alpha / (beta + 2 sqrt(gamma)). Fitted to the
+slide bench's sweep (15 levels, extracted core), the two curves miss the
+phase by these amounts:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Sliding bias, largest error over the sweep
+     - tt
+     - ff_hot
+   * - Power (dB)
+     - 0.128
+     - 0.083
+   * - Phase, two-parameter curve (deg)
+     - 2.68
+     - 2.02
+   * - Phase, with gamma (deg)
+     - 1.00
+     - 0.75
+   * - alpha (rad/V^2) / gamma (1/V^4)
+     - -9.62 / 1162
+     - -5.68 / 358
+
+In both fits beta went to zero (runs/edr.md, model, fitted to the extracted
+core).
 
 Layout
 ------
@@ -873,8 +923,8 @@ pa_core (112 by 62 um) contains the driver, M3 and M4 side by side, Rb, Cb,
 Rbleed, Rpd, Cis, Cblk and Rdamp. The stage's drain, M3's source and the
 ground strap run on TopMetal1 and TopMetal2. ``signoff run
 signoff/pa_core.toml`` checks it with DRC, LVS and extraction. The plots in
-this document are made by ``make plots`` (doc/plots.py) from the whole run,
-runs/edr.md and the drawn GDS.
+this document are made by ``make plots`` (doc/plots.py) from the whole run of
+commit 4d68e59, runs/edr.md and the drawn GDS.
 
 Limitations
 -----------
@@ -887,15 +937,15 @@ Limitations
   has a Q near 6 at 4.88 GHz.
 - The model has no memory. Its constant-bias AM-PM curve is monotonic,
   while the amplifier's phase turns back by up to 1.7 deg (tt) past 2 dB of
-  compression. The sliding model follows its turn-back of about 3 deg
+  compression. The sliding model follows its turn-back of up to 4 deg
   through gamma, and outside the sweep either curve is an extrapolation.
 - pa_top contains no pads or ESD devices.
-- With slide high the PAE at 5 dBm misses the project's 8% over mismatch
-  at ff_hot (7.73%, mean less three sigma of 10 samples). The nominal PAE at
-  5 dBm (8.08% at ff_hot), the drain-gate peak up to the own 1 dB input
-  (1.490 V at ff_hot), the gain expansion (0.44 dB at ff_cold) and the own
-  1 dB output (10.30 dBm at ss_hot) meet their rows with little margin.
+- With slide high four rows are met with little margin: the PAE at 5 dBm
+  over mismatch at ff_hot (8.13% against 8%, mean less three sigma of 10
+  samples), the drain-gate peak up to the own 1 dB input (1.493 V at
+  ff_hot), the own 1 dB output (10.16 dBm at ss_hot) and the gain expansion
+  (0.36 dB at ss_cold).
 - With slide high the bias stays below the constant level at full drive, and
-  the largest safe input at ff_hot is 0.94 dB lower than with slide low.
+  the largest safe input at ff_hot is 1.10 dB lower than with slide low.
 - The iref pin sits at up to 1.37 V (ss_cold), because the reference is split
   through two 1.9 kilohm arms for the sliding bias.

@@ -149,7 +149,12 @@ the two-parameter curve back when gamma is zero. The fit starts gamma from
 the two-parameter result at several scales, because a large start can end
 in another minimum with the wrong sign of alpha. On fresh sweeps it misses by
 0.96 deg at tt and 0.73 deg at ff_hot (slide, extracted core). The constant
-bias keeps the specification's curve.
+bias keeps the specification's curve. With the detector of the fourth
+mismatch attempt the phase falls by 5.7 to 9.5 deg and turns back by up to
+4 deg from near the own 1 dB input, and on the whole run of commit 4d68e59
+the two-parameter curve misses by 2.68 deg at tt and 2.02 deg at ff_hot, the
+turn-back curve by 1.00 and 0.75 deg (moiety/rapp.py on the slide bench's
+sweeps).
 
 Bracket runs placed from the sweep's straight line
 --------------------------------------------------

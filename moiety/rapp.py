@@ -8,7 +8,7 @@ R0 = 50.0
 
 # The fit must follow every swept level to these, or it is refused. The two-parameter AM-PM curve is
 # monotonic, while the whole PA's phase turns back by about 1.5 deg past its 1 dB point, so phase gets 2 deg.
-# The sliding bias turns back by about 3 deg, which only the turn-back term follows.
+# The sliding bias turns back by up to 4 deg, which only the turn-back term follows.
 TOLERANCE_DB = 0.25
 TOLERANCE_DEG = 2.0
 

@@ -385,7 +385,7 @@ def write_record(modes, steps, results, extra, schematic):
         "signoff/pa.toml fits a Rapp AM-AM and the two-parameter AM-PM curve alpha A^2 / (1 + beta A^2) to the "
         "whole PA at each corner below. For the sliding bias (slide high) moiety/rapp.py fits, with the same "
         "code, the same AM-AM and the curve alpha A^2 / (1 + beta A^2 + gamma A^4) to the slide bench's sweep at "
-        "the same corner, because that phase turns back past its own 3 dB point and the two-parameter curve "
+        "the same corner, because that phase turns back within the sweep, from near its own 1 dB point, and the two-parameter curve "
         "cannot follow it. Both fits are refused beyond "
         f"{rapp.TOLERANCE_DB} dB or {rapp.TOLERANCE_DEG:g} deg at any swept level. The runs used the {core}. The other cells are simulated from their netlists, "
         "which is why signoff's row lines read 'on the schematic'. Every figure below, except the settling "

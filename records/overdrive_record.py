@@ -171,8 +171,9 @@ def write_record(corners, records, limit):
         "",
         "| mode | bench | drive | each level | bias check |",
         "| --- | --- | --- | --- | --- |",
-        "| slide low (constant bias) | overdrive | the compression bench's, from the enable step | 100 ns "
-        "transient | each bias gate within 1% of its en-high level and settled to 0.1% |",
+        "| slide low (constant bias) | overdrive | the compression bench's, from the en-high operating point "
+        "with the drive after 2 ns | 42 ns transient | each bias gate within 1% of its en-high level and settled "
+        "to 0.1% |",
         "| slide high (sliding bias) | overdrive_slide | the slide bench's, from the slide-high operating "
         "point with the drive after 2 ns | 42 ns transient | each bias gate settled to 0.1% |",
         "",

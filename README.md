@@ -149,7 +149,7 @@ Its error stays within 0.15 dB at every corner.
 `make edr` was rerun on this build and exited 0, with both modes' fits accepted.
 Every limit held up to -7 dBm of average input at tt (11.10 dBm out, 21.9% average PAE) with constant bias, and up to -5 dBm with slide high (11.09 dBm out, 27.5% average PAE). In both modes the 3 MHz adjacent-channel power is the first limit missed, 1 dB higher.
 At 5 dBm of average output the average PAE is 5.5% with constant bias and 9.2% with slide high (tt, model).
-The sliding model's AM-PM curve has a third term, alpha A^2 / (1 + beta A^2 + gamma A^4), fitted by the same code within the same 2 deg (doc/datasheet.rst, "Behavioural model"), because the sliding phase turns back past its own 3 dB point.
+The sliding model's AM-PM curve has a third term, alpha A^2 / (1 + beta A^2 + gamma A^4), fitted by the same code within the same 2 deg (doc/datasheet.rst, "Behavioural model"), because the sliding phase turns back within the sweep, from near its own 1 dB point.
 The bias settles within 14 ns after a 10 dB input step at tt, ss_hot and ff_hot (14.7 ns at ss_cold in the whole run), against the 1 us symbol period.
 
 ![Gain and PAE in both modes](doc/slide_modes.png)

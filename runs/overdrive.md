@@ -6,7 +6,7 @@ Two benches of signoff/pa.toml drive the whole PA at 2.44 GHz from 50 ohm into 5
 
 | mode | bench | drive | each level | bias check |
 | --- | --- | --- | --- | --- |
-| slide low (constant bias) | overdrive | the compression bench's, from the enable step | 100 ns transient | each bias gate within 1% of its en-high level and settled to 0.1% |
+| slide low (constant bias) | overdrive | the compression bench's, from the en-high operating point with the drive after 2 ns | 42 ns transient | each bias gate within 1% of its en-high level and settled to 0.1% |
 | slide high (sliding bias) | overdrive_slide | the slide bench's, from the slide-high operating point with the drive after 2 ns | 42 ns transient | each bias gate settled to 0.1% |
 
 Every level is measured over its last 10 cycles. With slide high the gates follow the drive by design, so only their drift is checked. With slide low, far past the safe input, the mirror diode rectifies the RF that reaches iref and the gates sit over 1% low. A level above the two that bracket the safe input may therefore fail its check, and such a level is listed with its error and is not used. A failure at or below them fails the run.
