@@ -285,9 +285,9 @@ the extracted core unless another run is named.
        point with the drive from 2 ns (R2's 60 ns of settling is no longer
        simulated, and its bias checks stay), except the function run, whose
        row reads the output after the enable step.
-     - .ci/run in a fresh clone: exit 0 in 2301 s with other runs sharing
-       the machine. The sampled CPU time packs into about 23 minutes on 8
-       cores, still over the 20 minutes aimed at (README).
+     - .ci/run in a fresh clone of b091829, alone on 8 cores: exit 0 in
+       1119 s, both configurations SIGNOFF PASS. About 6800 sampled CPU
+       seconds, against about 10800 before (README).
    * - H4
      - No sliding row was run with mismatch.
      - medium

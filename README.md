@@ -108,7 +108,7 @@ With slide low no device reaches 1.5 V drain-gate below -3.37 dBm (M3, ff_cold),
 At ff_hot the sliding mode reaches the limit 1.10 dB below the constant mode's -2.53 dBm, as M3 peaks higher with slide high at the same drive (1.477 V against 1.402 V at -4 dBm). At the other corners the two modes' safe inputs lie within 0.2 dB of each other.
 The sliding mode's own 3 dB point lies past its safe input at ff_cold and ff_hot and is printed, not judged.
 
-`signoff run signoff/pa_core.toml` signs off the drawn core alone: DRC with no error, an LVS match, 6972 um^2, and the core's function row (at least 3 dBm from a -10 dBm drive) at 9.73 dBm at tt and 7.82 dBm at worst (ss_hot), extracted.
+`signoff run signoff/pa_core.toml` signs off the drawn core alone: DRC with no error, an LVS match, 6972 um^2, and the core's function row (at least 3 dBm from a -10 dBm drive) at 9.72 dBm at tt and 7.80 dBm at worst (ss_hot), extracted (CI run of b091829 below).
 
 The same `signoff/pa.toml` run printed these figures, which no row binds (compress and startup, extracted core):
 
@@ -216,24 +216,24 @@ The RF transients integrate trapezoidally with a largest step of 4 ps (benches/s
 ## CI
 
 CI runs `.ci/run`, which installs the Python packages and calls `make test`.
-In a fresh clone of commit 4c59cd9 on an 8-core machine, with an empty HOME, `.ci/run` ended with exit code 0 after 2301 s of wall time.
-That run shared the machine with one `make edr` simulation and up to three sizing runs of pa_slide, so its wall time is longer than CI alone would take.
-The spec check of `signoff run signoff/pa.toml` took 2115 s, its faults 112 s, and `signoff run signoff/pa_core.toml` (SIGNOFF PASS) about a minute.
-signoff/pa.toml ends in SIGNOFF OPEN, because the sliding mismatch row is open in signoff/pending, and its values.csv equals the whole run's that the tables above name.
+In a fresh clone of commit b091829 on an 8-core machine, with an empty HOME, no standard input and nothing else running, `.ci/run` ended with exit code 0 after 1119 s of wall time.
+pytest passed 204 tests. The spec check of `signoff run signoff/pa.toml` met 30 of 30 rows in 944 s and its faults check caught all 4 planted faults in 106 s (rmatch_length by s11, reference_fingers by gain, enable_polarity by startup, slide_sense by slide_function), so the run ended in SIGNOFF PASS.
+`signoff run signoff/pa_core.toml` also ended in SIGNOFF PASS in about a minute.
+The values.csv of that run equals the whole run's that the tables above name.
 
-The CPU time of each bench, sampled from its ngspice processes during that run, is given below in seconds per corner (one thread each).
+The CPU time of each bench, sampled every 2 s from its ngspice processes during that run, is given below in seconds per corner (one thread each).
 
 | bench | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 | --- | --- | --- | --- | --- | --- |
-| compress | 459 | 542 | 457 | 475 | 461 |
-| model | (not sampled) | 602 | (not sampled) | 518 | 530 |
-| slide | 454 | 410 | 422 | 431 | 405 |
-| slide_step | 358 | 345 | 366 | 368 | 363 |
-| stress | 95 | 94 | 95 | 91 | 92 |
-| function | 46 | 57 | 43 | 45 | 51 |
-| slide_function | 41 | 36 | 39 | 40 | 39 |
-| startup | 7 | 7 | 6 | 9 | 8 |
+| slide | 362 | 360 | 385 | 409 | 364 |
+| slide_step | 262 | 263 | 265 | 285 | 261 |
+| model | 222 | 210 | 217 | 190 | 192 |
+| compress | 203 | 199 | 203 | 201 | 213 |
+| stress | 39 | 42 | 46 | 44 | 44 |
+| function | 37 | 36 | 37 | 41 | 37 |
+| slide_function | 33 | 35 | 35 | 37 | 32 |
+| startup | 7 | 8 | 10 | 7 | 10 |
 
-slide_mismatch took 633 s over its 10 samples at ff_hot, and sparam, sparam_slide and the 20 gain samples a few seconds each.
-The sampled total is about 9900 CPU seconds, and the model bench's unsampled runs add about 900, so a perfectly packed run needs about 23 minutes on 8 cores.
-That is past the 20 minutes aimed at. The convergence check of the largest time step (doc/notes.rst, "Largest step of the RF transients") shows that no step above the 4 ps in use keeps every figure within 0.01 dB, 0.01 mA and 1 mV of 2 ps runs, so the step stays at 4 ps.
+slide_mismatch took 503 s over its 10 samples at ff_hot, sparam, sparam_slide and the 20 gain samples a second or less each, the faults' runs about 200 s and pa_core.toml's function bench about 180 s.
+The sampled total is about 6800 CPU seconds, which packs into about 14 minutes on 8 cores.
+The RF transients integrate trapezoidally at a largest step of 4 ps, the largest step that the convergence check (doc/notes.rst, "Largest step of the RF transients") found to keep every figure within 0.01 dB, 0.01 mA and 1 mV of Gear runs at 2 ps, and every constant-mode RF run starts from the en-high operating point instead of simulating 60 ns of start-up.
