@@ -18,8 +18,7 @@ write op_high.raw
 
 * Start every run from the slide-high operating point with the drive from 2 ns, so no start-up is simulated.
 * The gates follow the drive in this mode, so the post script checks each run's drift only.
-setplot const
-alter @ven[pulse] = [ $&core $&core 0 100p 100p 1 1 ]
+.include en_high.ctl
 
 * fixed levels from -8 to 6 dBm
 let pin_dbm = vector(8) * 2 - 8

@@ -19,8 +19,7 @@ write op_low.raw
 
 * Start every run from the en-high operating point with the drive from 2 ns, so no start-up is simulated.
 * The post script checks each run's bias against the operating point and its drift over the window.
-setplot const
-alter @ven[pulse] = [ $&core $&core 0 100p 100p 1 1 ]
+.include en_high.ctl
 
 * constant mode: small signal, then two runs around 5 dBm out placed from its gain
 let constant_dbm = vector(3) * 0 - 30
@@ -50,8 +49,7 @@ op
 let sink_a = @n.xdut.xslide.xmsink.nsg13_lv_nmos[ids]
 let detector_a = @n.xdut.xslide.xmdet.nsg13_lv_nmos[ids]
 write op_high.raw
-setplot const
-alter @ven[pulse] = [ $&core $&core 0 100p 100p 1 1 ]
+.include en_high.ctl
 
 * sliding sweep from the detector's knee past its own 3 dB point
 .include slide_levels.ctl

@@ -24,8 +24,7 @@ let detector_a = @n.xdut.xslide.xmdet.nsg13_lv_nmos[ids]
 write op_high.raw
 
 * Start every run from the en-high operating point with the drive from 2 ns
-setplot const
-alter @ven[pulse] = [ $&core $&core 0 100p 100p 1 1 ]
+.include en_high.ctl
 
 * measure the small-signal gain at -30 dBm
 let emf = sqrt(0.4 * 10^(-30 / 10))

@@ -20,8 +20,7 @@ write op.raw
 * Start every run from the en-high operating point, so the bias is settled at t = 0 and no
 * start-up time is simulated. The post script checks the slide-low runs against op.raw and the
 * drift of every run before its events, which come 40 ns after the drive starts.
-setplot const
-alter @ven[pulse] = [ $&core $&core 0 100p 100p 1 1 ]
+.include en_high.ctl
 alter @vslide[pulse] = [ 0 0 0 100p 100p 1 1 ]
 
 * measure the small-signal gain at -30 dBm
