@@ -9,8 +9,11 @@ cut added F1 to F3. A review of the drawn core, the model and the datasheet
 added G1 and G2, and the review of the sliding bias plan added V1 to V5.
 The review of the sliding bias as built added H1 to H5, and the review of the
 bias filter and drawn-block plan added W1 to W5, of which W2 to W4 are closed
-here. The table keeps each finding with the test or run that covers it here. Figures come from one ``signoff run signoff/pa.toml`` with
-the extracted core unless another run is named.
+here. The table keeps each finding with the test or run that covers it here.
+Unless another run is named, a row's figures come from a whole ``signoff run
+signoff/pa.toml`` with the extracted core, of the build in which the row was
+closed, so the earlier rows keep the figures of their time. Rows V1 to W4
+give the whole run of commit 4d68e59.
 
 .. list-table::
    :header-rows: 1
