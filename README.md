@@ -220,6 +220,8 @@ In a fresh clone of commit b091829 on an 8-core machine, with an empty HOME, no 
 pytest passed 204 tests. The spec check of `signoff run signoff/pa.toml` met 30 of 30 rows in 944 s and its faults check caught all 4 planted faults in 106 s (rmatch_length by s11, reference_fingers by gain, enable_polarity by startup, slide_sense by slide_function), so the run ended in SIGNOFF PASS.
 `signoff run signoff/pa_core.toml` also ended in SIGNOFF PASS in about a minute.
 The values.csv of that run equals the whole run's that the tables above name.
+After one more commit that moved the sliding decks onto benches/en_high.ctl (their figures at tt unchanged), `.ci/run` ran again in a fresh clone of commit d2ef3cf in the same way: exit 0 after 1107 s, 204 tests passed, spec 30 of 30 (940 s), faults 4 of 4, both configurations SIGNOFF PASS, and the same values.csv.
+The CPU times below are from the b091829 run.
 
 The CPU time of each bench, sampled every 2 s from its ngspice processes during that run, is given below in seconds per corner (one thread each).
 
