@@ -3,6 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL_BENCHES := function sparam compress startup stress
+LAYOUTS := pa_core
 
 .PHONY: all install install-plot test pytest gds signoff sim clean crossings edr plots overdrive views
 
@@ -54,9 +55,12 @@ plots: gds install-plot
 views: gds
 	$(PYTHON) records/views.py
 
-# Draw pa_core with the kit's PCells into build/gds.
+# Draw the blocks with the kit's PCells into build/gds, one KLayout process at a time.
 gds:
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/pa_core.py
+	@for cell in $(LAYOUTS); do \
+		KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout flock /tmp/moiety-klayout.lock \
+			klayout -zz -r layout/$$cell.py || exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -1,26 +1,12 @@
 # pa_core layout
 
+import sys
 from pathlib import Path
 
 import klayout.db as db
 
-GDS = Path("build/gds/pa_core.gds")
-
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0),
-    "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
-    "TopVia1": (125, 0), "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0),
-}
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
-CUTS = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
-
-# Cut size, space, space in arrays over 3 by 3, and the enclosure that the metals need (nm)
-CUT = {
-    "Cont": (160, 180, 200, 70),
-    "Via1": (190, 220, 290, 50), "Via2": (190, 220, 290, 50),
-    "Via3": (190, 220, 290, 50), "Via4": (190, 220, 290, 50),
-    "TopVia1": (420, 420, 420, 420), "TopVia2": (900, 1060, 1060, 500),
-}
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from parts import CUTS, METALS, Capacitor, Resistor, Sheet, tie, um  # noqa: E402
 
 # Finger pitch of the kit's nmos at l = 0.13 um
 PITCH = 510
@@ -34,19 +20,8 @@ MA_PER_CUT = {"TopVia1": 1.4, "TopVia2": 10}
 STAGE_MA = 33
 DRIVER_MA = 5
 
-layout = db.Layout()
-layout.dbu = 0.001
-layout.technology_name = "sg13g2"
-top = layout.create_cell("pa_core")
-
-
-def draw(layer, box):
-    top.shapes(layout.layer(*LAYERS[layer])).insert(box)
-    return box
-
-
-def label(layer, text, box):
-    top.shapes(layout.layer(LAYERS[layer][0], 25)).insert(db.Text(text, db.Trans(box.center())))
+sheet = Sheet("pa_core")
+draw, label, fill, stack, pcell = sheet.draw, sheet.label, sheet.fill, sheet.stack, sheet.pcell
 
 
 def rated(layer, box, milliamps):
@@ -57,60 +32,11 @@ def rated(layer, box, milliamps):
     return box
 
 
-def fill(cut, area, margin=None):
-    """Fill area with cuts, centred, each at least margin (x, y) inside it; return how many."""
-    size, space, wide, enclosure = CUT[cut]
-    margin_x, margin_y = margin if margin is not None else (enclosure, enclosure)
-    width, height = area.width() - 2 * margin_x, area.height() - 2 * margin_y
-
-    def count(length, gap):
-        return (length + gap) // (size + gap)
-
-    gap = wide if count(width, space) > 3 and count(height, space) > 3 else space
-    columns, rows = count(width, gap), count(height, gap)
-    if columns < 1 or rows < 1:
-        raise ValueError(f"no room for {cut} in {area}")
-    x0 = area.left + margin_x + (width - columns * size - (columns - 1) * gap) // 10 * 5
-    y0 = area.bottom + margin_y + (height - rows * size - (rows - 1) * gap) // 10 * 5
-    for i in range(columns):
-        for j in range(rows):
-            x, y = x0 + i * (size + gap), y0 + j * (size + gap)
-            draw(cut, db.Box(x, y, x + size, y + size))
-    return columns * rows
-
-
 def fill_rated(cut, area, milliamps):
     count = fill(cut, area)
     if count * MA_PER_CUT[cut] < milliamps:
         raise ValueError(f"{count} {cut} in {area} carry under {milliamps} mA")
     return count
-
-
-def stack(area, low, high):
-    """Metal on every layer from low to high over area, with the cuts between them."""
-    first, last = METALS.index(low), METALS.index(high)
-    for n in range(first, last + 1):
-        draw(METALS[n], area)
-        if n < last:
-            fill(CUTS[n], area)
-
-
-def pcell(name, x, y, **params):
-    cell = layout.create_cell(name, "SG13_dev", {key: str(value) for key, value in params.items()})
-    if cell is None:
-        raise RuntimeError(f"SG13_dev has no PCell {name}")
-    top.insert(db.CellInstArray(cell.cell_index(), db.Trans(x, y)))
-    return cell
-
-
-def shapes_of(cell, layer, x, y):
-    region = db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[layer])))
-    boxes = [shape.bbox().moved(db.Vector(x, y)) for shape in region.each_merged()]
-    return sorted(boxes, key=lambda box: (box.bottom, box.left))
-
-
-def um(nm):
-    return f"{nm / 1000:g}u"
 
 
 class Transistor:
@@ -171,41 +97,6 @@ def topmetal(bar, plate, milliamps):
     return plate
 
 
-class Capacitor:
-    """A cap_cmim PCell with the lower left corner of its MIM at x, y."""
-
-    def __init__(self, x, y, side):
-        cell = pcell("cmim", x, y, w=um(side), l=um(side))
-        self.bottom = db.Box(x, y, x + side, y + side).enlarged(600, 600)
-        self.plate = shapes_of(cell, "TopMetal1", x, y)[0]
-
-    def feed(self, area):
-        """Put TopVia2 on the top plate, and a TopMetal2 pad over them."""
-        area = area & self.plate
-        fill("TopVia2", area)
-        return draw("TopMetal2", area)
-
-
-class Resistor:
-    """A straight rppd or rhigh PCell with the lower left corner of its body at x, y."""
-
-    def __init__(self, kind, x, y, width, length):
-        cell = pcell(kind, x, y, w=um(width), l=um(length), b=0)
-        self.low, self.high = shapes_of(cell, "Metal1", x, y)
-
-    def lead(self, end, reach):
-        """Extend the Metal1 of one end outwards by reach."""
-        head = self.low if end == "low" else self.high
-        if end == "low":
-            return draw("Metal1", db.Box(head.left, head.bottom - reach, head.right, head.top))
-        return draw("Metal1", db.Box(head.left, head.bottom, head.right, head.top + reach))
-
-
-def tie(x, y, width, height):
-    cell = pcell("ptap1", x, y, w=um(width), l=um(height))
-    return shapes_of(cell, "Metal1", x, y)[0]
-
-
 # No pair in this cell is drawn matched. M1 and M3 mirror the reference device in pa_bias, outside this cell,
 # so they cannot share a centroid with it here. They keep its 5 um finger and 0.13 um length instead, so the
 # mirror ratio stays a finger count. The Rb to Rpd ratio only sets g_cas with en low, which has wide margin,
@@ -221,7 +112,7 @@ rated("TopMetal2", vss, STAGE_MA + DRIVER_MA)
 draw("TopMetal1", vss)
 draw("TopMetal2", vss)
 fill_rated("TopVia2", vss, STAGE_MA + DRIVER_MA)
-ground = tie(500, 1500, RIGHT - 1000, 1000)
+ground = tie(sheet, 500, 1500, RIGHT - 1000, 1000)
 stack(ground, "Metal1", "Metal5")
 fill("TopVia1", ground, (100, 100))
 
@@ -278,11 +169,11 @@ fill_rated("TopVia2", d_ps, STAGE_MA)
 # Tie the substrate beside each transistor
 for x, bottom, top_edge in ((1500, 7500, 20000), (8900, 7500, 20000), (12500, 7500, 13500), (39280, 7500, 13500),
                             (44500, 7500, 28500), (65160, 7500, 28500)):
-    side = tie(x, bottom, 1000, top_edge - bottom)
+    side = tie(sheet, x, bottom, 1000, top_edge - bottom)
     draw("Metal1", db.Box(side.left, ground.top - 100, side.right, side.bottom))
 
 # Place Rbleed under the d3 spine
-rbleed = Resistor("rhigh", 41500, 9500, 1000, 13400)
+rbleed = Resistor(sheet, "rhigh", 41500, 9500, 1000, 13400)
 lift = db.Box(41300, rbleed.high.top + 490, 42700, rbleed.high.top + 2190)
 rbleed.lead("high", lift.top - rbleed.high.top)
 stack(lift, "Metal1", "Metal5")
@@ -291,7 +182,7 @@ rbleed.lead("low", rbleed.low.bottom - ground.top + 100)
 
 # Place Cis over the driver
 print("pa_core: drawing the capacitors and resistors")
-cis = Capacitor(1000, 31500, 30000)
+cis = Capacitor(sheet, 1000, 31500, 30000)
 draw("Metal5", db.Box(0, ground.bottom, 2500, cis.bottom.bottom + 600))
 fill("TopVia1", db.Box(0, ground.top, 2500, vss.top))
 
@@ -301,7 +192,7 @@ fill("TopVia2", d_drv & d_drv_bar)
 cis.feed(d_drv)
 
 # Place Rdamp above M2
-rdamp = Resistor("rppd", 3200, 26000, 4000, 1500)
+rdamp = Resistor(sheet, "rppd", 3200, 26000, 4000, 1500)
 drop = rdamp.lead("low", 2000)
 stack(db.Box(drop.left, drop.bottom, drop.right, drop.bottom + 1800), "Metal1", "Metal5")
 fill("TopVia1", db.Box(drop.left, drop.bottom, drop.right, drop.bottom + 1800))
@@ -309,7 +200,7 @@ fill("Via1", rdamp.high)
 vdd = draw("Metal2", rdamp.high)
 
 # Place Cblk, fed from M3's gate
-cblk = Capacitor(33000, 31500, 25300)
+cblk = Capacitor(sheet, 33000, 31500, 25300)
 g_ps_pad = m3.escape(m3.gate("above"), "right")
 landing = db.Box(g_ps_pad.left, cblk.bottom.bottom - 1500, g_ps_pad.left + 1500, cblk.bottom.bottom + 100)
 g_ps = draw("Metal2", db.Box(g_ps_pad.left, g_ps_pad.bottom, g_ps_pad.left + 500, landing.top))
@@ -319,7 +210,7 @@ is_mid = cblk.feed(db.Box(cblk.plate.left + 8000, cblk.plate.bottom + 8000,
 
 # Place Cb and ground its plate. The MIM sits 1.3 um over the strap, so that the top plate clears the strap's
 # TopMetal1 by the 1.64 um of TM1.b.
-cb = Capacitor(78000, 7300, 33670)
+cb = Capacitor(sheet, 78000, 7300, 33670)
 draw("Metal5", db.Box(cb.bottom.left, ground.bottom, cb.bottom.right, cb.bottom.bottom))
 fill("TopVia1", db.Box(cb.bottom.left, ground.top, cb.bottom.right, vss.top))
 
@@ -331,7 +222,7 @@ stack(g_cas, "Metal2", "TopMetal2")
 cb.feed(draw("TopMetal2", db.Box(g_cas.left, g_cas.bottom, cb.plate.left + 2500, g_cas.top)))
 
 # Place Rb from d_ps to g_cas
-rb = Resistor("rppd", 72500, 11000, 1000, 15210)
+rb = Resistor(sheet, "rppd", 72500, 11000, 1000, 15210)
 rise = rb.lead("high", g_cas.bottom + 800 - rb.high.top)
 fill("Via1", db.Box(rise.left, g_cas.bottom, rise.right, rise.top), (50, 50))
 foot = db.Box(72300, 8600, 73700, 10300)
@@ -340,7 +231,7 @@ stack(foot, "Metal1", "TopMetal1")
 draw("TopMetal1", db.Box(d_ps_spine.right, foot.bottom, foot.right, foot.top))
 
 # Place Rpd from g_cas to cas_off
-rpd = Resistor("rppd", 75000, 30500, 1000, 30420)
+rpd = Resistor(sheet, "rppd", 75000, 30500, 1000, 30420)
 drop = rpd.lead("low", rpd.low.bottom - g_cas.bottom)
 fill("Via1", db.Box(drop.left, g_cas.bottom, drop.right, g_cas.top - 400), (50, 50))
 fill("Via1", rpd.high)
@@ -353,10 +244,4 @@ for layer, text, box in (("Metal2", "g_drv", g_drv), ("TopMetal2", "d_drv", d_dr
                          ("TopMetal1", "d1", d1), ("TopMetal1", "d3", d3), ("Metal2", "g_cas", g_cas)):
     label(layer, text, box)
 
-# Write the GDS without timestamps, so that a rebuild of the same script gives the same hash
-GDS.parent.mkdir(parents=True, exist_ok=True)
-options = db.SaveLayoutOptions()
-options.format = "GDS2"
-options.gds2_write_timestamps = False
-layout.write(str(GDS), options)
-print(f"pa_core: wrote {GDS}, {top.dbbox().width():.2f} x {top.dbbox().height():.2f} um")
+sheet.write()
