@@ -11,10 +11,8 @@ setplot const
 let core = @vcore[dc]
 let gain_constant = 0
 
-* record the constant levels and the sink and detector currents
+* record the constant levels
 op
-let sink_a = @n.xdut.xslide.xmsink.nsg13_lv_nmos[ids]
-let detector_a = @n.xdut.xslide.xmdet.nsg13_lv_nmos[ids]
 write op_low.raw
 
 * Start every run from the en-high operating point with the drive from 2 ns, so no start-up is simulated.
@@ -46,8 +44,6 @@ unset appendwrite
 alterparam slide_on = 1
 reset
 op
-let sink_a = @n.xdut.xslide.xmsink.nsg13_lv_nmos[ids]
-let detector_a = @n.xdut.xslide.xmdet.nsg13_lv_nmos[ids]
 write op_high.raw
 .include en_high.ctl
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Slide mismatch bench: PAE at 5 dBm output with slide high, with the floor and the sink current."""
+"""Slide mismatch bench: PAE at 5 dBm output with slide high, with the floor and the sink gate."""
 from moiety import compression, pa, raw, slide
 
 TARGET_DBM = 5.0
@@ -14,14 +14,13 @@ def measure(record, label, offset_check):
     return result
 
 
-# read the floor and the currents of the slide-high operating point
+# read the floor and the sink gate of the slide-high operating point
 directory = pa.run_dir()
 print(f"slide_mismatch: reading {directory}")
 vdd, vdd_core = pa.corner_supplies()
 op = raw.read_raw(directory / "op_high.raw")
 floor = pa.op_levels(op)
-sink_ua = 1e6 * float(op["sink_a"][0])
-detector_ua = 1e6 * float(op["detector_a"][0])
+sink = pa.sink_drive(op)
 for gate, value in floor.items():
     print(f"slide_mismatch: {gate} floor {value:.4f} V")
 
@@ -54,5 +53,5 @@ print(f"pin_5dbm_dbm = {at_target['pin_dbm']:.3f}")
 print(f"gain_slide_db = {small['pout_dbm'] - small['pin_dbm']:.3f}")
 print(f"floor_g_ps_v = {floor['g_ps']:.4f}")
 print(f"floor_g_drv_v = {floor['g_drv']:.4f}")
-print(f"sink_ua = {sink_ua:.3f}")
-print(f"detector_ua = {detector_ua:.4f}")
+print(f"sink_g_v = {sink['sink_g_v']:.4f}")
+print(f"rth_drop_mv = {sink['rth_drop_mv']:.3f}")

@@ -15,12 +15,10 @@ let bracket_out = vector(3) * 0
 let runs = 2
 let index = 0
 
-* raise slide and record the floor and the sink and detector currents
+* raise slide and record the floor
 alterparam slide_on = 1
 reset
 op
-let sink_a = @n.xdut.xslide.xmsink.nsg13_lv_nmos[ids]
-let detector_a = @n.xdut.xslide.xmdet.nsg13_lv_nmos[ids]
 write op_high.raw
 
 * Start every run from the en-high operating point with the drive from 2 ns

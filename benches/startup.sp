@@ -6,8 +6,8 @@ rsrc rf_in 0 50
 rload rf_out 0 50
 
 .save i(vdd) v(en) v(iref) v(vdd_core) v(xdut.g_drv) v(xdut.vb_drv) v(xdut.vcas_drv) v(xdut.d_drv) v(xdut.g_ps) v(xdut.d_ps)
-.save v(slide) v(xdut.ref_ps) v(xdut.xbias.ref_drv) v(xdut.xslide.slideb) v(xdut.xslide.slide_on) v(xdut.xslide.sink_g)
-.save v(xdut.xslide.sink_s) v(xdut.xslide.rep) v(xdut.xslide.det_g) v(xdut.xslide.quiet) v(xdut.xslide.rep_top)
+.save v(slide) v(xdut.ref_ps) v(xdut.xbias.ref_drv) v(xdut.xslide.slideb) v(xdut.slide_on) v(xdut.sink_g)
+.save v(xdut.xbias.sink_s) v(xdut.xslide.rep) v(xdut.xslide.det_g) v(xdut.xslide.quiet) v(xdut.xslide.rep_top)
 .save v(xdut.xcore.d1) v(xdut.xcore.d3) v(xdut.xcore.g_cas) v(xdut.xbias.enb) v(xdut.cas_off) v(xdut.xbias.cas_mid)
 
 .control

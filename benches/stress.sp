@@ -15,8 +15,8 @@ ven en_drive 0 dc {vdd_core}
 ren en_drive en 100
 iref_sb vdd iref_sb 0.5m
 iref_conv vdd iref_conv 0.5m
-xbias_sb iref_sb en vb_sb g_sb vcas_sb cas_sb ref_sb vdd vdd_core 0 pa_bias
-xbias_conv iref_conv en vb_conv g_conv vcas_conv cas_conv ref_conv vdd vdd_core 0 pa_bias
+xbias_sb iref_sb en vb_sb g_sb vcas_sb cas_sb ref_sb 0 0 vdd vdd_core 0 pa_bias
+xbias_conv iref_conv en vb_conv g_conv vcas_conv cas_conv ref_conv 0 0 vdd vdd_core 0 pa_bias
 
 * the same gate network for both: 50-ohm ramped drive through a 10 pF cmim
 vlevel_sb level_sb 0 dc 0

@@ -1,5 +1,5 @@
 * PA bias mirror and enable
-.subckt pa_bias iref en vb_drv g_ps vcas_drv cas_off ref_ps vdd vdd_core vss
+.subckt pa_bias iref en vb_drv g_ps vcas_drv cas_off ref_ps sink_g slide_on vdd vdd_core vss
 
 * Two diodes share iref, one for each stage, so the sliding sink in pa_slide can take from the power stage's
 * share alone. Each is 2.74 um, not half of 5 um, because a 2.5 um finger at 0.25 mA sits 17 to 19 mV above
@@ -15,6 +15,13 @@ XRsplit_ps iref ref_ps vss rppd w=1u l=7.2u b=0
 XRiso_drv ref_drv vb_drv vss rppd w=8u l=2.8u b=0
 * About 2 kilohm: isolates the RF node g_ps from the mirror
 XRiso_ps ref_ps g_ps vss rppd w=1u l=7.4u b=0
+
+* Steering sink, drawn between the two diodes so that the floor is a ratio of matched devices
+* 4.65 um beside the 2.74 um diode: takes about 180 uA at small drive, deep enough for the PAE at 5 dBm at
+* ff_hot to hold over mismatch
+XMsink ref_ps sink_g sink_s vss sg13_lv_nmos w=4.65u l=0.13u ng=1
+* 10 um: opens the sink with slide low, and drops under 10 mV at 0.18 mA with slide high
+XMsink_sw sink_s slide_on vss vss sg13_lv_nmos w=10u l=0.13u ng=2
 
 * RF filters
 * 2 pF: 33 ohm at 2.44 GHz against Riso_ps, so ref_ps keeps under 2% of g_ps's swing and the diode and sink

@@ -1,5 +1,5 @@
-* Sliding bias detector and sink
-.subckt pa_slide iref ref_ps g_drv slide vdd_core vss
+* Sliding bias detector
+.subckt pa_slide iref ref_ps g_drv slide sink_g slide_on vdd_core vss
 
 * Slide buffer
 * 1 um and 0.5 um: a light load on the slide pin
@@ -9,12 +9,7 @@ XMbuf1_n slideb slide vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMbuf2_p slide_on slideb vdd_core vdd_core sg13_lv_pmos w=2u l=0.13u ng=1
 XMbuf2_n slide_on slideb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
-* Steering sink
-* 4.65 um beside the 2.74 um diode: takes about 180 uA at small drive, deep enough for the PAE at 5 dBm at
-* ff_hot to hold over mismatch
-XMsink ref_ps sink_g sink_s vss sg13_lv_nmos w=4.65u l=0.13u ng=1
-* 10 um: opens the sink with slide low, and drops under 10 mV at 0.18 mA with slide high
-XMsink_sw sink_s slide_on vss vss sg13_lv_nmos w=10u l=0.13u ng=2
+* Sink gate drive
 * 107 kilohm: turns the detector's excess current into the sink's gate drive. It is rhigh, as Rrep is,
 * so the drive per unit of rectified current holds over the resistor corners. A larger value carries the
 * detector's mismatch into the floor and raises the own 1 dB input at ff_hot, where M3 nears 1.5 V.

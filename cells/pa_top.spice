@@ -8,8 +8,8 @@
 
 .subckt pa_top rf_in rf_out en iref slide vdd vdd_core vss
 xinput rf_in g_drv vb_drv vss pa_input
-xbias iref en vb_drv g_ps vcas_drv cas_off ref_ps vdd vdd_core vss pa_bias
-xslide iref ref_ps g_drv slide vdd_core vss pa_slide
+xbias iref en vb_drv g_ps vcas_drv cas_off ref_ps sink_g slide_on vdd vdd_core vss pa_bias
+xslide iref ref_ps g_drv slide sink_g slide_on vdd_core vss pa_slide
 xcore g_drv d_drv is_mid g_ps vcas_drv d_ps cas_off vdd vss pa_core
 
 * 2.25 nH: driver DC feed, resonates d_drv with Cis

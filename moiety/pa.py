@@ -33,16 +33,16 @@ DEVICES = {
     "minv_p": ("xdut.xbias.enb", "en", "vdd_core"),
     "mbuf1_n": ("xdut.xslide.slideb", "slide", "0"),
     "mbuf1_p": ("xdut.xslide.slideb", "slide", "vdd_core"),
-    "mbuf2_n": ("xdut.xslide.slide_on", "xdut.xslide.slideb", "0"),
-    "mbuf2_p": ("xdut.xslide.slide_on", "xdut.xslide.slideb", "vdd_core"),
-    "msink": ("xdut.ref_ps", "xdut.xslide.sink_g", "xdut.xslide.sink_s"),
-    "msink_sw": ("xdut.xslide.sink_s", "xdut.xslide.slide_on", "0"),
+    "mbuf2_n": ("xdut.slide_on", "xdut.xslide.slideb", "0"),
+    "mbuf2_p": ("xdut.slide_on", "xdut.xslide.slideb", "vdd_core"),
+    "msink": ("xdut.ref_ps", "xdut.sink_g", "xdut.xbias.sink_s"),
+    "msink_sw": ("xdut.xbias.sink_s", "xdut.slide_on", "0"),
     "mrep": ("xdut.xslide.rep", "xdut.xslide.rep", "0"),
-    "mrep_sw": ("xdut.xslide.rep_top", "xdut.xslide.slide_on", "xdut.xslide.rep"),
-    "mdet": ("xdut.xslide.sink_g", "xdut.xslide.det_g", "0"),
+    "mrep_sw": ("xdut.xslide.rep_top", "xdut.slide_on", "xdut.xslide.rep"),
+    "mdet": ("xdut.sink_g", "xdut.xslide.det_g", "0"),
     "mdet_ref": ("xdut.xslide.quiet", "xdut.xslide.rep", "0"),
     "mq_in": ("xdut.xslide.quiet", "xdut.xslide.quiet", "vdd_core"),
-    "mq_out": ("xdut.xslide.sink_g", "xdut.xslide.quiet", "vdd_core"),
+    "mq_out": ("xdut.sink_g", "xdut.xslide.quiet", "vdd_core"),
     "mrep_off": ("xdut.xslide.rep", "xdut.xslide.slideb", "0"),
 }
 
@@ -51,7 +51,7 @@ REFERENCE_NETS = {
     "iref": "iref",
     "ref_ps": "xdut.ref_ps",
     "ref_drv": "xdut.xbias.ref_drv",
-    "sink_g": "xdut.xslide.sink_g",
+    "sink_g": "xdut.sink_g",
 }
 
 # adjacent sweep levels that bracket a compression point lie at most 1.5 dB apart
@@ -83,6 +83,17 @@ def node(record, name, length=None):
 
 def op_levels(op_record):
     return {gate: float(op_record[f"v({net})"][0]) for gate, net in BIAS_GATES.items()}
+
+
+def sink_drive(op_record):
+    """The sink's gate level, and the drop across Rth that the detector's net current makes.
+
+    The drawn blocks are extracted with their devices renumbered, so the sink's and the detector's
+    currents cannot be probed by name, and these node voltages stand for them.
+    """
+    ref_ps = float(op_record[f"v({REFERENCE_NETS['ref_ps']})"][0])
+    sink_g = float(op_record[f"v({REFERENCE_NETS['sink_g']})"][0])
+    return {"sink_g_v": sink_g, "rth_drop_mv": 1e3 * (ref_ps - sink_g)}
 
 
 def window_drift(t, v):
