@@ -26,12 +26,13 @@ CONFIG = ROOT / "signoff" / "pa.toml"
 LIMITS = ROOT / "signoff" / "pa.limits.toml"
 RUN = ROOT / "build" / "signoff" / "pa"
 SPECTRUM = ROOT / "build" / "edr" / "spectrum.json"
-GDS = ROOT / "build" / "gds" / "pa_core.gds"
+GDS = ROOT / "build" / "gds"
 OUT = ROOT / "doc"
 
 PLOTS = ("sweep", "sparam", "edr", "layout", "slide_modes")
 FILES = {"sweep": "pa_sweep.png", "sparam": "pa_sparam.png", "edr": "edr_spectrum.png",
-         "layout": "pa_core_layout.png", "slide_modes": "slide_modes.png"}
+         "layout": "{cell}_layout.png", "slide_modes": "slide_modes.png"}
+DRAWN = ("pa_core", "pa_bias", "pa_slide", "pa_input")
 GENERATOR = "make plots (doc/plots.py)"
 MAKERS = {"sweep": "a whole signoff run of signoff/pa.toml", "sparam": "a whole signoff run of signoff/pa.toml",
           "edr": "make edr", "layout": "make gds", "slide_modes": "a whole signoff run of signoff/pa.toml"}
@@ -126,7 +127,7 @@ def inputs(plot, args):
         return ([args.run / "report.json"]
                 + run_files(args.run, "compress", ("levels.raw", "ninth.raw", "cells.spice"), MODE_CORNERS)
                 + run_files(args.run, "slide", ("slide.json", "cells.spice"), MODE_CORNERS))
-    return [args.gds]
+    return [args.gds / f"{cell}.gds" for cell in DRAWN]
 
 
 def check_inputs(plots, args):
@@ -149,19 +150,25 @@ def check_inputs(plots, args):
 
 
 def run_source(run, *benches, corners=None):
-    """The footer's name of the run, and whether its pa_core was extracted at every corner."""
+    """The footer's name of the run, and which drawn cells it simulated extracted, the same at every corner."""
     report = read_json(run / "report.json")
     if not report.get("name"):
         fail(f"{shown(run / 'report.json')} names no configuration")
     kinds = set()
     for path in [path for bench in benches for path in run_files(run, bench, ("cells.spice",), corners)]:
-        heads = [line for line in reading(path).read_text().splitlines() if line.startswith("* pa_core")]
-        if not heads:
-            fail(f"{shown(path)} holds no pa_core netlist")
-        kinds.add("extracted" if "extracted" in heads[0] else "schematic")
+        lines = reading(path).read_text().splitlines()
+        extracted = []
+        for cell in DRAWN:
+            heads = [line for line in lines if line == f"* {cell}" or line.startswith(f"* {cell},")]
+            if not heads:
+                fail(f"{shown(path)} holds no {cell} netlist")
+            if "extracted" in heads[0]:
+                extracted.append(cell)
+        kinds.add(tuple(extracted))
     if len(kinds) != 1:
-        fail(f"the {' and '.join(benches)} corners of {shown(run)} mix extracted and schematic pa_core")
-    return f"signoff run signoff/{report['name']}.toml, {kinds.pop()} core"
+        fail(f"the {' and '.join(benches)} corners of {shown(run)} extract different cells")
+    extracted = kinds.pop()
+    return f"signoff run signoff/{report['name']}.toml, {', '.join(extracted) or 'no cell'} extracted"
 
 
 # Figure helpers
@@ -413,17 +420,23 @@ def kit_klayout():
 
 
 def draw_layout(args):
-    import klayout.lay as lay
-
     # Register the kit's SG13_dev library before loading, because only live PCells render as make gds drew
     # them. Without it KLayout keeps the stored cells and shows their resistor and tap labels as well.
     folder = kit_klayout()
     sys.path += [str(folder / "python"), str(folder / "python" / "pycell4klayout-api" / "source" / "python")]
     import sg13g2_pycell_lib  # noqa: F401
 
+    for cell in DRAWN:
+        draw_cell(args, cell, folder)
+
+
+def draw_cell(args, cell, folder):
+    import klayout.lay as lay
+
     # Render in KLayout, then place its pixels unscaled above the footer
     view = lay.LayoutView()
-    view.load_layout(str(reading(args.gds)), True)
+    gds = args.gds / f"{cell}.gds"
+    view.load_layout(str(reading(gds)), True)
     view.load_layer_props(str(reading(folder / "tech" / "sg13g2.lyp")))
     view.max_hier()
     view.zoom_fit()
@@ -439,8 +452,8 @@ def draw_layout(args):
 
     fig = plt.figure(figsize=(width / DPI, (height + footer) / DPI), dpi=DPI)
     fig.figimage(image, xo=0, yo=footer)
-    save(fig, args.out / FILES["layout"], "pa_core layout",
-         f"{shown(args.gds)}, drawn by make gds (layout/pa_core.py)")
+    save(fig, args.out / FILES["layout"].format(cell=cell), f"{cell} layout",
+         f"{shown(gds)}, drawn by make gds (layout/{cell}.py)")
 
 
 # Both bias modes
@@ -538,7 +551,7 @@ def main(argv=None):
     parser.add_argument("plot", nargs="?", choices=PLOTS, help="draw only this plot")
     parser.add_argument("--run", type=Path, default=RUN, help="whole signoff run of signoff/pa.toml")
     parser.add_argument("--spectrum", type=Path, default=SPECTRUM, help="EDR spectrum from make edr")
-    parser.add_argument("--gds", type=Path, default=GDS, help="pa_core GDS from make gds")
+    parser.add_argument("--gds", type=Path, default=GDS, help="folder of the drawn cells' GDS from make gds")
     parser.add_argument("--out", type=Path, default=OUT, help="folder for the PNGs")
     args = parser.parse_args(argv)
     plots = [args.plot] if args.plot else list(PLOTS)

@@ -85,7 +85,8 @@ def mode_run(tmp_path, plots, record=None):
         for bench, files in (("compress", ("levels.raw", "ninth.raw")), ("slide", ("slide.json",))):
             folder = run / "spec" / bench / corner
             folder.mkdir(parents=True)
-            (folder / "cells.spice").write_text("* The cells of bench\n* pa_core, extracted by Magic\n")
+            heads = "".join(f"* {cell}, extracted by Magic\n" for cell in plots.DRAWN)
+            (folder / "cells.spice").write_text("* The cells of bench\n" + heads)
             for file in files:
                 (folder / file).write_text("")
     if record is not None:
