@@ -4,10 +4,14 @@
 * Two diodes share iref, one for each stage, so the sliding sink in pa_slide can take from the power stage's
 * share alone. Each is 2.74 um, not half of 5 um, because a 2.5 um finger at 0.25 mA sits 17 to 19 mV above
 * a 5 um finger at 0.5 mA, and 2.74 um sits within 2.5 mV over the corners, so the mirror ratios still hold.
+* Drawn in one row at one orientation: dummy, Mref_drv, Msink, Mref_ps, dummy. The sink keeps its own 4.65 um
+* width rather than a unit finger, because no unit reproduces its ratio to the diodes, and it sits centred
+* between them. The end dummies have every terminal on vss and are not listed here.
 XMref_drv ref_drv ref_drv vss vss sg13_lv_nmos w=2.74u l=0.13u ng=1
 XMref_ps ref_ps ref_ps vss vss sg13_lv_nmos w=2.74u l=0.13u ng=1
 
 * About 1.9 kilohm each: the split holds while the sink lowers ref_ps, so the driver slides by a few percent only
+* Drawn side by side in one orientation, their ref ends towards the diodes
 XRsplit_drv iref ref_drv vss rppd w=1u l=7.2u b=0
 XRsplit_ps iref ref_ps vss rppd w=1u l=7.2u b=0
 
@@ -23,7 +27,7 @@ XMsink ref_ps sink_g sink_s vss sg13_lv_nmos w=4.65u l=0.13u ng=1
 * 10 um: opens the sink with slide low, and drops under 10 mV at 0.18 mA with slide high
 XMsink_sw sink_s slide_on vss vss sg13_lv_nmos w=10u l=0.13u ng=2
 
-* RF filters
+* RF filters, drawn as cmim squares either side of the reference row
 * 2 pF: 33 ohm at 2.44 GHz against Riso_ps, so ref_ps keeps under 2% of g_ps's swing and the diode and sink
 * rectify none of it
 XCps ref_ps vss cap_cmim w=36.5u l=36.5u
@@ -48,10 +52,18 @@ XMcas_up cas_off vcas_drv cas_mid vss sg13_lv_nmos w=1u l=0.13u ng=1
 * 1 um: grounds cas_off with en low, a few hundred ohms against Rpd's 8 kilohm
 XMcas_dn cas_mid enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
-* 14.5 kilohm: the upper 0.4 V of the divider, 28 uA in all
-XRtop vdd vcas_drv vss rhigh w=1u l=9.7u b=0
-* 50.7 kilohm: 1.4 V at 1.8 V, the same material as XRtop so the ratio holds
-XRbot vcas_drv vss vss rhigh w=1u l=34.2u b=0
-* 2 pF: RF ground for the cascode gate
+* Cascode-gate divider, 65 kilohm and 28 uA in all, from nine equal 4.8 um rhigh units, so vcas_drv is 7/9 of
+* vdd (1.4 V at 1.8 V) whatever the sheet and end resistance. The units are drawn in one column order,
+* B T B B B B B T B, so that Rtop's two and Rbot's seven share one centroid.
+XRtop1 vdd rtop_1 vss rhigh w=1u l=4.8u b=0
+XRtop2 rtop_1 vcas_drv vss rhigh w=1u l=4.8u b=0
+XRbot1 vcas_drv rbot_1 vss rhigh w=1u l=4.8u b=0
+XRbot2 rbot_1 rbot_2 vss rhigh w=1u l=4.8u b=0
+XRbot3 rbot_2 rbot_3 vss rhigh w=1u l=4.8u b=0
+XRbot4 rbot_3 rbot_4 vss rhigh w=1u l=4.8u b=0
+XRbot5 rbot_4 rbot_5 vss rhigh w=1u l=4.8u b=0
+XRbot6 rbot_5 rbot_6 vss rhigh w=1u l=4.8u b=0
+XRbot7 rbot_6 vss vss rhigh w=1u l=4.8u b=0
+* 2 pF: RF ground for the cascode gate, drawn over the divider
 XCcas vcas_drv vss cap_cmim w=36.5u l=36.5u
 .ends pa_bias
