@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL_BENCHES := function sparam compress startup stress
-LAYOUTS := pa_core
+LAYOUTS := pa_core pa_slide
 
 .PHONY: all install install-plot test pytest gds signoff sim clean crossings edr plots overdrive views
 

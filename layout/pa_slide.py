@@ -1,0 +1,264 @@
+# pa_slide layout
+
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from parts import Capacitor, Sheet, tie, um  # noqa: E402
+
+sheet = Sheet("pa_slide")
+draw, label, stack, pcell = sheet.draw, sheet.label, sheet.stack, sheet.pcell
+
+CUT_SIDE = {"Cont": 160, "Via1": 190, "Via2": 190, "Via3": 190, "Via4": 190}
+LIFT = {"Metal2": ("Via1",), "Metal3": ("Via1", "Via2")}
+
+
+def cut(name, box):
+    """Put one cut in the middle of box."""
+    half = CUT_SIDE[name] // 2
+    centre = box.center()
+    return draw(name, db.Box(centre.x - half, centre.y - half, centre.x + half, centre.y + half))
+
+
+def lift(box, layer):
+    """Carry a Metal1 landing up to layer with one cut on each level."""
+    for level, via in enumerate(LIFT[layer]):
+        cut(via, box)
+        draw(("Metal2", "Metal3")[level], box)
+    return box
+
+
+class Device:
+    """An sg13_lv MOS PCell of one finger, with landings and a contacted gate pad."""
+
+    def __init__(self, kind, x, y, width, length):
+        cell = pcell(kind, x, y, w=um(width), l=um(length), ng=1)
+        self.x, self.y, self.top = x, y, y + width
+        self.left, self.right = sheet.shapes_of(cell, "Metal1", x, y)
+        self.poly = sheet.shapes_of(cell, "GatPoly", x, y)[0]
+
+    def landing(self, side, bottom=None, top=None):
+        """Widen one diffusion strap to 290 nm, over the whole finger or between bottom and top."""
+        column = self.left if side == "left" else self.right
+        centre = column.center().x
+        bottom = self.y if bottom is None else bottom
+        top = self.top if top is None else top
+        return draw("Metal1", db.Box(centre - 145, bottom, centre + 145, top))
+
+    def column(self, side, bottom, top):
+        """Extend one diffusion strap at its own width."""
+        column = self.left if side == "left" else self.right
+        return draw("Metal1", db.Box(column.left, bottom, column.right, top))
+
+    def gate(self, side):
+        """Contact the gate past the diffusion end on side, and return the Metal1 pad."""
+        centre = self.poly.center().x
+        half = max(self.poly.width(), 300) // 2
+        base = self.poly.top if side == "above" else self.poly.bottom - 300
+        draw("GatPoly", db.Box(centre - half, base, centre + half, base + 300))
+        draw("Cont", db.Box(centre - 80, base + 70, centre + 80, base + 230))
+        pad = min(max(half, 180), 300)
+        return draw("Metal1", db.Box(centre - pad, base + 20, centre + pad, base + 280))
+
+
+class Bar:
+    """A straight rhigh PCell lying along x, its body from x to x + length, over y to y + 500."""
+
+    def __init__(self, x, y, length):
+        cell = sheet.layout.create_cell("rhigh", "SG13_dev", {"w": "0.5u", "l": um(length), "b": "0"})
+        sheet.top.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Trans.R270, x, y + 500)))
+        heads = db.Region(cell.begin_shapes_rec(sheet.layout.layer(8, 0)))
+        heads.transform(db.Trans(db.Trans.R270, x, y + 500))
+        self.west, self.east = sorted((shape.bbox() for shape in heads.each_merged()), key=lambda box: box.left)
+        self.y = y
+
+
+def fold(low, high, side, level):
+    """Join the heads of two stacked bars on one side by Metal1 run at level, between their bodies."""
+    first, second = (low.west, high.west) if side == "west" else (low.east, high.east)
+    draw("Metal1", db.Box(first.left, first.bottom, first.right, level + 300))
+    draw("Metal1", db.Box(second.left, level, second.right, second.top))
+    draw("Metal1", db.Box(min(first.left, second.left), level, max(first.right, second.right), level + 300))
+
+
+def well(box):
+    sheet.top.shapes(sheet.layout.layer(31, 0)).insert(box)
+
+
+def well_tie(x, width):
+    """An ntap1 strip 1 um high, the least that its buried layer may be (NBL.a)."""
+    cell = pcell("ntap1", x, NTAP_Y, w=um(width), l="1u")
+    return sheet.shapes_of(cell, "Metal1", x, NTAP_Y)[0]
+
+
+def riser(head, top):
+    """Lift a resistor head to Metal3 and run it straight up to top."""
+    lift(head, "Metal3")
+    draw("Metal2", head.enlarged(0, 60))
+    return draw("Metal3", db.Box(head.left, head.bottom, head.right, top))
+
+
+# Rows and pitches
+FINGER = 2400
+ROW_X = 9500
+LOGIC_X = 27000
+N_ROW = 14000
+P_ROW = 22600
+TAP_Y = 12000
+NTAP_Y = 25300
+REP_Y = (15200, 15460)
+SINK_Y = (21650, 21910)
+
+# Tie the substrate under every device
+print("pa_slide: drawing the ties")
+ground = tie(sheet, -2600, TAP_Y, 38000, 1000)
+
+# Fold each resistor into two equal bars, joined at one end, with both terminals at the other
+print("pa_slide: drawing the resistors")
+rrep_b = Bar(LOGIC_X - 28335, 0, 32500)
+rrep_a = Bar(LOGIC_X - 29335, 2000, 32500)
+rth_b = Bar(8310, 4000, 18000)
+rth_a = Bar(7310, 6000, 18000)
+rdb_b = Bar(8850, 8000, 17000)
+rdb_a = Bar(1350, 10000, 17000)
+fold(rrep_b, rrep_a, "west", 1100)
+fold(rth_b, rth_a, "east", 5100)
+fold(rdb_b, rdb_a, "west", 9100)
+
+# Place the detector and its quiet copy: dummy, four copy fingers about Mdet, dummy
+print("pa_slide: drawing the detector and the mirror")
+roles = ["dummy", "copy", "copy", "detector", "copy", "copy", "dummy"]
+detector_row = [Device("nmos", ROW_X + FINGER * k, N_ROW, 1000, 1000) for k in range(7)]
+pads = [finger.gate("above") for finger in detector_row]
+for finger, role, pad in zip(detector_row, roles, pads):
+    finger.column("left", ground.top - 100, finger.y)
+    if role == "dummy":
+        finger.column("right", ground.top - 100, finger.y)
+        finger.column("left", finger.y, pad.top)
+        draw("Metal1", db.Box(finger.left.left, pad.bottom, pad.right, pad.top))
+    elif role == "copy":
+        finger.column("right", finger.top, P_ROW)
+        cut("Via1", pad)
+
+# Strap the copy's gates on rep
+rep = draw("Metal2", db.Box(pads[1].left, REP_Y[0], LOGIC_X + 5105, REP_Y[1]))
+
+# Place Cs between the rows, right over Mdet's gate, so that det_g stays a short stack into its plate
+print("pa_slide: drawing the capacitors")
+mdet = detector_row[3]
+stub = pads[3].center().x
+cs = Capacitor(sheet, stub - 4740, 16300, 4500)
+det_g = db.Box(stub - 150, 15700, stub + 150, 16200)
+draw("Metal1", db.Box(stub - 145, pads[3].top - 100, stub + 145, det_g.top))
+stack(det_g, "Metal1", "Metal5")
+
+# Take Mdet's drain over the rep strap and up to Mq_out's drain
+mdet.column("right", mdet.top, 16200)
+drain = lift(mdet.landing("right", 15700, 16200), "Metal2")
+
+# Place the 4:1 mirror the same way, Mq_out in the middle, in an n-well on vdd_core
+mirror_row = [Device("pmos", ROW_X + FINGER * k, P_ROW, 2000, 1000) for k in range(7)]
+mq_out = mirror_row[3]
+first, last = mirror_row[1].poly, mirror_row[5].poly
+draw("GatPoly", db.Box(first.left, first.bottom - 300, last.right, first.bottom))
+for finger in mirror_row[1:6]:
+    centre = finger.poly.center().x
+    draw("Cont", db.Box(centre - 80, finger.poly.bottom - 230, centre + 80, finger.poly.bottom - 70))
+quiet = draw("Metal1", db.Box(first.left, first.bottom - 290, mirror_row[5].right.right, first.bottom - 10))
+out_foot = lift(mq_out.landing("right", mq_out.y, mq_out.y + 500), "Metal2")
+draw("Metal2", db.Box(drain.left, drain.bottom, drain.right, out_foot.top))
+sink_g = draw("Metal2", db.Box(6000, SINK_Y[0], drain.right, SINK_Y[1]))
+vdd_core = well_tie(ROW_X - 300, FINGER * 6 + 2280)
+for finger in mirror_row:
+    finger.column("left", finger.top, vdd_core.bottom + 100)
+for finger in (mirror_row[0], mirror_row[6]):
+    pad = finger.gate("above")
+    draw("Metal1", db.Box(finger.left.left, pad.bottom, pad.right, pad.top))
+    finger.column("right", finger.top, vdd_core.bottom + 100)
+well(db.Box(ROW_X - 700, P_ROW - 400, ROW_X + FINGER * 6 + 2400, NTAP_Y + 1300))
+
+# Place Cth on the left, its plate lifted to sink_g through an island beside it
+cth = Capacitor(sheet, 1000, 13600, 4000)
+island = db.Box(6000, 15300, 8400, 17500)
+draw("TopMetal1", db.Box(4000, island.bottom, island.right, island.top))
+stack(island, "Metal2", "Metal5")
+sheet.fill("TopVia1", island)
+draw("Metal2", db.Box(island.left, island.top, island.left + 300, SINK_Y[1]))
+stack(db.Box(400, 12100, 5600, 12950), "Metal1", "Metal5")
+draw("Metal5", db.Box(400, 12100, 5600, 13100))
+
+# Place Mrep beside the rows, a diode on rep
+print("pa_slide: drawing the replica and the slide buffer")
+mrep = Device("nmos", LOGIC_X, N_ROW, 6500, 1000)
+mrep.column("left", ground.top - 100, mrep.y)
+cut("Via1", mrep.landing("right", REP_Y[0], REP_Y[1]))
+pad = mrep.gate("above")
+mrep.column("right", mrep.top, pad.top)
+draw("Metal1", db.Box(pad.left, pad.bottom, mrep.right.right, pad.top))
+
+# Place the replica's switch and pulldown on rep
+switch = Device("nmos", LOGIC_X + 2800, N_ROW, 1000, 130)
+feed = lift(switch.landing("left"), "Metal2")
+draw("Metal2", db.Box(feed.left, feed.bottom, feed.right, REP_Y[1]))
+landing = switch.landing("right")
+rep_top = lift(db.Box(landing.left, landing.bottom, landing.right, landing.top - 300), "Metal3")
+switch_gate = switch.gate("below")
+switch_gate = draw("Metal1", db.Box(switch_gate.left, 13300, switch_gate.right, switch_gate.top))
+pulldown = Device("nmos", LOGIC_X + 4300, N_ROW, 500, 130)
+pulldown.column("left", ground.top - 100, pulldown.y)
+drain = lift(pulldown.landing("right"), "Metal2")
+draw("Metal2", db.Box(drain.left, drain.bottom, drain.right, REP_Y[1]))
+pulldown_gate = pulldown.gate("above")
+pulldown_gate = draw("Metal1", db.Box(pulldown_gate.left, pulldown_gate.bottom, pulldown_gate.right, 16260))
+
+# Place the slide buffer, two inverters on vdd_core
+inverters = []
+for x, n_width, p_width in ((LOGIC_X + 5800, 500, 1000), (LOGIC_X + 7300, 1000, 2000)):
+    lower, upper = Device("nmos", x, N_ROW, n_width, 130), Device("pmos", x, P_ROW, p_width, 130)
+    lower.column("left", ground.top - 100, lower.y)
+    upper.column("left", upper.top, NTAP_Y + 100)
+    low_pad, high_pad = lower.gate("above"), upper.gate("below")
+    gate = draw("Metal1", db.Box(low_pad.left, low_pad.bottom, low_pad.right, high_pad.top))
+    lift(lower.landing("right"), "Metal2")
+    high_drain = lift(upper.landing("right"), "Metal2")
+    output = draw("Metal2", db.Box(high_drain.left, lower.y, high_drain.right, high_drain.top))
+    inverters.append((gate, output))
+(slide, slideb), (slideb_gate, slide_on) = inverters
+well_tie(LOGIC_X + 5500, 2700)
+well(db.Box(LOGIC_X + 5200, P_ROW - 400, LOGIC_X + 8600, NTAP_Y + 1300))
+
+# Run slideb to the second inverter and the pulldown, and slide_on to the switch
+jog = db.Box(LOGIC_X + 7000, 16000, LOGIC_X + 7290, 16260)
+draw("Metal1", db.Box(jog.left, jog.bottom, slideb_gate.right, jog.top))
+cut("Via1", jog)
+cut("Via1", db.Box(pulldown_gate.left, 16000, pulldown_gate.right, 16260))
+draw("Metal2", db.Box(pulldown_gate.left, 16000, jog.right, 16260))
+draw("Metal2", db.Box(slide_on.left, 13300, slide_on.right, slide_on.top))
+cut("Via1", db.Box(switch_gate.left, 13300, switch_gate.right, 13600))
+draw("Metal2", db.Box(switch_gate.left, 13300, slide_on.right, 13600))
+
+# Join the two n-well ties on Metal2
+for x in (25000, LOGIC_X + 6000):
+    cut("Via1", db.Box(x, NTAP_Y + 250, x + 500, NTAP_Y + 750))
+draw("Metal2", db.Box(25000, NTAP_Y + 250, LOGIC_X + 6500, NTAP_Y + 750))
+
+# Carry the resistor terminals up to their nets
+riser(rdb_a.east, det_g.top)
+draw("Metal3", db.Box(det_g.left, det_g.bottom, rdb_a.east.right, det_g.top))
+cut("Via2", db.Box(rdb_b.east.left, REP_Y[0], rdb_b.east.right, REP_Y[1]))
+riser(rdb_b.east, REP_Y[1] + 60)
+riser(rth_a.west, 15600)
+riser(rrep_a.east, rep_top.top)
+
+# Label the ports and the probed nets
+for layer, text, box in (("Metal1", "iref", rrep_b.east), ("Metal1", "ref_ps", rth_b.west),
+                         ("TopMetal1", "g_drv", cs.plate), ("Metal1", "slide", slide),
+                         ("Metal2", "sink_g", sink_g), ("Metal2", "slide_on", slide_on),
+                         ("Metal1", "vdd_core", vdd_core), ("Metal1", "vss", ground),
+                         ("Metal2", "slideb", slideb), ("Metal2", "rep", rep), ("Metal2", "det_g", det_g),
+                         ("Metal1", "quiet", quiet), ("Metal3", "rep_top", rep_top)):
+    label(layer, text, box)
+
+sheet.write()
