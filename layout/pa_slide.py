@@ -72,7 +72,6 @@ class Bar:
         heads = db.Region(cell.begin_shapes_rec(sheet.layout.layer(8, 0)))
         heads.transform(db.Trans(db.Trans.R270, x, y + 500))
         self.west, self.east = sorted((shape.bbox() for shape in heads.each_merged()), key=lambda box: box.left)
-        self.y = y
 
 
 def fold(low, high, side, level):
@@ -115,7 +114,8 @@ SINK_Y = (21650, 21910)
 print("pa_slide: drawing the ties")
 ground = tie(sheet, -2600, TAP_Y, 38000, 1000)
 
-# Fold each resistor into two equal bars, joined at one end, with both terminals at the other
+# Fold each resistor into two equal bars, joined at one end, with both terminals at the other. Rrep ends under
+# the replica's switch, Rdb under Mdet's gate and Rth under Cth.
 print("pa_slide: drawing the resistors")
 rrep_b = Bar(LOGIC_X - 28335, 0, 32500)
 rrep_a = Bar(LOGIC_X - 29335, 2000, 32500)
@@ -156,7 +156,7 @@ stack(det_g, "Metal1", "Metal5")
 
 # Take Mdet's drain over the rep strap and up to Mq_out's drain
 mdet.column("right", mdet.top, 16200)
-drain = lift(mdet.landing("right", 15700, 16200), "Metal2")
+mdet_drain = lift(mdet.landing("right", 15700, 16200), "Metal2")
 
 # Place the 4:1 mirror the same way, Mq_out in the middle, in an n-well on vdd_core
 mirror_row = [Device("pmos", ROW_X + FINGER * k, P_ROW, 2000, 1000) for k in range(7)]
@@ -168,8 +168,8 @@ for finger in mirror_row[1:6]:
     draw("Cont", db.Box(centre - 80, finger.poly.bottom - 230, centre + 80, finger.poly.bottom - 70))
 quiet = draw("Metal1", db.Box(first.left, first.bottom - 290, mirror_row[5].right.right, first.bottom - 10))
 out_foot = lift(mq_out.landing("right", mq_out.y, mq_out.y + 500), "Metal2")
-draw("Metal2", db.Box(drain.left, drain.bottom, drain.right, out_foot.top))
-sink_g = draw("Metal2", db.Box(6000, SINK_Y[0], drain.right, SINK_Y[1]))
+draw("Metal2", db.Box(mdet_drain.left, mdet_drain.bottom, mdet_drain.right, out_foot.top))
+sink_g = draw("Metal2", db.Box(6000, SINK_Y[0], mdet_drain.right, SINK_Y[1]))
 vdd_core = well_tie(ROW_X - 300, FINGER * 6 + 2280)
 for finger in mirror_row:
     finger.column("left", finger.top, vdd_core.bottom + 100)
@@ -180,12 +180,14 @@ for finger in (mirror_row[0], mirror_row[6]):
 well(db.Box(ROW_X - 700, P_ROW - 400, ROW_X + FINGER * 6 + 2400, NTAP_Y + 1300))
 
 # Place Cth on the left, its plate lifted to sink_g through an island beside it
-cth = Capacitor(sheet, 1000, 13600, 4000)
+Capacitor(sheet, 1000, 13600, 4000)
 island = db.Box(6000, 15300, 8400, 17500)
 draw("TopMetal1", db.Box(4000, island.bottom, island.right, island.top))
 stack(island, "Metal2", "Metal5")
 sheet.fill("TopVia1", island)
 draw("Metal2", db.Box(island.left, island.top, island.left + 300, SINK_Y[1]))
+
+# Ground Cth's bottom plate on the tie below it
 stack(db.Box(400, 12100, 5600, 12950), "Metal1", "Metal5")
 draw("Metal5", db.Box(400, 12100, 5600, 13100))
 
@@ -208,8 +210,8 @@ switch_gate = switch.gate("below")
 switch_gate = draw("Metal1", db.Box(switch_gate.left, 13300, switch_gate.right, switch_gate.top))
 pulldown = Device("nmos", LOGIC_X + 4300, N_ROW, 500, 130)
 pulldown.column("left", ground.top - 100, pulldown.y)
-drain = lift(pulldown.landing("right"), "Metal2")
-draw("Metal2", db.Box(drain.left, drain.bottom, drain.right, REP_Y[1]))
+pulldown_drain = lift(pulldown.landing("right"), "Metal2")
+draw("Metal2", db.Box(pulldown_drain.left, pulldown_drain.bottom, pulldown_drain.right, REP_Y[1]))
 pulldown_gate = pulldown.gate("above")
 pulldown_gate = draw("Metal1", db.Box(pulldown_gate.left, pulldown_gate.bottom, pulldown_gate.right, 16260))
 
