@@ -572,3 +572,50 @@ core, trapezoidal integration) met every row, with the mismatch row at 8.13%
 (mean 8.45%, sigma 0.105), the drain-gate peak up to the own 1 dB input at
 1.493 V (ff_hot), the own 1 dB output at 10.16 dBm (ss_hot) and the
 expansion at 0.36 dB (ss_cold).
+
+Small Metal2 landings in the bias and detector blocks
+-----------------------------------------------------
+
+The first DRC runs of pa_bias and pa_slide failed M2.d (minimum Metal2 area,
+0.144 um^2). The landings under the Via2s that lift pa_bias's gate pads onto
+the enable bus were 290 by 290 nm, and pa_slide's pads on its resistor heads
+were only as large as the heads. The landings are now 520 nm tall, and the
+head pads extend 60 nm past each end.
+
+Necks and endcaps at strap joints
+---------------------------------
+
+pa_bias failed M2.a where Mpd_ref's iref riser met the iref hub edge to edge
+over 100 nm, which left a 0.1 um neck. pa_slide failed M3.c1 where the rep
+riser ended flush with its strap and left 35 nm of Metal3 past the Via2, and
+M2.b where the replica switch's drain was lifted to Metal2 over the whole
+finger, 190 nm from the rep strap. The riser now overlaps the hub, the rep
+riser runs 60 nm past its strap, and only the lower part of the switch's
+drain is lifted.
+
+Gate pads too near the PMOS diffusion
+-------------------------------------
+
+pa_slide failed M1.b where its gate pads sat 150 nm from the PMOS source and
+drain straps. Each pad is now centred on its contact, 200 nm clear of the
+diffusion straps, and widened to 360 nm on short gates to keep its area.
+
+det_g wired beside the replica strap
+------------------------------------
+
+In the first floorplan of pa_slide, Cs stood beside the detector rows and
+det_g ran 8.5 um on Metal2 next to the rep strap. The extracted det_g then
+carried about 4.6 fF, which divides the drive that the 30 fF Cs couples from
+g_drv, and slide_rise fell from 4.54% (netlist) to 3.57% at ff_hot. Cs now
+sits over Mdet's gate, det_g is one via stack into its bottom plate, and the
+extracted det_g carries about 3.0 fF (slide_rise 3.86% at ff_hot, with
+pa_slide alone extracted).
+
+A fault's strap that missed its plate
+-------------------------------------
+
+The first slide_sense slip in the layout script drew the strap from Cs's top
+plate to the ground strap at the 110 nm TopMetal1 inset of the 4 um Cth. The
+4.5 um Cs's plate starts 360 nm in, so the strap missed it: DRC failed TM1.b
+and LVS found an unconnected top plate. The strap now starts from the plate's
+own edge as the PCell draws it, and in the faulted copy LVS matches.

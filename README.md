@@ -16,16 +16,37 @@ rf_in -[pa_input]- g_drv -[pa_driver]- d_drv -+- Lis || Rlis - is_mid -[Cblk]- g
         Cdc, Rmatch,   |    M1, M2        |   Cis, Rdamp                            M3, M4, Rb, Cb,     Lfeed, Cout,
         bypass         |        | vcas_drv Lload to vdd                              Rbleed, Rpd         Ltrap, Ctrap
           vb_drv       |        |                                                  |         | cas_off
-            +-- Riso --|--[pa_bias: iref, en, vdd_core; diodes ref_drv and ref_ps]-- Riso --+---------+
-                       |                                  | ref_ps
-                       +--- Cs ---[pa_slide: detector, steering sink; slide, vdd_core]
-                  pa_core = pa_driver + Cis + Rdamp + Cblk + pa_stage; the coils and Rlis stay outside it
+            +-- Riso --|--[pa_bias: iref, en, vdd_core; diodes ref_drv and ref_ps, steering sink]-- Riso --+---------+
+                       |                           ref_ps |  ^ sink_g, slide_on
+                       +--- Cs ---[pa_slide: detector, replica, quiet mirror; slide, vdd_core]
+                  pa_core = pa_driver + Cis + Rdamp + Cblk + pa_stage; the coils, Rlis and pa_outmatch stay outside the drawn blocks
 ```
 
-![pa_core layout](doc/pa_core_layout.png)
+## Layout
 
-The drawn core (112 x 62 um, drawn by `make gds` from layout/pa_core.py and rendered above by `make plots`) places the driver at the left, M3 and M4 side by side, Cis and Cblk above them and Cb at the right.
-The stage's drain, M3's source and the ground strap run on TopMetal1 and TopMetal2, sized for 33 mA at 105 C from the SG13G2 Process Specification, section 2.15.
+Four blocks are drawn, each by its own klayout.db script in layout/ with the kit's PCells, and `make gds` writes them into build/gds without timestamps.
+`make plots` renders the PNGs below.
+Each block signs off alone in its own configuration (DRC with no error, an LVS match, extraction and one row of its own), and the whole PA is simulated with all four extracted (capacitance only).
+
+| block | size (um) | area (um^2) | contents |
+| --- | --- | --- | --- |
+| pa_core | 112.3 x 62.1 | 6972 | driver, M3 and M4 side by side, Cis and Cblk above them, Cb at the right |
+| pa_bias | 115.5 x 60.7 | 7011 | reference row, divider, split arms, pulldowns, enable inverter, Ccas, Cref and Cps |
+| pa_slide | 38.6 x 26.8 | 1033 | detector and quiet-mirror rows, replica, Rth, Rrep and Rdb, Cs and Cth, slide buffer |
+| pa_input | 129.2 x 62.4 | 8062 | Cdc and Cbyp with Rmatch between them |
+
+The stage's drain, M3's source and pa_core's ground strap run on TopMetal1 and TopMetal2, sized for 33 mA at 105 C from the SG13G2 Process Specification, section 2.15.
+Every matched group lies in one block.
+In pa_bias the reference row holds a dummy, Mref_drv, Msink, Mref_ps and a dummy at one orientation, with the sink at its own 4.65 um width centred between the 2.74 um diodes.
+No unit finger reproduces the sink's ratio of 1.515 to the diodes, so none is used.
+Rtop and Rbot are nine equal 4.8 um rhigh units interleaved B T B B B B B T B, and the two split arms lie side by side in one orientation.
+In pa_slide, Mdet sits in the middle of Mdet_ref's four equal fingers and Mq_out in the middle of Mq_in's four, each row with a dummy at both ends, and Cs sits over Mdet's gate to keep det_g light.
+The stage mirrors span two blocks by design: M1 and M3 in pa_core copy the diodes in pa_bias by finger geometry and a current ratio.
+
+![pa_core layout](doc/pa_core_layout.png)
+![pa_bias layout](doc/pa_bias_layout.png)
+![pa_slide layout](doc/pa_slide_layout.png)
+![pa_input layout](doc/pa_input_layout.png)
 
 ## Results
 
@@ -199,9 +220,9 @@ These targets run outside CI and rewrite their records:
 | cells/ | one hand-written SPICE subcircuit a block: pa_bias, pa_slide, pa_input, pa_driver, pa_stage, pa_stage_conv, pa_core, pa_outmatch, coil and pa_top |
 | benches/ | what signoff runs: ngspice decks (sparam, compress, stress, startup, function, overdrive, overdrive_slide, slide, slide_step, slide_function, slide_mismatch, sparam_slide) and their Python post scripts, the model command bench and the sweeps' shared control files |
 | records/ | the scripts behind `make crossings`, `make overdrive`, `make edr` and `make views`, and the series-loss coil that crossings substitutes |
-| layout/ | pa_core.py, the klayout.db script that draws the core |
+| layout/ | one klayout.db script a drawn block (pa_core.py, pa_bias.py, pa_slide.py, pa_input.py) and parts.py, the drawing helpers that they share |
 | moiety/ | raw-file reader, FFT powers, PAE, device peaks, compression points, the sliding sweep's figures, settling times, the Rapp model and its fit, the supply-current curve and the EDR drive |
-| signoff/ | pa.toml and pa_core.toml, the locked limits they include, and the pending list |
+| signoff/ | pa.toml, one configuration a drawn block (pa_core.toml, pa_bias.toml, pa_slide.toml, pa_input.toml), the locked limits they include, and the pending list |
 | tests/ | pytest tests, with the inputs they write in tests/cases/ and the planted faults in tests/faults/ |
 | runs/ | records of runs outside CI |
 | doc/ | the datasheet, design review and design notes, and the plot script with the PNGs it generates |
