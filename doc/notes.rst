@@ -609,7 +609,8 @@ carried about 4.6 fF, which divides the drive that the 30 fF Cs couples from
 g_drv, and slide_rise fell from 4.54% (netlist) to 3.57% at ff_hot. Cs now
 sits over Mdet's gate, det_g is one via stack into its bottom plate, and the
 extracted det_g carries about 3.0 fF (slide_rise 3.86% at ff_hot, with
-pa_slide alone extracted).
+pa_slide alone extracted). Cs's plates were later swapped (see "Sliding
+1 dB output lost to det_g's wiring").
 
 A fault's strap that missed its plate
 -------------------------------------
@@ -619,3 +620,31 @@ plate to the ground strap at the 110 nm TopMetal1 inset of the 4 um Cth. The
 4.5 um Cs's plate starts 360 nm in, so the strap missed it: DRC failed TM1.b
 and LVS found an unconnected top plate. The strap now starts from the plate's
 own edge as the PCell draws it, and in the faulted copy LVS matches.
+
+Singular matrix at the folded resistors' mid nodes
+--------------------------------------------------
+
+The first pa_slide drew Rth, Rrep and Rdb each as two straight rhigh bars
+joined at one end, so the extracted netlist had a node between two r3_cmc
+resistors in each. In the whole run with every block drawn, ngspice printed
+"singular matrix" at Rth's and Rrep's mid nodes in compress, function, slide
+and other benches and fell back on gmin stepping, and the model bench, which
+fails any run that prints such a line, gave no fit at tt, ss_hot and ff_cold.
+With slide low Rrep's far end meets only the open switch, so its mid node
+hangs between two resistors. Each resistor is now one rhigh PCell with one
+bend (b=1), which leaves no mid node. A bent rhigh's l is the length of each
+leg in the PCell and the model alike, so the legs are 17.7, 32.2 and 16.7 um,
+within 0.06% of the two bars they replace, and Magic extracts the PCell's l.
+The model bench then ran clean at those three corners.
+
+Sliding 1 dB output lost to det_g's wiring
+------------------------------------------
+
+With every block drawn, the sliding mode's own 1 dB output at ss_hot fell
+from 10.155 dBm (netlists) to 10.015 dBm, and to 9.990 dBm after the bent
+resistors, against its limit of 10. The extracted det_g carries 2.6 to
+2.8 fF of wiring, which divides the drive that Cs couples from g_drv, so the
+detector hands back less bias by the 1 dB point. det_g now takes Cs's top
+plate (the bottom plate's load falls on g_drv), which won back 0.03 dB, and
+Cs grows from 4.5 to 4.8 um (about 34 fF) to restore the coupling that the
+netlist had.
