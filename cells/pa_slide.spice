@@ -13,28 +13,26 @@ XMbuf2_n slide_on slideb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 * 107 kilohm: turns the detector's excess current into the sink's gate drive. It is rhigh, as Rrep is,
 * so the drive per unit of rectified current holds over the resistor corners. A larger value carries the
 * detector's mismatch into the floor and raises the own 1 dB input at ff_hot, where M3 nears 1.5 V.
-* Drawn as two 18 um bars folded side by side.
-XRth1 ref_ps rth_mid vss rhigh w=0.5u l=18u b=0
-XRth2 rth_mid sink_g vss rhigh w=0.5u l=18u b=0
+* Drawn as one rhigh with a bend, 17.7 um a leg, which gives the value of a 36 um straight bar.
+XRth ref_ps sink_g vss rhigh w=0.5u l=17.7u b=1
 * 24 fF: filters the detector's RF current at sink_g, about 3 ns with Rth
 XCth sink_g vss cap_cmim w=4u l=4u
 
 * Detector and its replica
 * 192 kilohm from the iref pin, about 5 uA into the replica with slide high. The pin sits low where vdd_core is
 * high (ff) and high where it is low (ss), so the detector weakens at the fast corners instead of strengthening.
-* Drawn as two 32.5 um bars folded side by side.
-XRrep1 iref rrep_mid vss rhigh w=0.5u l=32.5u b=0
-XRrep2 rrep_mid rep_top vss rhigh w=0.5u l=32.5u b=0
+* Drawn as one rhigh with a bend, 32.2 um a leg.
+XRrep iref rep_top vss rhigh w=0.5u l=32.2u b=1
 * 1 um: opens the replica with slide low, so the pin carries none of its current
 XMrep_sw rep_top slide_on rep vss sg13_lv_nmos w=1u l=0.13u ng=1
 * 6.5 um: sets the detector's quiet current to a sixth of the replica's, in weak inversion
 XMrep rep rep vss vss sg13_lv_nmos w=6.5u l=1u ng=1
 * 100 kilohm: biases det_g at the replica's level, 3 ns with Cs
-* Drawn as two 17 um bars folded side by side.
-XRdb1 rep rdb_mid vss rhigh w=0.5u l=17u b=0
-XRdb2 rdb_mid det_g vss rhigh w=0.5u l=17u b=0
+* Drawn as one rhigh with a bend, 16.7 um a leg.
+XRdb rep det_g vss rhigh w=0.5u l=16.7u b=1
 * 30 fF: the most g_drv may carry, 2.2 kilohm at 2.44 GHz beside Rmatch
-XCs g_drv det_g cap_cmim w=4.5u l=4.5u
+* det_g takes the top plate, so that the bottom plate's load falls on g_drv and does not divide the drive
+XCs det_g g_drv cap_cmim w=4.5u l=4.5u
 * 1 um, 1 um long: weak inversion, so its mean current rises with the drive's amplitude at g_drv
 XMdet sink_g det_g vss vss sg13_lv_nmos w=1u l=1u ng=1
 * Mdet's copy without drive. Its current is mirrored into sink_g, so only the rectified excess pulls on the sink.

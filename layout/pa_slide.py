@@ -63,23 +63,16 @@ class Device:
         return draw("Metal1", db.Box(centre - pad, base + 20, centre + pad, base + 280))
 
 
-class Bar:
-    """A straight rhigh PCell lying along x, its body from x to x + length, over y to y + 500."""
+class Bend:
+    """An rhigh PCell of one bend lying along x, both heads beside its end at x and its legs over y to y + 1180."""
 
-    def __init__(self, x, y, length):
-        cell = sheet.layout.create_cell("rhigh", "SG13_dev", {"w": "0.5u", "l": um(length), "b": "0"})
-        sheet.top.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Trans.R270, x, y + 500)))
-        heads = db.Region(cell.begin_shapes_rec(sheet.layout.layer(8, 0)))
-        heads.transform(db.Trans(db.Trans.R270, x, y + 500))
-        self.west, self.east = sorted((shape.bbox() for shape in heads.each_merged()), key=lambda box: box.left)
-
-
-def fold(low, high, side, level):
-    """Join the heads of two stacked bars on one side by Metal1 run at level, between their bodies."""
-    first, second = (low.west, high.west) if side == "west" else (low.east, high.east)
-    draw("Metal1", db.Box(first.left, first.bottom, first.right, level + 300))
-    draw("Metal1", db.Box(second.left, level, second.right, second.top))
-    draw("Metal1", db.Box(min(first.left, second.left), level, max(first.right, second.right), level + 300))
+    def __init__(self, x, y, length, heads):
+        cell = sheet.layout.create_cell("rhigh", "SG13_dev", {"w": "0.5u", "l": um(length), "b": "1"})
+        place = db.Trans(db.Trans.M45 if heads == "west" else db.Trans.R90, x, y)
+        sheet.top.insert(db.CellInstArray(cell.cell_index(), place))
+        ends = db.Region(cell.begin_shapes_rec(sheet.layout.layer(8, 0)))
+        ends.transform(place)
+        self.low, self.high = sorted((shape.bbox() for shape in ends.each_merged()), key=lambda box: box.bottom)
 
 
 def well(box):
@@ -114,18 +107,12 @@ SINK_Y = (21650, 21910)
 print("pa_slide: drawing the ties")
 ground = tie(sheet, -2600, TAP_Y, 38000, 1000)
 
-# Fold each resistor into two equal bars, joined at one end, with both terminals at the other. Rrep ends under
-# the replica's switch, Rdb under Mdet's gate and Rth under Cth.
+# Bend each resistor once, so that both terminals sit at one end. Rrep ends under the replica's switch, Rdb
+# under Mdet's gate and Rth under Cth.
 print("pa_slide: drawing the resistors")
-rrep_b = Bar(LOGIC_X - 28335, 0, 32500)
-rrep_a = Bar(LOGIC_X - 29335, 2000, 32500)
-rth_b = Bar(8310, 4000, 18000)
-rth_a = Bar(7310, 6000, 18000)
-rdb_b = Bar(8850, 8000, 17000)
-rdb_a = Bar(1350, 10000, 17000)
-fold(rrep_b, rrep_a, "west", 1100)
-fold(rth_b, rth_a, "east", 5100)
-fold(rdb_b, rdb_a, "west", 9100)
+rrep = Bend(LOGIC_X + 3165, 4940, 32200, "east")
+rth = Bend(7310, 7120, 17700, "west")
+rdb = Bend(18350, 9300, 16700, "east")
 
 # Place the detector and its quiet copy: dummy, four copy fingers about Mdet, dummy
 print("pa_slide: drawing the detector and the mirror")
@@ -145,14 +132,24 @@ for finger, role, pad in zip(detector_row, roles, pads):
 # Strap the copy's gates on rep
 rep = draw("Metal2", db.Box(pads[1].left, REP_Y[0], LOGIC_X + 5105, REP_Y[1]))
 
-# Place Cs between the rows, right over Mdet's gate, so that det_g stays a short stack into its plate
+# Place Cs between the rows, right over Mdet's gate. Its bottom plate takes g_drv, so that det_g carries only
+# the top plate and a short stack, not the bottom plate's load.
 print("pa_slide: drawing the capacitors")
 mdet = detector_row[3]
 stub = pads[3].center().x
 cs = Capacitor(sheet, stub - 4740, 16300, 4500)
 det_g = db.Box(stub - 150, 15700, stub + 150, 16200)
 draw("Metal1", db.Box(stub - 145, pads[3].top - 100, stub + 145, det_g.top))
-stack(det_g, "Metal1", "Metal5")
+stack(det_g, "Metal1", "Metal3")
+
+# Lift det_g to the top plate beside Cs, clear of the bottom plate
+plate_feed = db.Box(cs.bottom.right + 210, cs.plate.bottom + 320, cs.bottom.right + 830, cs.plate.bottom + 940)
+draw("Metal3", db.Box(plate_feed.left, det_g.bottom, plate_feed.right, plate_feed.top))
+for via, metal in (("Via3", "Metal4"), ("Via4", "Metal5")):
+    cut(via, plate_feed)
+    draw(metal, plate_feed)
+sheet.fill("TopVia1", plate_feed, (100, 100))
+draw("TopMetal1", db.Box(cs.plate.right - 1000, cs.plate.bottom, plate_feed.right + 320, cs.plate.bottom + 1640))
 
 # Take Mdet's drain over the rep strap and up to Mq_out's drain
 mdet.column("right", mdet.top, 16200)
@@ -246,17 +243,23 @@ for x in (25000, LOGIC_X + 6000):
     cut("Via1", db.Box(x, NTAP_Y + 250, x + 500, NTAP_Y + 750))
 draw("Metal2", db.Box(25000, NTAP_Y + 250, LOGIC_X + 6500, NTAP_Y + 750))
 
-# Carry the resistor terminals up to their nets
-riser(rdb_a.east, det_g.top)
-draw("Metal3", db.Box(det_g.left, det_g.bottom, rdb_a.east.right, det_g.top))
-cut("Via2", db.Box(rdb_b.east.left, REP_Y[0], rdb_b.east.right, REP_Y[1]))
-riser(rdb_b.east, REP_Y[1] + 60)
-riser(rth_a.west, 15600)
-riser(rrep_a.east, rep_top.top)
+# Carry Rdb's upper head up to det_g
+riser(rdb.high, det_g.top)
+draw("Metal3", db.Box(det_g.left, det_g.bottom, rdb.high.right, det_g.top))
+
+# Jog Rdb's other head east, clear of the det_g riser and the plate feed, before it rises to rep
+rep_foot = rdb.low.moved(db.Vector(1800, 0))
+draw("Metal1", db.Box(rdb.low.left, rdb.low.bottom, rep_foot.right, rep_foot.top))
+cut("Via2", db.Box(rep_foot.left, REP_Y[0], rep_foot.right, REP_Y[1]))
+riser(rep_foot, REP_Y[1] + 60)
+
+# Take Rth and Rrep up from their lower heads, over the labelled upper ones
+riser(rth.low, 15600)
+riser(rrep.low, rep_top.top)
 
 # Label the ports and the probed nets
-for layer, text, box in (("Metal1", "iref", rrep_b.east), ("Metal1", "ref_ps", rth_b.west),
-                         ("TopMetal1", "g_drv", cs.plate), ("Metal1", "slide", slide),
+for layer, text, box in (("Metal1", "iref", rrep.high), ("Metal1", "ref_ps", rth.high),
+                         ("Metal5", "g_drv", cs.bottom), ("Metal1", "slide", slide),
                          ("Metal2", "sink_g", sink_g), ("Metal2", "slide_on", slide_on),
                          ("Metal1", "vdd_core", vdd_core), ("Metal1", "vss", ground),
                          ("Metal2", "slideb", slideb), ("Metal2", "rep", rep), ("Metal2", "det_g", det_g),
