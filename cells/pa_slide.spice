@@ -30,9 +30,10 @@ XMrep rep rep vss vss sg13_lv_nmos w=6.5u l=1u ng=1
 * 100 kilohm: biases det_g at the replica's level, 3 ns with Cs
 * Drawn as one rhigh with a bend, 16.7 um a leg.
 XRdb rep det_g vss rhigh w=0.5u l=16.7u b=1
-* 30 fF: the most g_drv may carry, 2.2 kilohm at 2.44 GHz beside Rmatch
+* About 34 fF, 1.9 kilohm at 2.44 GHz beside Rmatch. It is 4.8 um rather than 4.5 um, because det_g's
+* extracted wiring divides the coupled drive, and the sliding 1 dB output at ss_hot needs it back.
 * det_g takes the top plate, so that the bottom plate's load falls on g_drv and does not divide the drive
-XCs det_g g_drv cap_cmim w=4.5u l=4.5u
+XCs det_g g_drv cap_cmim w=4.8u l=4.8u
 * 1 um, 1 um long: weak inversion, so its mean current rises with the drive's amplitude at g_drv
 XMdet sink_g det_g vss vss sg13_lv_nmos w=1u l=1u ng=1
 * Mdet's copy without drive. Its current is mirrored into sink_g, so only the rectified excess pulls on the sink.

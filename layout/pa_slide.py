@@ -137,7 +137,7 @@ rep = draw("Metal2", db.Box(pads[1].left, REP_Y[0], LOGIC_X + 5105, REP_Y[1]))
 print("pa_slide: drawing the capacitors")
 mdet = detector_row[3]
 stub = pads[3].center().x
-cs = Capacitor(sheet, stub - 4740, 16300, 4500)
+cs = Capacitor(sheet, stub - 5040, 16300, 4800)
 det_g = db.Box(stub - 150, 15700, stub + 150, 16200)
 draw("Metal1", db.Box(stub - 145, pads[3].top - 100, stub + 145, det_g.top))
 stack(det_g, "Metal1", "Metal3")
