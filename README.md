@@ -32,7 +32,7 @@ Each block signs off alone in its own configuration (DRC with no error, an LVS m
 | --- | --- | --- | --- |
 | pa_core | 112.3 x 62.1 | 6972 | driver, M3 and M4 side by side, Cis and Cblk above them, Cb at the right |
 | pa_bias | 115.5 x 60.7 | 7011 | reference row, divider, split arms, pulldowns, enable inverter, Ccas, Cref and Cps |
-| pa_slide | 38.6 x 26.8 | 1033 | detector and quiet-mirror rows, replica, Rth, Rrep and Rdb, Cs and Cth, slide buffer |
+| pa_slide | 38.3 x 21.9 | 838 | detector and quiet-mirror rows, replica, Rth, Rrep and Rdb (each one bent rhigh), Cs and Cth, slide buffer |
 | pa_input | 129.2 x 62.4 | 8062 | Cdc and Cbyp with Rmatch between them |
 
 The stage's drain, M3's source and pa_core's ground strap run on TopMetal1 and TopMetal2, sized for 33 mA at 105 C from the SG13G2 Process Specification, section 2.15.
@@ -40,7 +40,7 @@ Every matched group lies in one block.
 In pa_bias the reference row holds a dummy, Mref_drv, Msink, Mref_ps and a dummy at one orientation, with the sink at its own 4.65 um width centred between the 2.74 um diodes.
 No unit finger reproduces the sink's ratio of 1.515 to the diodes, so none is used.
 Rtop and Rbot are nine equal 4.8 um rhigh units interleaved B T B B B B B T B, and the two split arms lie side by side in one orientation.
-In pa_slide, Mdet sits in the middle of Mdet_ref's four equal fingers and Mq_out in the middle of Mq_in's four, each row with a dummy at both ends, and Cs sits over Mdet's gate to keep det_g light.
+In pa_slide, Mdet sits in the middle of Mdet_ref's four equal fingers and Mq_out in the middle of Mq_in's four, each row with a dummy at both ends. Cs sits over Mdet's gate with det_g on its top plate, so that the bottom plate's load falls on g_drv and det_g stays light.
 The stage mirrors span two blocks by design: M1 and M3 in pa_core copy the diodes in pa_bias by finger geometry and a current ratio.
 
 ![pa_core layout](doc/pa_core_layout.png)
