@@ -2,6 +2,9 @@
 
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+MAIN_CONFIG := signoff/pa.toml
+BLOCK_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
+SIGNOFF ?= signoff
 TYPICAL_BENCHES := function sparam compress startup stress
 LAYOUTS := pa_core pa_bias pa_slide pa_input
 
@@ -18,12 +21,25 @@ install-plot:
 pytest:
 	$(PYTHON) -m pytest -v
 
-# Run every configuration whole; signoff's exit code decides.
+# Run every configuration whole; signoff's exit codes decide. The drawn blocks' own configurations take about
+# a minute each, so they run beside the whole PA's on the cores that its longest benches leave free, and their
+# logs print when it ends.
 signoff:
-	@for config in $(CONFIGS); do \
+	@mkdir -p build/logs
+	@for config in $(BLOCK_CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		( $(SIGNOFF) run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \
+	done; \
+	echo "== signoff run $(MAIN_CONFIG)"; \
+	$(SIGNOFF) run $(MAIN_CONFIG); status=$$?; \
+	wait; \
+	for config in $(BLOCK_CONFIGS); do \
+		name=$$(basename $$config .toml); \
 		echo "== signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
+		cat build/logs/$$name.log; \
+		[ "$$(cat build/logs/$$name.status)" = 0 ] || status=1; \
+	done; \
+	exit $$status
 
 test: pytest gds signoff
 
