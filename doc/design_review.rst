@@ -8,12 +8,13 @@ against the specification added the cases S1 to S3, and a review of the first
 cut added F1 to F3. A review of the drawn core, the model and the datasheet
 added G1 and G2, and the review of the sliding bias plan added V1 to V5.
 The review of the sliding bias as built added H1 to H5, and the review of the
-bias filter and drawn-block plan added W1 to W5, of which W2 to W4 are closed
-here. The table keeps each finding with the test or run that covers it here.
+bias filter and drawn-block plan added W1 to W5. The table keeps each finding with the test or run that covers it here.
 Unless another run is named, a row's figures come from a whole ``signoff run
 signoff/pa.toml`` with the extracted core, of the build in which the row was
 closed, so the earlier rows keep the figures of their time. Rows V1 to W4
-give the whole run of commit 4d68e59.
+give the whole run of commit 4d68e59, in which pa_core alone was drawn, and
+W1 and W5 the whole run of commit 611c9ef, in which every block is drawn and
+extracted.
 
 .. list-table::
    :header-rows: 1
@@ -302,6 +303,25 @@ give the whole run of commit 4d68e59.
      - low
      - ``make sim`` also runs slide_mismatch at tt with no mismatch.
      - ``make sim``: PAE at 5 dBm 9.20% at tt with slide high.
+   * - W1
+     - Drawing pa_bias, pa_input and pa_slide would disarm every circuit
+       fault, because the benches simulate the extracted GDS and a patch to
+       a netlist alone only changes LVS's reference.
+     - high
+     - Each circuit fault is one slip made in both the cell's netlist and
+       its layout script, built with ``make gds``: reference_fingers (two
+       fingers in each diode) and enable_polarity (pulldown gates on en) in
+       pa_bias, rmatch_length (Rmatch 20 um long) in pa_input, slide_sense
+       (Cs's g_drv plate on vss) in pa_slide. A layout slip in pa_bias's
+       reference row (the right-hand dummy wired as a diode on ref_ps) is
+       planted in signoff/pa_bias.toml.
+     - Faults of the whole run, each simulated with the faulted cells
+       extracted: startup 298 ns, gain 13.73 dB (ff_hot), S11 -1.42 dB
+       (ss_hot), slide_function -0.03% (ff_hot). LVS matched in each faulted
+       copy (``signoff run`` of the block's configuration with ``--only lvs``),
+       and row_dummy fails lvs (XMref_ps 2.74 um against 5.48 um). With
+       reference_fingers the model bench at tt fits 15.95 dB of small-signal
+       gain and 13.09 dBm of saturation, against 21.34 dB and 13.45 dBm.
    * - W2
      - 166 CPU minutes leave no room on 8 cores for the new rows.
      - high
@@ -327,6 +347,21 @@ give the whole run of commit 4d68e59.
      - slide_mismatch at ff_hot: 8.27 to 8.59%, mean 8.45%, sigma 0.105,
        mean less three sigma 8.13% (met). Sink 176 to 188 uA, floor of g_ps
        0.554 to 0.562 V. Before the fourth attempt: 7.73%.
+   * - W5
+     - No unit finger reproduces the sink's ratio of 1.515 to the 2.74 um
+       diodes: one 2.74 um finger raises the floor, two deepen the step, and
+       1.37 um fingers reopen the narrow-width offset. The stage mirrors also
+       span pa_bias and pa_core.
+     - medium
+     - The sink is drawn at its own 4.65 um width, centred between the two
+       diodes in one row with a dummy at each end, and the netlist says so.
+       The stage mirrors span the two cells by design, M1 and M3 copying the
+       diodes by finger geometry and a current ratio.
+     - lvs of pa_bias (27 devices, 12 ports). Whole run of 611c9ef: with
+       slide low every bias gate within 0.1% of the netlist build's (startup
+       en-high levels at the five corners), and every sliding row met,
+       slide_pae 8.41% (ff_hot), slide_p1db 10.07 dBm (ss_hot) and
+       slide_vdg 1.489 V (ff_hot).
 
 Also found, with no fix: with vdd_core absent the pulldowns release, so the
 amplifier biases on if iref is present. iref and vdd_core must come from the
