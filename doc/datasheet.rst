@@ -22,8 +22,8 @@ drive rises, for a higher PAE below full power (see "Sliding bias").
 Ports
 -----
 
-You instantiate ``pa_top`` (cells/pa_top.spice), which contains pa_input,
-pa_bias, pa_slide, the drawn core pa_core, the interstage coils and
+You instantiate ``pa_top`` (cells/pa_top.spice), which contains the four
+drawn blocks pa_input, pa_bias, pa_slide and pa_core, the interstage coils and
 pa_outmatch.
 
 .. list-table::
@@ -108,29 +108,30 @@ pulldowns take their gate drive from the inverter on vdd_core, so with
 vdd_core absent they release, and the amplifier biases on as soon as iref
 flows.
 
-The coils (Lload 2.25 nH, Lis 2.7 nH, Lfeed 3 nH and Ltrap 5 nH) are not in
-the drawn core. Every figure below was simulated with lumped coils of Q = 10
+The coils (Lload 2.25 nH, Lis 2.7 nH, Lfeed 3 nH and Ltrap 5 nH) are not among
+the drawn blocks. Every figure below was simulated with lumped coils of Q = 10
 at 2.44 GHz, and your coils must reach that Q. Rlis (about 1 kilohm across
 Lis) must stay with them, because K falls below 1 near 6 GHz without it when
 the coil's loss is in series.
 
-After en rises, every bias gate settles within 1% in at most 58 ns (57.5 ns
-at ss_hot, startup bench of the whole run of commit 4d68e59, extracted
-core). Start the RF drive after that.
+After en rises, every bias gate settles within 1% in at most 58 ns (57.9 ns
+at ss_hot, startup bench of the whole run of commit 611c9ef, every drawn
+block extracted). Start the RF drive after that.
 
 Electrical characteristics
 --------------------------
 
-Every figure in this table comes from the whole run of commit 4d68e59
-(``signoff run signoff/pa.toml``), in which pa_core is simulated from its
-extracted layout (capacitance only) and pa_bias, pa_slide, pa_input,
-pa_outmatch and the coils from their netlists, with slide low. signoff labels
-its rows "met on the schematic" because those cells are simulated from their
-netlists. The model rows come from the Rapp model that the model bench of the
-same run fitted at that corner. The corners are tt (1.8 V, 27 C), ss_hot
-(1.71 V, 105 C, wcs passives), ss_cold (1.71 V, -40 C, wcs), ff_cold (1.89 V,
--40 C, bcs) and ff_hot (1.89 V, 105 C, bcs), with vdd_core at 1.2, 1.08 and
-1.32 V.
+Every figure in this table comes from the whole run of commit 611c9ef
+(``signoff run signoff/pa.toml``), in which every drawn block (pa_core,
+pa_bias, pa_slide and pa_input) is simulated from its extracted layout
+(capacitance only) and pa_outmatch and the coils from their netlists, with
+slide low. signoff still labels its rows "met on the schematic", because
+pa_outmatch, the coils and the stress bench's conventional stage are simulated
+from their netlists. The model rows come from the Rapp model that the model
+bench of the same run fitted at that corner. The corners are tt (1.8 V, 27 C),
+ss_hot (1.71 V, 105 C, wcs passives), ss_cold (1.71 V, -40 C, wcs), ff_cold
+(1.89 V, -40 C, bcs) and ff_hot (1.89 V, 105 C, bcs), with vdd_core at 1.2,
+1.08 and 1.32 V.
 
 The constant-mode RF benches (compress, model, stress and overdrive) start
 from the en-high operating point, ramp the drive in from 2 ns and measure the
@@ -141,9 +142,9 @@ trapezoidally with a largest step of 4 ps (doc/notes.rst, "Largest step of the
 RF transients").
 
 The run met all 30 rows of its spec check, which include every limit in this
-table, and caught all 4 planted faults. It ended in SIGNOFF FAIL only because
-signoff/pending still listed the sliding mismatch row, which the run met at
-8.13% (see "Sliding bias"). The next commit took that row off the list.
+table, caught all 4 planted faults and ended in SIGNOFF PASS. How each row
+moved when the three blocks beside the core were drawn is given in "What
+changed with extraction".
 
 .. list-table::
    :header-rows: 1
@@ -161,61 +162,61 @@ signoff/pending still listed the sliding mismatch row, which the run met at
      - at least 9
      - 11.40
      - 10.94
-     - 11.52
+     - 11.51
      - 11.55
      - 11.02
      - extracted
    * - Available input at 3 dB compression (dBm)
      -
-     - -6.95
-     - -4.77
-     - -7.91
-     - -7.71
-     - -5.06
+     - -6.90
+     - -4.72
+     - -7.86
+     - -7.66
+     - -5.00
      - extracted
    * - Output power at 1 dB compression (dBm)
      -
      - 8.29
      - 8.05
-     - 8.83
+     - 8.82
      - 8.18
      - 7.42
      - extracted
    * - Small-signal gain at 2.44 GHz (dB)
      - at least 16
-     - 21.36
-     - 18.72
-     - 22.43
-     - 22.26
-     - 19.08
+     - 21.31
+     - 18.67
+     - 22.39
+     - 22.21
+     - 19.03
      - extracted
    * - S11, 2.402 to 2.48 GHz, worst (dB)
      - at most -7
-     - -10.23
-     - -10.66
-     - -10.64
-     - -9.45
-     - -9.49
+     - -9.79
+     - -10.20
+     - -10.19
+     - -9.05
+     - -9.09
      - extracted
    * - S22 at 2.44 GHz (dB)
      -
      - -7.32
      - -6.67
-     - -6.68
+     - -6.69
      - -8.70
      - -8.82
      - extracted
    * - PAE at 3 dB compression (%)
      - at least 15
      - 23.8
-     - 23.3
+     - 23.2
      - 26.7
      - 22.9
      - 19.9
      - extracted
    * - Supply current at 3 dB compression (mA)
      - at most 40 (tt)
-     - 32.3
+     - 32.4
      - 30.9
      - 31.3
      - 33.3
@@ -227,14 +228,14 @@ signoff/pending still listed the sliding mismatch row, which the run met at
      - 1.351
      - 1.373
      - 1.334
-     - 1.339
+     - 1.340
      - extracted
    * - AM-PM up to 1 dB compression (deg)
      - at most 10 (tt, stretch)
      - 4.66
-     - 3.45
+     - 3.44
      - 3.87
-     - 5.57
+     - 5.56
      - 5.20
      - extracted
    * - Second harmonic at 3 dB compression (dBc)
@@ -247,27 +248,27 @@ signoff/pending still listed the sliding mismatch row, which the run met at
      - extracted
    * - Lowest Rollett K, 0.1 to 10 GHz
      - above 1
-     - 1419
-     - 1742
-     - 1471
-     - 1342
-     - 1488
+     - 1423
+     - 1747
+     - 1476
+     - 1346
+     - 1492
      - extracted
    * - Enable to every bias gate within 1% (ns)
      - at most 100
-     - 47.2
-     - 57.5
-     - 53.8
-     - 39.6
-     - 41.9
+     - 47.5
+     - 57.9
+     - 54.1
+     - 39.9
+     - 42.1
      - extracted
    * - Output from a -10 dBm drive after the enable step (dBm)
      - at least 3
-     - 9.72
-     - 7.80
-     - 10.50
-     - 10.31
-     - 7.91
+     - 9.69
+     - 7.76
+     - 10.47
+     - 10.28
+     - 7.88
      - extracted
    * - Model output power at 1 dB compression (dBm)
      -
@@ -282,14 +283,14 @@ signoff/pending still listed the sliding mismatch row, which the run met at
      - +0.016
      - -0.032
      - +0.011
-     - +0.135
+     - +0.133
      - +0.151
      - model, extracted
 
 The output power at 1 dB compression is the transistors' own, interpolated
 between the model bench's two runs 0.3 dB apart that bracket it. Over 20
 mismatch samples at tt (fixed seeds), the lowest small-signal gain is
-21.09 dB. PAE at tt misses the specification's stretch aim of 30%.
+20.98 dB. PAE at tt misses the specification's stretch aim of 30%.
 
 .. image:: pa_sparam.png
    :alt: S11 and S21 against frequency at every corner
@@ -297,36 +298,47 @@ mismatch samples at tt (fixed seeds), the lowest small-signal gain is
 Sliding bias
 ------------
 
-Set slide high when you transmit below full power. pa_slide then steers part
-of the power stage's reference to ground, so the amplifier starts from a bias
-floor at small drive, and a detector on g_drv hands part of the reference
-back as the drive rises. At 5 dBm of output the supply current falls from
-31.6 mA to 18.8 mA and the PAE rises from 5.56% to 9.20% at tt. The gain is
-lower by a fixed step, and it stays flat within 0.36 dB up to the mode's own
-1 dB point. Keep slide low for the highest output, for the figures of
-"Electrical characteristics" and whenever you need the full gain.
+Set slide high when you transmit below full power. A sink in pa_bias then
+steers part of the power stage's reference to ground, so the amplifier starts
+from a bias floor at small drive, and a detector in pa_slide, driven from
+g_drv, hands part of the reference back as the drive rises. At 5 dBm of output
+the supply current falls from 31.6 mA to 18.8 mA and the PAE rises from 5.56%
+to 9.22% at tt. The gain is lower by a fixed step, and it stays flat within
+0.34 dB up to the mode's own 1 dB point. Keep slide low for the highest
+output, for the figures of "Electrical characteristics" and whenever you need
+the full gain.
 
-The steering sink Msink (4.65 um) sits at ref_ps beside the power stage's
-2.74 um reference diode, in series with the switch Msink_sw, and takes its gate
-from ref_ps through Rth (107 kilohm). With no detector current its gate sits
-at ref_ps, and it steers part of the reference to ground (the sink current in
-the table below). The detector Mdet (1 um by 1 um, in weak inversion) sees
-g_drv through the 30 fF Cs and draws its current from sink_g through Rth. Its
-mean current rises with the drive, pulls sink_g down and hands the current
-back to the diode. Mdet_ref, a copy of Mdet without drive made of four fingers
-of its geometry, draws four times its quiet current, and the 4:1 mirror Mq_in
-and Mq_out returns a quarter of that into sink_g. Only the rectified excess
-therefore pulls on the sink. Mdet and Mdet_ref are biased from the replica
-Mrep, whose current is drawn from the iref pin through Rrep (192 kilohm,
-rhigh) and the 1 um switch Mrep_sw, whose gate is slide_on. With slide high
-the replica takes about 5 uA of the 0.5 mA reference. With slide low the
-switch is open, and with en low the pin is grounded, so it then takes none
-(cells/pa_slide.spice).
+The steering sink Msink (4.65 um) and its switch Msink_sw are placed in
+pa_bias, in the reference row between the two 2.74 um diodes, with Msink's
+drain on ref_ps (cells/pa_bias.spice). pa_slide drives the sink's gate sink_g
+and the switch's gate slide_on into pa_bias (cells/pa_slide.spice). sink_g is
+taken from ref_ps through Rth (107 kilohm) in pa_slide. With no detector
+current the sink's gate sits at ref_ps, and the sink steers part of the
+reference to ground, which sets the floor.
+
+The detector Mdet (1 um by 1 um, in weak inversion) sees g_drv through Cs and
+draws its current from sink_g through Rth. Its mean current rises with the
+drive, pulls sink_g down and hands the current back to the diode. Cs is a
+4.8 um cmim of about 34 fF with det_g on its top plate, so the bottom plate's
+load falls on g_drv rather than on det_g. It was 4.5 um (30 fF) in the netlist
+run, and grew because det_g's extracted wiring divides the coupled drive,
+which cost the sliding mode's own 1 dB output at ss_hot.
+
+Mdet_ref, a copy of Mdet without drive made of four fingers of its geometry,
+draws four times its quiet current, and the 4:1 mirror Mq_in and Mq_out
+returns a quarter of that into sink_g. Only the rectified excess therefore
+pulls on the sink. Mdet and Mdet_ref are biased from the replica Mrep, whose
+current is drawn from the iref pin through Rrep (192 kilohm) and the 1 um
+switch Mrep_sw, whose gate is slide_on. Rth, Rrep and Rdb are each one rhigh
+PCell with one bend. With slide high the replica takes about 5 uA of the
+0.5 mA reference. With slide low the switch is open, and with en low the pin
+is grounded, so it then takes none (cells/pa_slide.spice).
 
 The figures below come from the slide, slide_step, slide_function and
-sparam_slide benches of the same run, and the mismatch row from its
-slide_mismatch bench at ff_hot (extracted core). The slide bench sweeps 15
-levels. The figures judge the sliding rows of ``signoff/pa.toml``.
+sparam_slide benches of the whole run of commit 611c9ef, and the mismatch row
+from its slide_mismatch bench at ff_hot, with every drawn block extracted. The
+slide bench sweeps 15 levels. The figures judge the sliding rows of
+``signoff/pa.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -341,24 +353,24 @@ levels. The figures judge the sliding rows of ``signoff/pa.toml``.
      - ff_hot
    * - Small-signal gain, constant bias (dB)
      -
-     - 21.35
-     - 18.71
-     - 22.42
-     - 22.25
-     - 19.08
+     - 21.30
+     - 18.66
+     - 22.38
+     - 22.20
+     - 19.03
    * - Small-signal gain, sliding bias (dB)
      -
-     - 17.42
-     - 15.47
-     - 18.90
-     - 17.92
-     - 15.05
+     - 17.37
+     - 15.43
+     - 18.86
+     - 17.87
+     - 14.99
    * - Gain step (dB)
      -
      - 3.93
      - 3.24
      - 3.52
-     - 4.33
+     - 4.34
      - 4.03
    * - PAE at 5 dBm output, constant bias (%)
      -
@@ -369,11 +381,11 @@ levels. The figures judge the sliding rows of ``signoff/pa.toml``.
      - 5.03
    * - PAE at 5 dBm output, sliding bias (%)
      - at least 8
-     - 9.20
-     - 9.71
-     - 9.84
-     - 8.70
-     - 8.40
+     - 9.22
+     - 9.73
+     - 9.87
+     - 8.73
+     - 8.41
    * - PAE at 5 dBm output, sliding bias, mean less three sigma over 10
        mismatch samples (%)
      - at least 8
@@ -381,7 +393,7 @@ levels. The figures judge the sliding rows of ``signoff/pa.toml``.
      -
      -
      -
-     - 8.13
+     - 8.03
    * - Supply current at 5 dBm output, constant bias (mA)
      -
      - 31.6
@@ -392,38 +404,38 @@ levels. The figures judge the sliding rows of ``signoff/pa.toml``.
    * - Supply current at 5 dBm output, sliding bias (mA)
      -
      - 18.8
+     - 18.5
      - 18.6
-     - 18.6
-     - 19.0
+     - 18.9
      - 19.4
    * - Gain above its small-signal value, up to its own 1 dB point (dB)
      - at most 0.5
-     - 0.22
-     - 0.06
-     - 0.36
-     - 0.32
+     - 0.20
+     - 0.04
+     - 0.34
+     - 0.30
      - 0.06
    * - Output at its own 1 dB compression (dBm)
      - at least 10
-     - 11.41
-     - 10.16
-     - 11.75
-     - 11.97
-     - 10.30
+     - 11.35
+     - 10.07
+     - 11.69
+     - 11.91
+     - 10.22
    * - Peak drain-gate voltage up to its own 1 dB input (V)
      - at most 1.5
-     - 1.252
-     - 1.294
-     - 1.346
-     - 1.411
-     - 1.493
+     - 1.259
+     - 1.292
+     - 1.344
+     - 1.409
+     - 1.489
    * - Output at its own 3 dB compression (dBm)
      -
-     - 12.54
-     - 11.89
-     - 12.66
-     - 12.77
-     - 12.06
+     - 12.52
+     - 11.86
+     - 12.65
+     - 12.75
+     - 12.04
    * - Peak drain-gate voltage at its own 3 dB point (V)
      -
      - 1.39
@@ -433,39 +445,46 @@ levels. The figures judge the sliding rows of ``signoff/pa.toml``.
      - 1.71
    * - Bias settling after a 10 dB input step (ns)
      - at most 100
-     - 11.0
-     - 13.5
-     - 14.7
-     - 9.5
-     - 8.5
+     - 11.2
+     - 13.9
+     - 15.2
+     - 9.7
+     - 8.6
    * - Peak drain-gate voltage while slide toggles or en falls (V)
      - at most 1.5
-     - 1.291
-     - 1.390
-     - 1.427
-     - 1.374
-     - 1.466
+     - 1.287
+     - 1.385
+     - 1.420
+     - 1.371
+     - 1.470
    * - S11, 2.402 to 2.48 GHz, worst (dB)
      - at most -7
-     - -10.22
-     - -10.65
-     - -10.64
-     - -9.43
-     - -9.47
-   * - Sink current at small drive (uA)
+     - -9.78
+     - -10.19
+     - -10.18
+     - -9.04
+     - -9.07
+   * - Sink gate sink_g at the slide-high operating point (V)
      -
-     - 176
-     - 171
-     - 169
-     - 182
-     - 181
+     - 0.655
+     - 0.679
+     - 0.730
+     - 0.633
+     - 0.573
+   * - Drop across Rth there, ref_ps less sink_g (mV)
+     -
+     - -5.6
+     - 0.0
+     - +3.4
+     - -11.8
+     - -14.1
    * - Lowest Rollett K, 0.1 to 10 GHz
      - above 1
-     - 1907
-     - 2219
-     - 1968
-     - 1856
-     - 1973
+     - 1912
+     - 2225
+     - 1974
+     - 1862
+     - 1979
    * - Rise of g_ps from small signal to the drive for 10 dBm at the
        small-signal gain (%)
      - at least 3
@@ -477,52 +496,59 @@ levels. The figures judge the sliding rows of ``signoff/pa.toml``.
    * - Highest g_drv or g_ps over every run, over its slide-low level
      - at most 1.01
      - 0.991
-     - 0.989
+     - 0.988
      - 0.996
-     - 0.991
-     - 0.976
+     - 0.990
+     - 0.975
    * - g_ps at full drive over its slide-low level
      -
-     - 0.886
-     - 0.891
-     - 0.926
+     - 0.884
      - 0.888
-     - 0.841
+     - 0.924
+     - 0.886
+     - 0.840
    * - g_drv at full drive over its slide-low level
      -
      - 0.980
-     - 0.980
+     - 0.979
      - 0.988
      - 0.980
-     - 0.968
+     - 0.967
 
 The power stage's gate falls by 117 to 139 mV at the floor and the driver's
 by 17 to 26 mV. The detector never raises either gate above its constant
 level, and it does not restore the constant bias at full drive either. The
 full-drive rows come from slide_step's upper drive, which is placed near the
-constant mode's 3 dB input (-6.95 dBm at tt). There g_ps with slide high sits
-at 0.841 to 0.926 of its slide-low level and g_drv at 0.968 to 0.988. The
+constant mode's 3 dB input (-6.90 dBm at tt). There g_ps with slide high sits
+at 0.840 to 0.924 of its slide-low level and g_drv at 0.967 to 0.988. The
 sliding mode therefore runs a lower bias than the constant mode at the same
 drive, and its compression, stress and largest safe input are its own (see
 "Largest safe input").
 
-The sliding PAE at 5 dBm holds its 8% at every corner and over mismatch.
-Over 10 fixed-seed mismatch samples at ff_hot it runs from 8.27 to 8.59%,
-with a mean of 8.45% and a standard deviation of 0.105%. The mean less three
-sigma is 8.13% against the project's bound of at least 8%, a margin of only
-0.13 points. Over the same samples the g_ps floor spreads over 554 to 562 mV
-and the sink current over 176 to 188 uA.
+The sink's gate rows are taken at the slide-high operating point, before any
+drive. The drop across Rth there is what is left of the quiet-current
+cancellation, so sink_g sits within 15 mV of ref_ps at every corner. A
+negative drop means that Mq_out returns slightly more than Mdet's quiet
+current.
+
+The sliding PAE at 5 dBm holds its 8% at every corner and over mismatch, but
+the mismatch margin is thin. Over 10 fixed-seed mismatch samples at ff_hot
+it runs from 8.12 to 8.58%, with a mean of 8.40% and a standard deviation of
+0.123%. The mean less three sigma is 8.03% against the project's bound of at
+least 8%, a margin of only 0.03 points. Over the same samples the g_ps floor
+spreads over 555 to 567 mV, sink_g over 567 to 583 mV and the drop across
+Rth over -23.2 to -8.9 mV.
 
 You can toggle slide while the amplifier transmits. The bias follows a 10 dB
-step of the drive within 15 ns (14.67 ns at ss_cold), far inside a 1 us
-symbol, so the static models of both modes hold for modulated drive
-(runs/edr.md). The sliding mode's own 3 dB point lies past its safe input at
-ff_cold and ff_hot, so with slide high keep the available input at or below
--3.7 dBm (see "Largest safe input"). With slide low the sink and the detector
-draw under 0.04 uA, and the vdd_core rail carries 1.5 nA at tt and at most
-0.14 uA (ff_hot). With slide high the vdd_core rail carries 2.9 uA at tt and
-up to 5.7 uA at ff_hot (slide bench operating points), and the replica takes
-about 5 uA from the iref pin.
+step of the drive within 16 ns (15.2 ns at ss_cold), far inside a 1 us symbol,
+so the static models of both modes hold for modulated drive. The sliding
+mode's own 3 dB point lies past its safe input at ff_cold and ff_hot, so with
+slide high keep the available input at or below -3.7 dBm (see "Largest safe
+input"). With slide low Msink_sw is open, sink_g sits at ref_ps (the drop
+across Rth stays under 0.4 mV), and the vdd_core rail carries 1.5 nA at tt and
+at most 0.14 uA (ff_hot). With slide high the vdd_core rail carries 2.9 uA at
+tt and up to 5.7 uA at ff_hot (slide bench operating points), and the replica
+takes about 5 uA from the iref pin.
 
 .. image:: slide_modes.png
    :alt: Gain and PAE against output power in both modes at tt and ff_hot
@@ -539,7 +565,8 @@ project rows bound the peak-to-peak RF on the iref pin at 10 mV. One covers
 every compression level and the 3 dB run of the compress bench with slide
 low, the other every level of the slide bench with slide high up to the
 sliding mode's own 1 dB input. The figures come from the compress and slide
-benches of the whole run (extracted core). The top level is the highest
+benches of the whole run of commit 611c9ef, with every drawn block extracted.
+The top level is the highest
 level of each bench's sweep, and the gate shifts are taken from the
 operating point of the mode.
 
@@ -557,66 +584,66 @@ operating point of the mode.
    * - RF on iref, every compression level and the 3 dB run (mV)
      - at most 10
      - 1.13
-     - 1.08
+     - 1.07
      - 0.73
-     - 1.46
-     - 2.03
+     - 1.45
+     - 2.01
    * - RF on iref, slide high, up to its own 1 dB input (mV)
      - at most 10
      - 1.13
-     - 0.92
-     - 0.72
+     - 0.91
+     - 0.74
      - 1.60
-     - 1.85
+     - 1.82
    * - Compress top level, available input (dBm)
      -
-     - -4.84
-     - -2.67
-     - -5.78
-     - -5.58
-     - -2.96
+     - -4.79
+     - -2.63
+     - -5.74
+     - -5.53
+     - -2.90
    * - RF there on ref_ps / ref_drv / sink_g (mV)
      -
-     - 9.0 / 76 / 5.9
-     - 8.3 / 86 / 8.0
-     - 7.6 / 59 / 5.0
-     - 9.9 / 80 / 5.5
-     - 10.8 / 110 / 10.6
+     - 8.9 / 75 / 8.7
+     - 8.2 / 85 / 11.5
+     - 7.5 / 59 / 7.6
+     - 9.8 / 80 / 8.1
+     - 10.7 / 110 / 13.2
    * - Shift there of g_drv / g_ps / g_cas (%)
      -
      - -0.13 / -0.02 / -0.05
      - -0.11 / -0.02 / -0.07
      - -0.07 / -0.01 / -0.09
-     - -0.18 / -0.03 / -0.02
-     - -0.28 / -0.06 / -0.02
+     - -0.17 / -0.03 / -0.02
+     - -0.28 / -0.06 / -0.01
    * - Slide top level, available input (dBm)
      -
-     - -0.81
-     - -0.09
-     - -2.19
-     - -1.49
-     - 0.88
+     - -0.73
+     - -0.06
+     - -2.10
+     - -1.45
+     - 0.95
    * - RF there on iref / ref_ps / ref_drv / sink_g (mV)
      -
-     - 1.83 / 13.7 / 121 / 33.4
-     - 1.58 / 10.6 / 116 / 31.8
-     - 1.26 / 10.8 / 89 / 28.1
-     - 2.34 / 15.8 / 129 / 36.5
-     - 3.18 / 16.4 / 172 / 42.0
+     - 1.82 / 13.8 / 121 / 32.1
+     - 1.59 / 10.6 / 115 / 31.8
+     - 1.28 / 10.8 / 89 / 26.7
+     - 2.33 / 15.7 / 128 / 33.4
+     - 3.15 / 16.4 / 172 / 40.2
    * - Shift there of g_drv / g_ps / g_cas (%)
      -
-     - +1.81 / +16.5 / -0.49
-     - +1.80 / +15.3 / -0.51
-     - +1.66 / +15.5 / -0.60
-     - +1.81 / +17.1 / -0.44
-     - +1.40 / +14.4 / -0.34
+     - +1.76 / +16.2 / -0.49
+     - +1.73 / +14.9 / -0.51
+     - +1.65 / +15.4 / -0.60
+     - +1.77 / +16.8 / -0.44
+     - +1.34 / +13.9 / -0.34
 
 ref_drv keeps 59 to 172 mV, because it sits behind 100 ohm from vb_drv and
 a capacitor of practical size cannot filter it. Cref keeps that off the pin.
 With slide low every gate stays within 0.3% of its operating point at the
 top level. With slide high the rise of g_ps is the detector's intended
 action. The two filters add about 4.7 pC of start-up charge, which is why
-the enable settling reaches 57.5 ns at ss_hot (doc/notes.rst, "RF on the
+the enable settling reaches 57.9 ns at ss_hot (doc/notes.rst, "RF on the
 reference nets").
 
 Off state
@@ -626,8 +653,8 @@ With en low, the pulldowns ground g_drv, g_ps and iref, and pa_bias grounds
 cas_off, so Rpd pulls the cascode gate to 2/3 vdd. The grounded pin also
 leaves pa_slide's replica without current. The reference current still flows
 into the pulldown, so switch it off with the amplifier if you need the lowest
-standby current. The figures come from the startup bench of the same run
-(extracted core), with slide low.
+standby current. The figures come from the startup bench of the whole run of
+commit 611c9ef (every drawn block extracted), with slide low.
 
 .. list-table::
    :header-rows: 1
@@ -652,7 +679,7 @@ standby current. The figures come from the startup bench of the same run
      - 1.29
      - 1.19
      - 1.20
-     - 1.37
+     - 1.38
      - 1.35
    * - Supply current, less iref (uA)
      -
@@ -666,10 +693,11 @@ Largest safe input
 ------------------
 
 Past its 3 dB point the stage keeps raising its drain-gate peaks. ``make
-overdrive`` (runs/overdrive.md) drove the amplifier of this build from -8 to
-+6 dBm of available input in 2 dB steps at every corner, once with slide low
-(overdrive bench) and once with slide high (overdrive_slide bench), with
-pa_core extracted and the other cells from their netlists. It found the level
+overdrive`` (runs/overdrive.md) drove the amplifier from -8 to +6 dBm of
+available input in 2 dB steps at every corner, once with slide low
+(overdrive bench) and once with slide high (overdrive_slide bench). It ran on
+the build of commit 4d68e59, with pa_core extracted and the other cells from
+their netlists, and was not rerun with every block drawn. It found the level
 at which any sg13_lv device first reaches 1.5 V drain-gate, interpolated
 between the two levels that bracket it. Each cell gives that input in dBm and,
 in parentheses, the device that reaches 1.5 V first.
@@ -704,8 +732,9 @@ bias stays below the constant one at the same drive, M3 peaks higher
 (1.477 V against 1.402 V at -4 dBm), and the limit comes 1.10 dB earlier than
 with slide low. At the other corners the two modes lie within 0.2 dB of each
 other. If you toggle slide while you transmit, -3.7 dBm covers both modes.
-Note that at ff_hot the sliding mode's own 1 dB input (-3.74 dBm, slide bench
-of the whole run) lies only 0.11 dB below the safe input.
+Note that at ff_hot the sliding mode's own 1 dB input (-3.77 dBm, slide bench
+of the whole run of commit 611c9ef) lies only 0.14 dB below the safe input
+that the overdrive record found.
 
 With slide low, past the safe input, the mirror diode rectifies the RF that
 reaches iref, and g_drv sits 1.0 to 2.7% from its en-high level from +2 dBm
@@ -719,8 +748,8 @@ Drain-source voltage
 d_ps peaks near vdd plus the drain swing, so the two stacked devices cannot
 both stay within the kit's 1.5 V drain-source rating at 3 dB compression. The
 specification binds drain-gate voltage and a two-device stack, so this is a
-stated limitation. The peaks come from the compress bench of the same run
-(extracted core).
+stated limitation. The peaks come from the compress bench of the whole run of
+commit 611c9ef (every drawn block extracted).
 
 .. list-table::
    :header-rows: 1
@@ -759,7 +788,9 @@ Modulated drive
 the average available input in 1 dB steps. The table gives the highest level
 at which the adjacent-channel power and the RMS DEVM meet their limits, at tt
 and at ss_hot, the corner with the lowest output power. These figures come
-from the model, fitted to the extracted core.
+from the model, fitted in the build of commit 4d68e59 with pa_core extracted
+and the other cells from their netlists. ``make edr`` was not rerun with
+every block drawn.
 
 .. list-table::
    :header-rows: 1
@@ -800,7 +831,8 @@ ff_hot, and the average PAE at the highest passing level is 27.5% against
 21.9% with constant bias (tt, model). At 5 dBm of average output it is 9.2%
 against 5.5%. The sliding model carries the turn-back term of the
 behavioural model below, and both modes' fits were accepted (``make edr`` on
-this build, runs/edr.md).
+the build of commit 4d68e59, runs/edr.md). The spectrum below comes from the
+same record.
 
 .. image:: edr_spectrum.png
    :alt: EDR output spectrum at tt with the adjacent-channel limits
@@ -818,8 +850,9 @@ the input amplitude A (the incident wave's peak voltage in 50 ohm) are
 
 The model bench of ``signoff/pa.toml`` fits it at each corner to its own
 eight-level sweep of the whole PA and refuses a fit that misses any level by
-more than 0.25 dB or 2 deg. The fitted parameters of the same run are below
-(model, fitted to the extracted core, constant bias).
+more than 0.25 dB or 2 deg. The fitted parameters of the whole run of commit
+611c9ef are below (model, fitted with every drawn block extracted, constant
+bias).
 
 .. list-table::
    :header-rows: 1
@@ -832,35 +865,35 @@ more than 0.25 dB or 2 deg. The fitted parameters of the same run are below
      - ff_cold
      - ff_hot
    * - Gain 20 log10(g) (dB)
-     - 21.39
-     - 18.74
-     - 22.47
-     - 22.29
-     - 19.10
+     - 21.34
+     - 18.69
+     - 22.42
+     - 22.24
+     - 19.05
    * - Saturated output v_sat (dBm)
      - 13.45
      - 12.87
      - 13.18
      - 13.68
-     - 13.47
+     - 13.48
    * - Smoothness p
      - 1.200
      - 1.244
      - 1.331
-     - 1.169
+     - 1.168
      - 1.101
    * - alpha (rad/V^2)
-     - -32.6
-     - -12.9
-     - -27.0
-     - -44.7
-     - -22.4
+     - -32.2
+     - -12.7
+     - -26.7
+     - -44.1
+     - -22.1
    * - beta (1/V^2)
-     - 213
-     - 104
-     - 198
-     - 225
-     - 126
+     - 211
+     - 103
+     - 196
+     - 223
+     - 125
    * - Largest power error over the sweep (dB)
      - 0.069
      - 0.042
@@ -874,7 +907,7 @@ more than 0.25 dB or 2 deg. The fitted parameters of the same run are below
      - 1.55
      - 1.19
 
-With slide high the phase falls by 5.7 to 9.5 deg and then, from near the
+With slide high the phase falls by 5.7 to 9.4 deg and then, from near the
 mode's own 1 dB point, turns back by up to 4.0 deg within the sweep (slide
 bench of the same run). The monotonic curve above cannot follow that.
 ``make edr`` therefore fits the sliding model, with the same code and the
@@ -886,9 +919,9 @@ same acceptance, to the phase curve
 
 which is the curve above when gamma is zero. For a positive gamma the phase
 turns back at A^2 = 1/sqrt(gamma) and returns toward zero far above the
-sweep, so it never exceeds alpha / (beta + 2 sqrt(gamma)). Fitted to the
-slide bench's sweep (15 levels, extracted core), the two curves miss the
-phase by these amounts:
+sweep, so it never exceeds alpha / (beta + 2 sqrt(gamma)). Fitted by ``make
+edr`` to the slide bench's sweep of the build of commit 4d68e59 (15 levels,
+pa_core extracted), the two curves miss the phase by these amounts:
 
 .. list-table::
    :header-rows: 1
@@ -910,29 +943,276 @@ phase by these amounts:
      - -9.62 / 1162
      - -5.68 / 358
 
-In both fits beta went to zero (runs/edr.md, model, fitted to the extracted
-core).
+In both fits beta went to zero (runs/edr.md, model, build of commit
+4d68e59).
 
 Layout
 ------
 
-.. image:: pa_core_layout.png
-   :alt: pa_core layout
+Four blocks are drawn, each by its own klayout.db script in layout/
+(pa_core.py, pa_bias.py, pa_slide.py and pa_input.py) with the kit's PCells.
+The coils and pa_outmatch are not drawn.
 
-pa_core (112 by 62 um) contains the driver, M3 and M4 side by side, Rb, Cb,
-Rbleed, Rpd, Cis, Cblk and Rdamp. The stage's drain, M3's source and the
-ground strap run on TopMetal1 and TopMetal2. ``signoff run
-signoff/pa_core.toml`` checks it with DRC, LVS and extraction. The plots in
-this document are made by ``make plots`` (doc/plots.py) from the whole run of
-commit 4d68e59, runs/edr.md and the drawn GDS.
+.. list-table::
+   :header-rows: 1
+   :widths: 12 15 11 62
+
+   * - Block
+     - Size (um)
+     - Area (um^2)
+     - Contents
+   * - pa_core
+     - 112.3 x 62.1
+     - 6972
+     - Driver (M1 and M2), M3 and M4 side by side, Rb, Cb, Rbleed, Rpd, Cis,
+       Cblk and Rdamp
+   * - pa_bias
+     - 115.5 x 60.7
+     - 7011
+     - Reference row with Msink, Msink_sw, the split arms, Riso_drv and
+       Riso_ps, the pulldowns, the enable inverter, Mcas_up and Mcas_dn, the
+       cascode-gate divider, Ccas, Cref and Cps
+   * - pa_slide
+     - 38.3 x 21.9
+     - 838
+     - Detector and quiet-mirror rows, Mrep, Mrep_sw and Mrep_off, Rth, Rrep
+       and Rdb, Cs and Cth, slide buffer
+   * - pa_input
+     - 129.2 x 62.4
+     - 8062
+     - Cdc and Cbyp (4.5 pF each) with Rmatch between them
+
+.. image:: pa_core_layout.png
+   :alt: pa_core layout, with the driver at the left, M3 and M4 side by side
+         on the ground strap, and Cis, Cblk and Cb above and beside them
+
+.. image:: pa_bias_layout.png
+   :alt: pa_bias layout, with the divider at the left, the reference row,
+         split arms and pulldowns at the right, and the three 2 pF capacitors
+         along the top
+
+.. image:: pa_slide_layout.png
+   :alt: pa_slide layout, with the detector row under the quiet-mirror row,
+         Cs between them, Cth at the left and the three bent resistors below
+
+.. image:: pa_input_layout.png
+   :alt: pa_input layout, with Cdc and Cbyp either side of Rmatch
+
+In pa_core the stage's drain, M3's source and the ground strap run on
+TopMetal1 and TopMetal2, sized for 33 mA at 105 C (SG13G2 Process
+Specification, section 2.15).
+
+Every group that is drawn matched lies within one block. In pa_bias the
+reference row holds a dummy, Mref_drv, Msink, Mref_ps and a dummy at one
+orientation. The sink keeps its own 4.65 um width and is centred between the
+two 2.74 um diodes, because no unit finger reproduces its ratio to them. The
+end dummies have every terminal on vss. The two split arms lie side by side in
+one orientation, their ref ends towards the diodes. Rtop and Rbot are nine
+equal 4.8 um rhigh units in one column, interleaved as B T B B B B B T B (T
+for Rtop's two, B for Rbot's seven), so both halves share one centroid and
+vcas_drv stays at 7/9 of vdd whatever the sheet and end resistance.
+
+In pa_slide the detector row holds seven 1 by 1 um fingers in one
+orientation, in common centroid: a dummy, two Mdet_ref fingers, Mdet, two
+Mdet_ref fingers and a dummy. The quiet mirror is placed right above it in
+the same order, seven 2 by 1 um pmos fingers with Mq_out in the middle, in
+one n-well tied to vdd_core. The detector row's dummies have every terminal
+on vss and the mirror row's on vdd_core. Cs is placed between the rows, over
+Mdet's gate, with det_g on its top plate and g_drv on the bottom plate.
+
+The stage mirrors span pa_bias and pa_core by design. M1 and M3 copy the
+diodes in pa_bias by finger geometry and a current ratio, so they cannot
+share a centroid with them.
+
+Each block signs off alone in its own configuration (signoff/pa_core.toml,
+signoff/pa_bias.toml, signoff/pa_slide.toml and signoff/pa_input.toml), with
+no DRC error, an LVS match and one row of its own. That row is the output
+after the enable step for pa_core, the enable settling for pa_bias, the rise
+of g_ps with slide high for pa_slide and S11 for pa_input. The whole PA is
+simulated with all four extracted (capacitance only).
+
+``make plots`` (doc/plots.py) draws the layout images from the drawn GDS, and
+the sweep, S-parameter and two-mode plots from the whole run of commit
+611c9ef. The EDR spectrum comes from runs/edr.md, which was made on the build
+of commit 4d68e59.
+
+What changed with extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table compares the worst figure of every row of the specification and of
+every project row that moved, in the whole run of commit 4d68e59 (pa_core
+extracted, the other blocks from their netlists) and in the whole run of
+commit 611c9ef (every drawn block extracted). The corner or sample of the
+worst figure is given in parentheses.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 12 14 14 24
+
+   * - Row
+     - Limit
+     - 4d68e59, netlists
+     - 611c9ef, drawn
+     - Reason
+   * - Output power at 3 dB compression (dBm)
+     - at least 9
+     - 10.94 (ss_hot)
+     - 10.94 (ss_hot)
+     -
+   * - Peak drain-gate voltage at 3 dB compression (V)
+     - at most 1.5
+     - 1.373 (ss_cold)
+     - 1.373 (ss_cold)
+     -
+   * - Small-signal gain at 2.44 GHz (dB)
+     - at least 16
+     - 18.72 (ss_hot)
+     - 18.67 (ss_hot)
+     -
+   * - PAE at 3 dB compression (%)
+     - at least 15
+     - 19.93 (ff_hot)
+     - 19.93 (ff_hot)
+     -
+   * - S11, 2.402 to 2.48 GHz (dB)
+     - at most -7
+     - -9.45 (ff_cold)
+     - -9.05 (ff_cold)
+     - Cdc's and Cbyp's plates add capacitance at g_drv and vb_drv
+   * - Supply current at 3 dB compression (mA)
+     - at most 40 (tt)
+     - 32.35 (tt)
+     - 32.35 (tt)
+     -
+   * - Model minus transistors at 1 dB compression (dB)
+     - within 0.5
+     - +0.151 (ff_hot)
+     - +0.151 (ff_hot)
+     -
+   * - Lowest Rollett K, 0.1 to 10 GHz
+     - above 1
+     - 1342 (ff_cold)
+     - 1346 (ff_cold)
+     -
+   * - Enable to every bias gate within 1% (ns)
+     - at most 100
+     - 57.5 (ss_hot)
+     - 57.9 (ss_hot)
+     -
+   * - Output from a -10 dBm drive after the enable step, tt (dBm)
+     - at least 3
+     - 9.72 (tt)
+     - 9.69 (tt)
+     -
+   * - Output from a -10 dBm drive after the enable step (dBm)
+     - at least 3
+     - 7.80 (ss_hot)
+     - 7.76 (ss_hot)
+     -
+   * - Small-signal gain, 20 mismatch samples at tt (dB)
+     - at least 16
+     - 21.09 (sample 9)
+     - 20.98 (sample 11)
+     -
+   * - PAE at 3 dB compression at tt, stretch (%)
+     - at least 30
+     - 23.77 (tt)
+     - 23.77 (tt)
+     -
+   * - AM-PM up to 1 dB compression at tt, stretch (deg)
+     - at most 10
+     - 4.66 (tt)
+     - 4.66 (tt)
+     -
+   * - Sliding PAE at 5 dBm output (%)
+     - at least 8
+     - 8.40 (ff_hot)
+     - 8.41 (ff_hot)
+     - det_g's wiring, then Cs's growth
+   * - Sliding PAE at 5 dBm, mean less three sigma of 10 samples (%)
+     - at least 8
+     - 8.13 (ff_hot)
+     - 8.03 (ff_hot)
+     - det_g's wiring, then Cs's growth
+   * - Sliding output at its own 1 dB compression (dBm)
+     - at least 10
+     - 10.16 (ss_hot)
+     - 10.07 (ss_hot)
+     - det_g's wiring, then Cs's growth
+   * - Sliding drain-gate peak up to its own 1 dB input (V)
+     - at most 1.5
+     - 1.493 (ff_hot)
+     - 1.489 (ff_hot)
+     - det_g's wiring, then Cs's growth
+   * - Sliding gain expansion (dB)
+     - at most 0.5
+     - 0.36 (ss_cold)
+     - 0.34 (ss_cold)
+     - det_g's wiring, then Cs's growth
+   * - Rise of g_ps with slide high (%)
+     - at least 3
+     - 4.54 (ff_hot)
+     - 4.34 (ff_hot)
+     - det_g's wiring, then Cs's growth
+   * - Bias settling after a 10 dB input step (ns)
+     - at most 100
+     - 14.7 (ss_cold)
+     - 15.2 (ss_cold)
+     - det_g's wiring, then Cs's growth
+   * - Drain-gate peak while slide toggles or en falls (V)
+     - at most 1.5
+     - 1.466 (ff_hot)
+     - 1.470 (ff_hot)
+     - det_g's wiring, then Cs's growth
+   * - Highest g_drv or g_ps with slide high, over its slide-low level
+     - at most 1.01
+     - 0.996 (ss_cold)
+     - 0.996 (ss_cold)
+     -
+   * - Sliding S11, 2.402 to 2.48 GHz (dB)
+     - at most -7
+     - -9.43 (ff_cold)
+     - -9.04 (ff_cold)
+     - Cdc's and Cbyp's plates add capacitance at g_drv and vb_drv
+   * - Sliding lowest Rollett K, 0.1 to 10 GHz
+     - above 1
+     - 1856 (ff_cold)
+     - 1862 (ff_cold)
+     -
+   * - RF on iref, every compression level (mV)
+     - at most 10
+     - 2.03 (ff_hot)
+     - 2.01 (ff_hot)
+     -
+   * - RF on iref, slide high, up to its own 1 dB input (mV)
+     - at most 10
+     - 1.85 (ff_hot)
+     - 1.82 (ff_hot)
+     -
+   * - Largest device voltage with en low (V)
+     - at most 1.5
+     - 1.374 (ff_cold)
+     - 1.375 (ff_cold)
+     -
+
+Four project rows did not move: the gate level with en low (7.59 mV at
+ss_hot), the lowest bias gate with en high (0.697 V at ff_hot), the
+conventional stage's drain-gate relief (0.236 V at ss_hot) and the compress
+bench's level-placement margin (2.094 dB at ss_hot). Start-up rose by about
+0.3 ns at ss_hot. The sliding rows moved as det_g's extracted wiring divided
+the drive that Cs couples from g_drv, and then as Cs grew from 4.5 to 4.8 um
+to win it back (doc/notes.rst, "Sliding 1 dB output lost to det_g's wiring").
+The sliding 1 dB output at ss_hot recovered to 10.07 dBm, still 0.08 dB short
+of the netlist run.
 
 Limitations
 -----------
 
 - M3 and M4 exceed the kit's 1.5 V drain-source rating at 3 dB compression
   by up to 0.36 V (M4, ff_cold).
-- The coils are lumped models of Q = 10 at 2.44 GHz, outside the drawn core.
-  With their loss in series the lowest K is 61 (ss_cold, runs/crossings.md).
+- The coils are lumped models of Q = 10 at 2.44 GHz and, like pa_outmatch,
+  are not drawn. With their loss in series the lowest K is 61 (ss_cold,
+  runs/crossings.md).
 - The second-harmonic trap gives only -24 to -25 dBc, because the 5 nH coil
   has a Q near 6 at 4.88 GHz.
 - The model has no memory. Its constant-bias AM-PM curve is monotonic,
@@ -941,11 +1221,12 @@ Limitations
   through gamma, and outside the sweep either curve is an extrapolation.
 - pa_top contains no pads or ESD devices.
 - With slide high four rows are met with little margin: the PAE at 5 dBm
-  over mismatch at ff_hot (8.13% against 8%, mean less three sigma of 10
-  samples), the drain-gate peak up to the own 1 dB input (1.493 V at
-  ff_hot), the own 1 dB output (10.16 dBm at ss_hot) and the gain expansion
-  (0.36 dB at ss_cold).
+  over mismatch at ff_hot (8.03% against 8%, mean less three sigma of 10
+  samples, a thin margin), the drain-gate peak up to the own 1 dB input
+  (1.489 V at ff_hot), the own 1 dB output (10.07 dBm at ss_hot) and the gain
+  expansion (0.34 dB at ss_cold).
 - With slide high the bias stays below the constant level at full drive, and
-  the largest safe input at ff_hot is 1.10 dB lower than with slide low.
+  the largest safe input at ff_hot is 1.10 dB lower than with slide low
+  (overdrive record, build of commit 4d68e59).
 - The iref pin sits at up to 1.37 V (ss_cold), because the reference is split
   through two 1.9 kilohm arms for the sliding bias.
