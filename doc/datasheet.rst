@@ -537,7 +537,11 @@ it runs from 8.12 to 8.58%, with a mean of 8.40% and a standard deviation of
 0.123%. The mean less three sigma is 8.03% against the project's bound of at
 least 8%, a margin of only 0.03 points. Over the same samples the g_ps floor
 spreads over 555 to 567 mV, sink_g over 567 to 583 mV and the drop across
-Rth over -23.2 to -8.9 mV.
+Rth over -23.2 to -8.9 mV. Ten samples estimate sigma
+loosely. Thirty fixed-seed samples of the same bench on the same cells
+(``signoff sim signoff/pa.toml slide_mismatch --corner ff_hot --samples
+30``) give 8.06 to 8.70%, a sigma of 0.148% and a mean less three sigma of
+7.92%, so expect a yield near, not above, the three-sigma point of the row.
 
 You can toggle slide while the amplifier transmits. The bias follows a 10 dB
 step of the drive within 16 ns (15.2 ns at ss_cold), far inside a 1 us symbol,

@@ -348,10 +348,11 @@ extracted.
        mean less three sigma 8.13% (met). Sink 176 to 188 uA, floor of g_ps
        0.554 to 0.562 V. Before the fourth attempt: 7.73%.
    * - W5
-     - No unit finger reproduces the sink's ratio of 1.515 to the 2.74 um
-       diodes: one 2.74 um finger raises the floor, two deepen the step, and
-       1.37 um fingers reopen the narrow-width offset. The stage mirrors also
-       span pa_bias and pa_core.
+     - No unit finger reproduces the sink's ratio to the 2.74 um diodes
+       (1.515 with the 4.15 um sink of the plan, 1.70 at 4.65 um). One
+       2.74 um finger raises the floor, two deepen the step, and 1.37 um
+       fingers reopen the narrow-width offset. The stage mirrors also span
+       pa_bias and pa_core.
      - medium
      - The sink is drawn at its own 4.65 um width, centred between the two
        diodes in one row with a dummy at each end, and the netlist says so.
