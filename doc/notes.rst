@@ -648,3 +648,25 @@ detector hands back less bias by the 1 dB point. det_g now takes Cs's top
 plate (the bottom plate's load falls on g_drv), which won back 0.03 dB, and
 Cs grows from 4.5 to 4.8 um (about 34 fF) to restore the coupling that the
 netlist had.
+
+Sliding mismatch row with the blocks drawn
+------------------------------------------
+
+The first whole run with every block drawn (commit ded032a) missed
+slide_mismatch_pae at 7.86% (10 samples at ff_hot, 8.21 to 8.68%, sigma
+0.17). Thirty samples of the same cells gave a mean of 8.37% and a sigma of
+0.172, so the sigma of 0.105 behind the earlier 8.13% was a favourable draw
+of ten. The PAE at 5 dBm follows the floor of g_ps at about 0.035 points a
+millivolt, and the floor spreads with a sigma near 5 mV, most of it from the
+reference diode and the sink at 0.13 um length, which the stage mirror fixes,
+and from the quiet-current cancellation through Rth.
+
+A 4.9 um sink deepened the floor and raised the ten samples' mean to 8.51%
+(sigma 0.176, so 7.98%), but M3 reached 1.507 V drain-gate at ff_hot at the
+own 1 dB input, over slide_vdg's 1.5 V. The bent resistors with det_g on
+Cs's top plate gave 7.88%. The adopted build (Cs at 4.8 um, commit 611c9ef)
+meets the row at 8.03% in its whole run (8.12 to 8.58%, mean 8.40%, sigma
+0.123), and 30 samples of the same cells give 8.06 to 8.70%, a sigma of 0.148
+and 7.92%. The row is met as it is defined, on ten fixed seeds, with a
+margin that another draw can take away (signoff sim signoff/pa.toml
+slide_mismatch --corner ff_hot, with --samples 30 for the thirty).
