@@ -63,7 +63,7 @@ edr: gds install-plot
 overdrive: gds
 	$(PYTHON) records/overdrive_record.py
 
-# Draw the datasheet's plots from the last whole run, the EDR record and the layout.
+# Draw the datasheet's plots from the last whole run, the EDR record and the layouts.
 plots: gds install-plot
 	$(PYTHON) doc/plots.py
 
