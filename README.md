@@ -6,7 +6,7 @@ A plain cascode driver with a resistive input match feeds, through a tuned inter
 The power stage's cascode gate takes its DC level from its own drain through Rb and is held to ground by Cb, so it follows an in-phase share of the drain swing and the two stacked devices split the drain-gate stress (see "A 2.4-GHz 0.18-um CMOS Self-Biased Cascode Power Amplifier", Section II).
 A lumped L-match with a second-harmonic trap presents about 72 ohm to the stage, and a current mirror from a 0.5 mA reference biases both common-source gates, which the enable input grounds.
 With en low, pa_bias also grounds cas_off, so Rpd pulls the cascode gate to 2/3 vdd and no device of the stack holds more than 1.5 V while the amplifier is off.
-A second mode, the sliding bias, goes beyond the specification. With the slide pin high, pa_slide steers part of the power stage's reference to ground at small drive, and a detector on g_drv hands part of it back as the drive rises, so the amplifier draws about 19 mA instead of 32 mA at 5 dBm of output, for 3.2 to 4.3 dB less gain (slide bench of the whole run below).
+A second mode, the sliding bias, goes beyond the specification. With the slide pin high, a sink in pa_bias steers part of the power stage's reference to ground at small drive, and a detector on g_drv in pa_slide lowers the sink's gate (sink_g) as the drive rises and hands part of the reference back, so the amplifier draws about 19 mA instead of 32 mA at 5 dBm of output, for 3.2 to 4.3 dB less gain (slide bench of the whole run below).
 With slide low the bias is constant, every row of the specification is judged in that mode, and it is the default.
 
 doc/datasheet.rst is the user guide: ports, operating conditions, the electrical figures at every corner, the off state, the largest safe input, the modulated drive and the limitations.
@@ -38,7 +38,7 @@ Each block signs off alone in its own configuration (DRC with no error, an LVS m
 The stage's drain, M3's source and pa_core's ground strap run on TopMetal1 and TopMetal2, sized for 33 mA at 105 C from the SG13G2 Process Specification, section 2.15.
 Every matched group lies in one block.
 In pa_bias the reference row holds a dummy, Mref_drv, Msink, Mref_ps and a dummy at one orientation, with the sink at its own 4.65 um width centred between the 2.74 um diodes.
-No unit finger reproduces the sink's ratio of 1.515 to the diodes, so none is used.
+No unit finger reproduces the sink's ratio of 1.70 to the diodes, so none is used.
 Rtop and Rbot are nine equal 4.8 um rhigh units interleaved B T B B B B B T B, and the two split arms lie side by side in one orientation.
 In pa_slide, Mdet sits in the middle of Mdet_ref's four equal fingers and Mq_out in the middle of Mq_in's four, each row with a dummy at both ends. Cs sits over Mdet's gate with det_g on its top plate, so that the bottom plate's load falls on g_drv and det_g stays light.
 The stage mirrors span two blocks by design: M1 and M3 in pa_core copy the diodes in pa_bias by finger geometry and a current ratio.
@@ -50,88 +50,93 @@ The stage mirrors span two blocks by design: M1 and M3 in pa_core copy the diode
 
 ## Results
 
-The figures below come from one `signoff run signoff/pa.toml` of commit 4d68e59, in which pa_core is its extracted layout (capacitance only) and pa_bias, pa_slide, pa_input and pa_outmatch are their netlists, with the coils modelled at Q = 10.
-signoff labels these rows "met on the schematic" because those cells are simulated from their netlists.
+The figures below come from one `signoff run signoff/pa.toml` of commit 611c9ef, in which pa_core, pa_bias, pa_slide and pa_input are their extracted layouts (capacitance only) and pa_outmatch is its netlist, with the coils modelled at Q = 10.
+signoff labels the rows "met on the schematic" only because coil, pa_outmatch and pa_stage_conv (the stress bench's conventional stage) are simulated from their netlists. Every drawn block is extracted.
 The corners are tt (1.8 V, 27 C), ss_hot (1.71 V, 105 C, wcs passives), ss_cold (1.71 V, -40 C, wcs), ff_cold (1.89 V, -40 C, bcs) and ff_hot (1.89 V, 105 C, bcs).
-The run passed its lock check, caught all 4 planted faults and met all 30 rows of its spec check.
-It ended in SIGNOFF FAIL only because signoff/pending still listed the sliding mismatch row, which the run met; the next commit (e030b04) took the row off the list, and the fresh-clone CI run under "CI" below is the verdict of the tree as it stands.
+The run passed its lock check, met all 30 rows of its spec check in 1163 s and caught all 4 planted faults in 161 s, so it ended in SIGNOFF PASS.
 
 | row | limit | tt | worst | at |
 | --- | --- | --- | --- | --- |
 | output power at 3 dB compression | at least 9 dBm | 11.40 dBm | 10.94 dBm | ss_hot |
 | peak drain-gate voltage at 3 dB compression | at most 1.5 V | 1.261 V | 1.373 V | ss_cold |
-| small-signal gain, 2.44 GHz | at least 16 dB | 21.36 dB | 18.72 dB | ss_hot |
+| small-signal gain, 2.44 GHz | at least 16 dB | 21.31 dB | 18.67 dB | ss_hot |
 | PAE at 3 dB compression | at least 15% | 23.8% | 19.9% | ff_hot |
-| S11, 2.402 to 2.48 GHz | at most -7 dB | -10.23 dB | -9.45 dB | ff_cold |
-| supply current at 3 dB compression | at most 40 mA (tt) | 32.3 mA | | |
-| Rollett K, 0.1 to 10 GHz | above 1 | 1419 | 1342 | ff_cold |
-| enable to bias within 1% | at most 100 ns | 47.2 ns | 57.5 ns | ss_hot |
-| output from a -10 dBm drive | at least 3 dBm | 9.72 dBm | 7.80 dBm | ss_hot |
-| gain over 20 mismatch samples, tt | at least 16 dB | | 21.09 dB | sample 9 |
+| S11, 2.402 to 2.48 GHz | at most -7 dB | -9.79 dB | -9.05 dB | ff_cold |
+| supply current at 3 dB compression | at most 40 mA (tt) | 32.4 mA | | |
+| Rollett K, 0.1 to 10 GHz | above 1 | 1423 | 1346 | ff_cold |
+| enable to bias within 1% | at most 100 ns | 47.5 ns | 57.9 ns | ss_hot |
+| output from a -10 dBm drive | at least 3 dBm | 9.69 dBm | 7.76 dBm | ss_hot |
+| gain over 20 mismatch samples, tt | at least 16 dB | | 20.98 dB | sample 11 |
 | model P1dB minus the transistors' (model bench) | within 0.5 dB | +0.016 dB | +0.151 dB | ff_hot |
 | PAE at 3 dB compression, tt (stretch) | at least 30% | 23.8% (missed) | | |
 | AM-PM up to 1 dB compression, tt (stretch) | at most 10 deg | 4.66 deg | | |
 | g_drv and g_ps with en low (project row) | at most 50 mV | 4.3 mV | 7.6 mV | ss_hot |
 | g_drv and g_ps with en high (project row) | at least 0.5 V | 0.776 V | 0.697 V | ff_hot |
-| largest device voltage with en low (project row) | at most 1.5 V | 1.294 V | 1.374 V | ff_cold |
+| largest device voltage with en low (project row) | at most 1.5 V | 1.294 V | 1.375 V | ff_cold |
 | stress relief, conventional less self-biased (project row) | at least 0.15 V | 0.281 V | 0.236 V | ss_hot |
 | room beyond both compression points in the sweep (project row) | at least 1.5 dB | 2.11 dB | 2.09 dB | ss_hot |
-| RF on the iref pin, peak-to-peak, every compression level and the 3 dB run (project row iref_rf) | at most 10 mV | 1.13 mV | 2.03 mV | ff_hot |
+| RF on the iref pin, peak-to-peak, every compression level and the 3 dB run (project row iref_rf) | at most 10 mV | 1.13 mV | 2.01 mV | ff_hot |
 
 At 3 dB compression the worst drain-gate voltage is Mpd_ref's at ss_cold, the static voltage of the iref pin, which the reference split raised (doc/notes.rst, "Reference pin raised by the split").
 M3 and M4 peak at 1.34 V (ff_hot) and 1.33 V (ff_cold).
-With the 2 pF filters Cps and Cref in pa_bias, the iref pin carries at most 2.03 mV over the ranges that its two rows bind, and 3.18 mV at the top of the sliding sweep (ff_hot). Their charge slowed the enable settling at ss_hot from 48.3 to 57.5 ns (doc/notes.rst, "RF on the reference nets").
+With the 2 pF filters Cps and Cref in pa_bias, the iref pin carries at most 2.01 mV over the ranges that its two rows bind, and 3.15 mV at the top of the sliding sweep (ff_hot).
+Their charge slowed the enable settling at ss_hot from 48.3 to 57.5 ns when they were added, with pa_bias still a netlist (doc/notes.rst, "RF on the reference nets"), and with pa_bias extracted it is 57.9 ns.
 
 The sliding bias mode is judged by the project's own rows, with slide high, at every corner of the same run:
 
 | row | limit | tt | worst | at |
 | --- | --- | --- | --- | --- |
-| g_ps rise from small signal to the 10 dBm drive (slide_function) | at least 3% | 5.27% | 4.54% | ff_hot |
-| PAE at 5 dBm output | at least 8% | 9.20% | 8.40% | ff_hot |
-| PAE at 5 dBm output, mean less three sigma of 10 mismatch samples at ff_hot (slide_mismatch_pae) | at least 8% | | 8.13% | ff_hot |
-| gain expansion up to its own 1 dB input | at most 0.5 dB | 0.22 dB | 0.36 dB | ss_cold |
-| output at its own 1 dB compression | at least 10 dBm | 11.41 dBm | 10.16 dBm | ss_hot |
-| drain-gate peak up to its own 1 dB input | at most 1.5 V | 1.252 V | 1.493 V | ff_hot |
-| RF on the iref pin, peak-to-peak, up to its own 1 dB input (slide_iref_rf) | at most 10 mV | 1.13 mV | 1.85 mV | ff_hot |
+| g_ps rise from small signal to the 10 dBm drive (slide_function) | at least 3% | 5.04% | 4.34% | ff_hot |
+| PAE at 5 dBm output | at least 8% | 9.22% | 8.41% | ff_hot |
+| PAE at 5 dBm output, mean less three sigma of 10 mismatch samples at ff_hot (slide_mismatch_pae) | at least 8% | | 8.03% | ff_hot |
+| gain expansion up to its own 1 dB input | at most 0.5 dB | 0.20 dB | 0.34 dB | ss_cold |
+| output at its own 1 dB compression | at least 10 dBm | 11.35 dBm | 10.07 dBm | ss_hot |
+| drain-gate peak up to its own 1 dB input | at most 1.5 V | 1.259 V | 1.489 V | ff_hot |
+| RF on the iref pin, peak-to-peak, up to its own 1 dB input (slide_iref_rf) | at most 10 mV | 1.13 mV | 1.82 mV | ff_hot |
 | bias over the slide-low level, every sliding run | at most 1.01 | 0.991 | 0.996 | ss_cold |
-| bias settling after a 10 dB input step | at most 100 ns | 11.0 ns | 14.7 ns | ss_cold |
-| drain-gate peak while slide toggles and en falls | at most 1.5 V | 1.291 V | 1.466 V | ff_hot |
-| S11 with slide high | at most -7 dB | -10.22 dB | -9.43 dB | ff_cold |
-| Rollett K with slide high | above 1 | 1907 | 1856 | ff_cold |
+| bias settling after a 10 dB input step | at most 100 ns | 11.2 ns | 15.2 ns | ss_cold |
+| drain-gate peak while slide toggles and en falls | at most 1.5 V | 1.287 V | 1.470 V | ff_hot |
+| S11 with slide high | at most -7 dB | -9.78 dB | -9.04 dB | ff_cold |
+| Rollett K with slide high | above 1 | 1912 | 1862 | ff_cold |
 
-The slide_mismatch bench ran 10 fixed-seed mismatch samples at ff_hot. Their PAE at 5 dBm runs from 8.27 to 8.59%, with a mean of 8.45% and a standard deviation of 0.105%, so the mean less three sigma is 8.13%; their g_ps floor spreads over 554 to 562 mV and their sink current over 176 to 188 uA.
-The row holds after the detector's replica was fed from the iref pin through a switch, the sink widened to 4.65 um, Rth cut to 107 kilohm and the quiet copy given four fingers with a 4:1 mirror; the three attempts before it and this fourth are in doc/notes.rst, from "Sliding PAE spread at ff_hot" on.
-The thin margins of the sliding mode are the drain-gate peak up to its own 1 dB input (1.493 V at ff_hot), the output at its own 1 dB point (10.16 dBm at ss_hot), the gain expansion (0.36 dB at ss_cold) and the mismatch row itself (8.13%).
-The same run printed both modes side by side (slide and slide_step benches, extracted core):
+The slide_mismatch bench ran 10 fixed-seed mismatch samples at ff_hot. Their PAE at 5 dBm runs from 8.12 to 8.58%, with a mean of 8.40% and a standard deviation of 0.123%, so the mean less three sigma is 8.03% and the row is met with a thin margin. Their g_ps floor spreads over 555 to 567 mV and sink_g over 567 to 583 mV.
+A separate `signoff sim signoff/pa.toml slide_mismatch --corner ff_hot --samples 30` on the same cells, whose first 10 samples are those of the whole run, gave 8.06 to 8.70% over 30 samples, with a mean of 8.36% and a standard deviation of 0.148%, so the mean less three sigma is 7.92%, under the 8% limit.
+The row is therefore met on the 10 samples that signoff judges, but 30 samples miss it.
+The 10-sample row is met after the detector's replica was fed from the iref pin through a switch, the sink widened to 4.65 um, Rth cut to 107 kilohm and the quiet copy given four fingers with a 4:1 mirror. The three attempts before it and this fourth are in doc/notes.rst, from "Sliding PAE spread at ff_hot" on.
+With every block drawn, det_g's extracted wiring divided the drive that Cs couples from g_drv and cost the own 1 dB output at ss_hot, so Cs was grown from 4.5 to 4.8 um (about 34 fF) and det_g moved to its top plate (doc/notes.rst, "Sliding 1 dB output lost to det_g's wiring").
+The thin margins of the sliding mode are the drain-gate peak up to its own 1 dB input (1.489 V at ff_hot), the output at its own 1 dB point (10.07 dBm at ss_hot), the gain expansion (0.34 dB at ss_cold) and the mismatch row itself (8.03% over 10 samples, 7.92% over 30).
+The same run printed both modes side by side (slide and slide_step benches, every drawn block extracted):
 
 | figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 | --- | --- | --- | --- | --- | --- |
-| small-signal gain, constant / sliding (dB) | 21.35 / 17.42 | 18.71 / 15.47 | 22.42 / 18.90 | 22.25 / 17.92 | 19.08 / 15.05 |
-| gain step (dB) | 3.93 | 3.24 | 3.52 | 4.33 | 4.03 |
-| PAE at 5 dBm, constant / sliding (%) | 5.56 / 9.20 | 6.07 / 9.71 | 6.12 / 9.84 | 5.13 / 8.70 | 5.03 / 8.40 |
-| supply current at 5 dBm, constant / sliding (mA) | 31.6 / 18.8 | 30.2 / 18.6 | 30.2 / 18.6 | 32.6 / 19.0 | 33.0 / 19.4 |
-| sliding own 3 dB point: output (dBm) / drain-gate (V) | 12.54 / 1.39 | 11.89 / 1.32 | 12.66 / 1.39 | 12.77 / 1.57 | 12.06 / 1.71 |
-| sink current, slide high (uA) | 176 | 171 | 169 | 182 | 181 |
-| detector current, slide high (uA) | 0.53 | 0.56 | 0.27 | 0.58 | 0.96 |
+| small-signal gain, constant / sliding (dB) | 21.30 / 17.37 | 18.66 / 15.43 | 22.38 / 18.86 | 22.20 / 17.87 | 19.03 / 14.99 |
+| gain step (dB) | 3.93 | 3.24 | 3.52 | 4.34 | 4.03 |
+| PAE at 5 dBm, constant / sliding (%) | 5.56 / 9.22 | 6.07 / 9.73 | 6.12 / 9.87 | 5.13 / 8.73 | 5.03 / 8.41 |
+| supply current at 5 dBm, constant / sliding (mA) | 31.6 / 18.8 | 30.2 / 18.5 | 30.2 / 18.6 | 32.6 / 18.9 | 33.0 / 19.4 |
+| sliding own 3 dB point: output (dBm) / drain-gate (V) | 12.52 / 1.39 | 11.86 / 1.32 | 12.65 / 1.39 | 12.75 / 1.57 | 12.04 / 1.71 |
+| sink gate sink_g, slide low / slide high (V) | 0.776 / 0.655 | 0.817 / 0.679 | 0.850 / 0.730 | 0.742 / 0.633 | 0.697 / 0.573 |
+| drop across Rth (ref_ps less sink_g), slide high (mV) | -5.6 | +0.04 | +3.4 | -11.8 | -14.1 |
 | g_drv / g_ps floor (V) | 0.755 / 0.649 | 0.794 / 0.679 | 0.833 / 0.733 | 0.722 / 0.621 | 0.671 / 0.559 |
-| g_ps / g_drv at full drive over slide low (slide_step) | 0.886 / 0.980 | 0.891 / 0.980 | 0.926 / 0.988 | 0.888 / 0.980 | 0.841 / 0.968 |
-| slide sweep's top level, available input (dBm) | -0.81 | -0.09 | -2.19 | -1.49 | 0.88 |
-| RF there on iref / ref_ps / ref_drv / sink_g (mV peak-to-peak) | 1.83 / 13.7 / 121 / 33.4 | 1.58 / 10.6 / 116 / 31.8 | 1.26 / 10.8 / 89 / 28.1 | 2.34 / 15.8 / 129 / 36.5 | 3.18 / 16.4 / 172 / 42.0 |
-| shift there of g_drv / g_ps / g_cas from the slide-high operating point (%) | +1.81 / +16.5 / -0.49 | +1.80 / +15.3 / -0.51 | +1.66 / +15.5 / -0.60 | +1.81 / +17.1 / -0.44 | +1.40 / +14.4 / -0.34 |
+| g_ps / g_drv at full drive over slide low (slide_step) | 0.884 / 0.980 | 0.888 / 0.979 | 0.924 / 0.988 | 0.886 / 0.980 | 0.840 / 0.967 |
+| slide sweep's top level, available input (dBm) | -0.73 | -0.06 | -2.10 | -1.45 | 0.95 |
+| RF there on iref / ref_ps / ref_drv / sink_g (mV peak-to-peak) | 1.82 / 13.8 / 121 / 32.1 | 1.59 / 10.6 / 115 / 31.8 | 1.29 / 10.8 / 89 / 26.7 | 2.33 / 15.7 / 128 / 33.4 | 3.15 / 16.4 / 172 / 40.2 |
+| shift there of g_drv / g_ps / g_cas from the slide-high operating point (%) | +1.76 / +16.2 / -0.49 | +1.73 / +14.9 / -0.51 | +1.65 / +15.4 / -0.60 | +1.77 / +16.8 / -0.44 | +1.34 / +13.9 / -0.34 |
 
 The detector never lifts a gate above its slide-low level, and it does not return the bias to that level at full drive either.
-At slide_step's upper drive, placed near the constant mode's 3 dB input (-6.95 dBm at tt), g_ps with slide high sits at 0.841 (ff_hot) to 0.926 (ss_cold) of its slide-low level and g_drv at 0.968 to 0.988.
+At slide_step's upper drive, placed near the constant mode's 3 dB input (-6.90 dBm at tt), g_ps with slide high sits at 0.840 (ff_hot) to 0.924 (ss_cold) of its slide-low level and g_drv at 0.967 to 0.988.
 The sliding mode therefore runs a lower bias than the constant mode at the same drive, and its stress and largest safe input are its own.
-With slide low the sink and detector draw under 0.04 uA at every corner, and the vdd_core rail draws 1.5 nA at tt with slide low and 1.2 to 5.7 uA with slide high (slide bench operating points). With slide high the replica draws about 5 uA from the iref pin through Rrep; with slide low its switch is open and the pin carries none of it.
+With slide low the sink's switch is open and sink_g sits within 0.35 mV of ref_ps at every corner. With slide high and no drive, the drop across Rth is only the residue of the quiet-current cancellation, and sink_g stays within 15 mV of ref_ps.
+The vdd_core rail draws 1.5 nA at tt with slide low and 1.2 to 5.7 uA with slide high (slide bench operating points).
+With slide high the replica draws about 5 uA from the iref pin through Rrep. With slide low its switch is open and the pin carries none of it.
 
-`make overdrive` (runs/overdrive.md) drove both modes of this build from -8 to +6 dBm of available input at every corner, on the extracted core.
+`make overdrive` (runs/overdrive.md) drove both modes from -8 to +6 dBm of available input at every corner. Its record comes from the build of commit 4d68e59, with pa_core alone extracted, and was not rerun with every block drawn.
 With slide low no device reaches 1.5 V drain-gate below -3.37 dBm (M3, ff_cold), and with slide high none below -3.63 dBm (M3, ff_hot).
 At ff_hot the sliding mode reaches the limit 1.10 dB below the constant mode's -2.53 dBm, as M3 peaks higher with slide high at the same drive (1.477 V against 1.402 V at -4 dBm). At the other corners the two modes' safe inputs lie within 0.2 dB of each other.
 The sliding mode's own 3 dB point lies past its safe input at ff_cold and ff_hot and is printed, not judged.
 
 `signoff run signoff/pa_core.toml` signs off the drawn core alone: DRC with no error, an LVS match, 6972 um^2, and the core's function row (at least 3 dBm from a -10 dBm drive) at 9.72 dBm at tt and 7.80 dBm at worst (ss_hot), extracted (CI run of b091829 below).
 
-The same `signoff/pa.toml` run printed these figures, which no row binds (compress and startup, extracted core):
+The same `signoff/pa.toml` run printed these figures, which no row binds (compress and startup, every drawn block extracted):
 
 | figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 | --- | --- | --- | --- | --- | --- |
@@ -140,17 +145,17 @@ The same `signoff/pa.toml` run printed these figures, which no row binds (compre
 | M3 drain-gate / drain-source (V) | 1.05 / 1.60 | 0.90 / 1.46 | 0.85 / 1.40 | 1.21 / 1.75 | 1.34 / 1.81 |
 | M4 drain-gate / drain-source (V) | 1.26 / 1.78 | 1.17 / 1.68 | 1.24 / 1.83 | 1.33 / 1.86 | 1.26 / 1.70 |
 | second harmonic at rf_out (dBc) | -25.4 | -25.4 | -24.9 | -24.0 | -24.6 |
-| sweep's top level, available input (dBm) | -4.84 | -2.67 | -5.78 | -5.58 | -2.96 |
+| sweep's top level, available input (dBm) | -4.79 | -2.63 | -5.74 | -5.53 | -2.90 |
 | worst drain-gate at the sweep's top level (V) | 1.36 | 1.35 | 1.37 | 1.43 | 1.47 |
-| RF there on iref / ref_ps / ref_drv / sink_g (mV peak-to-peak) | 1.13 / 9.0 / 76 / 5.9 | 1.08 / 8.3 / 86 / 8.0 | 0.73 / 7.6 / 59 / 5.0 | 1.46 / 9.9 / 80 / 5.5 | 2.03 / 10.8 / 110 / 10.6 |
-| shift there of g_drv / g_ps / g_cas from the en-high operating point (%) | -0.13 / -0.02 / -0.05 | -0.11 / -0.02 / -0.07 | -0.07 / -0.01 / -0.09 | -0.18 / -0.03 / -0.02 | -0.28 / -0.06 / -0.02 |
+| RF there on iref / ref_ps / ref_drv / sink_g (mV peak-to-peak) | 1.13 / 8.9 / 75 / 8.7 | 1.08 / 8.2 / 85 / 11.5 | 0.73 / 7.5 / 59 / 7.6 | 1.45 / 9.8 / 80 / 8.1 | 2.01 / 10.7 / 110 / 13.2 |
+| shift there of g_drv / g_ps / g_cas from the en-high operating point (%) | -0.13 / -0.02 / -0.05 | -0.11 / -0.02 / -0.07 | -0.07 / -0.01 / -0.09 | -0.17 / -0.03 / -0.02 | -0.28 / -0.06 / -0.01 |
 | supply current with en low, less iref (uA) | 210 | 179 | 161 | 250 | 289 |
 
 The drain-source peaks of M3 and M4 exceed the kit's 1.5 V rating at 3 dB compression.
 The specification binds drain-gate voltage and a two-device stack, and d_ps peaks near vdd plus the swing, so this is a stated limitation of the design.
 ref_drv keeps 59 to 172 mV of RF in either mode, because it sits behind 100 ohm from vb_drv, and Cref keeps it off the iref pin.
 
-The stress bench drives pa_stage and pa_stage_conv (both schematic, with the same 20 fF of estimated wiring on their gate, d3 and drain) through the same 50-ohm gate network and output match, at every corner of the same run:
+The stress bench drives pa_stage and pa_stage_conv (both schematic, with the same 20 fF of estimated wiring on their gate, d3 and drain, each biased by the extracted pa_bias) through the same 50-ohm gate network and output match, at every corner of the same run:
 
 | stress bench, schematic stages | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 | --- | --- | --- | --- | --- | --- |
@@ -165,13 +170,13 @@ It was rerun on this build, and all 105 rows were met. The sweep leaves 2.09 dB 
 The stress relief at ff_wcs_hot is 0.236 V. The 0.085 V recorded there before was the stress bench's own error: its gates sit behind a 10 pF DC block and had not settled when the old bench's drive began at 60 ns, and the bench now starts from the en-high operating point and fails a run whose gate bias drifts (doc/notes.rst, "Relief lost at a fast crossing").
 
 The model bench fits a Rapp AM-AM and two-parameter AM-PM model (moiety/rapp.py) to its own eight-level sweep at each corner and finds the transistors' own 1 dB point from two runs 0.3 dB apart that bracket it.
-Its error stays within 0.15 dB at every corner.
+In the run of commit 611c9ef its error is at most 0.151 dB (ff_hot).
 `make edr` (runs/edr.md) fits the same model to the model bench's sweep and, for the sliding mode, to the slide bench's sweep, at tt, ss_hot and ff_hot on the extracted core, and drives it with pi/4-DQPSK.
-`make edr` was rerun on this build and exited 0, with both modes' fits accepted.
+Its record also comes from the build of commit 4d68e59 (pa_core alone extracted) and was not rerun with every block drawn. On that build `make edr` exited 0, with both modes' fits accepted.
 Every limit held up to -7 dBm of average input at tt (11.10 dBm out, 21.9% average PAE) with constant bias, and up to -5 dBm with slide high (11.09 dBm out, 27.5% average PAE). In both modes the 3 MHz adjacent-channel power is the first limit missed, 1 dB higher.
 At 5 dBm of average output the average PAE is 5.5% with constant bias and 9.2% with slide high (tt, model).
 The sliding model's AM-PM curve has a third term, alpha A^2 / (1 + beta A^2 + gamma A^4), fitted by the same code within the same 2 deg (doc/datasheet.rst, "Behavioural model"), because the sliding phase turns back within the sweep, from near its own 1 dB point.
-The bias settles within 14 ns after a 10 dB input step at tt, ss_hot and ff_hot (14.7 ns at ss_cold in the whole run), against the 1 us symbol period.
+In the whole run of commit 611c9ef the bias settles within 14 ns after a 10 dB input step at tt, ss_hot and ff_hot (15.2 ns at ss_cold), against the 1 us symbol period.
 
 ![Gain and PAE in both modes](doc/slide_modes.png)
 
@@ -180,7 +185,7 @@ The bias settles within 14 ns after a 10 dB input step at tt, ss_hot and ff_hot 
 These tools must be on the machine: ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout with the kit's PCells, Magic and netgen (which signoff uses for LVS and extraction), GNU make, Python 3.11 with pip, and `signoff`, the sign-off command that judges every row of the specification.
 Only a run whose last line reads SIGNOFF PASS is signed off.
 `signoff/pending` lists what is still open. An item that names a row (for example pa:spec:gain) makes signoff report that row as open instead of failed, and an item without a colon is a part of the project not yet built, which signoff does not judge.
-It now lists the three blocks beside the core that are still to be drawn (pa_bias, pa_slide and pa_input).
+In this build the list is empty.
 
 Run the whole amplifier at typical in both bias modes and print its figures:
 
@@ -188,16 +193,16 @@ Run the whole amplifier at typical in both bias modes and print its figures:
 
 `make sim` runs function, sparam, compress, startup and stress at tt with slide low, then `signoff sim signoff/pa.toml slide_mismatch --corner tt --samples 0`, one nominal run with slide high.
 slide_mismatch starts from the slide-high operating point, runs at small signal, and places two runs that bracket 5 dBm of output.
-On the cells of commit c25517b (extracted core) it printed these figures at tt:
+On the cells of commit 611c9ef (every drawn block extracted) it printed these figures at tt:
 
 | figure | printed as | tt |
 | --- | --- | --- |
-| PAE at 5 dBm output | pae_5dbm_pct | 9.20% |
+| PAE at 5 dBm output | pae_5dbm_pct | 9.22% |
 | supply current at 5 dBm output | idd_5dbm_ma | 18.8 mA |
-| available input for 5 dBm output | pin_5dbm_dbm | -12.64 dBm |
-| small-signal gain, slide high | gain_slide_db | 17.42 dB |
+| available input for 5 dBm output | pin_5dbm_dbm | -12.57 dBm |
+| small-signal gain, slide high | gain_slide_db | 17.37 dB |
 | g_ps / g_drv floor | floor_g_ps_v, floor_g_drv_v | 0.649 / 0.755 V |
-| sink / detector current | sink_ua, detector_ua | 176 / 0.53 uA |
+| sink gate / drop across Rth (ref_ps less sink_g) | sink_g_v, rth_drop_mv | 0.655 V / -5.6 mV |
 
 Pass the tests (pytest, then `make gds` and `signoff run` on each configuration in signoff/):
 
