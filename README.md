@@ -134,7 +134,18 @@ With slide low no device reaches 1.5 V drain-gate below -3.37 dBm (M3, ff_cold),
 At ff_hot the sliding mode reaches the limit 1.10 dB below the constant mode's -2.53 dBm, as M3 peaks higher with slide high at the same drive (1.477 V against 1.402 V at -4 dBm). At the other corners the two modes' safe inputs lie within 0.2 dB of each other.
 The sliding mode's own 3 dB point lies past its safe input at ff_cold and ff_hot and is printed, not judged.
 
-`signoff run signoff/pa_core.toml` signs off the drawn core alone: DRC with no error, an LVS match, 6972 um^2, and the core's function row (at least 3 dBm from a -10 dBm drive) at 9.72 dBm at tt and 7.80 dBm at worst (ss_hot), extracted (CI run of b091829 below).
+Each drawn block also signs off alone in its own configuration, with the block extracted and the rest of the amplifier from netlists.
+One `signoff run` of each, on the cells of commit 611c9ef, ended in SIGNOFF PASS with DRC clean and an LVS match:
+
+| configuration | own row | limit | tt | worst | at | area (um^2) | wiring (fF) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| pa_core.toml | core_function, output from a -10 dBm drive | at least 3 dBm | 9.72 dBm | 7.80 dBm | ss_hot | 6972 | 397 |
+| pa_bias.toml | bias_startup, enable to every bias gate within 1% | at most 100 ns | 47.3 ns | 57.6 ns | ss_hot | 7011 | 84 |
+| pa_slide.toml | slide_rise, g_ps rise with slide high | at least 3% | 4.65% | 4.06% | ff_hot | 838 | 44 |
+| pa_input.toml | input_s11, S11 from 2.402 to 2.48 GHz | at most -7 dB | -9.84 dB | -9.09 dB | ff_cold | 8062 | 76 |
+
+pa_bias.toml also plants a layout slip in the reference row (row_dummy, the right-hand dummy wired as a diode on ref_ps), which LVS catches, and pa_core.toml plants its Cb plate slip the same way.
+The four circuit faults of pa.toml (reference_fingers and enable_polarity in pa_bias, rmatch_length in pa_input, slide_sense in pa_slide) are each one slip made in both the cell's netlist and its layout script, so LVS matches in the faulted copy and the named row fails on the extracted cell.
 
 The same `signoff/pa.toml` run printed these figures, which no row binds (compress and startup, every drawn block extracted):
 
