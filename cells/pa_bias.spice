@@ -1,7 +1,7 @@
 * PA bias mirror and enable
 .subckt pa_bias iref en vb_drv g_ps vcas_drv cas_off ref_ps sink_g slide_on vdd vdd_core vss
 
-* Two diodes share iref, one for each stage, so the sliding sink in pa_slide can take from the power stage's
+* Two diodes share iref, one for each stage, so the sliding sink below can take from the power stage's
 * share alone. Each is 2.74 um, not half of 5 um, because a 2.5 um finger at 0.25 mA sits 17 to 19 mV above
 * a 5 um finger at 0.5 mA, and 2.74 um sits within 2.5 mV over the corners, so the mirror ratios still hold.
 * Drawn in one row at one orientation: dummy, Mref_drv, Msink, Mref_ps, dummy. The sink keeps its own 4.65 um
