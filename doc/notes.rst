@@ -637,6 +637,17 @@ leg in the PCell and the model alike, so the legs are 17.7, 32.2 and 16.7 um,
 within 0.06% of the two bars they replace, and Magic extracts the PCell's l.
 The model bench then ran clean at those three corners.
 
+det_g's feed to Cs's top plate
+------------------------------
+
+The first TopMetal1 lead from det_g to Cs's top plate dipped 630 nm below the
+plate's edge over a 1.0 um wide stretch and failed TM1.a (1.64 um minimum
+width). The lead now starts at the plate's edge and is 1.64 um tall, with its
+TopVia1 moved up inside it. The first feed itself used 1.8 um pads from
+Metal3 to Metal5 and loaded det_g with 3.15 fF, more than the 2.82 fF with
+det_g on the bottom plate. A single-via stack of 0.62 um pads just outside
+the bottom plate brought det_g down to 2.58 fF.
+
 Sliding 1 dB output lost to det_g's wiring
 ------------------------------------------
 
