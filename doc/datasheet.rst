@@ -1215,8 +1215,8 @@ Limitations
 - M3 and M4 exceed the kit's 1.5 V drain-source rating at 3 dB compression
   by up to 0.36 V (M4, ff_cold).
 - The coils are lumped models of Q = 10 at 2.44 GHz and, like pa_outmatch,
-  are not drawn. With their loss in series the lowest K is 61 (ss_cold,
-  runs/crossings.md).
+  are not drawn. With their loss in series the lowest K is 63 (ss_cold,
+  runs/crossings.md, every drawn block extracted).
 - The second-harmonic trap gives only -24 to -25 dBc, because the 5 nH coil
   has a Q near 6 at 4.88 GHz.
 - The model has no memory. Its constant-bias AM-PM curve is monotonic,

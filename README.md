@@ -176,8 +176,8 @@ The stress bench drives pa_stage and pa_stage_conv (both schematic, with the sam
 | conventional at its own 3 dB point: M3 / M4 (V) | 0.74 / 1.51 | 0.78 / 1.45 | 0.80 / 1.49 | 0.81 / 1.59 | 0.98 / 1.56 |
 | conventional at the same output: M3 / M4 (V) | 0.79 / 1.61 | 0.84 / 1.50 | 0.86 / 1.54 | 0.88 / 1.76 | 1.05 / 1.71 |
 
-`make crossings` (runs/crossings.md) ran every constant-mode bench once at ss transistors with bcs passives and ff with wcs passives (each hot and cold) and at ff, 105 C, 1.71 V, pa_slide's shortest bench (sparam_slide) at the same cases, and sparam at the five corners with a coil whose loss is in series, all on the extracted core.
-It was rerun on this build, and all 105 rows were met. The sweep leaves 2.09 dB or more beyond both compression points at every case, the iref pin carries at most 2.58 mV (ss_bcs_hot), and K is 61 or more (ss_cold) with the series-loss coil.
+`make crossings` (runs/crossings.md) ran every constant-mode bench once at ss transistors with bcs passives and ff with wcs passives (each hot and cold) and at ff, 105 C, 1.71 V, pa_slide's shortest bench (sparam_slide) at the same cases, and sparam at the five corners with a coil whose loss is in series, with every drawn block extracted.
+It was rerun on the cells of commit 611c9ef, and all 105 rows were met with none of its 35 runs failing. The sweep leaves 2.09 dB or more beyond both compression points at every case, the iref pin carries at most 2.57 mV (ss_bcs_hot), and K is 63 or more (ss_cold) with the series-loss coil.
 The stress relief at ff_wcs_hot is 0.236 V. The 0.085 V recorded there before was the stress bench's own error: its gates sit behind a 10 pF DC block and had not settled when the old bench's drive began at 60 ns, and the bench now starts from the en-high operating point and fails a run whose gate bias drifts (doc/notes.rst, "Relief lost at a fast crossing").
 
 The model bench fits a Rapp AM-AM and two-parameter AM-PM model (moiety/rapp.py) to its own eight-level sweep at each corner and finds the transistors' own 1 dB point from two runs 0.3 dB apart that bracket it.
