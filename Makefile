@@ -5,6 +5,11 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN_CONFIG := signoff/pa.toml
 BLOCK_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
 SIGNOFF ?= signoff
+
+# signoff starts the benches in the order in which the rows name them, the locked rows' benches first, so the
+# longest ones (slide and slide_step) wait for those. Twice as many runs as cores start them early and keep
+# every core busy to the end of the whole PA's run.
+JOBS ?= $(shell echo $$(( 2 * $$(nproc) )))
 TYPICAL_BENCHES := function sparam compress startup stress
 LAYOUTS := pa_core pa_bias pa_slide pa_input
 
@@ -31,7 +36,7 @@ signoff:
 		( $(SIGNOFF) run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \
 	done; \
 	echo "== signoff run $(MAIN_CONFIG)"; \
-	$(SIGNOFF) run $(MAIN_CONFIG); status=$$?; \
+	$(SIGNOFF) run -j $(JOBS) $(MAIN_CONFIG); status=$$?; \
 	wait; \
 	for config in $(BLOCK_CONFIGS); do \
 		name=$$(basename $$config .toml); \
