@@ -253,26 +253,29 @@ The RF transients integrate trapezoidally with a largest step of 4 ps (benches/s
 ## CI
 
 CI runs `.ci/run`, which installs the Python packages and calls `make test`.
-In a fresh clone of commit b091829 on an 8-core machine, with an empty HOME, no standard input and nothing else running, `.ci/run` ended with exit code 0 after 1119 s of wall time.
-pytest passed 204 tests. The spec check of `signoff run signoff/pa.toml` met 30 of 30 rows in 944 s and its faults check caught all 4 planted faults in 106 s (rmatch_length by s11, reference_fingers by gain, enable_polarity by startup, slide_sense by slide_function), so the run ended in SIGNOFF PASS.
-`signoff run signoff/pa_core.toml` also ended in SIGNOFF PASS in about a minute.
-The values.csv of that run equals the whole run's that the tables above name.
-After one more commit that moved the sliding decks onto benches/en_high.ctl (their figures at tt unchanged), `.ci/run` ran again in a fresh clone of commit d2ef3cf in the same way: exit 0 after 1107 s, 204 tests passed, spec 30 of 30 (940 s), faults 4 of 4, both configurations SIGNOFF PASS, and the same values.csv.
-The CPU times below are from the b091829 run.
+`make signoff` runs signoff/pa.toml with twice as many runs as cores, because signoff starts the benches in the order in which the rows name them, the locked rows' first, and the longest benches (slide and slide_step) would otherwise wait for them.
+The four drawn blocks' configurations run beside it and print their logs when it ends.
+In a fresh clone of commit fde8f25 on an 8-core machine, with an empty HOME, no standard input and nothing else running, `.ci/run` ended with exit code 0 after 1338 s of wall time.
+pytest passed 204 tests. The spec check of `signoff run signoff/pa.toml` met 30 of 30 rows in 1207 s and its faults check caught all 4 planted faults in 109 s (rmatch_length by s11, reference_fingers by gain, enable_polarity by startup, slide_sense by slide_function, each built with `make gds` in both the netlist and the layout), so the run ended in SIGNOFF PASS.
+pa_bias.toml, pa_core.toml, pa_input.toml and pa_slide.toml each ended in SIGNOFF PASS, and pa_bias.toml's row_dummy and pa_core.toml's cb_plate slips were caught by lvs.
+Every figure that the run printed equals the whole run's that the tables above name.
+The run before it, of commit fa9ee9b with the whole PA's configuration at one run a core, took 1492 s (spec 1277 s, faults 195 s).
+CI takes more than 20 minutes, and stays within 25 only by the convergence record in doc/notes.rst ("Largest step of the RF transients"), which shows that no larger step than 4 ps holds the figures.
 
-The CPU time of each bench, sampled every 2 s from its ngspice processes during that run, is given below in seconds per corner (one thread each).
+The CPU time of each bench, sampled every 2 s from its ngspice processes during the fde8f25 run, is given below in seconds per corner (one thread each).
+Against the b091829 run, with pa_core alone drawn, the sliding benches and the model take about a quarter more and stress about twice as long. The extracted cells bring their devices finger by finger and their wiring capacitance, and the number of gmin-stepping operating points in slide and compress is unchanged (22 and 11 at tt); the share of each was not measured apart.
 
 | bench | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 | --- | --- | --- | --- | --- | --- |
-| slide | 362 | 360 | 385 | 409 | 364 |
-| slide_step | 262 | 263 | 265 | 285 | 261 |
-| model | 222 | 210 | 217 | 190 | 192 |
-| compress | 203 | 199 | 203 | 201 | 213 |
-| stress | 39 | 42 | 46 | 44 | 44 |
-| function | 37 | 36 | 37 | 41 | 37 |
-| slide_function | 33 | 35 | 35 | 37 | 32 |
-| startup | 7 | 8 | 10 | 7 | 10 |
+| slide | 461 | 419 | 430 | 485 | 420 |
+| slide_step | 350 | 348 | 341 | 384 | 343 |
+| model | 257 | 249 | 251 | 282 | 253 |
+| compress | 226 | 226 | 222 | 258 | 223 |
+| stress | 81 | 80 | 81 | 82 | 81 |
+| function | 44 | 43 | 42 | 48 | 41 |
+| slide_function | 41 | 39 | 41 | 46 | 39 |
+| startup | 9 | 10 | 9 | 11 | 9 |
 
-slide_mismatch took 503 s over its 10 samples at ff_hot, sparam, sparam_slide and the 20 gain samples a second or less each, the faults' runs about 200 s and pa_core.toml's function bench about 180 s.
-The sampled total is about 6800 CPU seconds, which packs into about 14 minutes on 8 cores.
+slide_mismatch took 666 s over its 10 samples at ff_hot, sparam, sparam_slide and the 20 gain samples a second or less each, the faults' runs about 220 s, pa_core.toml's function bench about 190 s and pa_slide.toml's slide_function bench about 60 s.
+The sampled total is about 8460 CPU seconds, which packs into about 18 minutes on 8 cores.
 The RF transients integrate trapezoidally at a largest step of 4 ps, the largest step that the convergence check (doc/notes.rst, "Largest step of the RF transients") found to keep every figure within 0.01 dB, 0.01 mA and 1 mV of Gear runs at 2 ps, and every constant-mode RF run starts from the en-high operating point instead of simulating 60 ns of start-up.
