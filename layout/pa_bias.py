@@ -11,9 +11,6 @@ from parts import Capacitor, Resistor, Sheet, tie, um  # noqa: E402
 # Finger pitch of the kit's MOS PCells at l = 0.13 um
 PITCH = 510
 
-# NWell, which parts.LAYERS does not list
-NWELL = (31, 0)
-
 sheet = Sheet("pa_bias")
 draw, label, fill, stack, pcell = sheet.draw, sheet.label, sheet.fill, sheet.stack, sheet.pcell
 
@@ -199,8 +196,8 @@ en_pad = minv_n.gate("below")
 en = draw("Metal1", db.Box(en_pad.left, en_pad.bottom, en_pad.right, minv_p.gate("below").top))
 ground(minv_n.row(0, LOW, minv_n.top))
 enb = minv_n.row(1, 2450, minv_p.top)
-well_tie = sheet.shapes_of(pcell("ntap1", 27800, 8200, w="1u", l="1u"), "Metal1", 27800, 8200)[0]
-sheet.top.shapes(sheet.layout.layer(*NWELL)).insert(db.Box(27560, 5190, 29130, 9440))
+well_tie = tie(sheet, 27800, 8200, 1000, 1000, "ntap1")
+draw("NWell", db.Box(27560, 5190, 29130, 9440))
 minv_p.row(0, minv_p.y, well_tie.top)
 
 # Run enb to the pulldowns on Metal3, from the inverter's drain row

@@ -75,14 +75,9 @@ class Bend:
         self.low, self.high = sorted((shape.bbox() for shape in ends.each_merged()), key=lambda box: box.bottom)
 
 
-def well(box):
-    sheet.top.shapes(sheet.layout.layer(31, 0)).insert(box)
-
-
 def well_tie(x, width):
     """An ntap1 strip 1 um high, the least that its buried layer may be (NBL.a)."""
-    cell = pcell("ntap1", x, NTAP_Y, w=um(width), l="1u")
-    return sheet.shapes_of(cell, "Metal1", x, NTAP_Y)[0]
+    return tie(sheet, x, NTAP_Y, width, 1000, "ntap1")
 
 
 def riser(head, top):
@@ -174,7 +169,7 @@ for finger in (mirror_row[0], mirror_row[6]):
     pad = finger.gate("above")
     draw("Metal1", db.Box(finger.left.left, pad.bottom, pad.right, pad.top))
     finger.column("right", finger.top, vdd_core.bottom + 100)
-well(db.Box(ROW_X - 700, P_ROW - 400, ROW_X + FINGER * 6 + 2400, NTAP_Y + 1300))
+draw("NWell", db.Box(ROW_X - 700, P_ROW - 400, ROW_X + FINGER * 6 + 2400, NTAP_Y + 1300))
 
 # Place Cth on the left, its plate lifted to sink_g through an island beside it
 Capacitor(sheet, 1000, 13600, 4000)
@@ -226,7 +221,7 @@ for x, n_width, p_width in ((LOGIC_X + 5800, 500, 1000), (LOGIC_X + 7300, 1000, 
     inverters.append((gate, output))
 (slide, slideb), (slideb_gate, slide_on) = inverters
 well_tie(LOGIC_X + 5500, 2700)
-well(db.Box(LOGIC_X + 5200, P_ROW - 400, LOGIC_X + 8600, NTAP_Y + 1300))
+draw("NWell", db.Box(LOGIC_X + 5200, P_ROW - 400, LOGIC_X + 8600, NTAP_Y + 1300))
 
 # Run slideb to the second inverter and the pulldown, and slide_on to the switch
 jog = db.Box(LOGIC_X + 7000, 16000, LOGIC_X + 7290, 16260)

@@ -5,7 +5,7 @@ from pathlib import Path
 import klayout.db as db
 
 LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0),
+    "Activ": (1, 0), "NWell": (31, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0),
     "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
     "TopVia1": (125, 0), "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0),
 }
@@ -127,6 +127,7 @@ class Resistor:
         return self.sheet.draw("Metal1", db.Box(head.left, head.bottom, head.right, head.top + reach))
 
 
-def tie(sheet, x, y, width, height):
-    cell = sheet.pcell("ptap1", x, y, w=um(width), l=um(height))
+def tie(sheet, x, y, width, height, kind="ptap1"):
+    """A substrate tie, or with kind "ntap1" an n-well tie, and its Metal1."""
+    cell = sheet.pcell(kind, x, y, w=um(width), l=um(height))
     return sheet.shapes_of(cell, "Metal1", x, y)[0]
