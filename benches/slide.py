@@ -13,8 +13,9 @@ CLAMP_GATES = ("g_drv", "g_ps")
 
 def op_record(path):
     record = raw.read_raw(path)
-    currents = {"vdd_core_a": -1e6 * float(record["i(vcore)"][0])}
-    return pa.op_levels(record), currents, pa.sink_drive(record)
+    figures = pa.sink_drive(record)
+    figures["vdd_core_ua"] = -1e6 * float(record["i(vcore)"][0])
+    return pa.op_levels(record), figures
 
 
 def measure(record, reference, label, offset_check):
@@ -34,8 +35,8 @@ def measure(record, reference, label, offset_check):
 directory = pa.run_dir()
 print(f"slide: reading {directory}")
 vdd, vdd_core = pa.corner_supplies()
-low, low_currents, low_sink = op_record(directory / "op_low.raw")
-high, high_currents, high_sink = op_record(directory / "op_high.raw")
+low, low_op = op_record(directory / "op_low.raw")
+high, high_op = op_record(directory / "op_high.raw")
 for gate in pa.BIAS_GATES:
     print(f"slide: {gate} slide low {low[gate]:.4f} V, slide high {high[gate]:.4f} V")
 
@@ -118,10 +119,10 @@ print(f"bias_ratio = {1 + clamp / 100:.5f}")
 for mode, figures in modes.items():
     print(f"pae_5dbm_{mode}_pct = {figures['pae_pct']:.3f}")
     print(f"idd_5dbm_{mode}_ma = {figures['idd_ma']:.3f}")
-for mode, currents, sink in (("low", low_currents, low_sink), ("high", high_currents, high_sink)):
-    print(f"sink_g_{mode}_v = {sink['sink_g_v']:.4f}")
-    print(f"rth_drop_{mode}_mv = {sink['rth_drop_mv']:.3f}")
-    print(f"vdd_core_{mode}_ua = {currents['vdd_core_a']:.4f}")
+for mode, figures in (("low", low_op), ("high", high_op)):
+    print(f"sink_g_{mode}_v = {figures['sink_g_v']:.4f}")
+    print(f"rth_drop_{mode}_mv = {figures['rth_drop_mv']:.3f}")
+    print(f"vdd_core_{mode}_ua = {figures['vdd_core_ua']:.4f}")
 for gate in pa.BIAS_GATES:
     print(f"constant_{gate}_v = {low[gate]:.4f}")
     print(f"floor_{gate}_v = {high[gate]:.4f}")

@@ -81,8 +81,8 @@ def toml_text(config, header):
     return "\n".join(lines) + "\n"
 
 
-def base_config():
-    """pa.toml merged with its locked limits, without corners, include, faults or rows bound at named corners."""
+def merged_config():
+    """pa.toml merged with its locked limits, without corners, include or faults."""
     project = load(CONFIG)
     limits = load(Path(project["include"]))
     merged = {}
@@ -99,7 +99,12 @@ def base_config():
                 merged.setdefault(key, {}).update(value)
             else:
                 merged[key] = value
+    return merged
 
+
+def base_config():
+    """The merged configuration without the rows bound at named corners."""
+    merged = merged_config()
     rows = []
     for row in merged.get("spec", []):
         if "corners" in row:
@@ -111,9 +116,8 @@ def base_config():
 
 
 def bound_text():
-    """The rows of signoff/pa.toml bound at named corners, with their corners, for the record."""
-    project, limits = load(CONFIG), load(Path(load(CONFIG)["include"]))
-    rows = [row for source in (limits, project) for row in source.get("spec", []) if "corners" in row]
+    """The rows bound at named corners, with their corners, for the record."""
+    rows = [row for row in merged_config().get("spec", []) if "corners" in row]
     return "; ".join(f"{row['name']} at {', '.join(row['corners'])}" for row in rows)
 
 
