@@ -606,7 +606,8 @@ det_g wired beside the replica strap
 In the first floorplan of pa_slide, Cs stood beside the detector rows and
 det_g ran 8.5 um on Metal2 next to the rep strap. The extracted det_g then
 carried about 4.6 fF, which divides the drive that the 30 fF Cs couples from
-g_drv, and slide_rise fell from 4.54% (netlist) to 3.57% at ff_hot. Cs now
+g_drv, and slide_rise fell from 4.54% (netlist) to 3.57% at ff_hot
+(signoff sim of slide_function with pa_slide extracted). Cs now
 sits over Mdet's gate, det_g is one via stack into its bottom plate, and the
 extracted det_g carries about 3.0 fF (slide_rise 3.86% at ff_hot, with
 pa_slide alone extracted). Cs's plates were later swapped (see "Sliding
@@ -652,13 +653,16 @@ Sliding 1 dB output lost to det_g's wiring
 ------------------------------------------
 
 With every block drawn, the sliding mode's own 1 dB output at ss_hot fell
-from 10.155 dBm (netlists) to 10.015 dBm, and to 9.990 dBm after the bent
-resistors, against its limit of 10. The extracted det_g carries 2.6 to
+from 10.155 dBm (whole run of 4d68e59, pa_core alone extracted) to
+10.015 dBm (whole run of ded032a, every block extracted), and to 9.990 dBm
+after the bent resistors (signoff sim of slide at ss_hot, every block
+extracted), against its limit of 10. The extracted det_g carries 2.6 to
 2.8 fF of wiring, which divides the drive that Cs couples from g_drv, so the
 detector hands back less bias by the 1 dB point. det_g now takes Cs's top
 plate (the bottom plate's load falls on g_drv), which won back 0.03 dB, and
 Cs grows from 4.5 to 4.8 um (about 34 fF) to restore the coupling that the
-netlist had.
+netlist had. The whole run of 611c9ef, every block extracted, gives
+10.073 dBm.
 
 Sliding mismatch row with the blocks drawn
 ------------------------------------------
