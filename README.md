@@ -255,14 +255,14 @@ The RF transients integrate trapezoidally with a largest step of 4 ps (benches/s
 CI runs `.ci/run`, which installs the Python packages and calls `make test`.
 `make signoff` runs signoff/pa.toml with twice as many runs as cores, because signoff starts the benches in the order in which the rows name them, the locked rows' first, and the longest benches (slide and slide_step) would otherwise wait for them.
 The four drawn blocks' configurations run beside it and print their logs when it ends.
-In a fresh clone of commit fde8f25 on an 8-core machine, with an empty HOME, no standard input and nothing else running, `.ci/run` ended with exit code 0 after 1338 s of wall time.
-pytest passed 204 tests. The spec check of `signoff run signoff/pa.toml` met 30 of 30 rows in 1207 s and its faults check caught all 4 planted faults in 109 s (rmatch_length by s11, reference_fingers by gain, enable_polarity by startup, slide_sense by slide_function, each built with `make gds` in both the netlist and the layout), so the run ended in SIGNOFF PASS.
+In a fresh clone of commit 6960628 on an 8-core machine, with an empty HOME, no standard input and nothing else running, `.ci/run` ended with exit code 0 after 1303 s of wall time.
+pytest passed 204 tests. The spec check of `signoff run signoff/pa.toml` met 30 of 30 rows in 1161 s and its faults check caught all 4 planted faults in 122 s (rmatch_length by s11, reference_fingers by gain, enable_polarity by startup, slide_sense by slide_function, each built with `make gds` in both the netlist and the layout), so the run ended in SIGNOFF PASS.
 pa_bias.toml, pa_core.toml, pa_input.toml and pa_slide.toml each ended in SIGNOFF PASS, and pa_bias.toml's row_dummy and pa_core.toml's cb_plate slips were caught by lvs.
 Every figure that the run printed equals the whole run's that the tables above name.
-The run before it, of commit fa9ee9b with the whole PA's configuration at one run a core, took 1492 s (spec 1277 s, faults 195 s).
+Two runs before it gave 1338 s (commit fde8f25, the same configuration and cells) and 1492 s (commit fa9ee9b, the whole PA's configuration at one run a core; spec 1277 s, faults 195 s).
 CI takes more than 20 minutes, and stays within 25 only by the convergence record in doc/notes.rst ("Largest step of the RF transients"), which shows that no larger step than 4 ps holds the figures.
 
-The CPU time of each bench, sampled every 2 s from its ngspice processes during the fde8f25 run, is given below in seconds per corner (one thread each).
+The CPU time of each bench, sampled every 2 s from its ngspice processes during the fde8f25 run (not sampled in the 6960628 run), is given below in seconds per corner (one thread each).
 Against the b091829 run, with pa_core alone drawn, the sliding benches and the model take about a quarter more and stress about twice as long. The extracted cells bring their devices finger by finger and their wiring capacitance, and the number of gmin-stepping operating points in slide and compress is unchanged (22 and 11 at tt); the share of each was not measured apart.
 
 | bench | tt | ss_hot | ss_cold | ff_cold | ff_hot |
