@@ -14,4 +14,13 @@ ren en_drive en 100
 vslide slide_drive 0 dc {slide_on * vdd_core}
 rslide slide_drive slide 100
 
-xdut rf_in rf_out en iref slide vdd vdd_core 0 pa_top
+* Hold every step pin high, the full step, unless a bench lowers one
+.param step1_on=1 step2_on=1 step3_on=1
+vstep1 step1_drive 0 dc {step1_on * vdd_core}
+vstep2 step2_drive 0 dc {step2_on * vdd_core}
+vstep3 step3_drive 0 dc {step3_on * vdd_core}
+rstep1 step1_drive step1 100
+rstep2 step2_drive step2 100
+rstep3 step3_drive step3 100
+
+xdut rf_in rf_out en iref slide step1 step2 step3 vdd vdd_core 0 pa_top

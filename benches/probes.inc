@@ -4,3 +4,7 @@
 .save v(xdut.xcore.d1) v(xdut.xcore.d3) v(xdut.xcore.g_cas) v(xdut.xbias.enb) v(xdut.cas_off) v(xdut.xbias.cas_mid)
 .save v(slide) v(xdut.ref_ps) v(xdut.xbias.ref_drv) v(xdut.xslide.slideb) v(xdut.slide_on) v(xdut.sink_g)
 .save v(xdut.xbias.sink_s) v(xdut.xslide.rep) v(xdut.xslide.det_g) v(xdut.xslide.quiet) v(xdut.xslide.rep_top)
+.save v(step1) v(step2) v(step3) v(xdut.g_ps1) v(xdut.g_ps2) v(xdut.g_ps3) v(xdut.cas_low)
+.save v(xdut.xbias.stepb1) v(xdut.xbias.stepb2) v(xdut.xbias.stepb3) v(xdut.xbias.sel1) v(xdut.xbias.sel2)
+.save v(xdut.xbias.sel3) v(xdut.xbias.gnd1) v(xdut.xbias.gnd2) v(xdut.xbias.gnd3) v(xdut.xbias.half_d)
+.save v(xdut.xbias.low_pa) v(xdut.xbias.low_on) v(xdut.xbias.low_mid)

@@ -15,8 +15,10 @@ ven en_drive 0 dc {vdd_core}
 ren en_drive en 100
 iref_sb vdd iref_sb 0.5m
 iref_conv vdd iref_conv 0.5m
-xbias_sb iref_sb en vb_sb g_sb vcas_sb cas_sb ref_sb 0 0 vdd vdd_core 0 pa_bias
-xbias_conv iref_conv en vb_conv g_conv vcas_conv cas_conv ref_conv 0 0 vdd vdd_core 0 pa_bias
+* the step pins on en: the full step
+xbias_sb iref_sb en en en en vb_sb g_sb g_sb g_sb g_sb vcas_sb cas_sb low_sb ref_sb 0 0 vdd vdd_core 0 pa_bias
+xbias_conv iref_conv en en en en vb_conv g_conv g_conv g_conv g_conv vcas_conv cas_conv low_conv ref_conv 0 0 vdd
++ vdd_core 0 pa_bias
 
 * the same gate network for both: 50-ohm ramped drive through a 10 pF cmim
 vlevel_sb level_sb 0 dc 0
@@ -29,7 +31,7 @@ xcdc_sb in_sb g_sb cap_cmim w=81.6u l=81.6u
 xcdc_conv in_conv g_conv cap_cmim w=81.6u l=81.6u
 
 * the stages, each with its own output match and 50-ohm load
-xstage_sb g_sb d_sb cas_sb d3_sb g_cas_sb 0 pa_stage
+xstage_sb g_sb g_sb g_sb g_sb d_sb cas_sb low_sb d3_sb g_cas_sb 0 pa_stage
 xstage_conv g_conv d_conv d3_conv vdd 0 pa_stage_conv
 xmatch_sb d_sb out_sb vdd 0 pa_outmatch
 xmatch_conv d_conv out_conv vdd 0 pa_outmatch

@@ -1,5 +1,6 @@
 * PA bias mirror and enable
-.subckt pa_bias iref en vb_drv g_ps vcas_drv cas_off ref_ps sink_g slide_on vdd vdd_core vss
+.subckt pa_bias iref en step1 step2 step3 vb_drv g_ps g_ps1 g_ps2 g_ps3 vcas_drv cas_off cas_low ref_ps sink_g
++ slide_on vdd vdd_core vss
 
 * Two diodes share iref, one for each stage, so the sliding sink below can take from the power stage's
 * share alone. Each is 2.74 um, not half of 5 um, because a 2.5 um finger at 0.25 mA sits 17 to 19 mV above
@@ -17,8 +18,14 @@ XRsplit_ps iref ref_ps vss rppd w=1u l=7.2u b=0
 
 * About 100 ohm: Cdc and the vb_drv bypass charge through it at turn-on
 XRiso_drv ref_drv vb_drv vss rppd w=8u l=2.8u b=0
-* About 2 kilohm: isolates the RF node g_ps from the mirror
-XRiso_ps ref_ps g_ps vss rppd w=1u l=7.4u b=0
+* One isolating resistor a slice, 2 kilohm in parallel, each inversely in proportion to its slice's fingers,
+* so that every slice's gate keeps the time constant of the whole stage's
+* 8 kilohm: the base slice, straight from ref_ps
+XRiso_ps ref_ps g_ps vss rppd w=1u l=45.6u b=0
+* Slices 1 to 3, each behind its selector
+XRiso_ps1 sel1 g_ps1 vss rppd w=1u l=45.6u b=0
+XRiso_ps2 sel2 g_ps2 vss rppd w=1u l=45.6u b=0
+XRiso_ps3 sel3 g_ps3 vss rppd w=1u l=15.2u b=0
 
 * Steering sink, drawn between the two diodes so that the floor is a ratio of matched devices
 * 4.65 um beside the 2.74 um diode: takes about 180 uA at small drive, deep enough for the PAE at 5 dBm at
@@ -45,6 +52,9 @@ XMpd_ref iref enb vss vss sg13_lv_nmos w=20u l=0.13u ng=4
 XMpd_drv vb_drv enb vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 * 0.5 um: about 1 fF on g_ps, and only the Riso_ps current to sink
 XMpd_ps g_ps enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMpd_ps1 g_ps1 enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMpd_ps2 g_ps2 enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMpd_ps3 g_ps3 enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * Off-state pull for the cascode gate, two in series because cas_off rides on g_cas near vdd with en high
 * 1 um: gate on vcas_drv, so cas_mid stays near 1.1 V with en high and neither device holds over 1.2 V
@@ -66,4 +76,57 @@ XRbot6 rbot_5 rbot_6 vss rhigh w=1u l=4.8u b=0
 XRbot7 rbot_6 vss vss rhigh w=1u l=4.8u b=0
 * 2 pF: RF ground for the cascode gate, drawn over the divider
 XCcas vcas_drv vss cap_cmim w=36.5u l=36.5u
+
+* Slice selectors, one a slice, on vdd_core levels
+* A transmission gate passes ref_ps to the slice's Riso: ref_ps sits 0.23 V under vdd_core at ss_cold, where
+* an NMOS alone never conducts, and 0.7 V under it at ff_hot, where a PMOS alone is weak.
+XMselb_p1 stepb1 step1 vdd_core vdd_core sg13_lv_pmos w=1u l=0.13u ng=1
+XMselb_n1 stepb1 step1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMsel_n1 ref_ps step1 sel1 vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMsel_p1 ref_ps stepb1 sel1 vdd_core sg13_lv_pmos w=2u l=0.13u ng=1
+XMselb_p2 stepb2 step2 vdd_core vdd_core sg13_lv_pmos w=1u l=0.13u ng=1
+XMselb_n2 stepb2 step2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMsel_n2 ref_ps step2 sel2 vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMsel_p2 ref_ps stepb2 sel2 vdd_core sg13_lv_pmos w=2u l=0.13u ng=1
+XMselb_p3 stepb3 step3 vdd_core vdd_core sg13_lv_pmos w=1u l=0.13u ng=1
+XMselb_n3 stepb3 step3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMsel_n3 ref_ps step3 sel3 vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMsel_p3 ref_ps stepb3 sel3 vdd_core sg13_lv_pmos w=2u l=0.13u ng=1
+* RF ground at each selector's Riso end, a tenth of Riso at 2.44 GHz: without it the slice's gate swing falls
+* across the switch, which rectifies it and pulls the gate's mean down by 1 to 2% under drive
+XCsel1 sel1 vss cap_cmim w=5.7u l=5.7u
+XCsel2 sel2 vss cap_cmim w=5.7u l=5.7u
+XCsel3 sel3 vss cap_cmim w=10.8u l=10.8u
+
+* RF ground of an off slice's gate, so that Cblk cannot swing it below vss at d3's peak
+* The inverter's weak pull-up turns the switch on over several ns, so that a removed slice's current falls
+* slowly and does not ring d_ps through Lfeed; its pull-down releases the switch at once.
+XMgnd_p1 gnd1 step1 vdd_core vdd_core sg13_lv_pmos w=0.3u l=2u ng=1
+XMgnd_n1 gnd1 step1 vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+XMgnd1 g_ps1 gnd1 vss vss sg13_lv_nmos w=20u l=0.13u ng=4
+XMgnd_p2 gnd2 step2 vdd_core vdd_core sg13_lv_pmos w=0.3u l=2u ng=1
+XMgnd_n2 gnd2 step2 vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+XMgnd2 g_ps2 gnd2 vss vss sg13_lv_nmos w=20u l=0.13u ng=4
+XMgnd_p3 gnd3 step3 vdd_core vdd_core sg13_lv_pmos w=0.3u l=2u ng=1
+XMgnd_n3 gnd3 step3 vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+XMgnd3 g_ps3 gnd3 vss vss sg13_lv_nmos w=60u l=0.13u ng=12
+
+* Driver halved below the second step
+* A second finger beside Mref_drv, sharing its gate and source, takes half of the driver's reference while
+* step2 is low, so the driver's current falls with the two smallest slices.
+XMhalf half_d ref_drv vss vss sg13_lv_nmos w=2.74u l=0.13u ng=1
+* PMOS in the drain, gate on step2 itself: the switch's drop leaves the finger's gate and source as
+* Mref_drv's, so the split is a finger ratio. 10 um keeps the finger saturated at ss_cold, where the switch
+* has 0.2 V of overdrive against its n-well on vdd_core.
+XMhalf_sw half_d step2 ref_drv vdd_core sg13_lv_pmos w=10u l=0.13u ng=2
+
+* Cascode gate held lower below the full step
+* low_on is en and not step3, so that the hold adds no current with en low
+XMlow_pa low_pa step3 vdd_core vdd_core sg13_lv_pmos w=1u l=0.13u ng=1
+XMlow_pb low_on enb low_pa vdd_core sg13_lv_pmos w=1u l=0.13u ng=1
+XMlow_na low_on step3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMlow_nb low_on enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* Two in series, as for cas_off, because cas_low rides on g_cas near vdd at the full step
+XMlow_up cas_low vcas_drv low_mid vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMlow_dn low_mid low_on vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 .ends pa_bias

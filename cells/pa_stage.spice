@@ -1,9 +1,14 @@
 * Self-biased cascode power stage
 * d3 and g_cas are ports so that the benches probe them by one name on the schematic and after extraction
-.subckt pa_stage g_ps d_ps cas_off d3 g_cas vss
+.subckt pa_stage g_ps g_ps1 g_ps2 g_ps3 d_ps cas_off cas_low d3 g_cas vss
 
-* 48 fingers of 5 um: 24 mA from the 0.5 mA reference
-xm3 d3 g_ps vss vss sg13_lv_nmos w=240u l=0.13u ng=48
+* M3 in four slices of 5 um fingers on one d3, 48 in all for 24 mA from the 0.5 mA reference
+* 12 fingers: the base slice, on whenever en is high
+xm3 d3 g_ps vss vss sg13_lv_nmos w=40u l=0.13u ng=8
+* 7, 11 and 18 fingers: 19, 30 and 48 in all, steps near 4 dB apart at one drive
+xm3_1 d3 g_ps1 vss vss sg13_lv_nmos w=40u l=0.13u ng=8
+xm3_2 d3 g_ps2 vss vss sg13_lv_nmos w=40u l=0.13u ng=8
+xm3_3 d3 g_ps3 vss vss sg13_lv_nmos w=120u l=0.13u ng=24
 
 * 720 um in 20 um fingers: low knee, and d3 high enough to share the drain-gate stress
 xm4 d_ps g_cas d3 vss sg13_lv_nmos w=720u l=0.13u ng=36
@@ -20,4 +25,7 @@ xrbleed d3 vss vss rhigh w=1u l=13.40u b=0
 * 8 kilohm, twice Rb in the same rppd: with en low, pa_bias grounds cas_off and g_cas sits at 2/3 vdd
 xrpd g_cas cas_off vss rppd w=1u l=30.42u b=0
 
+* 23 kilohm, in the same rppd: below the full step pa_bias grounds cas_low and g_cas sits near 0.85 vdd,
+* so d3 falls and the off slices hold less of it
+xrlow g_cas cas_low vss rppd w=1u l=87.5u b=0
 .ends pa_stage

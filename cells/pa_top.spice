@@ -6,11 +6,12 @@
 .include pa_core.spice
 .include pa_outmatch.spice
 
-.subckt pa_top rf_in rf_out en iref slide vdd vdd_core vss
+.subckt pa_top rf_in rf_out en iref slide step1 step2 step3 vdd vdd_core vss
 xinput rf_in g_drv vb_drv vss pa_input
-xbias iref en vb_drv g_ps vcas_drv cas_off ref_ps sink_g slide_on vdd vdd_core vss pa_bias
+xbias iref en step1 step2 step3 vb_drv g_ps g_ps1 g_ps2 g_ps3 vcas_drv cas_off cas_low ref_ps sink_g slide_on vdd
++ vdd_core vss pa_bias
 xslide iref ref_ps g_drv slide sink_g slide_on vdd_core vss pa_slide
-xcore g_drv d_drv is_mid g_ps vcas_drv d_ps cas_off vdd vss pa_core
+xcore g_drv d_drv is_mid g_ps g_ps1 g_ps2 g_ps3 vcas_drv d_ps cas_off cas_low vdd vss pa_core
 
 * 2.25 nH: driver DC feed, resonates d_drv with Cis
 xlload vdd d_drv coil l=2.25n

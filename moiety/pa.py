@@ -13,6 +13,9 @@ CYCLES = 10
 BIAS_GATES = {
     "g_drv": "xdut.g_drv",
     "g_ps": "xdut.g_ps",
+    "g_ps1": "xdut.g_ps1",
+    "g_ps2": "xdut.g_ps2",
+    "g_ps3": "xdut.g_ps3",
     "g_cas": "xdut.xcore.g_cas",
 }
 
@@ -21,12 +24,18 @@ DEVICES = {
     "m1": ("xdut.xcore.d1", "xdut.g_drv", "0"),
     "m2": ("xdut.d_drv", "xdut.vcas_drv", "xdut.xcore.d1"),
     "m3": ("xdut.xcore.d3", "xdut.g_ps", "0"),
+    "m3_1": ("xdut.xcore.d3", "xdut.g_ps1", "0"),
+    "m3_2": ("xdut.xcore.d3", "xdut.g_ps2", "0"),
+    "m3_3": ("xdut.xcore.d3", "xdut.g_ps3", "0"),
     "m4": ("xdut.d_ps", "xdut.xcore.g_cas", "xdut.xcore.d3"),
     "mref_drv": ("xdut.xbias.ref_drv", "xdut.xbias.ref_drv", "0"),
     "mref_ps": ("xdut.ref_ps", "xdut.ref_ps", "0"),
     "mpd_ref": ("iref", "xdut.xbias.enb", "0"),
     "mpd_drv": ("xdut.vb_drv", "xdut.xbias.enb", "0"),
     "mpd_ps": ("xdut.g_ps", "xdut.xbias.enb", "0"),
+    "mpd_ps1": ("xdut.g_ps1", "xdut.xbias.enb", "0"),
+    "mpd_ps2": ("xdut.g_ps2", "xdut.xbias.enb", "0"),
+    "mpd_ps3": ("xdut.g_ps3", "xdut.xbias.enb", "0"),
     "mcas_up": ("xdut.cas_off", "xdut.vcas_drv", "xdut.xbias.cas_mid"),
     "mcas_dn": ("xdut.xbias.cas_mid", "xdut.xbias.enb", "0"),
     "minv_n": ("xdut.xbias.enb", "en", "0"),
@@ -44,7 +53,35 @@ DEVICES = {
     "mq_in": ("xdut.xslide.quiet", "xdut.xslide.quiet", "vdd_core"),
     "mq_out": ("xdut.sink_g", "xdut.xslide.quiet", "vdd_core"),
     "mrep_off": ("xdut.xslide.rep", "xdut.xslide.slideb", "0"),
+    "mhalf": ("xdut.xbias.half_d", "xdut.xbias.ref_drv", "0"),
+    "mhalf_sw": ("xdut.xbias.half_d", "step2", "xdut.xbias.ref_drv"),
+    "mlow_pa": ("xdut.xbias.low_pa", "step3", "vdd_core"),
+    "mlow_pb": ("xdut.xbias.low_on", "xdut.xbias.enb", "xdut.xbias.low_pa"),
+    "mlow_na": ("xdut.xbias.low_on", "step3", "0"),
+    "mlow_nb": ("xdut.xbias.low_on", "xdut.xbias.enb", "0"),
+    "mlow_up": ("xdut.cas_low", "xdut.vcas_drv", "xdut.xbias.low_mid"),
+    "mlow_dn": ("xdut.xbias.low_mid", "xdut.xbias.low_on", "0"),
 }
+
+
+def selector_devices(number):
+    """The devices of one slice's selector: its inverter, transmission gate and slewed RF-ground switch."""
+    step, bar = f"step{number}", f"xdut.xbias.stepb{number}"
+    ground, selected = f"xdut.xbias.gnd{number}", f"xdut.xbias.sel{number}"
+    return {
+        f"mselb_p{number}": (bar, step, "vdd_core"),
+        f"mselb_n{number}": (bar, step, "0"),
+        f"msel_n{number}": ("xdut.ref_ps", step, selected),
+        f"msel_p{number}": ("xdut.ref_ps", bar, selected),
+        f"mgnd_p{number}": (ground, step, "vdd_core"),
+        f"mgnd_n{number}": (ground, step, "0"),
+        f"mgnd{number}": (f"xdut.g_ps{number}", ground, "0"),
+    }
+
+
+for number in (1, 2, 3):
+    DEVICES.update(selector_devices(number))
+
 
 # reference nets whose RF the benches print; iref is the pin on the SoC's reference line
 REFERENCE_NETS = {
@@ -121,14 +158,15 @@ def check_drift(record, nets, label):
     return means
 
 
-def check_bias(record, levels, label, offset_check=True):
+def check_bias(record, levels, label, offset_check=True, gates=None):
     """Fail a run whose bias gates drift or sit off their en-high levels over the window.
 
     Returns each gate's mean over the window. Without offset_check only the drift is judged, for runs in
-    which the gates follow the drive by design.
+    which the gates follow the drive by design. gates names the gates to judge, by default every one.
     """
     means = {}
-    for gate, net in BIAS_GATES.items():
+    for gate in gates or BIAS_GATES:
+        net = BIAS_GATES[gate]
         mean, change = window_drift(record.time, record[f"v({net})"])
         drift = abs(change) / levels[gate]
         offset = abs(mean - levels[gate]) / levels[gate]
