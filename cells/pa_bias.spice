@@ -20,9 +20,9 @@ XRsplit_ps iref ref_ps vss rppd w=1u l=7.2u b=0
 XRiso_drv ref_drv vb_drv vss rppd w=8u l=2.8u b=0
 * One isolating resistor a slice, 2 kilohm in parallel, each inversely in proportion to its slice's fingers,
 * so that every slice's gate keeps the time constant of the whole stage's
-* 8 kilohm: the base slice, straight from ref_ps
+* 12 kilohm: the base slice, straight from ref_ps
 XRiso_ps ref_ps g_ps vss rppd w=1u l=45.6u b=0
-* Slices 1 to 3, each behind its selector
+* 12, 12 and 4 kilohm: slices 1 to 3, each behind its selector
 XRiso_ps1 sel1 g_ps1 vss rppd w=1u l=45.6u b=0
 XRiso_ps2 sel2 g_ps2 vss rppd w=1u l=45.6u b=0
 XRiso_ps3 sel3 g_ps3 vss rppd w=1u l=15.2u b=0
@@ -94,9 +94,9 @@ XMsel_n3 ref_ps step3 sel3 vss sg13_lv_nmos w=2u l=0.13u ng=1
 XMsel_p3 ref_ps stepb3 sel3 vdd_core sg13_lv_pmos w=2u l=0.13u ng=1
 * RF ground at each selector's Riso end, a tenth of Riso at 2.44 GHz: without it the slice's gate swing falls
 * across the switch, which rectifies it and pulls the gate's mean down by 1 to 2% under drive
-XCsel1 sel1 vss cap_cmim w=5.7u l=5.7u
-XCsel2 sel2 vss cap_cmim w=5.7u l=5.7u
-XCsel3 sel3 vss cap_cmim w=10.8u l=10.8u
+XCsel1 sel1 vss cap_cmim w=6u l=6u
+XCsel2 sel2 vss cap_cmim w=6u l=6u
+XCsel3 sel3 vss cap_cmim w=10.4u l=10.4u
 
 * RF ground of an off slice's gate, so that Cblk cannot swing it below vss at d3's peak
 * The inverter's weak pull-up turns the switch on over several ns, so that a removed slice's current falls

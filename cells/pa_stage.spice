@@ -3,9 +3,9 @@
 .subckt pa_stage g_ps g_ps1 g_ps2 g_ps3 d_ps cas_off cas_low d3 g_cas vss
 
 * M3 in four slices of 5 um fingers on one d3, 48 in all for 24 mA from the 0.5 mA reference
-* 12 fingers: the base slice, on whenever en is high
+* 8 fingers: the base slice, on whenever en is high, small enough for the lowest step's current
 xm3 d3 g_ps vss vss sg13_lv_nmos w=40u l=0.13u ng=8
-* 7, 11 and 18 fingers: 19, 30 and 48 in all, steps near 4 dB apart at one drive
+* 8, 8 and 24 fingers: 16, 24 and 48 in all, steps 4 to 6.5 dB apart at P_drive with the driver halved below 24
 xm3_1 d3 g_ps1 vss vss sg13_lv_nmos w=40u l=0.13u ng=8
 xm3_2 d3 g_ps2 vss vss sg13_lv_nmos w=40u l=0.13u ng=8
 xm3_3 d3 g_ps3 vss vss sg13_lv_nmos w=120u l=0.13u ng=24
