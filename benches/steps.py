@@ -3,16 +3,11 @@
 import numpy as np
 
 from moiety import devices, pa, raw, spectrum
+from moiety.steps import SLICES, slices_on, spacing_db
 
-SLICES = (1, 2, 3)
 OFF_GATE_LIMIT_V = 0.008
 # each stage's feed coil, with the sign of its current from vdd
 COILS = {"drv": ("l.xdut.xlload.lcoil", 1), "ps": ("l.xdut.xoutmatch.xlfeed.lcoil", -1)}
-
-
-def pins_high(number):
-    """Slices on at step number: step pins 1 to number are high."""
-    return [s for s in SLICES if s <= number]
 
 
 def dc_stress(op):
@@ -25,13 +20,17 @@ def dc_stress(op):
 
 
 def measure(number, op, run, vdd, vdd_core):
-    """Every figure of one step; off gates are held near vss instead of to their levels."""
+    """Every figure of one step; off gates are held near vss instead of to their levels.
+
+    With slide high the on gates follow the drive by design, so only their drift is judged.
+    """
     label = f"steps: step {number}"
-    on = pins_high(number)
+    on = slices_on(number)
     off = [s for s in SLICES if s not in on]
     levels = pa.op_levels(op)
     gates = ["g_drv", "g_ps", "g_cas"] + [f"g_ps{s}" for s in on]
-    pa.check_bias(run, levels, label, gates=gates)
+    slide_high = float(op["v(slide)"][0]) > 0.5 * vdd_core
+    pa.check_bias(run, levels, label, offset_check=not slide_high, gates=gates)
     result = pa.level(run, vdd, vdd_core)
     t = run.time
 
@@ -93,7 +92,7 @@ steps = {number: measure(number, op, run, vdd, vdd_core)
          for number, op, run in zip((3, 2, 1, 0), ops, runs)}
 
 # space the steps, each below the next
-spacing = [steps[number + 1]["pout_dbm"] - steps[number]["pout_dbm"] for number in (0, 1, 2)]
+spacing = spacing_db({number: figures["pout_dbm"] for number, figures in steps.items()})
 print("steps: spacing " + ", ".join(f"{value:.2f}" for value in spacing) + " dB, lowest step first")
 
 # report
