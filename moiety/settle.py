@@ -88,6 +88,22 @@ def final_level(t, v, period, stop, cycles=10):
     return float(np.mean(spectrum.resample(t, v, grid)))
 
 
+def _last_outside(t, v, period, start, stop, target, tolerance, cycles):
+    """Time from start to the last one-period average more than tolerance from target.
+
+    An average still outside within the last `cycles` periods before stop reports the whole interval.
+    """
+    if stop - start < (cycles + 1) * period:
+        raise ValueError(f"interval of {stop - start:.4g} s is shorter than {cycles + 1} periods")
+    centres, averages = moving_average(t, v, period, start, stop)
+    outside = np.nonzero(np.abs(averages - target) > tolerance)[0]
+    if outside.size == 0:
+        return 0.0
+    if centres[outside[-1]] >= stop - cycles * period:
+        return float(stop - start)
+    return float(centres[outside[-1]] - start)
+
+
 def settle_time(t, v, period, start, stop, band=0.01, cycles=10):
     """(settle time, final level) of v after an event at start, with the next event at stop.
 
@@ -103,13 +119,44 @@ def settle_time(t, v, period, start, stop, band=0.01, cycles=10):
     final = final_level(t, v, period, stop, cycles)
     if final == 0:
         raise ValueError("final level is zero, so a relative band has no meaning")
+    return _last_outside(t, v, period, start, stop, final, band * abs(final), cycles), final
+
+
+def settle_near(t, v, period, start, stop, target, tolerance, cycles=10):
+    """(settle time, final level) of v after an event at start, to within tolerance of a fixed target.
+
+    For a net whose final level is known, such as a gate held at vss, where a band relative to the
+    level has no width. The settle time is as settle_time's, and the final level is only reported.
+    """
+    if not tolerance > 0:
+        raise ValueError(f"tolerance must be positive, got {tolerance}")
+    final = final_level(t, v, period, stop, cycles)
+    return _last_outside(t, v, period, start, stop, target, tolerance, cycles), final
+
+
+def fall_time(t, v, period, start, stop, cycles=10, high=0.9, low=0.1):
+    """(delay, fall time, before, after) of the one-period average of v falling after an event at start.
+
+    before is the mean over the last `cycles` periods before start, after the mean over the last
+    `cycles` periods before stop. The fall is timed between the first crossings of `high` and `low`
+    of the way from after to before, and the delay from start to the first of them. The average of
+    an instant step takes most of a period between 90% and 10%, so no shorter fall can be told apart.
+    """
+    if not 0 < low < high < 1:
+        raise ValueError(f"need 0 < low < high < 1, got low {low} and high {high}")
+    before = final_level(t, v, period, start, cycles)
+    after = final_level(t, v, period, stop, cycles)
+    if not after < before:
+        raise ValueError(f"the level rises from {before:.4g} to {after:.4g}, so it has no fall")
     centres, averages = moving_average(t, v, period, start, stop)
-    outside = np.nonzero(np.abs(averages - final) > band * abs(final))[0]
-    if outside.size == 0:
-        return 0.0, final
-    if centres[outside[-1]] >= stop - cycles * period:
-        return float(stop - start), final
-    return float(centres[outside[-1]] - start), final
+    share = (averages - after) / (before - after)
+    crossings = []
+    for level in (high, low):
+        below = np.nonzero(share < level)[0]
+        if below.size == 0:
+            raise ValueError(f"the average never falls below {100 * level:.0f}% of its step")
+        crossings.append(float(centres[below[0]]))
+    return crossings[0] - start, crossings[1] - crossings[0], before, after
 
 
 def interval_worst(t, waves, start, stop, period, figure="vdg"):
