@@ -139,8 +139,8 @@ def fall_time(t, v, period, start, stop, cycles=10, high=0.9, low=0.1):
 
     before is the mean over the last `cycles` periods before start, after the mean over the last
     `cycles` periods before stop. The fall is timed between the first crossings of `high` and `low`
-    of the way from after to before, and the delay from start to the first of them. The average of
-    an instant step takes most of a period between 90% and 10%, so no shorter fall can be told apart.
+    of the way from after to before, and the delay from start to the first of them. A fall shorter
+    than a period is not resolved and reads as a fraction of one.
     """
     if not 0 < low < high < 1:
         raise ValueError(f"need 0 < low < high < 1, got low {low} and high {high}")
