@@ -99,16 +99,26 @@ XCsel2 sel2 vss cap_cmim w=6u l=6u
 XCsel3 sel3 vss cap_cmim w=10.4u l=10.4u
 
 * RF ground of an off slice's gate, so that Cblk cannot swing it below vss at d3's peak
-* The inverter's weak pull-up turns the switch on over several ns, so that a removed slice's current falls
-* slowly and does not ring d_ps through Lfeed; its pull-down releases the switch at once.
-XMgnd_p1 gnd1 step1 vdd_core vdd_core sg13_lv_pmos w=0.3u l=2u ng=1
+* Each inverter's weak pull-up turns its switch on over several ns, so that a removed slice's current falls
+* over 3 ns or more and does not ring d_ps through Lfeed.
+* 0.15/8 um: a third of slice 3's pull-up for a third of its switch, so the current falls over 3.3 ns or more
+* at ff_cold. A larger gate couples enough charge into gnd1 as step1 rises to lift it above vdd_core.
+XMgnd_p1 gnd1 step1 vdd_core vdd_core sg13_lv_pmos w=0.15u l=8u ng=1
+* 4 um: releases the switch within the step edge, which is safe at the low steps, where d3 stays low
 XMgnd_n1 gnd1 step1 vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 XMgnd1 g_ps1 gnd1 vss vss sg13_lv_nmos w=20u l=0.13u ng=4
-XMgnd_p2 gnd2 step2 vdd_core vdd_core sg13_lv_pmos w=0.3u l=2u ng=1
+* 0.15/8 um and 4 um: as for slice 1
+XMgnd_p2 gnd2 step2 vdd_core vdd_core sg13_lv_pmos w=0.15u l=8u ng=1
 XMgnd_n2 gnd2 step2 vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 XMgnd2 g_ps2 gnd2 vss vss sg13_lv_nmos w=20u l=0.13u ng=4
-XMgnd_p3 gnd3 step3 vdd_core vdd_core sg13_lv_pmos w=0.3u l=2u ng=1
-XMgnd_n3 gnd3 step3 vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+* 0.3/5 um: the current falls over 4 ns at ff_cold. The cascode hold lowers g_cas from the step3 edge, so a
+* slower fall raises M4's drain-gate while the slice still conducts, and a faster one leaves d3 high over the
+* off gate's swing. At this size the two peaks are equal at ff_cold.
+XMgnd_p3 gnd3 step3 vdd_core vdd_core sg13_lv_pmos w=0.3u l=5u ng=1
+* 0.3/2 um: releases the switch over a few ns, so that the switch still clamps the gate's negative swing
+* while Riso_ps3 recharges it. Released at once, the gate swings 0.4 V below vss as the full step returns.
+* With step3 high, gnd3 carries about 85 mV of RF from Mgnd3's gate, which leaves the switch off.
+XMgnd_n3 gnd3 step3 vss vss sg13_lv_nmos w=0.3u l=2u ng=1
 XMgnd3 g_ps3 gnd3 vss vss sg13_lv_nmos w=60u l=0.13u ng=12
 
 * Driver halved below the second step
