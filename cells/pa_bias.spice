@@ -117,7 +117,8 @@ XMgnd2 g_ps2 gnd2 vss vss sg13_lv_nmos w=20u l=0.13u ng=4
 XMgnd_p3 gnd3 step3 vdd_core vdd_core sg13_lv_pmos w=0.3u l=5u ng=1
 * 0.3/2 um: releases the switch over a few ns, so that the switch still clamps the gate's negative swing
 * while Riso_ps3 recharges it. Released at once, the gate swings 0.4 V below vss as the full step returns.
-* With step3 high, gnd3 carries about 85 mV of RF from Mgnd3's gate, which leaves the switch off.
+* With step3 high, gnd3 carries about 85 mV of RF from Mgnd3's gate. That leaves the switch off, and raises
+* this device's drain-gate at the full step from 1.33 to 1.39 V at ff_hot.
 XMgnd_n3 gnd3 step3 vss vss sg13_lv_nmos w=0.3u l=2u ng=1
 XMgnd3 g_ps3 gnd3 vss vss sg13_lv_nmos w=60u l=0.13u ng=12
 
