@@ -27,5 +27,6 @@ xrpd g_cas cas_off vss rppd w=1u l=30.42u b=0
 
 * 23 kilohm, in the same rppd: below the full step pa_bias grounds cas_low and g_cas sits near 0.85 vdd,
 * so d3 falls and the off slices hold less of it
-xrlow g_cas cas_low vss rppd w=1u l=87.5u b=0
+* Drawn in three legs of 28.32 um beside Rpd, which gives the value of an 87.5 um straight bar.
+xrlow g_cas cas_low vss rppd w=1u l=28.32u b=2
 .ends pa_stage
