@@ -6,7 +6,7 @@ from pathlib import Path
 import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from parts import CUTS, METALS, Capacitor, Resistor, Sheet, tie, um  # noqa: E402
+from parts import CUTS, LAYERS, METALS, Capacitor, Resistor, Sheet, tie, um  # noqa: E402
 
 # Finger pitch of the kit's nmos at l = 0.13 um
 PITCH = 510
@@ -19,6 +19,10 @@ MA_PER_CUT = {"TopVia1": 1.4, "TopVia2": 10}
 # Rate the straps for 33 mA through the stage, with margin over its 24 mA at 105 C, and 5 mA through the driver
 STAGE_MA = 33
 DRIVER_MA = 5
+
+# Rlow's leg. The kit's rppd takes l as one leg's length and adds (2 w / kappa + ps) for each bend, so three
+# legs of this give the value of an 87.5 um bar.
+RLOW_LEG = 28320
 
 sheet = Sheet("pa_core")
 draw, label, fill, stack, pcell = sheet.draw, sheet.label, sheet.fill, sheet.stack, sheet.pcell
@@ -97,11 +101,12 @@ def topmetal(bar, plate, milliamps):
     return plate
 
 
-# No pair in this cell is drawn matched. M1 and M3 mirror the reference device in pa_bias, outside this cell,
-# so they cannot share a centroid with it here. They keep its 5 um finger and 0.13 um length instead, so the
-# mirror ratio stays a finger count. The Rb to Rpd ratio only sets g_cas with en low, which has wide margin,
-# so the two are only drawn in the same orientation.
-RIGHT = 78000 + 33670 + 600
+# No pair in this cell is drawn matched. M1 and M3's slices mirror reference devices in pa_bias, outside this
+# cell, so they cannot share a centroid with them here. They keep the references' 5 um finger and 0.13 um
+# length instead, so each mirror ratio stays a finger count. The Rb to Rpd ratio only sets g_cas with en low,
+# which has wide margin, so the two are only drawn in the same orientation. Rlow, which sets g_cas below the
+# full step, is drawn in the same rppd beside Rpd.
+RIGHT = 105000 + 33670 + 600
 BASE = 8000
 print("pa_core: drawing the ground strap")
 
@@ -139,23 +144,42 @@ topmetal(m1_bars["drain"][0], d1, DRIVER_MA)
 topmetal(m2_bars["source"][0], d1, DRIVER_MA)
 d_drv_bar = topmetal(m2_bars["drain"][0], db.Box(m2.x, m2.y + 3600, m2.right, 25300), DRIVER_MA)
 
-# Place the power stage, M3 beside M4
+# Set out M3's slices in one row, each under its own DC block, with the base slice in the middle of the row.
+# Each 8-finger slice is centred on its block. The 24-finger slice ends where its block does, so that the
+# block's top plate clears the d3 spine by the 1.64 um of TM1.b.
 print("pa_core: drawing the power stage")
-m3 = Transistor(14000, BASE, 5000, 48)
-m4 = Transistor(46000, BASE, 20000, 36)
-m3_bars = m3.strap(short_rows, strips=True)
+SLICES = [("g_ps1", 8, 10330), ("g_ps2", 8, 10330), ("g_ps", 8, 10330), ("g_ps3", 24, 17890)]
+M3_FINGERS = sum(fingers for _, fingers, _ in SLICES)
+CBLK_Y = 18300
+CBLK_GAP = 2000
+cblk_x = [10900]
+for _, _, side in SLICES[:-1]:
+    cblk_x.append(cblk_x[-1] + side + CBLK_GAP)
+slices = [Transistor(x + (side - 300 - PITCH * fingers) // 2, BASE, 5000, fingers)
+          for (_, fingers, side), x in zip(SLICES[:-1], cblk_x)]
+_, fingers, side = SLICES[-1]
+slices.append(Transistor(cblk_x[-1] + side - 300 - PITCH * fingers, BASE, 5000, fingers))
+m4 = Transistor(73000, BASE, 20000, 36)
+slice_bars = [device.strap(short_rows, strips=True) for device in slices]
 
 # Pick M4's 20 um rows up every 3.7 um, drain and source in turn. A row takes 1.83 mA at 33 mA, and no stretch
 # of its own 0.16 um Metal1 then carries over 0.33 mA, where section 2.15 allows 0.36 mA.
 m4_rows = [("drain" if k % 2 == 0 else "source", -250 + 3700 * k, 1750 + 3700 * k) for k in range(6)]
 m4_bars = m4.strap(m4_rows, strips=False)
 
-# Strap the stage on TopMetal1. The spines and M3's bars carry all 33 mA, which needs 2.2 um at 15 mA/um
-# (SG13G2 Process Specification, section 2.15), and each of M4's 2 um bars carries under half of it.
-d3 = draw("TopMetal1", rated("TopMetal1", db.Box(40600, m4.y + 3450, 44300, m4.y + 20250), STAGE_MA))
-d_ps_spine = draw("TopMetal1", rated("TopMetal1", db.Box(66400, m4.y - 250, 70400, m4.y + 16550), STAGE_MA))
-topmetal(m3_bars["source"][0], db.Box(m3.x, 4000, m3.right, m3.y + 1900), STAGE_MA)
-topmetal(m3_bars["drain"][0], db.Box(m3.x, m3.y + 3600, d3.right, m3.y + 8500), STAGE_MA)
+# Strap the stage on TopMetal1. The spines and M3's straps carry all 33 mA, which needs 2.2 um at 15 mA/um
+# (SG13G2 Process Specification, section 2.15), each slice's TopVia1 its own share of it, and each of M4's
+# 2 um bars under half of it.
+first, last = slices[0], slices[-1]
+d3 = draw("TopMetal1", rated("TopMetal1", db.Box(67600, m4.y + 3450, 71300, m4.y + 20250), STAGE_MA))
+d_ps_spine = draw("TopMetal1", rated("TopMetal1", db.Box(93400, m4.y - 250, 97400, m4.y + 16550), STAGE_MA))
+m3_source = draw("TopMetal1", rated("TopMetal1", db.Box(first.x, 4000, last.right, first.y + 1900), STAGE_MA))
+m3_drain = draw("TopMetal1", rated("TopMetal1", db.Box(first.x, first.y + 3600, d3.right, first.y + 8500),
+                                   STAGE_MA))
+for device, bars in zip(slices, slice_bars):
+    share = STAGE_MA * device.fingers / M3_FINGERS
+    fill_rated("TopVia1", bars["source"][0] & m3_source, share)
+    fill_rated("TopVia1", bars["drain"][0] & m3_drain, share)
 for bar in m4_bars["drain"]:
     topmetal(bar, db.Box(m4.x, bar.bottom, d_ps_spine.right, bar.top), STAGE_MA / 2)
 for bar in m4_bars["source"]:
@@ -166,15 +190,18 @@ d_ps = draw("TopMetal2", db.Box(d_ps_spine.left, m4.y, d_ps_spine.right, d_ps_sp
 rated("TopMetal2", d_ps, STAGE_MA)
 fill_rated("TopVia2", d_ps, STAGE_MA)
 
-# Tie the substrate beside each transistor
-for x, bottom, top_edge in ((1500, 7500, 20000), (8900, 7500, 20000), (12500, 7500, 13500), (39280, 7500, 13500),
-                            (44500, 7500, 28500), (65160, 7500, 28500)):
+# Tie the substrate beside each transistor, and in the middle of each gap between two slices on the 10 nm grid
+m3_ties = [(12500, 7500, 13500), (66280, 7500, 13500)]
+for left, right in zip(slices, slices[1:]):
+    m3_ties.append(((left.right + right.x) // 20 * 10 - 500, 7500, 13500))
+for x, bottom, top_edge in [(1500, 7500, 20000), (8900, 7500, 20000), *m3_ties, (71500, 7500, 28500),
+                            (92160, 7500, 28500)]:
     side = tie(sheet, x, bottom, 1000, top_edge - bottom)
     draw("Metal1", db.Box(side.left, ground.top - 100, side.right, side.bottom))
 
 # Place Rbleed under the d3 spine
-rbleed = Resistor(sheet, "rhigh", 41500, 9500, 1000, 13400)
-lift = db.Box(41300, rbleed.high.top + 490, 42700, rbleed.high.top + 2190)
+rbleed = Resistor(sheet, "rhigh", 68500, 9500, 1000, 13400)
+lift = db.Box(68300, rbleed.high.top + 490, 69700, rbleed.high.top + 2190)
 rbleed.lead("high", lift.top - rbleed.high.top)
 stack(lift, "Metal1", "Metal5")
 fill("TopVia1", lift)
@@ -199,49 +226,70 @@ fill("TopVia1", db.Box(drop.left, drop.bottom, drop.right, drop.bottom + 1800))
 fill("Via1", rdamp.high)
 vdd = draw("Metal2", rdamp.high)
 
-# Place Cblk, fed from M3's gate
-cblk = Capacitor(sheet, 33000, 31500, 25300)
-g_ps_pad = m3.escape(m3.gate("above"), "right")
-landing = db.Box(g_ps_pad.left, cblk.bottom.bottom - 1500, g_ps_pad.left + 1500, cblk.bottom.bottom + 100)
-g_ps = draw("Metal2", db.Box(g_ps_pad.left, g_ps_pad.bottom, g_ps_pad.left + 500, landing.top))
-stack(landing, "Metal2", "Metal5")
-is_mid = cblk.feed(db.Box(cblk.plate.left + 8000, cblk.plate.bottom + 8000,
-                          cblk.plate.left + 14000, cblk.plate.bottom + 14000))
+# Place each slice's DC block over it, its bottom plate fed from the left end of the slice's gate bar
+gates = {}
+cblks = []
+for (net, _, side), x, device in zip(SLICES, cblk_x, slices):
+    cblk = Capacitor(sheet, x, CBLK_Y, side)
+    pad = device.escape(device.gate("above"), "left")
+    landing = db.Box(pad.left, cblk.bottom.bottom - 1500, pad.left + 1500, cblk.bottom.bottom + 100)
+    gates[net] = draw("Metal2", db.Box(pad.left, pad.bottom, pad.left + 500, landing.top))
+    stack(landing, "Metal2", "Metal5")
+    cblks.append(cblk)
+
+# Join the top plates on one TopMetal2 bar as is_mid
+is_mid = draw("TopMetal2", db.Box(cblks[0].plate.left, 20500, cblks[-1].plate.right, 26500))
+for cblk in cblks:
+    cblk.feed(is_mid)
 
 # Place Cb and ground its plate. The MIM sits 1.3 um over the strap, so that the top plate clears the strap's
 # TopMetal1 by the 1.64 um of TM1.b.
-cb = Capacitor(sheet, 78000, 7300, 33670)
+cb = Capacitor(sheet, 105000, 7300, 33670)
 draw("Metal5", db.Box(cb.bottom.left, ground.bottom, cb.bottom.right, cb.bottom.bottom))
 fill("TopVia1", db.Box(cb.bottom.left, ground.top, cb.bottom.right, vss.top))
 
 # Gather g_cas on a hub
 g_cas_pad = m4.escape(m4.gate("above"), "right")
-g_cas = db.Box(72500, 27800, 76300, 30000)
+g_cas = db.Box(99500, 27800, 103300, 30000)
 draw("Metal2", db.Box(g_cas_pad.left, g_cas_pad.bottom, g_cas.left, g_cas_pad.top))
 stack(g_cas, "Metal2", "TopMetal2")
 cb.feed(draw("TopMetal2", db.Box(g_cas.left, g_cas.bottom, cb.plate.left + 2500, g_cas.top)))
 
 # Place Rb from d_ps to g_cas
-rb = Resistor(sheet, "rppd", 72500, 11000, 1000, 15210)
+rb = Resistor(sheet, "rppd", 99500, 11000, 1000, 15210)
 rise = rb.lead("high", g_cas.bottom + 800 - rb.high.top)
 fill("Via1", db.Box(rise.left, g_cas.bottom, rise.right, rise.top), (50, 50))
-foot = db.Box(72300, 8600, 73700, 10300)
+foot = db.Box(99300, 8600, 100700, 10300)
 rb.lead("low", rb.low.bottom - foot.bottom)
 stack(foot, "Metal1", "TopMetal1")
 draw("TopMetal1", db.Box(d_ps_spine.right, foot.bottom, foot.right, foot.top))
 
 # Place Rpd from g_cas to cas_off
-rpd = Resistor(sheet, "rppd", 75000, 30500, 1000, 30420)
+rpd = Resistor(sheet, "rppd", 102000, 30500, 1000, 30420)
 drop = rpd.lead("low", rpd.low.bottom - g_cas.bottom)
 fill("Via1", db.Box(drop.left, g_cas.bottom, drop.right, g_cas.top - 400), (50, 50))
 fill("Via1", rpd.high)
 cas_off = draw("Metal2", rpd.high)
 
+# Place Rlow from g_cas to cas_low beside Rpd, in three legs as long as Rpd, mirrored so that its g_cas end
+# lands on the hub. Its lead stops 0.3 um over Rb's, which comes up under the same hub.
+rlow_cell = sheet.layout.create_cell("rppd", "SG13_dev", {"w": "1u", "l": um(RLOW_LEG), "b": "2"})
+place = db.Trans(db.Trans.M90, 101000, 30500)
+sheet.top.insert(db.CellInstArray(rlow_cell.cell_index(), place))
+heads = db.Region(rlow_cell.begin_shapes_rec(sheet.layout.layer(*LAYERS["Metal1"]))).transformed(place)
+rlow_low, rlow_high = sorted((shape.bbox() for shape in heads.each_merged()), key=lambda box: box.bottom)
+drop = draw("Metal1", db.Box(rlow_low.left, rise.top + 300, rlow_low.right, rlow_low.top))
+fill("Via1", db.Box(drop.left, drop.bottom, drop.right, g_cas.top - 400), (50, 50))
+fill("Via1", rlow_high)
+cas_low = draw("Metal2", rlow_high)
+
 # Label the ports and the probed nets
 for layer, text, box in (("Metal2", "g_drv", g_drv), ("TopMetal2", "d_drv", d_drv), ("TopMetal2", "is_mid", is_mid),
-                         ("Metal2", "g_ps", g_ps), ("Metal2", "vcas_drv", vcas_drv), ("TopMetal2", "d_ps", d_ps),
-                         ("Metal2", "cas_off", cas_off), ("Metal2", "vdd", vdd), ("TopMetal2", "vss", vss),
-                         ("TopMetal1", "d1", d1), ("TopMetal1", "d3", d3), ("Metal2", "g_cas", g_cas)):
+                         *(("Metal2", net, gates[net]) for net, _, _ in SLICES),
+                         ("Metal2", "vcas_drv", vcas_drv), ("TopMetal2", "d_ps", d_ps),
+                         ("Metal2", "cas_off", cas_off), ("Metal2", "cas_low", cas_low), ("Metal2", "vdd", vdd),
+                         ("TopMetal2", "vss", vss), ("TopMetal1", "d1", d1), ("TopMetal1", "d3", d3),
+                         ("Metal2", "g_cas", g_cas)):
     label(layer, text, box)
 
 sheet.write()
