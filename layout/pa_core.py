@@ -272,14 +272,15 @@ fill("Via1", rpd.high)
 cas_off = draw("Metal2", rpd.high)
 
 # Place Rlow from g_cas to cas_low beside Rpd, in three legs as long as Rpd, mirrored so that its g_cas end
-# lands on the hub. Its lead stops 0.3 um over Rb's, which comes up under the same hub.
+# comes down on a tab of the hub
 rlow_cell = sheet.layout.create_cell("rppd", "SG13_dev", {"w": "1u", "l": um(RLOW_LEG), "b": "2"})
-place = db.Trans(db.Trans.M90, 101000, 30500)
+place = db.Trans(db.Trans.M90, 95000, 30500)
 sheet.top.insert(db.CellInstArray(rlow_cell.cell_index(), place))
 heads = db.Region(rlow_cell.begin_shapes_rec(sheet.layout.layer(*LAYERS["Metal1"]))).transformed(place)
 rlow_low, rlow_high = sorted((shape.bbox() for shape in heads.each_merged()), key=lambda box: box.bottom)
-drop = draw("Metal1", db.Box(rlow_low.left, rise.top + 300, rlow_low.right, rlow_low.top))
-fill("Via1", db.Box(drop.left, drop.bottom, drop.right, g_cas.top - 400), (50, 50))
+drop = draw("Metal1", db.Box(rlow_low.left, g_cas.bottom, rlow_low.right, rlow_low.top))
+draw("Metal2", db.Box(drop.left, g_cas.bottom, g_cas.left, g_cas.top))
+fill("Via1", db.Box(drop.left, g_cas.bottom, drop.right, g_cas.top - 400), (50, 50))
 fill("Via1", rlow_high)
 cas_low = draw("Metal2", rlow_high)
 
