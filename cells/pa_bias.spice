@@ -80,8 +80,10 @@ XCcas vcas_drv vss cap_cmim w=36.5u l=36.5u
 * Slice selectors, one a slice, on vdd_core levels
 * A transmission gate passes ref_ps to the slice's Riso: ref_ps sits 0.23 V under vdd_core at ss_cold, where
 * an NMOS alone never conducts, and 0.7 V under it at ff_hot, where a PMOS alone is weak.
+* 1 um and 0.5 um: the inverters drive only the gates' PMOS
 XMselb_p1 stepb1 step1 vdd_core vdd_core sg13_lv_pmos w=1u l=0.13u ng=1
 XMselb_n1 stepb1 step1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* 2 um each: a few kilohm at the worst corner, well under the slice's Riso
 XMsel_n1 ref_ps step1 sel1 vss sg13_lv_nmos w=2u l=0.13u ng=1
 XMsel_p1 ref_ps stepb1 sel1 vdd_core sg13_lv_pmos w=2u l=0.13u ng=1
 XMselb_p2 stepb2 step2 vdd_core vdd_core sg13_lv_pmos w=1u l=0.13u ng=1
@@ -106,11 +108,14 @@ XCsel3 sel3 vss cap_cmim w=10.4u l=10.4u
 XMgnd_p1 gnd1 step1 vdd_core vdd_core sg13_lv_pmos w=0.15u l=8u ng=1
 * 4 um: releases the switch within the step edge, which is safe at the low steps, where d3 stays low
 XMgnd_n1 gnd1 step1 vss vss sg13_lv_nmos w=4u l=0.13u ng=1
-XMgnd1 g_ps1 gnd1 vss vss sg13_lv_nmos w=20u l=0.13u ng=4
+* 20 um: about 20 ohm against Cblk1's 400 ohm at 2.44 GHz. Ten-micron fingers, because every drawn finger is
+* simulated as a device once the block is extracted.
+XMgnd1 g_ps1 gnd1 vss vss sg13_lv_nmos w=20u l=0.13u ng=2
 * 0.15/8 um and 4 um: as for slice 1
 XMgnd_p2 gnd2 step2 vdd_core vdd_core sg13_lv_pmos w=0.15u l=8u ng=1
 XMgnd_n2 gnd2 step2 vss vss sg13_lv_nmos w=4u l=0.13u ng=1
-XMgnd2 g_ps2 gnd2 vss vss sg13_lv_nmos w=20u l=0.13u ng=4
+* 20 um in two fingers: as for slice 1
+XMgnd2 g_ps2 gnd2 vss vss sg13_lv_nmos w=20u l=0.13u ng=2
 * 0.3/5 um: the current falls over 4 ns at ff_cold. The cascode hold lowers g_cas from the step3 edge, so a
 * slower fall raises M4's drain-gate while the slice still conducts, and a faster one leaves d3 high over the
 * off gate's swing. At this size the two peaks are equal at ff_cold.
@@ -120,7 +125,8 @@ XMgnd_p3 gnd3 step3 vdd_core vdd_core sg13_lv_pmos w=0.3u l=5u ng=1
 * With step3 high, gnd3 carries about 85 mV of RF from Mgnd3's gate. That leaves the switch off, and raises
 * this device's drain-gate at the full step from 1.33 to 1.39 V at ff_hot.
 XMgnd_n3 gnd3 step3 vss vss sg13_lv_nmos w=0.3u l=2u ng=1
-XMgnd3 g_ps3 gnd3 vss vss sg13_lv_nmos w=60u l=0.13u ng=12
+* 60 um in four fingers: as for slice 1, against Cblk3's 130 ohm
+XMgnd3 g_ps3 gnd3 vss vss sg13_lv_nmos w=60u l=0.13u ng=4
 
 * Driver halved below the second step
 * A second finger beside Mref_drv, sharing its gate and source, takes half of the driver's reference while
@@ -129,7 +135,7 @@ XMhalf half_d ref_drv vss vss sg13_lv_nmos w=2.74u l=0.13u ng=1
 * PMOS in the drain, gate on step2 itself: the switch's drop leaves the finger's gate and source as
 * Mref_drv's, so the split is a finger ratio. 10 um keeps the finger saturated at ss_cold, where the switch
 * has 0.2 V of overdrive against its n-well on vdd_core.
-XMhalf_sw half_d step2 ref_drv vdd_core sg13_lv_pmos w=10u l=0.13u ng=2
+XMhalf_sw half_d step2 ref_drv vdd_core sg13_lv_pmos w=10u l=0.13u ng=1
 
 * Cascode gate held lower below the full step
 * low_on is en and not step3, so that the hold adds no current with en low
