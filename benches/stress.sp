@@ -7,18 +7,18 @@ Self-biased and conventional power stages side by side
 
 .param f0=2.44e9 t_rf=2n t_ramp=1n
 
-* supplies, enable and reference for each stage's own mirror
+* supplies, enable and reference
 vdd vdd 0 {vdd}
 vcore vdd_core 0 {vdd_core}
 * en high from t = 0: every tran starts from the en-high operating point, with the drive from 2 ns
 ven en_drive 0 dc {vdd_core}
 ren en_drive en 100
-iref_sb vdd iref_sb 0.5m
-iref_conv vdd iref_conv 0.5m
-* the step pins on en: the full step
-xbias_sb iref_sb en en en en vb_sb g_sb g_sb g_sb g_sb vcas_sb cas_sb low_sb ref_sb 0 0 vdd vdd_core 0 pa_bias
-xbias_conv iref_conv en en en en vb_conv g_conv g_conv g_conv g_conv vcas_conv cas_conv low_conv ref_conv 0 0 vdd
-+ vdd_core 0 pa_bias
+iref vdd iref 0.5m
+
+* One mirror biases both stages at the full step, the step pins on en. The base slice and slices 1 and 2
+* feed the self-biased stage's gate and slice 3 the conventional stage's, each through 4 kilohm, so both
+* gates sit at ref_ps behind equal isolation, and the stress bench simulates one bias block, not two.
+xbias iref en en en en vb g_sb g_sb g_sb g_conv vcas cas_sb low_sb ref 0 0 vdd vdd_core 0 pa_bias
 
 * the same gate network for both: 50-ohm ramped drive through a 10 pF cmim
 vlevel_sb level_sb 0 dc 0
