@@ -5,9 +5,9 @@
 * Two diodes share iref, one for each stage, so the sliding sink below can take from the power stage's
 * share alone. Each is 2.74 um, not half of 5 um, because a 2.5 um finger at 0.25 mA sits 17 to 19 mV above
 * a 5 um finger at 0.5 mA, and 2.74 um sits within 2.5 mV over the corners, so the mirror ratios still hold.
-* Drawn in one row at one orientation: dummy, Mref_drv, Msink, Mref_ps, dummy. The sink keeps its own 4.65 um
-* width rather than a unit finger, because no unit reproduces its ratio to the diodes, and it sits centred
-* between them. The end dummies have every terminal on vss and are not listed here.
+* Drawn in one row at one orientation: dummy, Mhalf, Mref_drv, Msink, Mref_ps, dummy. The sink keeps its own
+* 4.65 um width rather than a unit finger, because no unit reproduces its ratio to the diodes, and it sits
+* centred between them. The end dummies have every terminal on vss and are not listed here.
 XMref_drv ref_drv ref_drv vss vss sg13_lv_nmos w=2.74u l=0.13u ng=1
 XMref_ps ref_ps ref_ps vss vss sg13_lv_nmos w=2.74u l=0.13u ng=1
 
@@ -21,10 +21,11 @@ XRiso_drv ref_drv vb_drv vss rppd w=8u l=2.8u b=0
 * One isolating resistor a slice, 2 kilohm in parallel, each inversely in proportion to its slice's fingers,
 * so that every slice's gate keeps the time constant of the whole stage's
 * 12 kilohm: the base slice, straight from ref_ps
-XRiso_ps ref_ps g_ps vss rppd w=1u l=45.6u b=0
+* The 12 kilohm ones are drawn in three legs of 14.36 um, which gives the value of a 45.6 um straight bar.
+XRiso_ps ref_ps g_ps vss rppd w=1u l=14.36u b=2
 * 12, 12 and 4 kilohm: slices 1 to 3, each behind its selector
-XRiso_ps1 sel1 g_ps1 vss rppd w=1u l=45.6u b=0
-XRiso_ps2 sel2 g_ps2 vss rppd w=1u l=45.6u b=0
+XRiso_ps1 sel1 g_ps1 vss rppd w=1u l=14.36u b=2
+XRiso_ps2 sel2 g_ps2 vss rppd w=1u l=14.36u b=2
 XRiso_ps3 sel3 g_ps3 vss rppd w=1u l=15.2u b=0
 
 * Steering sink, drawn between the two diodes so that the floor is a ratio of matched devices

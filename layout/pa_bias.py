@@ -6,10 +6,17 @@ from pathlib import Path
 import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from parts import Capacitor, Resistor, Sheet, tie, um  # noqa: E402
+from parts import CUTS, LAYERS, METALS, Capacitor, Resistor, Sheet, tie, um  # noqa: E402
 
 # Finger pitch of the kit's MOS PCells at l = 0.13 um
 PITCH = 510
+
+# The sink's width, the only one in the reference row that is not the diodes' 2.74 um
+SINK_WIDTH = 4650
+
+# One leg of a 45.6 um Riso bent twice. The kit's rppd takes l as one leg's length and adds (2 w / kappa + ps)
+# for each bend, so three legs of this give the value of the straight bar.
+RISO_LEG = 14360
 
 sheet = Sheet("pa_bias")
 draw, label, fill, stack, pcell = sheet.draw, sheet.label, sheet.fill, sheet.stack, sheet.pcell
@@ -18,39 +25,61 @@ draw, label, fill, stack, pcell = sheet.draw, sheet.label, sheet.fill, sheet.sta
 class Transistor:
     """An sg13_lv_nmos or sg13_lv_pmos PCell, its rows reached on Metal1."""
 
-    def __init__(self, x, y, finger, fingers=1, kind="nmos"):
-        pcell(kind, x, y, w=um(finger * fingers), l="0.13u", ng=fingers)
+    def __init__(self, x, y, finger, fingers=1, kind="nmos", length=130):
+        cell = pcell(kind, x, y, w=um(finger * fingers), l=um(length), ng=fingers)
         self.x, self.y, self.finger, self.fingers = x, y, finger, fingers
-        self.right, self.top = x + 300 + PITCH * fingers, y + finger
+        self.rows = sorted(sheet.shapes_of(cell, "Metal1", x, y), key=lambda box: box.left)
+        self.poly = sorted(sheet.shapes_of(cell, "GatPoly", x, y), key=lambda box: box.left)
+        self.right = max(box.right for box in sheet.shapes_of(cell, "Activ", x, y))
+        self.top = y + finger
 
     def centre(self, row):
-        return self.x + 150 + PITCH * row
+        return self.rows[row].center().x
 
     def row(self, row, bottom, top):
         """Metal1 210 nm wide along one source or drain row, from bottom to top."""
         centre = self.centre(row)
         return draw("Metal1", db.Box(centre - 105, bottom, centre + 105, top))
 
-    def bar(self, side):
-        """A poly bar joining the gates above or below the fingers, at base."""
-        base = self.y - 480 if side == "below" else self.top + 180
-        return base, self.x + 255, self.x + 555 + PITCH * (self.fingers - 1)
+    def gate(self, side, reach=None):
+        """Contact a poly bar above or below the gates at its left end, 200 nm clear of the first row.
 
-    def gate(self, side):
-        """Contact the gate bar at its left end, 200 nm clear of the first row, and return the Metal1 pad."""
-        base, _, right = self.bar(side)
+        The bar runs under every finger, or as far as reach, and the Metal1 pad is returned.
+        """
+        right = reach if reach is not None else self.poly[-1].left + 215
+        if side == "below":
+            top = min(box.bottom for box in self.poly)
+            base = top - 300
+        else:
+            base = max(box.top for box in self.poly)
         draw("GatPoly", db.Box(self.x - 570, base, right, base + 300))
         draw("Cont", db.Box(self.x - 480, base + 70, self.x - 320, base + 230))
         return draw("Metal1", db.Box(self.x - 600, base + 20, self.x - 200, base + 280))
 
     def head(self):
         """Contact every gate above the fingers, and return a Metal1 pad as wide as the device."""
-        base, left, right = self.bar("above")
-        draw("GatPoly", db.Box(left, base, right, base + 300))
+        base = self.top + 180
+        draw("GatPoly", db.Box(self.x + 255, base, self.x + 555 + PITCH * (self.fingers - 1), base + 300))
         for finger in range(self.fingers):
             centre = self.x + 405 + PITCH * finger
             draw("Cont", db.Box(centre - 80, base + 70, centre + 80, base + 230))
         return draw("Metal1", db.Box(self.x + 45, base + 20, self.right - 45, base + 280))
+
+
+def cut(name, x, y):
+    half = 95 if name != "Cont" else 80
+    return draw(name, db.Box(x - half, y - half, x + half, y + half))
+
+
+def via(x, y, low, high, pads=True):
+    """Cuts from metal low to metal high at one point, with a pad on each metal between or at the ends."""
+    first, last = METALS.index(low), METALS.index(high)
+    for n in range(first, last + 1):
+        if pads or first < n < last:
+            draw(METALS[n], db.Box(x - 195, y - 195, x + 195, y + 195))
+        if n < last:
+            cut(CUTS[n], x, y)
+    return db.Box(x - 195, y - 195, x + 195, y + 195)
 
 
 def via1(box):
@@ -75,12 +104,19 @@ def hub(box, plate):
     return box
 
 
+def wire(layer, x0, y0, x1, y1, width=300):
+    """A straight wire between two points on one layer, its ends squared off half a width out."""
+    half = width // 2
+    return draw(layer, db.Box(min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half))
+
+
 WIDTH = 115500
 RAIL = 2000
 LOW = 3000
 ROW = 9000
 SPLIT = 14500
 CAPS = 23600
+SHADE = 23000
 
 # Draw the ground rail along the bottom, Metal1 to Metal5 over a substrate tie
 print("pa_bias: drawing the ground rail")
@@ -94,29 +130,31 @@ def ground(row_box):
     return draw("Metal1", db.Box(row_box.left, RAIL - 200, row_box.right, row_box.bottom))
 
 
-# Place the reference row at one orientation, dummy, Mref_drv, Msink, Mref_ps, dummy, with the sink centred
+# Place the reference row at one orientation, dummy, Mhalf, Mref_drv, Msink, Mref_ps, dummy, with the sink
+# centred between the diodes and the switched finger beside Mref_drv
 print("pa_bias: drawing the reference row")
 CENTRE = 77300
 GAP = 690
 DIODE_FINGERS = 1
-msink = Transistor(CENTRE - 405, ROW, 4650)
+msink = Transistor(CENTRE - 405, ROW, SINK_WIDTH)
 mref_drv = Transistor(msink.x - GAP - 300 - PITCH * DIODE_FINGERS, ROW, 2740, DIODE_FINGERS)
 mref_ps = Transistor(msink.right + GAP, ROW, 2740, DIODE_FINGERS)
-dummy_left = Transistor(mref_drv.x - GAP - 300 - PITCH, ROW, 2740)
+mhalf = Transistor(mref_drv.x - GAP - 810, ROW, 2740)
+dummy_left = Transistor(mhalf.x - GAP - 810, ROW, 2740)
 dummy_right = Transistor(mref_ps.right + GAP, ROW, 2740)
-heads = {device: device.head() for device in (dummy_left, mref_drv, msink, mref_ps, dummy_right)}
+heads = {device: device.head() for device in (dummy_left, mhalf, mref_drv, msink, mref_ps, dummy_right)}
 
 
 def rows(device, parity):
     """Metal1 on the source (0) or drain (1) rows of a diode or dummy, drains up into the head."""
-    top = device.top if parity == 0 else heads[device].top
+    top = device.top if parity == 0 or device is mhalf else heads[device].top
     return [device.row(number, ROW, top) for number in range(parity, device.fingers + 1, 2)]
 
 
-# Tie every dummy terminal and the diodes' sources to a Metal2 band over the foot of the row
+# Tie every dummy terminal and the diodes' and Mhalf's sources to a Metal2 band over the foot of the row
 draw("Metal2", db.Box(71800, ROW, dummy_right.right, ROW + 900))
-sources = rows(dummy_left, 0) + rows(mref_drv, 0) + rows(mref_ps, 0) + rows(dummy_right, 0)
-drains = {device: rows(device, 1) for device in (dummy_left, mref_drv, mref_ps, dummy_right)}
+sources = rows(dummy_left, 0) + rows(mhalf, 0) + rows(mref_drv, 0) + rows(mref_ps, 0) + rows(dummy_right, 0)
+drains = {device: rows(device, 1) for device in (dummy_left, mhalf, mref_drv, mref_ps, dummy_right)}
 for box in sources + drains[dummy_left] + drains[dummy_right]:
     fill("Via1", db.Box(box.left + 10, ROW, box.right - 10, ROW + 900), (0, 50))
 
@@ -125,6 +163,13 @@ sink_drain = msink.row(1, ROW, msink.top)
 draw("Metal2", db.Box(sink_drain.left - 50, ROW + 1900, drains[mref_ps][-1].right + 50, ROW + 2740))
 for box in [sink_drain] + drains[mref_ps]:
     fill("Via1", db.Box(box.left + 10, ROW + 1900, box.right - 10, ROW + 2740), (0, 50))
+
+# Give Mhalf the gate of Mref_drv, and take its drain out on Metal3
+draw("Metal1", db.Box(heads[mhalf].left, heads[mhalf].bottom, heads[mref_drv].right, heads[mref_drv].top))
+half_x = drains[mhalf][0].center().x
+HALF_Y = ROW + 2200
+via(half_x, HALF_Y, "Metal1", "Metal3", pads=False)
+draw("Metal2", db.Box(half_x - 145, HALF_Y - 245, half_x + 145, HALF_Y + 245))
 
 # Drop the band to the rail at the left of the row, beside a substrate tie
 strap = draw("Metal2", db.Box(71800, RAIL - 200, 72600, ROW + 900))
@@ -145,14 +190,12 @@ draw("Metal1", db.Box(drains[mref_ps][0].left, heads[mref_ps].top, drains[mref_p
 iref = draw("Metal1", db.Box(72500, rsplit_drv.high.bottom, rsplit_ps.high.right, rsplit_drv.high.top))
 
 # Place Riso_drv beside the pair, its ref_drv end level with theirs
-riso_drv = Resistor(sheet, "rppd", 64500, SPLIT - 430 - 130 - 2800, 8000, 2800)
+riso_drv = Resistor(sheet, "rppd", 63600, SPLIT - 430 - 130 - 2800, 8000, 2800)
 draw("Metal1", db.Box(riso_drv.high.right - 100, rsplit_drv.low.bottom, rsplit_drv.low.left + 100,
                       rsplit_drv.low.top))
 
-# Hang Riso_ps to the right of the row, its ref_ps end up by the pair
-riso_ps = Resistor(sheet, "rppd", 82000, 6000, 1000, 7400)
-ref_ps = draw("Metal1", db.Box(rsplit_ps.low.right - 100, rsplit_ps.low.bottom, 86000, rsplit_ps.low.top))
-draw("Metal1", db.Box(riso_ps.high.left, riso_ps.high.bottom, riso_ps.high.right, rsplit_ps.low.top))
+# Run ref_ps from the split to the hub of Cps
+ref_ps = draw("Metal1", db.Box(rsplit_ps.low.right - 100, rsplit_ps.low.bottom, 83000, rsplit_ps.low.top))
 
 # Join the sink's source to the middle row of its switch
 print("pa_bias: drawing the switch, pulldowns and inverter")
@@ -164,11 +207,10 @@ msink_sw.row(1, LOW, ROW - 400)
 sink_s = draw("Metal1", db.Box(msink.centre(0) - 105, ROW - 700, msink_sw.centre(1) + 105, ROW - 400))
 msink.row(0, ROW - 700, ROW + 1000)
 
-# Pull iref, vb_drv and g_ps down from the enable bus
+# Pull iref and vb_drv down from the enable bus
 mpd_ref = Transistor(68500, LOW, 5000, 4)
 mpd_drv = Transistor(62000, LOW, 4000)
-mpd_ps = Transistor(84000, LOW, 500)
-for device in (mpd_ref, mpd_drv, mpd_ps):
+for device in (mpd_ref, mpd_drv):
     lift(device.gate("below"))
     for number in range(0, device.fingers + 1, 2):
         ground(device.row(number, LOW, device.top))
@@ -181,13 +223,10 @@ draw("Metal2", db.Box(mpd_ref.centre(1) - 145, 8650, 71400, 9250))
 draw("Metal2", db.Box(71000, 8650, 71400, 20500))
 draw("Metal2", db.Box(71000, 19900, 72700, 20500))
 
-# Join the pulldowns' drains to vb_drv and g_ps
+# Join Mpd_drv's drain to vb_drv
 vb_drv = riso_drv.low
 draw("Metal1", db.Box(mpd_drv.centre(1) - 105, vb_drv.bottom, vb_drv.left + 100, vb_drv.top))
 mpd_drv.row(1, LOW, vb_drv.top)
-g_ps = riso_ps.low
-draw("Metal1", db.Box(g_ps.right - 100, g_ps.bottom, mpd_ps.centre(1) + 105, g_ps.top))
-mpd_ps.row(1, LOW, g_ps.top)
 
 # Place the enable inverter, its pmos in an n-well tied to vdd_core
 minv_n = Transistor(28000, LOW, 1000)
@@ -201,8 +240,16 @@ draw("NWell", db.Box(27560, 5190, 29130, 9440))
 minv_p.row(0, minv_p.y, well_tie.top)
 
 # Run enb to the pulldowns on Metal3, from the inverter's drain row
-enb_bus = draw("Metal3", db.Box(27300, 2450, 84000, 2890))
+ENB_RIGHT = 112000
+enb_bus = draw("Metal3", db.Box(27300, 2450, ENB_RIGHT, 2890))
 lift(db.Box(enb.left, 2450, enb.right, 2890))
+
+# Run vdd_core along the block on Metal3, from the inverter's well tie
+VDD_Y = 7800
+VDD_RIGHT = 115200
+vdd_core = wire("Metal3", 28300, VDD_Y, VDD_RIGHT, VDD_Y, 400)
+via(well_tie.center().x, well_tie.center().y, "Metal1", "Metal3")
+wire("Metal3", well_tie.center().x, VDD_Y, well_tie.center().x, well_tie.center().y, 390)
 
 # Hold the cascode's off pull beside the inverter, Mcas_up over Mcas_dn, Mcas_dn's gate on the drain row
 mcas_dn = Transistor(30500, LOW, 1000)
@@ -212,6 +259,62 @@ ground(mcas_dn.row(0, LOW, mcas_dn.top))
 cas_mid = mcas_dn.row(1, LOW, mcas_up.top)
 cas_off = mcas_up.row(0, mcas_up.y, mcas_up.top + 1000)
 vcas_gate = via1(mcas_up.gate("above"))
+
+# Hold the cascode gate lower beside it in the same way, Mlow_up over Mlow_dn
+print("pa_bias: drawing the cascode hold")
+mlow_dn = Transistor(33500, LOW, 1000)
+mlow_up = Transistor(33500, LOW + 2000, 1000)
+low_gate = mlow_dn.gate("below")
+ground(mlow_dn.row(0, LOW, mlow_dn.top))
+low_mid = mlow_dn.row(1, LOW, mlow_up.top)
+cas_low = mlow_up.row(0, mlow_up.y, mlow_up.top + 1000)
+vcas_low_gate = via1(mlow_up.gate("above"))
+
+# Gate the hold with a NOR of step3 and enb, its nmos on the rail and its pmos in a well over them
+mlow_na = Transistor(35500, LOW, 500)
+mlow_nb = Transistor(37100, LOW, 500)
+mlow_pa = Transistor(35500, LOW + 2500, 1000, kind="pmos")
+mlow_pb = Transistor(37100, LOW + 2500, 1000, kind="pmos")
+ground(mlow_na.row(0, LOW, mlow_na.top))
+ground(mlow_nb.row(0, LOW, mlow_nb.top))
+step3_pad = mlow_na.gate("below")
+enb_low = mlow_nb.gate("below")
+lift(enb_low)
+draw("Metal1", db.Box(step3_pad.left, step3_pad.bottom, step3_pad.right, mlow_pa.gate("above").top))
+enb_high = via1(mlow_pb.gate("above"))
+draw("Metal2", db.Box(enb_high.left, enb_low.center().y, enb_high.right, enb_high.top))
+
+# Join low_on from both nmos drains and Mlow_pb's drain, and low_pa between the pmos
+LOW_ON = LOW + 700
+mlow_na.row(1, LOW, LOW_ON + 250)
+mlow_nb.row(1, LOW, mlow_pb.top)
+low_on = draw("Metal1", db.Box(mlow_na.centre(1) - 105, LOW_ON, mlow_nb.centre(1) + 105, LOW_ON + 250))
+mlow_pa.row(1, LOW + 1900, mlow_pa.top)
+mlow_pb.row(0, LOW + 1900, mlow_pb.top)
+low_pa = draw("Metal1", db.Box(mlow_pa.centre(1) - 105, LOW + 1900, mlow_pb.centre(0) + 105, LOW + 2150))
+
+# Carry low_on to Mlow_dn's gate on Metal2, over the step3 pad
+low_from = via1(db.Box(mlow_na.centre(1) - 105, LOW + 150, mlow_na.centre(1) + 105, LOW + 450))
+low_to = via1(low_gate)
+draw("Metal2", db.Box(low_to.left, low_from.bottom, low_from.right, low_from.top))
+draw("Metal2", db.Box(low_to.left, low_to.bottom, low_to.right, low_from.top))
+
+# Tie the NOR's well to vdd_core, and Mlow_pa's source over the pads to it
+nor_tie = tie(sheet, 38400, LOW + 2500, 1000, 1000, "ntap1")
+draw("NWell", db.Box(35190, 5190, 39640, 6810))
+mlow_pa.row(0, mlow_pa.y, 7450)
+draw("Metal1", db.Box(mlow_pa.centre(0) - 105, 7200, nor_tie.right, 7450))
+draw("Metal1", db.Box(nor_tie.left, nor_tie.bottom, nor_tie.left + 320, 7450))
+via(nor_tie.center().x, nor_tie.center().y, "Metal1", "Metal3")
+wire("Metal3", nor_tie.center().x, nor_tie.center().y, nor_tie.center().x, VDD_Y, 390)
+
+# Run step3 from the NOR along the bottom on Metal4
+STEP3_Y = 3350
+step3_x = step3_pad.center().x
+via(step3_x, 4600, "Metal1", "Metal4", pads=False)
+draw("Metal2", db.Box(step3_x - 195, 4405, step3_x + 195, 4795))
+draw("Metal3", db.Box(step3_x - 195, 4405, step3_x + 195, 4795))
+draw("Metal4", db.Box(step3_x - 195, STEP3_Y - 150, step3_x + 195, 4795))
 
 # Build the cascode-gate divider from nine equal rhigh units, Rtop in the second and eighth places, so that
 # both halves share one centroid. Units in one column order, B for Rbot and T for Rtop: B T B B B B B T B.
@@ -260,21 +363,282 @@ cps = Capacitor(sheet, 78400, CAPS, 36500)
 for capacitor, x in ((ccas, 400), (cref, 39100), (cps, 113500)):
     draw("Metal5", db.Box(x, 0, x + 2000, capacitor.bottom.bottom + 600))
 
-# Feed each top plate from its net, and vcas_drv on to Mcas_up's gate
+# Feed each top plate from its net, and vcas_drv on to the gates of Mcas_up and Mlow_up
 hub(db.Box(18500, 17700, 20500, 19700), ccas)
 draw("Metal1", db.Box(18500, vcas_drv.bottom, 20500, 17700))
-draw("Metal2", db.Box(vcas_gate.left, vcas_gate.bottom, vcas_gate.right, 19200))
-draw("Metal2", db.Box(20500, 18700, vcas_gate.right, 19200))
+for gate_pad in (vcas_gate, vcas_low_gate):
+    draw("Metal2", db.Box(gate_pad.left, gate_pad.bottom, gate_pad.right, 19200))
+draw("Metal2", db.Box(20500, 18700, vcas_low_gate.right, 19200))
 hub(db.Box(72500, 19900, 74500, 21900), cref)
-hub(db.Box(84000, 13500, 86000, 15500), cps)
+cps_hub = hub(db.Box(81000, 13500, 83000, 15500), cps)
+
+# Switch Mhalf's drain to ref_drv through Mhalf_sw, in its own well under Cref
+print("pa_bias: drawing the driver finger's switch")
+mhalf_sw = Transistor(65000, 24000, 10000, kind="pmos")
+step2_pad = mhalf_sw.gate("below")
+half_tie = tie(sheet, 63000, 31000, 1000, 1000, "ntap1")
+draw("NWell", db.Box(62760, 23690, 66120, 34310))
+mhalf_sw.row(0, mhalf_sw.y, mhalf_sw.top)
+mhalf_sw.row(1, mhalf_sw.y, mhalf_sw.top)
+
+# Bring ref_drv up from Riso_drv's ref_drv end on Metal2, and half_d from Mhalf on Metal3
+REF_DRV_X = 66500
+via1(db.Box(REF_DRV_X - 105, riso_drv.high.bottom, REF_DRV_X + 105, riso_drv.high.top))
+wire("Metal2", REF_DRV_X, riso_drv.high.center().y, REF_DRV_X, 24300, 290)
+wire("Metal2", REF_DRV_X, 24300, mhalf_sw.centre(0), 24300, 290)
+via1(db.Box(mhalf_sw.centre(0) - 105, 24150, mhalf_sw.centre(0) + 105, 24450))
+HALF_X = 67000
+HALF_TOP = 33700
+half_d = wire("Metal3", half_x, HALF_Y, HALF_X, HALF_Y)
+wire("Metal3", HALF_X, HALF_Y, HALF_X, HALF_TOP)
+wire("Metal3", HALF_X, HALF_TOP, mhalf_sw.centre(1), HALF_TOP)
+via(mhalf_sw.centre(1), HALF_TOP, "Metal1", "Metal3", pads=False)
+draw("Metal2", db.Box(mhalf_sw.centre(1) - 145, HALF_TOP - 245, mhalf_sw.centre(1) + 145, HALF_TOP + 245))
+
+# Place the selectors' filters in a block between the inverter and the driver's pulldown, their bottom plates
+# on one Metal5 sheet with Cref's ground strap
+print("pa_bias: drawing the selectors' filters")
+draw("Metal5", db.Box(39100, RAIL, 55800, 21600))
+csel3 = Capacitor(sheet, 42000, 3200, 10400)
+csel1 = Capacitor(sheet, 42000, 15000, 6000)
+csel2 = Capacitor(sheet, 49200, 15000, 6000)
+
+# Feed each top plate from a hub on its right, slice 1's over Csel2's plate
+HUB_X = 56500
+hubs = {1: db.Box(HUB_X, 19800, HUB_X + 2000, 21800), 2: db.Box(HUB_X, 15800, HUB_X + 2000, 17800),
+        3: db.Box(HUB_X, 8500, HUB_X + 2000, 10500)}
+for box in hubs.values():
+    stack(box, "Metal3", "TopMetal2")
+draw("TopMetal2", db.Box(43000, 19800, HUB_X + 2000, 21800))
+csel1.feed(draw("TopMetal2", db.Box(43000, 15500, 45000, 21800)))
+csel2.feed(draw("TopMetal2", db.Box(50000, 15800, HUB_X + 2000, 17800)))
+csel3.feed(draw("TopMetal2", db.Box(50000, 8500, HUB_X + 2000, 10500)))
+
+# Set out the base slice's Riso_ps and each selected slice's Riso, RF-ground switch and pulldown, left to right
+# along the rail, each slice's gate on a short Metal2 strap at the foot of its group
+print("pa_bias: drawing the slices' gate networks")
+STRAP_Y = 3500
+
+
+def riso(x, y, mirror):
+    """A 45.6 um rppd in three legs, its body's lower left corner at x, y or, mirrored, its lower right."""
+    cell = sheet.layout.create_cell("rppd", "SG13_dev", {"w": "1u", "l": um(RISO_LEG), "b": "2"})
+    place = db.Trans(db.Trans.M90, x, y) if mirror else db.Trans(x, y)
+    sheet.top.insert(db.CellInstArray(cell.cell_index(), place))
+    ends = db.Region(cell.begin_shapes_rec(sheet.layout.layer(*LAYERS["Metal1"]))).transformed(place)
+    return sorted((shape.bbox() for shape in ends.each_merged()), key=lambda box: box.bottom)
+
+
+def strap(boxes):
+    """Join the foot of each Metal1 box on one Metal2 strap."""
+    for box in boxes:
+        via1(db.Box(box.center().x - 105, STRAP_Y - 150, box.center().x + 105, STRAP_Y + 150))
+    left = min(box.center().x for box in boxes) - 145
+    right = max(box.center().x for box in boxes) + 145
+    return draw("Metal2", db.Box(left, STRAP_Y - 150, right, STRAP_Y + 150))
+
+
+def pulldown(x):
+    """An en pulldown on a slice's gate, its gate lifted onto the enable bus."""
+    device = Transistor(x, LOW, 500)
+    lift(device.gate("below"))
+    ground(device.row(0, LOW, device.top))
+    device.row(1, LOW, STRAP_Y + 300)
+    return device
+
+
+def switch(x, finger, fingers):
+    """An RF-ground switch, its sources on the rail and its gates contacted above."""
+    device = Transistor(x, LOW, finger, fingers)
+    for number in range(0, fingers + 1, 2):
+        ground(device.row(number, LOW, device.top))
+    for number in range(1, fingers + 1, 2):
+        device.row(number, LOW, device.top)
+    return device, device.head()
+
+
+RISO_Y = 3780
+mpd_ps = pulldown(84600)
+riso_ps_g, riso_ps_ref = riso(86110, RISO_Y, False)
+g_ps = strap([db.Box(mpd_ps.centre(1), 0, mpd_ps.centre(1), 0), riso_ps_g])
+
+SLICES = {1: (93830, 94530, 96650), 2: (101620, 102320, 104440)}
+gates, gnd_heads, sel_ends = {}, {}, {}
+for number, (riso_x, switch_x, pulldown_x) in SLICES.items():
+    riso_g, sel_ends[number] = riso(riso_x, RISO_Y, True)
+    mgnd, gnd_heads[number] = switch(switch_x, 10000, 2)
+    mpd = pulldown(pulldown_x)
+    gates[number] = strap([riso_g, db.Box(mgnd.centre(1), 0, mgnd.centre(1), 0),
+                           db.Box(mpd.centre(1), 0, mpd.centre(1), 0)])
+
+riso3 = Resistor(sheet, "rppd", 106050, RISO_Y, 1000, 15200)
+sel_ends[3] = riso3.high
+mgnd3, gnd_heads[3] = switch(107750, 15000, 4)
+mpd3 = pulldown(110890)
+gates[3] = strap([riso3.low, *(db.Box(mgnd3.centre(k), 0, mgnd3.centre(k), 0) for k in (1, 3)),
+                  db.Box(mpd3.centre(1), 0, mpd3.centre(1), 0)])
+
+# Carry ref_ps from the hub of Cps along the top of the slices on Metal2, down to Riso_ps
+TRUNK_Y = 22350
+wire("Metal2", 82000, cps_hub.top, 82000, TRUNK_Y, 290)
+trunk = wire("Metal2", 82000, TRUNK_Y, 110750, TRUNK_Y, 290)
+ref_x = riso_ps_ref.center().x
+via1(riso_ps_ref)
+wire("Metal2", ref_x, riso_ps_ref.center().y, ref_x, TRUNK_Y, 290)
+
+# Build each selector under Cps, above its slice: an inverter, a transmission gate from ref_ps and an inverter
+# whose weak, long pmos slews the RF-ground switch. The nmos stand on a substrate tie whose ground is Cps's
+# bottom plate, and the pmos share one well with a tie on top.
+print("pa_bias: drawing the selectors")
+GROUP_Y = SHADE
+SELECTOR_X = {1: 86910, 2: 97060, 3: 107200}
+GND_DROP = {1: 8280, 2: 5920, 3: 6400}
+RUN_Y = {1: 32500, 2: 33200, 3: 33900}
+DROP_X = {1: HUB_X + 1000, 2: 58950, 3: 59500}
+VDD_LINE = GROUP_Y + 8600
+nets = {}
+
+
+def selector(number, x, y):
+    slow = number == 3
+    mselb_n = Transistor(x + 1800, y + 1440, 500)
+    msel_n = Transistor(x + 3400, y + 1440, 2000)
+    mgnd_n = Transistor(x + 5000, y + 1440, 300, length=2000) if slow else Transistor(x + 5000, y + 1440, 4000)
+    mselb_p = Transistor(x + 1800, y + 4060, 1000, kind="pmos")
+    msel_p = Transistor(x + 3400, y + 4060, 2000, kind="pmos")
+    if slow:
+        mgnd_p = Transistor(x + 1800, y + 7000, 300, kind="pmos", length=5000)
+    else:
+        mgnd_p = Transistor(x + 1800, y + 7000, 150, kind="pmos", length=8000)
+    well_right = mgnd_p.right + 310
+    draw("NWell", db.Box(x + 1490, y + 3750, x + 4520, y + 6690))
+    draw("NWell", db.Box(x + 1490, y + 6690, well_right, y + 9340))
+    well = tie(sheet, x + 2400, y + 8100, 1000, 1000, "ntap1")
+
+    # Tie the nmos sources down to a substrate tie, grounded on Cps's bottom plate
+    base = tie(sheet, x + 1500, y, mgnd_n.right - x - 1200, 800)
+    for device in (mselb_n, mgnd_n):
+        device.row(0, base.top - 100, device.y)
+    via(x + 4800, y + 300, "Metal1", "Metal5")
+
+    # Gate every nmos from one poly bar and join it to the pmos gates on the step wire
+    step_pad = mselb_n.gate("below", reach=mgnd_n.poly[0].left + 215)
+    mselb_p.gate("above")
+    gnd_pad = mgnd_p.gate("above")
+    step = draw("Metal1", db.Box(x + 1200, step_pad.bottom, x + 1600, gnd_pad.top))
+
+    # Join stepb from the inverter's drains to the transmission gate's pmos
+    msel_p_pad = msel_p.gate("above")
+    stepb = mselb_n.row(1, mselb_n.y, msel_p_pad.top)
+    draw("Metal1", db.Box(stepb.left, msel_p_pad.bottom, msel_p_pad.right, msel_p_pad.top))
+
+    # Run the transmission gate's rows through both devices, ref_ps on the left and sel on the right
+    ref = msel_n.row(0, msel_n.y, msel_p.top)
+    sel = msel_n.row(1, msel_n.y, msel_p.top)
+    via1(db.Box(ref.left, y + 1850, ref.right, y + 2150))
+    wire("Metal2", ref.center().x, TRUNK_Y, ref.center().x, y + 2000, 290)
+    sel_x = sel.center().x
+    via(sel_x, y + 5500, "Metal1", "Metal3", pads=False)
+    draw("Metal2", db.Box(sel_x - 145, y + 5255, sel_x + 145, y + 5745))
+
+    # Join gnd from the slewed inverter's drains, and drop it to the switch's gate
+    drain = mgnd_n.row(1, mgnd_n.y, y + 6200)
+    far = mgnd_p.rows[-1].center().x
+    gnd_x = x + GND_DROP[number]
+    draw("Metal1", db.Box(min(drain.left, far - 105, gnd_x - 245), y + 5900, max(drain.right, far + 105, gnd_x + 245),
+                          y + 6200))
+    draw("Metal1", db.Box(far - 105, y + 5900, far + 105, mgnd_p.rows[-1].top))
+    via(gnd_x, y + 6050, "Metal1", "Metal3", pads=False)
+    draw("Metal2", db.Box(gnd_x - 245, y + 5905, gnd_x + 245, y + 6195))
+
+    # Tie the pmos sources and the well to the vdd_core line on Metal2
+    vdd_row = mselb_p.row(0, mselb_p.y, y + 8450)
+    draw("Metal1", db.Box(vdd_row.left, y + 8200, well.left + 200, y + 8450))
+    via1(db.Box(well.center().x - 105, VDD_LINE - 150, well.center().x + 105, VDD_LINE + 150))
+    return {"step": step, "stepb": stepb, "sel_x": sel_x, "gnd_x": gnd_x}
+
+
+for number, x in SELECTOR_X.items():
+    nets[number] = selector(number, x, GROUP_Y)
+
+# Drop each slice's gnd to its switch's gate, slice 3's over a Metal2 jog
+drop_top = GROUP_Y + 6050
+for number in (1, 2):
+    head = gnd_heads[number]
+    x = nets[number]["gnd_x"]
+    nets[number]["gnd"] = wire("Metal3", x, head.center().y, x, drop_top)
+    via(x, head.center().y, "Metal1", "Metal3", pads=False)
+    draw("Metal2", db.Box(x - 245, head.bottom, x + 245, head.top))
+JOG_GND = 21150
+head = gnd_heads[3]
+x3 = nets[3]["gnd_x"]
+target = head.center().x
+nets[3]["gnd"] = wire("Metal3", x3, JOG_GND, x3, drop_top)
+wire("Metal2", x3, JOG_GND, target, JOG_GND, 300)
+via(x3, JOG_GND, "Metal2", "Metal3", pads=False)
+via(target, JOG_GND, "Metal2", "Metal3", pads=False)
+wire("Metal3", target, head.center().y, target, JOG_GND)
+via(target, head.center().y, "Metal1", "Metal3", pads=False)
+draw("Metal2", db.Box(target - 245, head.bottom, target + 245, head.top))
+
+# Carry each sel from its transmission gate down to its Riso and up and over to its filter's hub
+JOG_SEL = 20450
+for number in (1, 2, 3):
+    end = sel_ends[number]
+    x = nets[number]["sel_x"]
+    run = RUN_Y[number]
+    if number == 1:
+        nets[number]["sel"] = wire("Metal3", x, end.center().y, x, run)
+        via(x, end.center().y, "Metal1", "Metal3", pads=False)
+        draw("Metal2", db.Box(x - 245, end.bottom, x + 245, end.top))
+    else:
+        nets[number]["sel"] = wire("Metal3", x, JOG_SEL, x, run)
+        via(x, JOG_SEL, "Metal2", "Metal3", pads=False)
+        wire("Metal2", x, JOG_SEL, end.center().x, JOG_SEL, 300)
+        wire("Metal2", end.center().x, end.center().y, end.center().x, JOG_SEL, 300)
+        via1(end)
+    via(x, run, "Metal3", "Metal4", pads=False)
+    wire("Metal4", x, run, DROP_X[number], run)
+    via(DROP_X[number], run, "Metal3", "Metal4", pads=False)
+    box = hubs[number]
+    if number == 1:
+        wire("Metal3", DROP_X[number], box.top, DROP_X[number], run)
+    else:
+        level = box.center().y
+        wire("Metal3", DROP_X[number], level, DROP_X[number], run)
+        via(DROP_X[number], level, "Metal3", "Metal4", pads=False)
+        wire("Metal4", DROP_X[number], level, box.center().x, level)
+
+# Run step2 from Mhalf_sw's gate to selector 2, and step3 from the NOR to selector 3, on Metal4
+STEP2_Y = 24300
+via(step2_pad.center().x, step2_pad.center().y, "Metal1", "Metal4")
+wire("Metal4", step2_pad.center().x, step2_pad.center().y, step2_pad.center().x, STEP2_Y)
+step2 = wire("Metal4", step2_pad.center().x, STEP2_Y, SELECTOR_X[2] + 1400, STEP2_Y)
+via(SELECTOR_X[2] + 1400, STEP2_Y, "Metal1", "Metal4")
+step3 = wire("Metal4", step3_x, STEP3_Y, SELECTOR_X[3] + 1400, STEP3_Y)
+wire("Metal4", SELECTOR_X[3] + 1400, STEP3_Y, SELECTOR_X[3] + 1400, STEP2_Y)
+via(SELECTOR_X[3] + 1400, STEP2_Y, "Metal1", "Metal4")
+
+# Carry vdd_core up the right side to the selectors' line, and along it to Mhalf_sw's well
+wire("Metal3", VDD_RIGHT, VDD_Y, VDD_RIGHT, VDD_LINE, 300)
+via(VDD_RIGHT, VDD_LINE, "Metal2", "Metal3")
+wire("Metal2", half_tie.center().x, VDD_LINE, VDD_RIGHT, VDD_LINE, 300)
+via1(db.Box(half_tie.center().x - 105, VDD_LINE - 150, half_tie.center().x + 105, VDD_LINE + 150))
 
 # Label the ports and the probed nets
 for layer, text, box in (("Metal1", "iref", iref), ("Metal1", "en", en), ("Metal1", "vb_drv", vb_drv),
-                         ("Metal1", "g_ps", g_ps), ("Metal1", "vcas_drv", vcas_drv), ("Metal1", "cas_off", cas_off),
+                         ("Metal2", "g_ps", g_ps), ("Metal1", "vcas_drv", vcas_drv), ("Metal1", "cas_off", cas_off),
                          ("Metal1", "ref_ps", ref_ps), ("Metal2", "sink_g", sink_g), ("Metal1", "slide_on", slide_on),
-                         ("Metal1", "vdd", vdd), ("Metal1", "vdd_core", well_tie), ("Metal1", "vss", rail),
+                         ("Metal1", "vdd", vdd), ("Metal3", "vdd_core", vdd_core), ("Metal1", "vss", rail),
                          ("Metal3", "enb", enb_bus), ("Metal1", "cas_mid", cas_mid), ("Metal1", "ref_drv", ref_drv),
-                         ("Metal1", "sink_s", sink_s)):
+                         ("Metal1", "sink_s", sink_s), ("Metal1", "step1", nets[1]["step"]),
+                         ("Metal4", "step2", step2), ("Metal4", "step3", step3), ("Metal3", "half_d", half_d),
+                         ("Metal1", "cas_low", cas_low), ("Metal1", "low_on", low_on), ("Metal1", "low_pa", low_pa),
+                         ("Metal1", "low_mid", low_mid),
+                         *(("Metal2", f"g_ps{k}", gates[k]) for k in (1, 2, 3)),
+                         *(("Metal1", f"stepb{k}", nets[k]["stepb"]) for k in (1, 2, 3)),
+                         *(("Metal3", f"sel{k}", nets[k]["sel"]) for k in (1, 2, 3)),
+                         *(("Metal3", f"gnd{k}", nets[k]["gnd"]) for k in (1, 2, 3))):
     label(layer, text, box)
 
 sheet.write()
