@@ -278,11 +278,19 @@ mlow_pb = Transistor(37100, LOW + 2500, 1000, kind="pmos")
 ground(mlow_na.row(0, LOW, mlow_na.top))
 ground(mlow_nb.row(0, LOW, mlow_nb.top))
 step3_pad = mlow_na.gate("below")
-enb_low = mlow_nb.gate("below")
-lift(enb_low)
+enb_low = via1(mlow_nb.gate("below"))
 draw("Metal1", db.Box(step3_pad.left, step3_pad.bottom, step3_pad.right, mlow_pa.gate("above").top))
 enb_high = via1(mlow_pb.gate("above"))
-draw("Metal2", db.Box(enb_high.left, enb_low.center().y, enb_high.right, enb_high.top))
+draw("Metal2", db.Box(enb_high.left, enb_low.bottom, enb_high.right, enb_high.top))
+
+# Take the NOR's enb from the inverter's drain row on Metal4, apart from the pulldowns' bus
+NOR_ENB_Y = 5600
+via(enb.center().x, NOR_ENB_Y, "Metal1", "Metal4", pads=False)
+via(enb_high.center().x, NOR_ENB_Y, "Metal2", "Metal4", pads=False)
+for layer in ("Metal2", "Metal3"):
+    draw(layer, db.Box(enb.center().x - 195, NOR_ENB_Y - 195, enb.center().x + 195, NOR_ENB_Y + 195))
+draw("Metal3", db.Box(enb_high.center().x - 195, NOR_ENB_Y - 195, enb_high.center().x + 195, NOR_ENB_Y + 195))
+wire("Metal4", enb.center().x, NOR_ENB_Y, enb_high.center().x, NOR_ENB_Y)
 
 # Join low_on from both nmos drains and Mlow_pb's drain, and low_pa between the pmos
 LOW_ON = LOW + 700
