@@ -190,7 +190,7 @@ draw("Metal1", db.Box(drains[mref_ps][0].left, heads[mref_ps].top, drains[mref_p
 iref = draw("Metal1", db.Box(72500, rsplit_drv.high.bottom, rsplit_ps.high.right, rsplit_drv.high.top))
 
 # Place Riso_drv beside the pair, its ref_drv end level with theirs
-riso_drv = Resistor(sheet, "rppd", 63600, SPLIT - 430 - 130 - 2800, 8000, 2800)
+riso_drv = Resistor(sheet, "rppd", 63000, SPLIT - 430 - 130 - 2800, 8000, 2800)
 draw("Metal1", db.Box(riso_drv.high.right - 100, rsplit_drv.low.bottom, rsplit_drv.low.left + 100,
                       rsplit_drv.low.top))
 
