@@ -11,7 +11,7 @@ from parts import CUTS, LAYERS, METALS, Capacitor, Resistor, Sheet, tie, um  # n
 # Finger pitch of the kit's MOS PCells at l = 0.13 um
 PITCH = 510
 
-# The sink's width, the only one in the reference row that is not the diodes' 2.74 um
+# Msink's own width; every other finger of the reference row is 2.74 um
 SINK_WIDTH = 4650
 
 # One leg of a 45.6 um Riso bent twice. The kit's rppd takes l as one leg's length and adds (2 w / kappa + ps)
@@ -116,7 +116,6 @@ LOW = 3000
 ROW = 9000
 SPLIT = 14500
 CAPS = 23600
-SHADE = 23000
 
 # Draw the ground rail along the bottom, Metal1 to Metal5 over a substrate tie
 print("pa_bias: drawing the ground rail")
@@ -437,13 +436,11 @@ def riso(x, y, mirror):
     return sorted((shape.bbox() for shape in ends.each_merged()), key=lambda box: box.bottom)
 
 
-def strap(boxes):
-    """Join the foot of each Metal1 box on one Metal2 strap."""
-    for box in boxes:
-        via1(db.Box(box.center().x - 105, STRAP_Y - 150, box.center().x + 105, STRAP_Y + 150))
-    left = min(box.center().x for box in boxes) - 145
-    right = max(box.center().x for box in boxes) + 145
-    return draw("Metal2", db.Box(left, STRAP_Y - 150, right, STRAP_Y + 150))
+def strap(xs):
+    """Join the Metal1 at each x on one Metal2 strap along STRAP_Y."""
+    for x in xs:
+        via1(db.Box(x - 105, STRAP_Y - 150, x + 105, STRAP_Y + 150))
+    return draw("Metal2", db.Box(min(xs) - 145, STRAP_Y - 150, max(xs) + 145, STRAP_Y + 150))
 
 
 def pulldown(x):
@@ -468,7 +465,7 @@ def switch(x, finger, fingers):
 RISO_Y = 3780
 mpd_ps = pulldown(84600)
 riso_ps_g, riso_ps_ref = riso(86110, RISO_Y, False)
-g_ps = strap([db.Box(mpd_ps.centre(1), 0, mpd_ps.centre(1), 0), riso_ps_g])
+g_ps = strap([mpd_ps.centre(1), riso_ps_g.center().x])
 
 SLICES = {1: (93830, 94530, 96650), 2: (101620, 102320, 104440)}
 gates, gnd_heads, sel_ends = {}, {}, {}
@@ -476,20 +473,18 @@ for number, (riso_x, switch_x, pulldown_x) in SLICES.items():
     riso_g, sel_ends[number] = riso(riso_x, RISO_Y, True)
     mgnd, gnd_heads[number] = switch(switch_x, 10000, 2)
     mpd = pulldown(pulldown_x)
-    gates[number] = strap([riso_g, db.Box(mgnd.centre(1), 0, mgnd.centre(1), 0),
-                           db.Box(mpd.centre(1), 0, mpd.centre(1), 0)])
+    gates[number] = strap([riso_g.center().x, mgnd.centre(1), mpd.centre(1)])
 
 riso3 = Resistor(sheet, "rppd", 106050, RISO_Y, 1000, 15200)
 sel_ends[3] = riso3.high
 mgnd3, gnd_heads[3] = switch(107750, 15000, 4)
 mpd3 = pulldown(110890)
-gates[3] = strap([riso3.low, *(db.Box(mgnd3.centre(k), 0, mgnd3.centre(k), 0) for k in (1, 3)),
-                  db.Box(mpd3.centre(1), 0, mpd3.centre(1), 0)])
+gates[3] = strap([riso3.low.center().x, mgnd3.centre(1), mgnd3.centre(3), mpd3.centre(1)])
 
 # Carry ref_ps from the hub of Cps along the top of the slices on Metal2, down to Riso_ps
 TRUNK_Y = 22350
 wire("Metal2", 82000, cps_hub.top, 82000, TRUNK_Y, 290)
-trunk = wire("Metal2", 82000, TRUNK_Y, 110750, TRUNK_Y, 290)
+wire("Metal2", 82000, TRUNK_Y, 110750, TRUNK_Y, 290)
 ref_x = riso_ps_ref.center().x
 via1(riso_ps_ref)
 wire("Metal2", ref_x, riso_ps_ref.center().y, ref_x, TRUNK_Y, 290)
@@ -498,7 +493,7 @@ wire("Metal2", ref_x, riso_ps_ref.center().y, ref_x, TRUNK_Y, 290)
 # whose weak, long pmos slews the RF-ground switch. The nmos stand on a substrate tie whose ground is Cps's
 # bottom plate, and the pmos share one well with a tie on top.
 print("pa_bias: drawing the selectors")
-GROUP_Y = SHADE
+GROUP_Y = CAPS - 600
 SELECTOR_X = {1: 86910, 2: 97060, 3: 107200}
 GND_DROP = {1: 8280, 2: 5920, 3: 6400}
 RUN_Y = {1: 32500, 2: 33200, 3: 33900}
@@ -508,6 +503,7 @@ nets = {}
 
 
 def selector(number, x, y):
+    """Draw one slice's selector from x, y, and return the nets that leave it."""
     slow = number == 3
     mselb_n = Transistor(x + 1800, y + 1440, 500)
     msel_n = Transistor(x + 3400, y + 1440, 2000)
@@ -518,9 +514,8 @@ def selector(number, x, y):
         mgnd_p = Transistor(x + 1800, y + 7000, 300, kind="pmos", length=5000)
     else:
         mgnd_p = Transistor(x + 1800, y + 7000, 150, kind="pmos", length=8000)
-    well_right = mgnd_p.right + 310
     draw("NWell", db.Box(x + 1490, y + 3750, x + 4520, y + 6690))
-    draw("NWell", db.Box(x + 1490, y + 6690, well_right, y + 9340))
+    draw("NWell", db.Box(x + 1490, y + 6690, mgnd_p.right + 310, y + 9340))
     well = tie(sheet, x + 2400, y + 8100, 1000, 1000, "ntap1")
 
     # Tie the nmos sources down to a substrate tie, grounded on Cps's bottom plate
