@@ -12,7 +12,7 @@ rload rf_out 0 50
 .save v(step1) v(step2) v(step3) v(xdut.g_ps1) v(xdut.g_ps2) v(xdut.g_ps3) v(xdut.cas_low)
 .save v(xdut.xbias.stepb1) v(xdut.xbias.stepb2) v(xdut.xbias.stepb3) v(xdut.xbias.sel1) v(xdut.xbias.sel2)
 .save v(xdut.xbias.sel3) v(xdut.xbias.gnd1) v(xdut.xbias.gnd2) v(xdut.xbias.gnd3) v(xdut.xbias.half_d)
-.save v(xdut.xbias.low_pa) v(xdut.xbias.low_on) v(xdut.xbias.low_mid)
+.save v(xdut.xbias.low_en) v(xdut.xbias.low_mid)
 
 .control
 * record the en-high levels

@@ -33,7 +33,7 @@ XRiso_ps3 sel3 g_ps3 vss rppd w=1u l=15.2u b=0
 * ff_hot to hold over mismatch
 XMsink ref_ps sink_g sink_s vss sg13_lv_nmos w=4.65u l=0.13u ng=1
 * 10 um: opens the sink with slide low, and drops under 10 mV at 0.18 mA with slide high
-XMsink_sw sink_s slide_on vss vss sg13_lv_nmos w=10u l=0.13u ng=2
+XMsink_sw sink_s slide_on vss vss sg13_lv_nmos w=10u l=0.13u ng=1
 
 * RF filters, drawn as cmim squares either side of the reference row
 * 2 pF: 33 ohm at 2.44 GHz against Riso_ps, so ref_ps keeps under 2% of g_ps's swing and the diode and sink
@@ -48,7 +48,7 @@ XMinv_p enb en vdd_core vdd_core sg13_lv_pmos w=2u l=0.13u ng=1
 XMinv_n enb en vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * 20 um: sinks the whole 0.5 mA reference at about 20 mV when disabled
-XMpd_ref iref enb vss vss sg13_lv_nmos w=20u l=0.13u ng=4
+XMpd_ref iref enb vss vss sg13_lv_nmos w=20u l=0.13u ng=2
 * 4 um: holds vb_drv, and g_drv through Rmatch, near ground
 XMpd_drv vb_drv enb vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 * 0.5 um: about 1 fF on g_ps, and only the Riso_ps current to sink
@@ -109,14 +109,14 @@ XCsel3 sel3 vss cap_cmim w=10.4u l=10.4u
 XMgnd_p1 gnd1 step1 vdd_core vdd_core sg13_lv_pmos w=0.15u l=8u ng=1
 * 4 um: releases the switch within the step edge, which is safe at the low steps, where d3 stays low
 XMgnd_n1 gnd1 step1 vss vss sg13_lv_nmos w=4u l=0.13u ng=1
-* 20 um: about 20 ohm against Cblk1's 400 ohm at 2.44 GHz. Ten-micron fingers, because every drawn finger is
-* simulated as a device once the block is extracted.
-XMgnd1 g_ps1 gnd1 vss vss sg13_lv_nmos w=20u l=0.13u ng=2
+* 20 um: about 20 ohm against Cblk1's 400 ohm at 2.44 GHz. One finger, because every drawn finger is simulated
+* as a device once the block is extracted.
+XMgnd1 g_ps1 gnd1 vss vss sg13_lv_nmos w=20u l=0.13u ng=1
 * 0.15/8 um and 4 um: as for slice 1
 XMgnd_p2 gnd2 step2 vdd_core vdd_core sg13_lv_pmos w=0.15u l=8u ng=1
 XMgnd_n2 gnd2 step2 vss vss sg13_lv_nmos w=4u l=0.13u ng=1
-* 20 um in two fingers: as for slice 1
-XMgnd2 g_ps2 gnd2 vss vss sg13_lv_nmos w=20u l=0.13u ng=2
+* 20 um in one finger: as for slice 1
+XMgnd2 g_ps2 gnd2 vss vss sg13_lv_nmos w=20u l=0.13u ng=1
 * 0.3/5 um: the current falls over 4 ns at ff_cold. The cascode hold lowers g_cas from the step3 edge, so a
 * slower fall raises M4's drain-gate while the slice still conducts, and a faster one leaves d3 high over the
 * off gate's swing. At this size the two peaks are equal at ff_cold.
@@ -126,8 +126,8 @@ XMgnd_p3 gnd3 step3 vdd_core vdd_core sg13_lv_pmos w=0.3u l=5u ng=1
 * With step3 high, gnd3 carries about 85 mV of RF from Mgnd3's gate. That leaves the switch off, and raises
 * this device's drain-gate at the full step from 1.33 to 1.39 V at ff_hot.
 XMgnd_n3 gnd3 step3 vss vss sg13_lv_nmos w=0.3u l=2u ng=1
-* 60 um in four fingers: as for slice 1, against Cblk3's 130 ohm
-XMgnd3 g_ps3 gnd3 vss vss sg13_lv_nmos w=60u l=0.13u ng=4
+* 60 um in two fingers: as for slice 1, against Cblk3's 130 ohm
+XMgnd3 g_ps3 gnd3 vss vss sg13_lv_nmos w=60u l=0.13u ng=2
 
 * Driver halved below the second step
 * A second finger beside Mref_drv, sharing its gate and source, takes half of the driver's reference while
@@ -139,12 +139,9 @@ XMhalf half_d ref_drv vss vss sg13_lv_nmos w=2.74u l=0.13u ng=1
 XMhalf_sw half_d step2 ref_drv vdd_core sg13_lv_pmos w=10u l=0.13u ng=1
 
 * Cascode gate held lower below the full step
-* low_on is en and not step3, so that the hold adds no current with en low
-XMlow_pa low_pa step3 vdd_core vdd_core sg13_lv_pmos w=1u l=0.13u ng=1
-XMlow_pb low_on enb low_pa vdd_core sg13_lv_pmos w=1u l=0.13u ng=1
-XMlow_na low_on step3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMlow_nb low_on enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-* Two in series, as for cas_off, because cas_low rides on g_cas near vdd at the full step
-XMlow_up cas_low vcas_drv low_mid vss sg13_lv_nmos w=1u l=0.13u ng=1
-XMlow_dn low_mid low_on vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+* Three in series, the top one as for cas_off, because cas_low rides on g_cas near vdd at the full step. The
+* bottom one takes en, so that the hold adds no current with en low.
+XMlow_up cas_low vcas_drv low_mid vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMlow_dn low_mid stepb3 low_en vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMlow_en low_en en vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 .ends pa_bias

@@ -10,8 +10,9 @@ xm3_1 d3 g_ps1 vss vss sg13_lv_nmos w=40u l=0.13u ng=8
 xm3_2 d3 g_ps2 vss vss sg13_lv_nmos w=40u l=0.13u ng=8
 xm3_3 d3 g_ps3 vss vss sg13_lv_nmos w=120u l=0.13u ng=24
 
-* 720 um in 20 um fingers: low knee, and d3 high enough to share the drain-gate stress
-xm4 d_ps g_cas d3 vss sg13_lv_nmos w=720u l=0.13u ng=36
+* 720 um: low knee, and d3 high enough to share the drain-gate stress. 40 um fingers, because every drawn finger
+* is simulated as a device once the core is extracted, and M4 is matched to nothing.
+xm4 d_ps g_cas d3 vss sg13_lv_nmos w=720u l=0.13u ng=18
 
 * 4 kilohm: costs under 0.1 dB at d_ps, and recovers g_cas from the RF onset in about 8 ns
 xrb d_ps g_cas vss rppd w=1u l=15.21u b=0

@@ -5,7 +5,7 @@
 xm3 d3 g_ps vss vss sg13_lv_nmos w=240u l=0.13u ng=48
 
 * Same cascode device as pa_stage, gate held at the supply
-xm4 d_ps vdd d3 vss sg13_lv_nmos w=720u l=0.13u ng=36
+xm4 d_ps vdd d3 vss sg13_lv_nmos w=720u l=0.13u ng=18
 
 * 4 pF: RF ground at the cascode gate, 16 ohm at 2.44 GHz
 xcbyp vdd vss cap_cmim w=51.64u l=51.64u

@@ -55,12 +55,9 @@ DEVICES = {
     "mrep_off": ("xdut.xslide.rep", "xdut.xslide.slideb", "0"),
     "mhalf": ("xdut.xbias.half_d", "xdut.xbias.ref_drv", "0"),
     "mhalf_sw": ("xdut.xbias.half_d", "step2", "xdut.xbias.ref_drv"),
-    "mlow_pa": ("xdut.xbias.low_pa", "step3", "vdd_core"),
-    "mlow_pb": ("xdut.xbias.low_on", "xdut.xbias.enb", "xdut.xbias.low_pa"),
-    "mlow_na": ("xdut.xbias.low_on", "step3", "0"),
-    "mlow_nb": ("xdut.xbias.low_on", "xdut.xbias.enb", "0"),
     "mlow_up": ("xdut.cas_low", "xdut.vcas_drv", "xdut.xbias.low_mid"),
-    "mlow_dn": ("xdut.xbias.low_mid", "xdut.xbias.low_on", "0"),
+    "mlow_dn": ("xdut.xbias.low_mid", "xdut.xbias.stepb3", "xdut.xbias.low_en"),
+    "mlow_en": ("xdut.xbias.low_en", "en", "0"),
 }
 
 
