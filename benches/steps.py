@@ -1,5 +1,8 @@
 #!/usr/bin/env python3
 """Steps bench: each power step's output, current, PAE and stress at one drive."""
+import json
+import os
+
 import numpy as np
 
 from moiety import devices, pa, raw, spectrum
@@ -94,6 +97,13 @@ steps = {number: measure(number, op, run, vdd, vdd_core)
 # space the steps, each below the next
 spacing = spacing_db({number: figures["pout_dbm"] for number, figures in steps.items()})
 print("steps: spacing " + ", ".join(f"{value:.2f}" for value in spacing) + " dB, lowest step first")
+
+# keep the TX power table for the datasheet's plot
+record = {"corner": os.environ.get("SIGNOFF_CORNER", ""),
+          "steps": {str(number): {key: steps[number][key] for key in ("pin_dbm", "pout_dbm", "idd_ma", "pae_pct")}
+                    for number in sorted(steps)}}
+(directory / "steps.json").write_text(json.dumps(record, indent=1) + "\n")
+print(f"steps: wrote {directory / 'steps.json'}")
 
 # report
 for number, figures in sorted(steps.items()):

@@ -685,3 +685,78 @@ meets the row at 8.03% in its whole run (8.12 to 8.58%, mean 8.40%, sigma
 and 7.92%. The row is met as it is defined, on ten fixed seeds, with a
 margin that another draw can take away (signoff sim signoff/pa.toml
 slide_mismatch --corner ff_hot, with --samples 30 for the thirty).
+
+Step ladder sized for a linear stage
+------------------------------------
+
+The first ladder had the plan's 12, 19, 30 and 48 fingers. At P_drive
+(-7 dBm available) the full step sits at its 3 dB point while the second step
+is hardly compressed, so the top spacing fell to 2.02 dB at tt, and the four
+steps gave 11.52, 9.49, 3.30 and -0.91 dBm (steps at tt, schematic, commit
+fec0605). The lowest step drew 10.34 mA. The ladder was moved down to 8, 16,
+24 and 48 fingers (slices of 8, 8, 8 and 24), which gave 11.53, 7.49, 1.54 and
+-4.83 dBm, spacings of 4.04, 5.95 and 6.37 dB, 15.1% PAE at the second step and
+8.23 mA at the lowest (steps at tt, schematic). Over the corners the spacings
+stayed within 2.55 (ff_cold, top) and 6.58 dB (ss_hot and ss_cold, bottom),
+and the lowest step within 8.90 mA (ff_cold).
+
+Driver finger starved by its switch
+-----------------------------------
+
+The finger that halves the driver below the second step was first switched
+in its source by a 10 um NMOS. Its drop took the finger's gate-source voltage
+down, and the driver fell only from 5.02 to 4.29 mA at P_drive (steps at tt,
+schematic). A 2 um PMOS in its drain, gate on step2, left the finger in triode
+with 40 mV across it. The switch is now a 10 um PMOS in the drain, so the
+finger shares Mref_drv's gate and source, and the driver draws 3.25 mA at
+P_drive below the second step, about half its quiescent current.
+
+Slice gates pulled down by their selectors
+------------------------------------------
+
+With each selector's transmission gate between ref_ps and the slice's Riso
+and nothing at their junction, the slice's gate swing fell across the switch,
+which rectified it. At the full step and P_drive, g_ps3 sat 1.15% under its
+en-high level and the bias check failed (steps at tt, schematic). A stronger
+pull-down on the RF-ground switch's gate changed nothing, and moving the
+switch to the gate end of Riso made it worse (2.26%). A cmim at each switch's
+Riso end (Csel1 to Csel3), a tenth of Riso at 2.44 GHz, now holds the
+junction at RF ground, and every slice's gate sits within 0.07% of its level.
+
+Off slices stressed while the steps change
+------------------------------------------
+
+The step_change rows miss at both stress corners. On the first removal from
+the full step (step3 falling) the off slice's gate goes to vss while d3 still
+peaks near 1.75 V, because the cascode hold lowers g_cas through Rlow and Cb
+with a time constant of about 6 ns. When slice 3 returns, its gate must
+recharge through Riso_ps3 while Cblk3 swings it below vss. Four records were
+made at ff_cold (step_change, schematic):
+
+- The RF-ground switch slewed by its inverter's weak pull-up, over ten
+  sizings of that inverter. A fast fall leaves d3 high over the grounded gate
+  (1.706 V on M3's slice 3 with an abrupt switch, 0.2 ns fall), a slow one
+  lets g_cas fall while the full swing is still on M4 (1.62 to 1.68 V). The
+  kept sizing falls over 4.0 ns and balances the two at 1.598 V (M4 1.597 V)
+  on the first removal, and 1.593 V as slice 3 returns. A slow release of the
+  switch clamps the return, where a release at once gave 1.80 V. The ringing
+  of d_ps through Lfeed that an abrupt switch was expected to cause did not
+  show: d_ps peaked at 3.31 V against 3.67 V before the change.
+- The hold driven from the slewed switch's gate instead of from step3, so
+  that g_cas would follow the slice's current: 1.823 V on the first removal,
+  because the weak switch drains the gate's DC level before it holds the
+  gate at RF ground (g_ps3 down to -0.17 V while d3 peaked at 1.66 V), and
+  1.526 V on the return. Not kept.
+- A deeper hold (Rlow at 15 kilohm, g_cas at 0.79 vdd): 1.682 V on M4 on the
+  first removal and 1.465 V on M4 at the second step at rest. Not kept.
+- As an upper bound on what timing alone can do, ideal switches with fixed
+  timing held slice 3's gate at ref_ps (RF ground on Cps, DC kept) for 20 ns
+  before grounding it, and for 20 ns as it returned. Slice 3 then stayed at
+  1.45 V or less, but M4 reached 1.50 V in the window, 1.647 V when the
+  slice's 12 mA stopped at once, and 1.637 V when the RF came back at once.
+
+The gate needs an RF ground that keeps its DC level and lets the DC fall and
+rise slowly, which a switch on vdd_core levels cannot give at 0.74 V without a
+large capacitor of its own. The rows stay open with the first record's
+sizing, 1.595 V at ff_cold and 1.606 V at ff_hot with every block extracted
+(step_change, commit 6a63219).

@@ -29,13 +29,14 @@ SPECTRUM = ROOT / "build" / "edr" / "spectrum.json"
 GDS = ROOT / "build" / "gds"
 OUT = ROOT / "doc"
 
-PLOTS = ("sweep", "sparam", "edr", "layout", "slide_modes")
+PLOTS = ("sweep", "sparam", "edr", "layout", "slide_modes", "steps")
 FILES = {"sweep": "pa_sweep.png", "sparam": "pa_sparam.png", "edr": "edr_spectrum.png",
-         "layout": "{cell}_layout.png", "slide_modes": "slide_modes.png"}
+         "layout": "{cell}_layout.png", "slide_modes": "slide_modes.png", "steps": "pa_steps.png"}
 DRAWN = ("pa_core", "pa_bias", "pa_slide", "pa_input")
 GENERATOR = "make plots (doc/plots.py)"
 MAKERS = {"sweep": "a whole signoff run of signoff/pa.toml", "sparam": "a whole signoff run of signoff/pa.toml",
-          "edr": "make edr", "layout": "make gds", "slide_modes": "a whole signoff run of signoff/pa.toml"}
+          "edr": "make edr", "layout": "make gds", "slide_modes": "a whole signoff run of signoff/pa.toml",
+          "steps": "a whole signoff run of signoff/pa.toml"}
 
 # ff_hot has the lowest sliding PAE at 5 dBm output
 MODE_CORNERS = ["tt", "ff_hot"]
@@ -123,6 +124,8 @@ def inputs(plot, args):
         return [args.run / "report.json"] + run_files(args.run, "sparam", ("sparam.raw", "cells.spice"))
     if plot == "edr":
         return [args.spectrum]
+    if plot == "steps":
+        return [args.run / "report.json"] + run_files(args.run, "steps", ("steps.json", "cells.spice"))
     if plot == "slide_modes":
         return ([args.run / "report.json"]
                 + run_files(args.run, "compress", ("levels.raw", "ninth.raw", "cells.spice"), MODE_CORNERS)
@@ -542,8 +545,53 @@ def modes_figure(curves, target, path, source):
     save(fig, path, "PA bias modes", source)
 
 
+# Power steps
+
+STEP_FIGURES = (("pout_dbm", "Output (dBm)"), ("idd_ma", "Supply current (mA)"), ("pae_pct", "PAE (%)"))
+
+
+def steps_record(run, corner):
+    """Output, supply current and PAE of each power step at one corner, from its steps.json."""
+    path = run / "spec" / "steps" / corner / "steps.json"
+    record = read_json(path)
+    if record.get("corner") != corner:
+        fail(f"{shown(path)} holds corner {record.get('corner')!r}, not {corner!r}")
+    steps = record.get("steps")
+    if not isinstance(steps, dict) or sorted(steps) != ["0", "1", "2", "3"]:
+        fail(f"{shown(path)} does not hold steps 0 to 3")
+    values = {}
+    for key, _ in STEP_FIGURES:
+        if not all(isinstance(steps[number], dict) and key in steps[number] for number in steps):
+            fail(f"{shown(path)} has a step without {key}")
+        values[key] = finite([steps[number][key] for number in sorted(steps)], f"{key} in {shown(path)}")
+    return values
+
+
+def draw_steps(args):
+    # Read each corner's steps, then draw one panel a figure against the step
+    corners, _ = specification()
+    source = run_source(args.run, "steps")
+    records = {corner: steps_record(args.run, corner) for corner in corners}
+    fig = figure()
+    grid = fig.add_gridspec(1, 3, left=0.07, right=0.98, top=0.86, bottom=0.22, wspace=0.28)
+    for index, (key, name) in enumerate(STEP_FIGURES):
+        axis = fig.add_subplot(grid[index])
+        for colour, (corner, values) in zip(COLOURS, records.items()):
+            axis.plot(range(4), values[key], marker="o", color=colour, markersize=3, linewidth=1.2, label=corner)
+        axis.set_xticks(range(4))
+        axis.set_title(name, fontsize=9, loc="left")
+        axis.grid(True, linewidth=0.4, alpha=0.5)
+        axis.tick_params(labelsize=8)
+    handles, names = axis.get_legend_handles_labels()
+    fig.legend(handles, names, fontsize=7, loc="lower center", ncol=len(records), bbox_to_anchor=(0.5, 0.035),
+               frameon=False)
+    fig.supxlabel("Power step (step pins high)", fontsize=9, y=0.1)
+    fig.suptitle("Power steps at P_drive, slide low, 2.44 GHz into 50 ohm", fontsize=11)
+    save(fig, args.out / FILES["steps"], "PA power steps", source)
+
+
 DRAW = {"sweep": draw_sweep, "sparam": draw_sparam, "edr": draw_edr, "layout": draw_layout,
-        "slide_modes": draw_slide_modes}
+        "slide_modes": draw_slide_modes, "steps": draw_steps}
 
 
 def main(argv=None):

@@ -152,3 +152,56 @@ def test_slide_modes_redraw_to_the_same_bytes(tmp_path, plots):
         assert image.size == (800, 500)
         assert image.info["Software"] == "make plots (doc/plots.py)"
         assert image.info["Source"] == "a made-up run"
+
+
+def steps_run(tmp_path, plots, outputs=(-4.8, 1.5, 7.5, 11.5)):
+    """A run folder with a steps.json and cells.spice at every corner."""
+    run = tmp_path / "pa"
+    run.mkdir()
+    (run / "report.json").write_text(json.dumps({"name": "pa"}))
+    corners, _ = plots.specification()
+    heads = "".join(f"* {cell}, extracted by Magic\n" for cell in plots.DRAWN)
+    for corner in corners:
+        folder = run / "spec" / "steps" / corner
+        folder.mkdir(parents=True)
+        (folder / "cells.spice").write_text("* The cells of bench\n" + heads)
+        steps = {str(number): {"pin_dbm": -7.0, "pout_dbm": pout, "idd_ma": 8.0 + 8 * number,
+                               "pae_pct": 1.0 + 5 * number}
+                 for number, pout in enumerate(outputs)}
+        (folder / "steps.json").write_text(json.dumps({"corner": corner, "steps": steps}))
+    return run
+
+
+def test_steps_without_a_corner_fails(tmp_path, plots):
+    print("steps with ss_cold's steps.json taken out of the run")
+    run = steps_run(tmp_path, plots)
+    (run / "spec" / "steps" / "ss_cold" / "steps.json").unlink()
+    with pytest.raises(SystemExit, match=r"steps: no .*spec/steps/ss_cold/steps\.json"):
+        plots.main(["steps", "--run", str(run), "--out", str(tmp_path / "out")])
+    assert not (tmp_path / "out").exists()
+
+
+def test_steps_with_a_step_missing_fails(tmp_path, plots):
+    print("steps with step 2 taken out of tt's record")
+    run = steps_run(tmp_path, plots)
+    path = run / "spec" / "steps" / "tt" / "steps.json"
+    record = json.loads(path.read_text())
+    del record["steps"]["2"]
+    path.write_text(json.dumps(record))
+    with pytest.raises(SystemExit, match=r"does not hold steps 0 to 3"):
+        plots.main(["steps", "--run", str(run), "--out", str(tmp_path / "out")])
+    assert not (tmp_path / "out" / "pa_steps.png").exists()
+
+
+def test_steps_redraw_to_the_same_bytes(tmp_path, plots):
+    print("the power steps drawn twice from a made-up run")
+    run = steps_run(tmp_path, plots)
+    images = []
+    for name in ("first", "second"):
+        plots.main(["steps", "--run", str(run), "--out", str(tmp_path / name)])
+        images.append((tmp_path / name / "pa_steps.png").read_bytes())
+    assert images[0] == images[1]
+    assert 5_000 < len(images[0]) < 100_000
+    with Image.open(tmp_path / "first" / "pa_steps.png") as image:
+        assert image.size == (800, 500)
+        assert image.info["Source"] == "signoff run signoff/pa.toml, pa_core, pa_bias, pa_slide, pa_input extracted"
