@@ -196,28 +196,33 @@ draw("Metal1", db.Box(riso_drv.high.right - 100, rsplit_drv.low.bottom, rsplit_d
 # Run ref_ps from the split to the hub of Cps
 ref_ps = draw("Metal1", db.Box(rsplit_ps.low.right - 100, rsplit_ps.low.bottom, 83000, rsplit_ps.low.top))
 
-# Join the sink's source to the middle row of its switch
+# Lay the sink's switch on its side under the reference row, source row on the rail and drain row up to the
+# sink's source. Its one 10 um finger is taller than the room under the row.
 print("pa_bias: drawing the switch, pulldowns and inverter")
-msink_sw = Transistor(CENTRE - 660, LOW, 5000, 2)
-slide_on = msink_sw.gate("below")
-for number in (0, 2):
-    ground(msink_sw.row(number, LOW, msink_sw.top))
-msink_sw.row(1, LOW, ROW - 400)
-sink_s = draw("Metal1", db.Box(msink.centre(0) - 105, ROW - 700, msink_sw.centre(1) + 105, ROW - 400))
+SWITCH_X = 73000
+SWITCH_WIDTH = 10000
+switch_cell = sheet.layout.create_cell("nmos", "SG13_dev", {"w": um(SWITCH_WIDTH), "l": "0.13u", "ng": "1"})
+sheet.top.insert(db.CellInstArray(switch_cell.cell_index(), db.Trans(db.Trans.R90, SWITCH_X + SWITCH_WIDTH, LOW)))
+draw("Metal1", db.Box(SWITCH_X, RAIL - 200, SWITCH_X + SWITCH_WIDTH, LOW + 255))
+draw("Metal1", db.Box(SWITCH_X, LOW + 555, SWITCH_X + SWITCH_WIDTH, LOW + 765))
+gate_end = SWITCH_X + SWITCH_WIDTH + 180
+draw("GatPoly", db.Box(gate_end, LOW + 255, gate_end + 300, LOW + 555))
+draw("Cont", db.Box(gate_end + 70, LOW + 325, gate_end + 230, LOW + 485))
+slide_on = draw("Metal1", db.Box(gate_end + 20, LOW + 275, gate_end + 420, LOW + 535))
+sink_s = draw("Metal1", db.Box(msink.centre(0) - 105, LOW + 555, msink.centre(0) + 105, ROW - 400))
 msink.row(0, ROW - 700, ROW + 1000)
 
-# Pull iref and vb_drv down from the enable bus
-mpd_ref = Transistor(68500, LOW, 5000, 4)
+# Pull iref and vb_drv down from the enable bus, Mpd_ref's 10 um fingers left of Mpd_drv, clear of Riso_drv
+mpd_ref = Transistor(59500, LOW, 10000, 2)
 mpd_drv = Transistor(62000, LOW, 4000)
 for device in (mpd_ref, mpd_drv):
     lift(device.gate("below"))
     for number in range(0, device.fingers + 1, 2):
         ground(device.row(number, LOW, device.top))
 
-# Carry iref from Mpd_ref's drains up the side of the row on Metal2
-for number in (1, 3):
-    fill("Via1", db.Box(mpd_ref.centre(number) - 95, 8700, mpd_ref.centre(number) + 95, 9200), (0, 50))
-    mpd_ref.row(number, LOW, 9200)
+# Carry iref from Mpd_ref's drain over Mpd_drv and up the side of the row on Metal2
+fill("Via1", db.Box(mpd_ref.centre(1) - 95, 8700, mpd_ref.centre(1) + 95, 9200), (0, 50))
+mpd_ref.row(1, LOW, mpd_ref.top)
 draw("Metal2", db.Box(mpd_ref.centre(1) - 145, 8650, 71400, 9250))
 draw("Metal2", db.Box(71000, 8650, 71400, 20500))
 draw("Metal2", db.Box(71000, 19900, 72700, 20500))
@@ -259,69 +264,25 @@ cas_mid = mcas_dn.row(1, LOW, mcas_up.top)
 cas_off = mcas_up.row(0, mcas_up.y, mcas_up.top + 1000)
 vcas_gate = via1(mcas_up.gate("above"))
 
-# Hold the cascode gate lower beside it in the same way, Mlow_up over Mlow_dn
+# Hold the cascode gate lower beside it in the same way, Mlow_up over Mlow_dn over Mlow_en, with the middle
+# gate contacted between the lower two
 print("pa_bias: drawing the cascode hold")
-mlow_dn = Transistor(33500, LOW, 1000)
-mlow_up = Transistor(33500, LOW + 2000, 1000)
-low_gate = mlow_dn.gate("below")
-ground(mlow_dn.row(0, LOW, mlow_dn.top))
-low_mid = mlow_dn.row(1, LOW, mlow_up.top)
-cas_low = mlow_up.row(0, mlow_up.y, mlow_up.top + 1000)
+mlow_en = Transistor(33500, LOW, 2000)
+mlow_dn = Transistor(33500, LOW + 3000, 2000)
+mlow_up = Transistor(33500, LOW + 6000, 2000)
+ground(mlow_en.row(0, LOW, mlow_en.top))
+low_en = mlow_en.row(1, LOW, mlow_dn.top)
+low_mid = mlow_dn.row(0, mlow_dn.y, mlow_up.top)
+cas_low = mlow_up.row(1, mlow_up.y, mlow_up.top + 1000)
+stepb3_pad = mlow_dn.gate("below")
 vcas_low_gate = via1(mlow_up.gate("above"))
 
-# Gate the hold with a NOR of step3 and enb, its nmos on the rail and its pmos in a well over them
-mlow_na = Transistor(35500, LOW, 500)
-mlow_nb = Transistor(37100, LOW, 500)
-mlow_pa = Transistor(35500, LOW + 2500, 1000, kind="pmos")
-mlow_pb = Transistor(37100, LOW + 2500, 1000, kind="pmos")
-ground(mlow_na.row(0, LOW, mlow_na.top))
-ground(mlow_nb.row(0, LOW, mlow_nb.top))
-step3_pad = mlow_na.gate("below")
-enb_low = via1(mlow_nb.gate("below"))
-draw("Metal1", db.Box(step3_pad.left, step3_pad.bottom, step3_pad.right, mlow_pa.gate("above").top))
-enb_high = via1(mlow_pb.gate("above"))
-draw("Metal2", db.Box(enb_high.left, enb_low.bottom, enb_high.right, enb_high.top))
-
-# Take the NOR's enb from the inverter's drain row on Metal4, apart from the pulldowns' bus
-NOR_ENB_Y = 5600
-via(enb.center().x, NOR_ENB_Y, "Metal1", "Metal4", pads=False)
-via(enb_high.center().x, NOR_ENB_Y, "Metal2", "Metal4", pads=False)
-for layer in ("Metal2", "Metal3"):
-    draw(layer, db.Box(enb.center().x - 195, NOR_ENB_Y - 195, enb.center().x + 195, NOR_ENB_Y + 195))
-draw("Metal3", db.Box(enb_high.center().x - 195, NOR_ENB_Y - 195, enb_high.center().x + 195, NOR_ENB_Y + 195))
-wire("Metal4", enb.center().x, NOR_ENB_Y, enb_high.center().x, NOR_ENB_Y)
-
-# Join low_on from both nmos drains and Mlow_pb's drain, and low_pa between the pmos
-LOW_ON = LOW + 700
-mlow_na.row(1, LOW, LOW_ON + 250)
-mlow_nb.row(1, LOW, mlow_pb.top)
-low_on = draw("Metal1", db.Box(mlow_na.centre(1) - 105, LOW_ON, mlow_nb.centre(1) + 105, LOW_ON + 250))
-mlow_pa.row(1, LOW + 1900, mlow_pa.top)
-mlow_pb.row(0, LOW + 1900, mlow_pb.top)
-low_pa = draw("Metal1", db.Box(mlow_pa.centre(1) - 105, LOW + 1900, mlow_pb.centre(0) + 105, LOW + 2150))
-
-# Carry low_on to Mlow_dn's gate on Metal2, over the step3 pad
-low_from = via1(db.Box(mlow_na.centre(1) - 105, LOW + 150, mlow_na.centre(1) + 105, LOW + 450))
-low_to = via1(low_gate)
-draw("Metal2", db.Box(low_to.left, low_from.bottom, low_from.right, low_from.top))
-draw("Metal2", db.Box(low_to.left, low_to.bottom, low_to.right, low_from.top))
-
-# Tie the NOR's well to vdd_core, and Mlow_pa's source over the pads to it
-nor_tie = tie(sheet, 38400, LOW + 2500, 1000, 1000, "ntap1")
-draw("NWell", db.Box(35190, 5190, 39640, 6810))
-mlow_pa.row(0, mlow_pa.y, 7450)
-draw("Metal1", db.Box(mlow_pa.centre(0) - 105, 7200, nor_tie.right, 7450))
-draw("Metal1", db.Box(nor_tie.left, nor_tie.bottom, nor_tie.left + 320, 7450))
-via(nor_tie.center().x, nor_tie.center().y, "Metal1", "Metal3")
-wire("Metal3", nor_tie.center().x, nor_tie.center().y, nor_tie.center().x, VDD_Y, 390)
-
-# Run step3 from the NOR along the bottom on Metal4
-STEP3_Y = 3350
-step3_x = step3_pad.center().x
-via(step3_x, 4600, "Metal1", "Metal4", pads=False)
-draw("Metal2", db.Box(step3_x - 195, 4405, step3_x + 195, 4795))
-draw("Metal3", db.Box(step3_x - 195, 4405, step3_x + 195, 4795))
-draw("Metal4", db.Box(step3_x - 195, STEP3_Y - 150, step3_x + 195, 4795))
+# Bring en from the inverter's input to Mlow_en's gate on Metal2, above the enb lift
+EN_Y = 4200
+en_gate = via1(mlow_en.gate("below"))
+via1(db.Box(en.left, EN_Y - 150, en.right, EN_Y + 150))
+wire("Metal2", en.center().x, EN_Y, en_gate.center().x, EN_Y, 290)
+wire("Metal2", en_gate.center().x, en_gate.center().y, en_gate.center().x, EN_Y, 290)
 
 # Build the cascode-gate divider from nine equal rhigh units, Rtop in the second and eighth places, so that
 # both halves share one centroid. Units in one column order, B for Rbot and T for Rtop: B T B B B B B T B.
@@ -471,18 +432,18 @@ SLICES = {1: (93830, 94530, 96650), 2: (101620, 102320, 104440)}
 gates, gnd_heads, sel_ends = {}, {}, {}
 for number, (riso_x, switch_x, pulldown_x) in SLICES.items():
     riso_g, sel_ends[number] = riso(riso_x, RISO_Y, True)
-    mgnd, gnd_heads[number] = switch(switch_x, 10000, 2)
+    mgnd, gnd_heads[number] = switch(switch_x, 20000, 1)
     mpd = pulldown(pulldown_x)
     gates[number] = strap([riso_g.center().x, mgnd.centre(1), mpd.centre(1)])
 
 riso3 = Resistor(sheet, "rppd", 106050, RISO_Y, 1000, 15200)
 sel_ends[3] = riso3.high
-mgnd3, gnd_heads[3] = switch(107750, 15000, 4)
+mgnd3, gnd_heads[3] = switch(107750, 30000, 2)
 mpd3 = pulldown(110890)
-gates[3] = strap([riso3.low.center().x, mgnd3.centre(1), mgnd3.centre(3), mpd3.centre(1)])
+gates[3] = strap([riso3.low.center().x, mgnd3.centre(1), mpd3.centre(1)])
 
-# Carry ref_ps from the hub of Cps along the top of the slices on Metal2, down to Riso_ps
-TRUNK_Y = 22350
+# Carry ref_ps from the hub of Cps over the switches on Metal2, down to Riso_ps
+TRUNK_Y = 34350
 wire("Metal2", 82000, cps_hub.top, 82000, TRUNK_Y, 290)
 wire("Metal2", 82000, TRUNK_Y, 110750, TRUNK_Y, 290)
 ref_x = riso_ps_ref.center().x
@@ -491,12 +452,12 @@ wire("Metal2", ref_x, riso_ps_ref.center().y, ref_x, TRUNK_Y, 290)
 
 # Build each selector under Cps, above its slice: an inverter, a transmission gate from ref_ps and an inverter
 # whose weak, long pmos slews the RF-ground switch. The nmos stand on a substrate tie whose ground is Cps's
-# bottom plate, and the pmos share one well with a tie on top.
+# bottom plate, and the pmos share one well with a tie on top. They stand clear of Mgnd3's 30 um fingers.
 print("pa_bias: drawing the selectors")
-GROUP_Y = CAPS - 600
+GROUP_Y = 35000
 SELECTOR_X = {1: 86910, 2: 97060, 3: 107200}
-GND_DROP = {1: 8280, 2: 5920, 3: 6400}
-RUN_Y = {1: 32500, 2: 33200, 3: 33900}
+GND_DROP = {1: 8025, 2: 5665, 3: 6400}
+RUN_Y = {1: 44500, 2: 45200, 3: 45900}
 DROP_X = {1: HUB_X + 1000, 2: 58950, 3: 59500}
 VDD_LINE = GROUP_Y + 8600
 nets = {}
@@ -572,17 +533,13 @@ for number in (1, 2):
     nets[number]["gnd"] = wire("Metal3", x, head.center().y, x, drop_top)
     via(x, head.center().y, "Metal1", "Metal3", pads=False)
     draw("Metal2", db.Box(x - 245, head.bottom, x + 245, head.top))
-JOG_GND = 21150
 head = gnd_heads[3]
 x3 = nets[3]["gnd_x"]
-target = head.center().x
-nets[3]["gnd"] = wire("Metal3", x3, JOG_GND, x3, drop_top)
-wire("Metal2", x3, JOG_GND, target, JOG_GND, 300)
-via(x3, JOG_GND, "Metal2", "Metal3", pads=False)
-via(target, JOG_GND, "Metal2", "Metal3", pads=False)
-wire("Metal3", target, head.center().y, target, JOG_GND)
-via(target, head.center().y, "Metal1", "Metal3", pads=False)
-draw("Metal2", db.Box(target - 245, head.bottom, target + 245, head.top))
+head_y = head.center().y
+nets[3]["gnd"] = wire("Metal3", x3, head_y, x3, drop_top)
+via(x3, head_y, "Metal2", "Metal3", pads=False)
+wire("Metal2", x3, head_y, head.center().x, head_y, 300)
+via1(head)
 
 # Carry each sel from its transmission gate down to its Riso and up and over to its filter's hub
 JOG_SEL = 20450
@@ -612,21 +569,33 @@ for number in (1, 2, 3):
         via(DROP_X[number], level, "Metal3", "Metal4", pads=False)
         wire("Metal4", DROP_X[number], level, box.center().x, level)
 
-# Run step2 from Mhalf_sw's gate to selector 2, and step3 from the NOR to selector 3, on Metal4
-STEP2_Y = 24300
+# Run step2 from Mhalf_sw's gate to selector 2 on Metal4, and step3 down to selector 3 from a stub under it
+STEP2_Y = GROUP_Y + 1300
+STEP3_PIN = GROUP_Y - 1500
 via(step2_pad.center().x, step2_pad.center().y, "Metal1", "Metal4")
 wire("Metal4", step2_pad.center().x, step2_pad.center().y, step2_pad.center().x, STEP2_Y)
 step2 = wire("Metal4", step2_pad.center().x, STEP2_Y, SELECTOR_X[2] + 1400, STEP2_Y)
 via(SELECTOR_X[2] + 1400, STEP2_Y, "Metal1", "Metal4")
-step3 = wire("Metal4", step3_x, STEP3_Y, SELECTOR_X[3] + 1400, STEP3_Y)
-wire("Metal4", SELECTOR_X[3] + 1400, STEP3_Y, SELECTOR_X[3] + 1400, STEP2_Y)
+step3 = wire("Metal4", SELECTOR_X[3] + 1400, STEP3_PIN - 1500, SELECTOR_X[3] + 1400, STEP3_PIN)
+wire("Metal4", SELECTOR_X[3] + 1400, STEP3_PIN, SELECTOR_X[3] + 1400, STEP2_Y)
 via(SELECTOR_X[3] + 1400, STEP2_Y, "Metal1", "Metal4")
+
+# Take stepb3 from selector 3's inverter along the bottom on Metal4 to Mlow_dn's gate
+STEPB3_Y = 3350
+stepb3_x = nets[3]["stepb"].center().x
+via(stepb3_x, GROUP_Y + 2700, "Metal1", "Metal4", pads=False)
+wire("Metal4", stepb3_x, STEPB3_Y, stepb3_x, GROUP_Y + 2700)
+hold_x = stepb3_pad.center().x
+via(hold_x, stepb3_pad.center().y, "Metal1", "Metal4", pads=False)
+wire("Metal4", hold_x, STEPB3_Y, hold_x, stepb3_pad.center().y)
+wire("Metal4", hold_x, STEPB3_Y, stepb3_x, STEPB3_Y)
 
 # Carry vdd_core up the right side to the selectors' line, and along it to Mhalf_sw's well
 wire("Metal3", VDD_RIGHT, VDD_Y, VDD_RIGHT, VDD_LINE, 300)
 via(VDD_RIGHT, VDD_LINE, "Metal2", "Metal3")
 wire("Metal2", half_tie.center().x, VDD_LINE, VDD_RIGHT, VDD_LINE, 300)
-via1(db.Box(half_tie.center().x - 105, VDD_LINE - 150, half_tie.center().x + 105, VDD_LINE + 150))
+wire("Metal2", half_tie.center().x, half_tie.center().y, half_tie.center().x, VDD_LINE, 300)
+via1(half_tie)
 
 # Label the ports and the probed nets
 for layer, text, box in (("Metal1", "iref", iref), ("Metal1", "en", en), ("Metal1", "vb_drv", vb_drv),
@@ -636,7 +605,7 @@ for layer, text, box in (("Metal1", "iref", iref), ("Metal1", "en", en), ("Metal
                          ("Metal3", "enb", enb_bus), ("Metal1", "cas_mid", cas_mid), ("Metal1", "ref_drv", ref_drv),
                          ("Metal1", "sink_s", sink_s), ("Metal1", "step1", nets[1]["step"]),
                          ("Metal4", "step2", step2), ("Metal4", "step3", step3), ("Metal3", "half_d", half_d),
-                         ("Metal1", "cas_low", cas_low), ("Metal1", "low_on", low_on), ("Metal1", "low_pa", low_pa),
+                         ("Metal1", "cas_low", cas_low), ("Metal1", "low_en", low_en),
                          ("Metal1", "low_mid", low_mid),
                          *(("Metal2", f"g_ps{k}", gates[k]) for k in (1, 2, 3)),
                          *(("Metal1", f"stepb{k}", nets[k]["stepb"]) for k in (1, 2, 3)),
