@@ -124,25 +124,29 @@ fill("TopVia1", ground, (100, 100))
 # Place the driver, M1 under M2 with 1.5 um between them for M2's gate bar
 print("pa_core: drawing the driver")
 m1 = Transistor(3000, BASE, 5000, 10)
-m2 = Transistor(3000, BASE + 6500, 5000, 10)
+m2 = Transistor(3000, BASE + 6500, 10000, 5)
 
 # Run Metal2 and Metal3 the length of every 5 um row. A row of M3 carries up to 0.85 mA to its region, which
 # this shares out to about 0.21 mA in its Metal1 and 0.32 mA in each strip, under the 0.36 mA and 0.6 mA that
 # section 2.15 allows lines this narrow.
 short_rows = [("source", 0, 1900), ("drain", 3100, 5000)]
-m1_bars, m2_bars = m1.strap(short_rows, strips=True), m2.strap(short_rows, strips=True)
+m1_bars = m1.strap(short_rows, strips=True)
+
+# Pick M2's 10 um rows up over 3 um at each end. A row carries up to 2 mA, and the 1.4 mA of it that passes a
+# region's edge shares out to about 0.34 mA in Metal1 and 0.53 mA in each strip, under the same limits.
+m2_bars = m2.strap([("source", 0, 3000), ("drain", 7000, 10000)], strips=True)
 g_drv = m1.escape(m1.gate("below"), "left")
 g_drv = draw("Metal2", db.Box(500, g_drv.bottom, g_drv.right, g_drv.top))
 vcas_drv = m2.escape(m2.gate("below"), "left")
 vcas_drv = draw("Metal2", db.Box(500, vcas_drv.bottom, vcas_drv.right, vcas_drv.top))
 
 # Strap vss, d1 and d_drv, with 1.7 um between the TopMetal1 bars over the 1.64 um of TM1.b
-# (SG13G2 Layout Rules, section 5.22)
+# (SG13G2 Layout Rules, section 5.22). d_drv's bar runs 2.05 um past M2 to meet Rdamp's lead.
 topmetal(m1_bars["source"][0], db.Box(m1.x, 4000, m1.right, m1.y + 1900), DRIVER_MA)
-d1 = db.Box(m1.x, m1.y + 3600, m1.right, m2.y + 1900)
+d1 = db.Box(m1.x, m1.y + 3600, m1.right, m2.y + 3000)
 topmetal(m1_bars["drain"][0], d1, DRIVER_MA)
 topmetal(m2_bars["source"][0], d1, DRIVER_MA)
-d_drv_bar = topmetal(m2_bars["drain"][0], db.Box(m2.x, m2.y + 3600, m2.right, 25300), DRIVER_MA)
+d_drv_bar = topmetal(m2_bars["drain"][0], db.Box(m1.x, m2.y + 7000, m1.right, m2.top + 2050), DRIVER_MA)
 
 # Set out M3's slices in one row, each under its own DC block, with the base slice in the middle of the row.
 # Each 8-finger slice is centred on its block. The 24-finger slice ends where its block does, so that the
@@ -159,20 +163,23 @@ slices = [Transistor(x + (side - 300 - PITCH * fingers) // 2, BASE, 5000, finger
           for (_, fingers, side), x in zip(SLICES[:-1], cblk_x)]
 _, fingers, side = SLICES[-1]
 slices.append(Transistor(cblk_x[-1] + side - 300 - PITCH * fingers, BASE, 5000, fingers))
-m4 = Transistor(73000, BASE, 20000, 36)
+m4 = Transistor(73000, BASE, 40000, 18)
 slice_bars = [device.strap(short_rows, strips=True) for device in slices]
 
-# Pick M4's 20 um rows up every 3.7 um, drain and source in turn. A row takes 1.83 mA at 33 mA, and no stretch
-# of its own 0.16 um Metal1 then carries over 0.33 mA, where section 2.15 allows 0.36 mA.
-m4_rows = [("drain" if k % 2 == 0 else "source", -250 + 3700 * k, 1750 + 3700 * k) for k in range(6)]
+# Pick M4's 40 um rows up every 3.5 um, drain and source in turn. A row takes 3.67 mA at 33 mA, and no stretch
+# of its own 0.16 um Metal1 then carries over 0.31 mA, where section 2.15 allows 0.36 mA. The bars are 1.86 um
+# tall, so that neighbours on TopMetal1 keep the 1.64 um of TM1.b.
+m4_rows = [("drain" if k % 2 == 0 else "source", -180 + 3500 * k, 1680 + 3500 * k) for k in range(12)]
 m4_bars = m4.strap(m4_rows, strips=False)
 
 # Strap the stage on TopMetal1. The spines and M3's straps carry all 33 mA, which needs 2.2 um at 15 mA/um
-# (SG13G2 Process Specification, section 2.15), each slice's TopVia1 its own share of it, and each of M4's
-# 2 um bars under half of it.
+# (SG13G2 Process Specification, section 2.15), and each slice's TopVia1 its own share of it. Each of M4's
+# bars is rated for half again its even share, which covers the 7.75 um of row that an end bar collects.
 first, last = slices[0], slices[-1]
-d3 = draw("TopMetal1", rated("TopMetal1", db.Box(67600, m4.y + 3450, 71300, m4.y + 20250), STAGE_MA))
-d_ps_spine = draw("TopMetal1", rated("TopMetal1", db.Box(93400, m4.y - 250, 97400, m4.y + 16550), STAGE_MA))
+sources, drains = m4_bars["source"], m4_bars["drain"]
+d3 = draw("TopMetal1", rated("TopMetal1", db.Box(67600, sources[0].bottom, 71300, sources[-1].top), STAGE_MA))
+d_ps_spine = draw("TopMetal1", rated("TopMetal1", db.Box(m4.right + 1740, drains[0].bottom, m4.right + 5740,
+                                                         drains[-1].top), STAGE_MA))
 m3_source = draw("TopMetal1", rated("TopMetal1", db.Box(first.x, 4000, last.right, first.y + 1900), STAGE_MA))
 m3_drain = draw("TopMetal1", rated("TopMetal1", db.Box(first.x, first.y + 3600, d3.right, first.y + 8500),
                                    STAGE_MA))
@@ -180,10 +187,10 @@ for device, bars in zip(slices, slice_bars):
     share = STAGE_MA * device.fingers / M3_FINGERS
     fill_rated("TopVia1", bars["source"][0] & m3_source, share)
     fill_rated("TopVia1", bars["drain"][0] & m3_drain, share)
-for bar in m4_bars["drain"]:
-    topmetal(bar, db.Box(m4.x, bar.bottom, d_ps_spine.right, bar.top), STAGE_MA / 2)
-for bar in m4_bars["source"]:
-    topmetal(bar, db.Box(d3.left, bar.bottom, m4.right, bar.top), STAGE_MA / 2)
+for bar in drains:
+    topmetal(bar, db.Box(m4.x, bar.bottom, d_ps_spine.right, bar.top), 1.5 * STAGE_MA / len(drains))
+for bar in sources:
+    topmetal(bar, db.Box(d3.left, bar.bottom, m4.right, bar.top), 1.5 * STAGE_MA / len(sources))
 
 # Lift d_ps to TopMetal2, 4 um wide where 33 mA needs 2.1 um (SG13G2 Process Specification, section 2.15)
 d_ps = draw("TopMetal2", db.Box(d_ps_spine.left, m4.y, d_ps_spine.right, d_ps_spine.top))
@@ -194,8 +201,8 @@ fill_rated("TopVia2", d_ps, STAGE_MA)
 m3_ties = [(12500, 7500, 13500), (66280, 7500, 13500)]
 for left, right in zip(slices, slices[1:]):
     m3_ties.append(((left.right + right.x) // 20 * 10 - 500, 7500, 13500))
-for x, bottom, top_edge in [(1500, 7500, 20000), (8900, 7500, 20000), *m3_ties, (71500, 7500, 28500),
-                            (92160, 7500, 28500)]:
+for x, bottom, top_edge in [(1500, 7500, m2.top + 500), (8900, 7500, m2.top + 500), *m3_ties,
+                            (71500, 7500, m4.top + 500), (m4.right + 500, 7500, m4.top + 500)]:
     side = tie(sheet, x, bottom, 1000, top_edge - bottom)
     draw("Metal1", db.Box(side.left, ground.top - 100, side.right, side.bottom))
 
@@ -214,15 +221,15 @@ draw("Metal5", db.Box(0, ground.bottom, 2500, cis.bottom.bottom + 600))
 fill("TopVia1", db.Box(0, ground.top, 2500, vss.top))
 
 # Feed Cis from M2's drain
-d_drv = draw("TopMetal2", db.Box(m2.x, d_drv_bar.bottom, m2.right, cis.plate.bottom + 3000))
+d_drv = draw("TopMetal2", db.Box(m1.x, d_drv_bar.bottom, m1.right, cis.plate.bottom + 3000))
 fill("TopVia2", d_drv & d_drv_bar)
 cis.feed(d_drv)
 
-# Place Rdamp above M2
-rdamp = Resistor(sheet, "rppd", 3200, 26000, 4000, 1500)
-drop = rdamp.lead("low", 2000)
-stack(db.Box(drop.left, drop.bottom, drop.right, drop.bottom + 1800), "Metal1", "Metal5")
-fill("TopVia1", db.Box(drop.left, drop.bottom, drop.right, drop.bottom + 1800))
+# Place Rdamp above M2, its low lead reaching down to 0.25 um over M2's rows
+rdamp = Resistor(sheet, "rppd", 3200, m2.top + 2180, 4000, 1500)
+drop = rdamp.lead("low", rdamp.low.bottom - m2.top - 250)
+stack(drop, "Metal1", "Metal5")
+fill("TopVia1", drop)
 fill("Via1", rdamp.high)
 vdd = draw("Metal2", rdamp.high)
 
@@ -248,10 +255,11 @@ cb = Capacitor(sheet, 105000, 7300, 33670)
 draw("Metal5", db.Box(cb.bottom.left, ground.bottom, cb.bottom.right, cb.bottom.bottom))
 fill("TopVia1", db.Box(cb.bottom.left, ground.top, cb.bottom.right, vss.top))
 
-# Gather g_cas on a hub
+# Gather g_cas on a hub, bringing M4's gate down to it on Metal2 past the d_ps spine
 g_cas_pad = m4.escape(m4.gate("above"), "right")
 g_cas = db.Box(99500, 27800, 103300, 30000)
-draw("Metal2", db.Box(g_cas_pad.left, g_cas_pad.bottom, g_cas.left, g_cas_pad.top))
+riser = draw("Metal2", db.Box(g_cas.left, g_cas.bottom, g_cas.left + 500, g_cas_pad.top))
+draw("Metal2", db.Box(g_cas_pad.left, g_cas_pad.bottom, riser.right, g_cas_pad.top))
 stack(g_cas, "Metal2", "TopMetal2")
 cb.feed(draw("TopMetal2", db.Box(g_cas.left, g_cas.bottom, cb.plate.left + 2500, g_cas.top)))
 
