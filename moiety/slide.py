@@ -1,4 +1,4 @@
-"""Figures of the sliding bias sweep: expansion, peaks up to a point, the clamp and the 5 dBm interpolation."""
+"""Figures of the sliding bias sweep: expansion, peaks up to a point, compression, the clamp and the 5 dBm interpolation."""
 import numpy as np
 
 from moiety.compression import NotBracketedError, _levels
@@ -16,6 +16,14 @@ def expansion_db(pin_dbm, gain_db, up_to_dbm):
     """Largest rise of the gain above the first (small-signal) level's, over the levels up to up_to_dbm."""
     gain = np.asarray(gain_db, dtype=float)
     return upto(pin_dbm, gain, up_to_dbm) - float(gain[0])
+
+
+def compression_db(gain_small_db, pin_dbm, pout_dbm):
+    """How far one run's gain lies below the small-signal gain, in dB (negative where the gain expands)."""
+    values = np.array([gain_small_db, pin_dbm, pout_dbm], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise ValueError(f"gain, input and output must be finite numbers, got {values.tolist()}")
+    return float(gain_small_db - (pout_dbm - pin_dbm))
 
 
 def at_output(pout_dbm, values, target_dbm):

@@ -30,6 +30,20 @@ def test_upto_rejects_a_point_outside_the_sweep():
         slide.upto(PIN, [1, 2, 3, 4, 5, 6], -8)
 
 
+def test_compression_against_the_small_signal_gain():
+    print("slide: 15 dB small-signal gain, a run of -4 dBm in and 10 dBm out")
+    assert slide.compression_db(15.0, -4.0, 10.0) == pytest.approx(1.0)
+    assert slide.compression_db(15.0, -4.0, 11.5) == pytest.approx(-0.5)
+    assert slide.compression_db(14.0, -4.0, 10.0) == pytest.approx(0.0)
+
+
+def test_compression_rejects_a_missing_figure():
+    with pytest.raises(ValueError):
+        slide.compression_db(15.0, float("nan"), 10.0)
+    with pytest.raises((ValueError, TypeError)):
+        slide.compression_db(15.0, None, 10.0)
+
+
 def test_value_at_output_is_interpolated_either_order():
     print("slide: PAE of 8% and 12% at 4 and 6 dBm, read at 5 dBm")
     assert slide.at_output([4, 6], [8, 12], 5) == pytest.approx(10)
