@@ -13,7 +13,7 @@ JOBS ?= $(shell echo $$(( 2 * $$(nproc) )))
 TYPICAL_BENCHES := function sparam compress startup stress
 LAYOUTS := pa_core pa_bias pa_slide pa_input
 
-.PHONY: all install install-plot test pytest gds signoff sim clean crossings edr plots overdrive views
+.PHONY: all install install-plot test pytest gds signoff sim clean crossings edr plots overdrive views slide-mismatch
 
 all: test
 
@@ -67,6 +67,10 @@ edr: gds install-plot
 # Overdrive the PA past its 3 dB point, outside CI, and record runs/overdrive.md.
 overdrive: gds
 	$(PYTHON) records/overdrive_record.py
+
+# Run the slide bench over 30 mismatch samples at ff_hot and ss_hot, outside CI, and record runs/slide_mismatch.md.
+slide-mismatch: gds
+	$(PYTHON) records/slide_mismatch_record.py
 
 # Draw the datasheet's plots from the last whole run, the EDR record and the layouts.
 plots: gds install-plot
