@@ -25,8 +25,17 @@ XCth sink_g vss cap_cmim w=4u l=4u
 XRrep iref rep_top vss rhigh w=0.5u l=32.2u b=1
 * 1 um: opens the replica with slide low, so the pin carries none of its current
 XMrep_sw rep_top slide_on rep vss sg13_lv_nmos w=1u l=0.13u ng=1
-* 6.5 um: sets the detector's quiet current to a sixth of the replica's, in weak inversion
-XMrep rep rep vss vss sg13_lv_nmos w=6.5u l=1u ng=1
+* 2.5 um: sets the detector's quiet current, in weak inversion, from what the subtraction below leaves
+XMrep rep rep vss vss sg13_lv_nmos w=2.5u l=1u ng=1
+
+* Replica subtraction
+* 192 kilohm from slide_on, rhigh and bent as Rrep is. The mirror below takes from the replica a current that rises
+* with vdd_core, most at the fast corners (1.32 V), where the detector must be weakest for the drain-gate peak, and
+* least at the slow ones (1.08 V), where the sliding 1 dB output needs it strongest. With slide low it carries nothing.
+XRsub slide_on sub_top vss rhigh w=0.5u l=32.2u b=1
+* 4 um and 3 um, 1 um long: a 4:3 mirror, its output on the replica's diode
+XMsub_d sub_top sub_top vss vss sg13_lv_nmos w=4u l=1u ng=1
+XMsub_o rep sub_top vss vss sg13_lv_nmos w=3u l=1u ng=1
 * 100 kilohm: biases det_g at the replica's level, 3 ns with Cs
 * Drawn as one rhigh with a bend, 16.7 um a leg.
 XRdb rep det_g vss rhigh w=0.5u l=16.7u b=1

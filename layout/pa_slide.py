@@ -96,18 +96,20 @@ P_ROW = 22600
 TAP_Y = 12000
 NTAP_Y = 25300
 REP_Y = (15200, 15460)
+SUB_X = 36600
 SINK_Y = (21650, 21910)
 
 # Tie the substrate under every device
 print("pa_slide: drawing the ties")
-ground = tie(sheet, -2600, TAP_Y, 38000, 1000)
+ground = tie(sheet, -2600, TAP_Y, 45200, 1000)
 
 # Bend each resistor once, so that both terminals sit at one end. Rrep ends under the replica's switch, Rdb
-# under Mdet's gate and Rth under Cth.
+# under Mdet's gate, Rth under Cth and Rsub under the slide buffer.
 print("pa_slide: drawing the resistors")
 rrep = Bend(LOGIC_X + 3165, 4940, 32200, "east")
 rth = Bend(7310, 7120, 17700, "west")
 rdb = Bend(18350, 9300, 16700, "east")
+rsub = Bend(33500, 2760, 32200, "east")
 
 # Place the detector and its quiet copy: dummy, four copy fingers about Mdet, dummy
 print("pa_slide: drawing the detector and the mirror")
@@ -185,7 +187,7 @@ draw("Metal5", db.Box(400, 12100, 5600, 13100))
 
 # Place Mrep beside the rows, a diode on rep
 print("pa_slide: drawing the replica and the slide buffer")
-mrep = Device("nmos", LOGIC_X, N_ROW, 6500, 1000)
+mrep = Device("nmos", LOGIC_X, N_ROW, 2500, 1000)
 mrep.column("left", ground.top - 100, mrep.y)
 cut("Via1", mrep.landing("right", REP_Y[0], REP_Y[1]))
 pad = mrep.gate("above")
@@ -252,13 +254,39 @@ riser(rep_foot, REP_Y[1] + 60)
 riser(rth.low, 15600)
 riser(rrep.low, rep_top.top)
 
+# Place the subtraction mirror right of the slide buffer, its gates joined on Metal1 above both
+print("pa_slide: drawing the subtraction mirror")
+msub_d = Device("nmos", SUB_X, N_ROW, 4000, 1000)
+msub_o = Device("nmos", SUB_X + FINGER, N_ROW, 3000, 1000)
+for device in (msub_d, msub_o):
+    device.column("left", ground.top - 100, device.y)
+sub_pads = [device.gate("above") for device in (msub_d, msub_o)]
+msub_d.column("right", msub_d.top, sub_pads[0].top)
+sub_top = draw("Metal1", db.Box(sub_pads[0].left, sub_pads[1].bottom, SUB_X + FINGER + 3200, sub_pads[0].top))
+
+# Run Msub_o's drain to the end of the rep strap on Metal3, over the slide buffer
+sub_drain = lift(msub_o.landing("right", 15050, 15610), "Metal3")
+draw("Metal3", db.Box(31600, REP_Y[0] - 15, sub_drain.right, REP_Y[1] + 15))
+cut("Via2", db.Box(31600, REP_Y[0], 31990, REP_Y[1]))
+
+# Take Rsub's lower head up to slide_on's jog, and its upper head east and up to the mirror's gates
+riser(rsub.low, 13600)
+cut("Via2", db.Box(rsub.low.left, 13300, rsub.low.right, 13600))
+sub_lead = draw("Metal1", db.Box(rsub.high.left, rsub.high.bottom, SUB_X + FINGER + 3200, rsub.high.top))
+sub_foot = db.Box(SUB_X + FINGER + 2900, rsub.high.bottom, SUB_X + FINGER + 3200, rsub.high.top)
+riser(sub_foot, sub_top.top)
+sub_head = db.Box(sub_foot.left, sub_top.bottom, sub_foot.right, sub_top.top)
+cut("Via2", sub_head)
+cut("Via1", sub_head)
+draw("Metal2", sub_head)
+
 # Label the ports and the probed nets
 for layer, text, box in (("Metal1", "iref", rrep.high), ("Metal1", "ref_ps", rth.high),
                          ("Metal5", "g_drv", cs.bottom), ("Metal1", "slide", slide),
                          ("Metal2", "sink_g", sink_g), ("Metal2", "slide_on", slide_on),
                          ("Metal1", "vdd_core", vdd_core), ("Metal1", "vss", ground),
                          ("Metal2", "slideb", slideb), ("Metal2", "rep", rep), ("Metal2", "det_g", det_g),
-                         ("Metal1", "quiet", quiet), ("Metal3", "rep_top", rep_top)):
+                         ("Metal1", "quiet", quiet), ("Metal3", "rep_top", rep_top), ("Metal1", "sub_top", sub_top)):
     label(layer, text, box)
 
 sheet.write()
