@@ -4,7 +4,7 @@
 * Two diodes share iref, one for each stage, so the sliding sink below can take from the power stage's
 * share alone. Each is 2.74 um, not half of 5 um, because a 2.5 um finger at 0.25 mA sits 17 to 19 mV above
 * a 5 um finger at 0.5 mA, and 2.74 um sits within 2.5 mV over the corners, so the mirror ratios still hold.
-* Drawn in one row at one orientation: dummy, Mref_drv, Msink, Mref_ps, dummy. The sink keeps its own 4.65 um
+* Drawn in one row at one orientation: dummy, Mref_drv, Msink, Mref_ps, dummy. The sink keeps its own 4.9 um
 * width rather than a unit finger, because no unit reproduces its ratio to the diodes, and it sits centred
 * between them. The end dummies have every terminal on vss and are not listed here.
 XMref_drv ref_drv ref_drv vss vss sg13_lv_nmos w=2.74u l=0.13u ng=1
@@ -21,9 +21,9 @@ XRiso_drv ref_drv vb_drv vss rppd w=8u l=2.8u b=0
 XRiso_ps ref_ps g_ps vss rppd w=1u l=7.4u b=0
 
 * Steering sink, drawn between the two diodes so that the floor is a ratio of matched devices
-* 4.65 um beside the 2.74 um diode: takes about 180 uA at small drive, deep enough for the PAE at 5 dBm at
+* 4.9 um beside the 2.74 um diode: takes about 190 uA at small drive, deep enough for the PAE at 5 dBm at
 * ff_hot to hold over mismatch
-XMsink ref_ps sink_g sink_s vss sg13_lv_nmos w=4.65u l=0.13u ng=1
+XMsink ref_ps sink_g sink_s vss sg13_lv_nmos w=4.9u l=0.13u ng=1
 * 10 um: opens the sink with slide low, and drops under 10 mV at 0.18 mA with slide high
 XMsink_sw sink_s slide_on vss vss sg13_lv_nmos w=10u l=0.13u ng=2
 

@@ -99,7 +99,7 @@ print("pa_bias: drawing the reference row")
 CENTRE = 77300
 GAP = 690
 DIODE_FINGERS = 1
-msink = Transistor(CENTRE - 405, ROW, 4650)
+msink = Transistor(CENTRE - 405, ROW, 4900)
 mref_drv = Transistor(msink.x - GAP - 300 - PITCH * DIODE_FINGERS, ROW, 2740, DIODE_FINGERS)
 mref_ps = Transistor(msink.right + GAP, ROW, 2740, DIODE_FINGERS)
 dummy_left = Transistor(mref_drv.x - GAP - 300 - PITCH, ROW, 2740)
