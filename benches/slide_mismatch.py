@@ -1,8 +1,11 @@
 #!/usr/bin/env python3
-"""Slide mismatch bench: PAE at 5 dBm output with slide high, with the floor and the sink gate."""
-from moiety import compression, pa, raw, slide
+"""Slide mismatch bench: PAE at 5 dBm output and the drain-gate at the nominal own 1 dB input, slide high."""
+import os
+
+from moiety import compression, devices, pa, raw, slide
 
 TARGET_DBM = 5.0
+P1DB_TOLERANCE_DB = 0.1
 
 
 def measure(record, label, offset_check):
@@ -46,11 +49,31 @@ except (compression.NotBracketedError, ValueError) as error:
     raise SystemExit(f"slide_mismatch: {error}") from None
 print(f"slide_mismatch: {TARGET_DBM} dBm lies between {outputs[0]:.3f} and {outputs[1]:.3f} dBm out")
 
+# Take the worst drain-gate at the corner's nominal own 1 dB input. A nominal run must compress by 1 dB
+# there, or the deck's table (benches/slide_p1db.ctl) no longer matches the cells.
+path = directory / "p1db.raw"
+if not path.exists():
+    raise SystemExit("slide_mismatch: no run at the nominal own 1 dB input; is the corner in slide_p1db.ctl?")
+at_p1db = measure(raw.read_raw(path), "slide_mismatch run at the nominal own 1 dB input", False)
+device, vdg_p1db = devices.worst(at_p1db["peaks"], "vdg")
+gain_small = small["pout_dbm"] - small["pin_dbm"]
+compression_p1db = slide.compression_db(gain_small, at_p1db["pin_dbm"], at_p1db["pout_dbm"])
+print(f"slide_mismatch: at {at_p1db['pin_dbm']:.3f} dBm in, {compression_p1db:.3f} dB compressed, "
+      f"worst drain-gate {vdg_p1db:.4f} V on {device}")
+seed = os.environ.get("SIGNOFF_SEED", "")
+print(f"slide_mismatch: seed {seed or 'none (nominal)'}")
+if seed in ("", "0") and abs(compression_p1db - 1) > P1DB_TOLERANCE_DB:
+    raise SystemExit(f"slide_mismatch: the nominal run compresses by {compression_p1db:.3f} dB at the table's "
+                     f"own 1 dB input, more than {P1DB_TOLERANCE_DB} dB from 1 dB")
+
 # report
 print(f"pae_5dbm_pct = {at_target['pae_pct']:.3f}")
 print(f"idd_5dbm_ma = {at_target['idd_ma']:.3f}")
 print(f"pin_5dbm_dbm = {at_target['pin_dbm']:.3f}")
-print(f"gain_slide_db = {small['pout_dbm'] - small['pin_dbm']:.3f}")
+print(f"gain_slide_db = {gain_small:.3f}")
+print(f"vdg_p1db_nominal_v = {vdg_p1db:.4f}")
+print(f"pin_p1db_nominal_dbm = {at_p1db['pin_dbm']:.3f}")
+print(f"compression_p1db_nominal_db = {compression_p1db:.3f}")
 print(f"floor_g_ps_v = {floor['g_ps']:.4f}")
 print(f"floor_g_drv_v = {floor['g_drv']:.4f}")
 print(f"sink_g_v = {sink['sink_g_v']:.4f}")

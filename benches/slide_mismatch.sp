@@ -1,4 +1,4 @@
-Sliding bias PAE at 5 dBm output, one mismatch sample
+Sliding bias PAE at 5 dBm output and drain-gate at the own 1 dB input, one mismatch sample
 .include pa_fixture.inc
 .include rf_envelope.inc
 .include probes.inc
@@ -63,6 +63,21 @@ end
 unset appendwrite
 setplot const
 echo "slide_mismatch: small-signal gain $&gain_slide dB, $&runs driven runs"
+
+* Drive at the corner's nominal own 1 dB input, for the drain-gate peak over mismatch. The run ends at 35 ns,
+* not 42 ns: g_cas is still settling from the drive, and at ff_hot the peak lies 0.6 mV under a 42 ns run's
+* there, against 5 mV at 22 ns, where the drift check alone would let the run end.
+.include slide_p1db.ctl
+if p1db_found
+  let emf = sqrt(0.4 * 10^(p1db_dbm / 10))
+  alter @vlevel[pwl] = [ 0 0 2n 0 3n $&emf ]
+  tran 2p 35n 25n $rf_max_step
+  write p1db.raw
+  setplot const
+  echo "slide_mismatch: ran at the nominal own 1 dB input, $&p1db_dbm dBm"
+else
+  echo "slide_mismatch: no nominal own 1 dB input for this corner"
+end
 .endc
 
 .end
