@@ -272,7 +272,7 @@ cut("Via2", db.Box(31600, REP_Y[0], 31990, REP_Y[1]))
 # Take Rsub's lower head up to slide_on's jog, and its upper head east and up to the mirror's gates
 riser(rsub.low, 13600)
 cut("Via2", db.Box(rsub.low.left, 13300, rsub.low.right, 13600))
-sub_lead = draw("Metal1", db.Box(rsub.high.left, rsub.high.bottom, SUB_X + FINGER + 3200, rsub.high.top))
+draw("Metal1", db.Box(rsub.high.left, rsub.high.bottom, SUB_X + FINGER + 3200, rsub.high.top))
 sub_foot = db.Box(SUB_X + FINGER + 2900, rsub.high.bottom, SUB_X + FINGER + 3200, rsub.high.top)
 riser(sub_foot, sub_top.top)
 sub_head = db.Box(sub_foot.left, sub_top.bottom, sub_foot.right, sub_top.top)
