@@ -1,6 +1,9 @@
 #!/usr/bin/env python3
 # Sliding mismatch record
 import argparse
+import contextlib
+import io
+import json
 import re
 import subprocess
 import sys
@@ -8,7 +11,7 @@ import time
 from pathlib import Path
 
 from crossings import bench_output, case_settings, load, merged_config, toml_text
-from moiety import samples
+from moiety import compression, devices, pa, raw, samples, slide
 
 CONFIG = Path("signoff/pa.toml")
 BENCH = "slide"
@@ -25,6 +28,11 @@ FIGURES = {
     "pae_5dbm_slide_pct": "slide_pae",
 }
 PRINTED = ("pin_p1db_slide_dbm", "gain_slide_db", "floor_g_ps_v", "sink_g_high_v")
+TARGET_DBM = 5.0
+
+# half a unit of the last digit that the slide bench prints each figure with
+PRINT_STEP = {"vdg_p1db_slide_v": 5e-5, "p1db_slide_dbm": 5e-4, "pae_5dbm_slide_pct": 5e-4,
+              "pin_p1db_slide_dbm": 5e-4, "gain_slide_db": 5e-4, "floor_g_ps_v": 5e-5, "sink_g_high_v": 5e-5}
 SEED_LINE = re.compile(r"^\.option\b.*\bseed=(\d+)", re.IGNORECASE | re.MULTILINE)
 ROW_LINE = re.compile(r"^\s*row\s")
 
@@ -83,27 +91,115 @@ def run(config, out, count):
             print(f"  {line.rstrip()}", flush=True)
     seconds = time.monotonic() - start
     (out / "signoff.log").write_text("\n".join(lines) + "\n")
-    return {"command": " ".join(command), "returncode": process.returncode, "lines": lines,
-            "seconds": seconds, "runs": runs}
+    result = {"command": " ".join(command), "returncode": process.returncode, "seconds": seconds}
+    (out / "signoff.json").write_text(json.dumps(result, indent=1) + "\n")
+    return {**result, "lines": lines, "runs": runs}
+
+
+def saved(out, count):
+    """The signoff sim run left in out, read back instead of simulated again."""
+    runs = out / "runs"
+    log = out / "signoff.log"
+    if not log.exists():
+        raise SystemExit(f"slide_mismatch: {log} is missing, so there is no run to read back")
+    lines = log.read_text(errors="replace").splitlines()
+    state = out / "signoff.json"
+    if state.exists():
+        return {**json.loads(state.read_text()), "lines": lines, "runs": runs}
+
+    # Take the wall time from the sample folders, first deck to last post log, when an earlier script left
+    # no signoff.json.
+    folders = sorted((runs / "spec" / BENCH).glob("*_sample_*"))
+    decks = [folder / "run.sp" for folder in folders if (folder / "run.sp").exists()]
+    logs = [folder / "post.log" for folder in folders if (folder / "post.log").exists()]
+    if not decks or not logs:
+        raise SystemExit(f"slide_mismatch: {runs} holds no finished sample")
+    seconds = max(path.stat().st_mtime for path in logs) - min(path.stat().st_mtime for path in decks)
+    command = ["signoff", "sim", str(out / "slide_mismatch.toml"), BENCH, "--corner", ",".join(CORNERS),
+               "--samples", str(count), "-j", str(WORKERS), "--out", str(runs)]
+    return {"command": " ".join(command), "returncode": None, "seconds": seconds, "lines": lines, "runs": runs}
+
+
+def figures_from_raws(folder, corner):
+    """The figures of one sample, taken from its raw files as the slide bench's post script takes them.
+
+    The post script also finds the sweep's own 3 dB point, which no row bounds, and stops when the sweep's
+    levels do not bracket it closely enough. The figures up to the own 1 dB point do not need it.
+    """
+    vdd, vdd_core = float(corner["vdd"]), float(corner["params"]["vdd_core"])
+    op = raw.read_raw(folder / "op_high.raw")
+    high = pa.op_levels(op)
+
+    # measure the sweep and the two runs around 5 dBm out, with the post script's bias checks
+    with contextlib.redirect_stdout(io.StringIO()):
+        sweep = []
+        for number, record in enumerate(raw.read_raws(folder / "levels.raw")):
+            pa.check_bias(record, high, f"slide level {number}", offset_check=number == 0)
+            level = pa.level(record, vdd, vdd_core)
+            level["vdg_v"] = devices.worst(level["peaks"], "vdg")[1]
+            sweep.append(level)
+        bracket = []
+        for number, record in enumerate(raw.read_raws(folder / "bracket.raw")):
+            pa.check_bias(record, high, f"slide 5 dBm run {number}", offset_check=False)
+            bracket.append(pa.level(record, vdd, vdd_core))
+    if len(bracket) != 2:
+        raise ValueError(f"expected 2 runs around 5 dBm, found {len(bracket)}")
+
+    # take the own 1 dB point, the peak up to it and the PAE at 5 dBm
+    pin = [level["pin_dbm"] for level in sweep]
+    pout = [level["pout_dbm"] for level in sweep]
+    pin1, pout1 = compression.compression_point(pin, pout, 1.0, max_step_db=pa.LEVEL_STEP_DB)
+    return {
+        "vdg_p1db_slide_v": slide.upto(pin, [level["vdg_v"] for level in sweep], pin1),
+        "p1db_slide_dbm": pout1,
+        "pae_5dbm_slide_pct": slide.at_output([run["pout_dbm"] for run in bracket],
+                                              [run["pae_pct"] for run in bracket], TARGET_DBM),
+        "pin_p1db_slide_dbm": pin1,
+        "gain_slide_db": pout[0] - pin[0],
+        "floor_g_ps_v": high["g_ps"],
+        "sink_g_high_v": pa.sink_drive(op)["sink_g_v"],
+    }
 
 
 def read_sample(runs, corner, number):
-    """One sample's seed and figures, with what kept it from giving them."""
-    case = f"{corner}_sample_{number}"
-    sample = {"corner": corner, "number": number, "seed": None, "figures": {}, "failures": []}
-    deck = runs / "spec" / BENCH / case / "run.sp"
+    """One sample's seed and figures, with what kept it from giving them.
+
+    Each figure is taken from the raw files and checked against the one that the post script printed.
+    A sample whose post script stopped before printing keeps the figures from its raw files, and says so.
+    """
+    name = corner["name"]
+    case = f"{name}_sample_{number}"
+    folder = runs / "spec" / BENCH / case
+    sample = {"corner": name, "number": number, "seed": None, "figures": {}, "failures": [], "note": ""}
+    deck = folder / "run.sp"
     match = SEED_LINE.search(deck.read_text()) if deck.exists() else None
     if match:
         sample["seed"] = int(match[1])
     else:
         sample["failures"].append(f"no seed in {deck}")
-    figures, _ = bench_output(runs, BENCH, case)
-    for name in list(FIGURES) + list(PRINTED):
-        values = figures.get(name)
+        return sample
+
+    # take the figures from the raw files
+    try:
+        sample["figures"] = figures_from_raws(folder, corner)
+    except (OSError, ValueError, KeyError, raw.RawError, pa.BiasError, compression.NotBracketedError) as error:
+        sample["failures"].append(f"no figures from the raw files: {error}")
+        return sample
+
+    # check them against the post script's
+    printed, _ = bench_output(runs, BENCH, case)
+    if not any(figure in printed for figure in FIGURES):
+        log = folder / "post.log"
+        lines = [line.strip() for line in log.read_text(errors="replace").splitlines() if line.strip()] \
+            if log.exists() else []
+        sample["note"] = "post script stopped: " + (lines[-1] if lines else "no post.log")
+        return sample
+    for figure, value in sample["figures"].items():
+        values = printed.get(figure)
         if not values or len(values) != 1:
-            sample["failures"].append(f"the post script printed {name} {len(values or [])} times, not once")
-            continue
-        sample["figures"][name] = float(values[0])
+            sample["failures"].append(f"the post script printed {figure} {len(values or [])} times, not once")
+        elif abs(float(values[0]) - value) > PRINT_STEP[figure] * 1.01:
+            sample["failures"].append(f"{figure} is {value:.5f} from the raw files, {values[0]} as printed")
     return sample
 
 
@@ -146,8 +242,16 @@ def write_record(record_path, origin, config, corners, result, sampled, table, c
         "",
         f"    {result['command']}",
         "",
-        f"It took {result['seconds']:.0f} s of wall time and signoff sim exited with {result['returncode']}. "
-        f"Of the {len(sampled)} samples, {len(failed)} failed to give their figures.",
+        f"It took {result['seconds']:.0f} s of wall time"
+        + (f" and signoff sim exited with {result['returncode']}. " if result["returncode"] is not None
+           else ", from its first deck to its last post log. ")
+        + f"Of the {len(sampled)} samples, {len(failed)} failed to give their figures.",
+        "",
+        "Each figure is taken from the sample's raw files with the post script's own functions and checks, and "
+        "checked against the figure that the post script printed. The post script also finds the sweep's own "
+        "3 dB point, which no row bounds, and stops when two levels do not bracket it within 1.51 dB. Such a "
+        "sample keeps the figures from its raw files, and the table of samples names it. signoff's row lines "
+        "below count only the samples whose post script printed its figures.",
         "",
         "## Corners",
         "",
@@ -177,12 +281,13 @@ def write_record(record_path, origin, config, corners, result, sampled, table, c
     # per-sample table
     names = list(FIGURES) + list(PRINTED)
     lines += ["", "## Samples", "",
-              "| corner | sample | seed | " + " | ".join(names) + " |",
-              "| --- | --- | --- | " + " | ".join("---" for _ in names) + " |"]
+              "| corner | sample | seed | " + " | ".join(names) + " | post script |",
+              "| --- | --- | --- | " + " | ".join("---" for _ in names) + " | --- |"]
     for sample in sampled:
         cells = [f"{sample['figures'][name]:.4f}" if name in sample["figures"] else "" for name in names]
         seed = "" if sample["seed"] is None else str(sample["seed"])
-        lines.append(f"| {sample['corner']} | {sample['number']} | {seed} | " + " | ".join(cells) + " |")
+        post = sample["note"].replace("|", "/") or ("failed" if sample["failures"] else "printed the same figures")
+        lines.append(f"| {sample['corner']} | {sample['number']} | {seed} | " + " | ".join(cells) + f" | {post} |")
 
     lines += ["", "## Failed samples", ""]
     if failed:
@@ -204,6 +309,8 @@ def arguments():
                         help=f"samples at each corner (default {SAMPLES}); needs --out when changed")
     parser.add_argument("--out", type=Path,
                         help=f"folder for the runs and their record, which then leaves {RECORD} as it is")
+    parser.add_argument("--from-runs", action="store_true",
+                        help="write the record from the runs already in the folder, without simulating")
     args = parser.parse_args()
     if args.samples < 2:
         parser.error("three sigma needs two or more samples")
@@ -218,10 +325,10 @@ def main():
     record_path = out / "slide_mismatch.md" if args.out else RECORD
     config, corners, rows = write_config(out, args.samples)
 
-    # run every sample, then read each one's figures
-    result = run(config, out, args.samples)
+    # run every sample, or read back an earlier run, then read each one's figures
+    result = saved(out, args.samples) if args.from_runs else run(config, out, args.samples)
     sampled = [read_sample(result["runs"], corner, number)
-               for corner in CORNERS for number in range(1, args.samples + 1)]
+               for corner in corners for number in range(1, args.samples + 1)]
     table = summarise(sampled, rows, CORNERS)
     for entry in table:
         if entry["spread"] is not None:
@@ -230,7 +337,7 @@ def main():
                   f"{'met' if entry['met'] else 'missed'}")
 
     origin = "`make slide-mismatch` (python3 records/slide_mismatch_record.py)"
-    if args.out:
+    if args.out or args.from_runs:
         origin = "python3 records/slide_mismatch_record.py " + " ".join(sys.argv[1:])
     write_record(record_path, origin, config, corners, result, sampled, table, args.samples)
     failed = [sample for sample in sampled if sample["failures"]]
@@ -238,7 +345,7 @@ def main():
 
     # signoff sim fails a missed row too, so only an exit with no row missed means that it could not run
     missed = any(ROW_LINE.match(line) and ", missed" in line for line in result["lines"])
-    if result["returncode"] != 0 and not missed:
+    if result["returncode"] not in (0, None) and not missed:
         print(f"slide_mismatch: signoff sim exited with {result['returncode']} and no row missed")
         return 1
     return 1 if failed else 0
