@@ -12,7 +12,7 @@ from parts import CUTS, LAYERS, METALS, Capacitor, Resistor, Sheet, tie, um  # n
 PITCH = 510
 
 # Msink's own width; every other finger of the reference row is 2.74 um
-SINK_WIDTH = 4650
+SINK_WIDTH = 4900
 
 # One leg of a 45.6 um Riso bent twice. The kit's rppd takes l as one leg's length and adds (2 w / kappa + ps)
 # for each bend, so three legs of this give the value of the straight bar.
