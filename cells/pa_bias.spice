@@ -51,11 +51,14 @@ XMinv_n enb en vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XMpd_ref iref enb vss vss sg13_lv_nmos w=20u l=0.13u ng=2
 * 4 um: holds vb_drv, and g_drv through Rmatch, near ground
 XMpd_drv vb_drv enb vss vss sg13_lv_nmos w=4u l=0.13u ng=1
-* 0.5 um: about 1 fF on g_ps, and only the Riso_ps current to sink
-XMpd_ps g_ps enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMpd_ps1 g_ps1 enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMpd_ps2 g_ps2 enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMpd_ps3 g_ps3 enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* Each slice's gate falls no faster than the whole M3's did under one 0.5 um pulldown, so that M3 still
+* conducts while Cb holds g_cas high after en falls: d3 would otherwise follow g_cas up with the gates at vss.
+* 0.15 um, 0.25 um long: the base and the two 8-finger slices, a sixth of M3's gate each
+XMpd_ps g_ps enb vss vss sg13_lv_nmos w=0.15u l=0.25u ng=1
+XMpd_ps1 g_ps1 enb vss vss sg13_lv_nmos w=0.15u l=0.25u ng=1
+XMpd_ps2 g_ps2 enb vss vss sg13_lv_nmos w=0.15u l=0.25u ng=1
+* 0.25 um: the 24-finger slice, half of M3's gate
+XMpd_ps3 g_ps3 enb vss vss sg13_lv_nmos w=0.25u l=0.13u ng=1
 
 * Off-state pull for the cascode gate, two in series because cas_off rides on g_cas near vdd with en high
 * 1 um: gate on vcas_drv, so cas_mid stays near 1.1 V with en high and neither device holds over 1.2 V

@@ -404,9 +404,9 @@ def strap(xs):
     return draw("Metal2", db.Box(min(xs) - 145, STRAP_Y - 150, max(xs) + 145, STRAP_Y + 150))
 
 
-def pulldown(x):
+def pulldown(x, finger=150, length=250):
     """An en pulldown on a slice's gate, its gate lifted onto the enable bus."""
-    device = Transistor(x, LOW, 500)
+    device = Transistor(x, LOW, finger, length=length)
     lift(device.gate("below"))
     ground(device.row(0, LOW, device.top))
     device.row(1, LOW, STRAP_Y + 300)
@@ -439,7 +439,7 @@ for number, (riso_x, switch_x, pulldown_x) in SLICES.items():
 riso3 = Resistor(sheet, "rppd", 106050, RISO_Y, 1000, 15200)
 sel_ends[3] = riso3.high
 mgnd3, gnd_heads[3] = switch(107750, 30000, 2)
-mpd3 = pulldown(110890)
+mpd3 = pulldown(110890, 250, 130)
 gates[3] = strap([riso3.low.center().x, mgnd3.centre(1), mpd3.centre(1)])
 
 # Carry ref_ps from the hub of Cps over the switches on Metal2, down to Riso_ps
