@@ -15,23 +15,23 @@ let p1db_input = vector(5)
 * tt
 let p1db_core[0] = 1.2
 let p1db_temp[0] = 27
-let p1db_input[0] = -4.641
+let p1db_input[0] = -4.528
 * ss_hot
 let p1db_core[1] = 1.08
 let p1db_temp[1] = 105
-let p1db_input[1] = -3.918
+let p1db_input[1] = -3.765
 * ss_cold
 let p1db_core[2] = 1.08
 let p1db_temp[2] = -40
-let p1db_input[2] = -5.854
+let p1db_input[2] = -5.513
 * ff_cold
 let p1db_core[3] = 1.32
 let p1db_temp[3] = -40
-let p1db_input[3] = -4.797
+let p1db_input[3] = -4.718
 * ff_hot
 let p1db_core[4] = 1.32
 let p1db_temp[4] = 105
-let p1db_input[4] = -3.751
+let p1db_input[4] = -4.051
 
 * look up this corner
 let p1db_found = 0

@@ -760,3 +760,149 @@ rise slowly, which a switch on vdd_core levels cannot give at 0.74 V without a
 large capacitor of its own. The rows stay open with the first record's
 sizing, 1.595 V at ff_cold and 1.606 V at ff_hot with every block extracted
 (step_change, commit 6a63219).
+
+Slice gates released at once when en falls
+------------------------------------------
+
+With the power stage sliced, each slice kept the 0.5 um en pulldown that had
+served the whole M3, so the base slice's gate fell about six times faster
+than before. When en fell while driven, every slice was off within a
+nanosecond while Cb still held g_cas near vdd, and d3 followed g_cas up over
+the grounded gates. slide_step at ff_hot gave 1.674 V drain-gate on M3 with
+slide low and 1.673 V with slide high (signoff sim, every block extracted,
+commit d9e4cd1), against 1.470 V before the slices. The pulldowns are now
+sized to each slice's share of M3's gate (0.15 by 0.25 um for the base and
+the two 8-finger slices, 0.25 um for slice 3), and on the schematic the two
+figures became 1.424 and 1.466 V.
+
+Sliding mode at ff_hot on the sliced stage
+------------------------------------------
+
+On the sliced stage the sliding mode's own 1 dB output at ff_hot fell to
+9.689 dBm, under slide_p1db's 10 dBm, with 1.497 V drain-gate on M3 there
+(whole run of commit d9e4cd1, every block extracted). On the schematic the
+same cells give 10.375 dBm and 1.521 V, so extraction costs 0.69 dB of that
+point. slide_step also stays above its row at ff_hot while slide rises near
+the constant mode's 3 dB input (1.506 V extracted, 1.484 V on the schematic).
+At that drive M3 holds 1.52 V and M4 only 1.08 V, because g_cas stays near
+vdd and d3 rides high.
+
+Every record below is slide at ff_hot on the schematic, against the
+10.375 dBm and 1.521 V of the cells as they stand.
+
+- A weaker replica subtraction (Rsub legs from 32.2 to 50 um): 10.744 dBm,
+  1.548 V. A larger Cs (5.4 um): 10.502 dBm, 1.528 V. A 4.6 um sink, for a
+  higher floor: 10.196 dBm, 1.495 V. The detector and the floor move the
+  1 dB point and M3's peak together.
+- The step hold's Rlow grounded with slide high as well (g_cas at 0.85 vdd):
+  11.161 dBm, but M4 then peaks at 1.553 V.
+- A partial hold through a 20 kilohm rppd (g_cas about 0.92 vdd): 10.972 dBm
+  at 1.436 V, 10.969 dBm at ss_hot, and slide_step at 1.429 V, but the
+  expansion at ss_cold rose from 0.524 to 0.768 dB.
+- The same hold through two diode-connected 2 um NMOS, so that it tracks the
+  threshold and weakens at the slow corners: 10.879 dBm at 1.442 V, but 0.647 dB
+  of expansion at ss_cold, and 1.522 V on M4 at ff_cold.
+- Three diodes of 2, 4 and 8 um: 10.673, 10.751 and 10.824 dBm at ff_hot
+  (1.478, 1.465 and 1.454 V), with the expansion at ss_cold at 0.539, 0.553
+  and 0.572 dB. Extracted, the cells as they stand give 0.487 dB there
+  (signoff sim of slide at ss_cold, commit 1532656), so even the smallest
+  hold that lifts ff_hot by the 0.31 dB it needs leaves ss_cold at or over
+  0.5 dB.
+
+Most of the loss to extraction is pa_core's. With pa_core alone simulated from
+its netlist and the other blocks extracted, the own 1 dB output at ff_hot is
+10.217 dBm, and with pa_input or pa_bias alone from its netlist it stays at
+9.688 and 9.680 dBm (signoff sim of slide at ff_hot). The extracted core puts
+260 fF of wiring on d3, 99 fF of it to d_ps, on the TopMetal straps that carry
+the stage current.
+
+No hold was kept, and slide_p1db and slide_mode_vdg stay open at ff_hot with
+the figures of the final whole run.
+
+Sliding drain-gate over mismatch
+--------------------------------
+
+slide_mismatch runs each sample at the corner's nominal own 1 dB input,
+taken from benches/slide_p1db.ctl, so that a sample's peak is compared at one
+drive. At ff_hot the ten samples' peak reached 1.525 V at mean plus three
+sigma on the cells before the replica subtraction. Three records were made
+(slide_mismatch at ff_hot, every block extracted):
+
+- Rth's legs cut from 17.7 to 13.3 um: 1.453 V, but the nominal own 1 dB
+  output fell to 9.66 dBm at ff_hot and 9.55 dBm at ss_hot.
+- A 5.0 um sink: 1.524 V.
+- The replica's current less a part that rises with vdd_core (Rsub and a 4:3
+  mirror in pa_slide), so that the detector weakens at the fast corners, with
+  a 4.9 um sink: 1.527 V. This one is in the cells, because it holds the
+  nominal rows and the PAE over mismatch.
+
+On the sliced stage the nominal own 1 dB input at ff_hot is -4.051 dBm, and
+the ten samples give 1.479 to 1.514 V there, so 1.522 V at mean plus three
+sigma, and the row stays open (signoff sim of slide_mismatch at ff_hot,
+commit 1532656 with the new table). The replica
+subtraction first raised the expansion at ss_cold to 0.561 dB on the netlist
+(0.492 dB extracted), and one ff_hot sample's sweep did not bracket its own
+3 dB point, so the mismatch record takes each sample's figures from its raw
+files. Msub_o's first Metal2 landing failed M2.d and was enlarged.
+
+The thirty-sample record (runs/slide_mismatch.md, seeds 1 to 30 at ff_hot and
+ss_hot, written by make slide-mismatch) ran on the cells of commit 749a7c3,
+before the power steps were merged, and was not run again on the sliced
+stage. It gives, at mean plus or less three sigma, 1.562 V drain-gate and
+9.57 dBm own 1 dB output at ff_hot, and 9.925 dBm at ss_hot, all three
+missed, and 8.016% PAE at 5 dBm at ff_hot, met.
+
+Full step before and after the slices
+-------------------------------------
+
+With every step pin high the sliced stage is meant to behave as the whole
+one did. Netlist against netlist (compress, startup and function at the five
+corners, schematic, commit 513df3f against the sliced cells of 216f507), the
+small-signal gain fell by 0.21 to 0.31 dB, the 3 dB output by 0.03 to
+0.06 dB, the PAE there by 0.15 to 0.40 points and the function bench's output
+by 0.15 to 0.24 dB, and start-up took 0.4 to 0.6 ns longer. The drain-gate
+peak at the 3 dB point moved by at most 12 mV (ff_hot). The loss comes from
+the slices' own Cblk, Riso and selector loads on each gate, and from the
+cascode hold's Rlow on g_cas. Extracted against extracted, the README's
+tables compare the final whole run with that of commit 611c9ef.
+
+Simulation time grown with the finger count
+-------------------------------------------
+
+The extracted core simulates every drawn finger as a device. With M3 in four
+slices, M4 in 36 fingers of 20 um and M2 in 10 of 5 um, the compress bench at
+tt took 109 s on the schematic against 50 s before, with the same 105120
+time points, because the PSP instances rose from 27 to 59, and 341 s
+extracted against 238 s. That put CI over its CPU budget. M4 is now drawn in
+18 fingers of 40 um, M2 in 5 of 10 um, and pa_bias's switches in fewer
+fingers. Folding parallel fingers into one instance in the extracted netlist
+changed the gate capacitance by about a quarter and the gain by 1.3 dB, and
+the KLU solver, about 10% faster, printed singular-matrix warnings that the
+model bench treats as errors, so neither was kept.
+
+Layout faults in the redrawn core and bias blocks
+-------------------------------------------------
+
+The redrawn pa_core first failed DRC where a substrate tie sat on a midpoint
+at 47.577 um, off the 5 nm grid, so every computed position is now rounded to
+10 nm. Rlow stood 0.7 um from Rpd and failed EXTB.b and Sal.b, and now stands
+3.5 um away. A bent rppd's l is the length of one leg, so Rlow's 87.5 um bar
+is three legs of 28.32 um.
+
+The redrawn pa_bias failed V1.c1 at the cascode hold's link and at the via on
+slice 3's RF-ground node, and M2.b where the slice gate straps passed the
+enable lifts. LVS first found Riso's length at 45.6 um against the netlist's
+47.44 um, which the bent PCell's bends explained, so Riso is now drawn and
+written as three legs of 14.36 um. The reference_fingers fault's copy then
+failed pSD.d and Sal.b, and Riso_drv moved 0.6 um. With the switches in fewer
+fingers, Msink_sw's gate pad failed M1.d and slice 3's ground strap M2.b,
+and both were redrawn.
+
+A step selector fault, first caught
+-----------------------------------
+
+The selector_slip fault, slice 3's selector taken from step2 in the netlist
+and the drawing, was first not reported by the step spacing row, because the
+steps bench stopped on its own off-gate check before it printed the spacings.
+The off gates' level is now a figure with its own row (step_off_gate), and the
+fault fails step_spacing_typical.
