@@ -6,10 +6,10 @@ MAIN_CONFIG := signoff/pa.toml
 BLOCK_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
 SIGNOFF ?= signoff
 
-# signoff starts the benches in the order in which the rows name them, the locked rows' benches first. One run
-# a core: with two a core, the longest runs (slide, slide_step, step_change) each took half a core to the end
-# of the whole PA's run, and every run took more CPU time.
-JOBS ?= $(shell nproc)
+# signoff starts the benches in the order in which the rows name them, the locked rows' benches first, so the
+# longest ones (slide and slide_step) wait for those. Twice as many runs as cores start them early and keep
+# every core busy to the end of the whole PA's run.
+JOBS ?= $(shell echo $$(( 2 * $$(nproc) )))
 TYPICAL_BENCHES := function sparam compress startup stress
 LAYOUTS := pa_core pa_bias pa_slide pa_input
 

@@ -22,7 +22,7 @@ if found
   echo "compress: ninth run at $&pin3 dBm"
   let emf = sqrt(0.4 * 10^(pin3 / 10))
   alter vlevel dc = $&emf
-  tran 2p 38n 28n $rf_max_step
+  tran 2p 42n 32n $rf_max_step
   write ninth.raw
 else
   echo "compress: the levels do not bracket the 3 dB point"

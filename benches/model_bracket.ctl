@@ -5,5 +5,5 @@ set num_threads=1
 .include en_high.ctl
 let emf = sqrt(0.4 * 10^(const.level_dbm / 10))
 alter vlevel dc = $&emf
-tran 2p 38n 28n $rf_max_step
+tran 2p 42n 32n $rf_max_step
 write bracket.raw

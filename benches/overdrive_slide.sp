@@ -29,7 +29,7 @@ set appendwrite
 while const.index < length(const.pin_dbm)
   let emf = sqrt(0.4 * 10^(const.pin_dbm[const.index] / 10))
   alter @vlevel[pwl] = [ 0 0 2n 0 3n $&emf ]
-  tran 2p 38n 28n $rf_max_step
+  tran 2p 42n 32n $rf_max_step
   write levels.raw
   let const.index = const.index + 1
 end

@@ -30,8 +30,8 @@ while const.index < 3
   end
   let emf = sqrt(0.4 * 10^(const.constant_dbm[const.index] / 10))
   alter @vlevel[pwl] = [ 0 0 2n 0 3n $&emf ]
-  tran 2p 38n 28n $rf_max_step
-  meas tran vrms rms v(rf_out) from=33.9016n to=38n > constant.meas
+  tran 2p 42n 32n $rf_max_step
+  meas tran vrms rms v(rf_out) from=37.9016n to=42n > constant.meas
   if const.index eq 0
     let const.gain_constant = 10 * log10(vrms^2 / 50 / 1e-3) + 30
   end
@@ -63,7 +63,7 @@ if found
   while const.index < 2
     let emf = sqrt(0.4 * 10^(const.bracket_dbm[const.index] / 10))
     alter @vlevel[pwl] = [ 0 0 2n 0 3n $&emf ]
-    tran 2p 38n 28n $rf_max_step
+    tran 2p 42n 32n $rf_max_step
     write bracket.raw
     let const.index = const.index + 1
   end

@@ -23,8 +23,8 @@ write op_high.raw
 * measure the small-signal gain at -30 dBm
 let emf = sqrt(0.4 * 10^(-30 / 10))
 alter @vlevel[pwl] = [ 0 0 2n 0 3n $&emf ]
-tran 2p 38n 28n $rf_max_step
-meas tran vrms rms v(rf_out) from=33.9016n to=38n > function.meas
+tran 2p 42n 32n $rf_max_step
+meas tran vrms rms v(rf_out) from=37.9016n to=42n > function.meas
 let const.gain_slide = 10 * log10(vrms^2 / 50 / 1e-3) + 30
 set appendwrite
 write function.raw
@@ -34,7 +34,7 @@ setplot const
 let level_dbm = 10 - gain_slide
 let emf = sqrt(0.4 * 10^(level_dbm / 10))
 alter @vlevel[pwl] = [ 0 0 2n 0 3n $&emf ]
-tran 2p 38n 28n $rf_max_step
+tran 2p 42n 32n $rf_max_step
 write function.raw
 unset appendwrite
 .endc

@@ -27,8 +27,8 @@ write op_high.raw
 * measure the small-signal gain at -30 dBm
 let emf = sqrt(0.4 * 10^(-30 / 10))
 alter @vlevel[pwl] = [ 0 0 2n 0 3n $&emf ]
-tran 2p 38n 28n $rf_max_step
-meas tran vrms rms v(rf_out) from=33.9016n to=38n > mismatch.meas
+tran 2p 42n 32n $rf_max_step
+meas tran vrms rms v(rf_out) from=37.9016n to=42n > mismatch.meas
 let const.gain_slide = 10 * log10(vrms^2 / 50 / 1e-3) + 30
 write small.raw
 
@@ -41,8 +41,8 @@ set appendwrite
 while const.index < const.runs
   let emf = sqrt(0.4 * 10^(const.bracket_dbm[const.index] / 10))
   alter @vlevel[pwl] = [ 0 0 2n 0 3n $&emf ]
-  tran 2p 38n 28n $rf_max_step
-  meas tran vrms rms v(rf_out) from=33.9016n to=38n > mismatch.meas
+  tran 2p 42n 32n $rf_max_step
+  meas tran vrms rms v(rf_out) from=37.9016n to=42n > mismatch.meas
   let const.bracket_out[const.index] = 10 * log10(vrms^2 / 50 / 1e-3)
   write bracket.raw
   setplot const

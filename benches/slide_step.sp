@@ -49,11 +49,11 @@ tran 2p 282n 0 $rf_max_step
 write step.raw
 setplot const
 
-* toggle slide up at 42 ns and down at 87 ns at the upper drive, then drop en at 132 ns
-alter @ven[pulse] = [ $&core 0 132n 100p 100p 1 1 ]
-alter @vslide[pulse] = [ 0 $&core 42n 100p 100p 44.9n 1 ]
+* toggle slide up at 42 ns and down at 102 ns at the upper drive, then drop en at 162 ns
+alter @ven[pulse] = [ $&core 0 162n 100p 100p 1 1 ]
+alter @vslide[pulse] = [ 0 $&core 42n 100p 100p 59.9n 1 ]
 alter @vlevel[pwl] = [ 0 0 2n 0 3n $&emf_hi ]
-tran 2p 177n 20n $rf_max_step
+tran 2p 222n 20n $rf_max_step
 write toggle.raw
 setplot const
 
@@ -61,7 +61,7 @@ setplot const
 alter @ven[pulse] = [ $&core 0 42n 100p 100p 1 1 ]
 alter @vslide[pulse] = [ $&core $&core 0 100p 100p 1 1 ]
 alter @vlevel[pwl] = [ 0 0 2n 0 3n $&emf_hi ]
-tran 2p 87n 20n $rf_max_step
+tran 2p 102n 20n $rf_max_step
 write slide_fall.raw
 .endc
 

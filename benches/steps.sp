@@ -36,7 +36,7 @@ while const.index < 4
   let emf = sqrt(0.4 * 10^(p_drive / 10))
   echo "steps: step pins $&on1 $&on2 $&on3"
   alter vlevel dc = $&emf
-  tran 2p 38n 28n $rf_max_step
+  tran 2p 42n 32n $rf_max_step
   write runs.raw
   setplot const
   let index = index + 1

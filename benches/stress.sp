@@ -80,9 +80,9 @@ while const.index < length(const.pin_dbm)
   let emf = sqrt(0.4 * 10^(const.pin_dbm[const.index] / 10))
   alter vlevel_sb dc = $&emf
   alter vlevel_conv dc = $&emf
-  tran 2p 38n 28n $rf_max_step
-  meas tran vrms_sb rms v(out_sb) from=33.9016n to=38n
-  meas tran vrms_conv rms v(out_conv) from=33.9016n to=38n
+  tran 2p 42n 32n $rf_max_step
+  meas tran vrms_sb rms v(out_sb) from=37.9016n to=42n
+  meas tran vrms_conv rms v(out_conv) from=37.9016n to=42n
   let const.pout_sb[const.index] = 10 * log10(vrms_sb^2 / 50 / 1e-3)
   let const.pout_conv[const.index] = 10 * log10(vrms_conv^2 / 50 / 1e-3)
   let const.gain_sb[const.index] = const.pout_sb[const.index] - const.pin_dbm[const.index]
@@ -122,11 +122,11 @@ if found_sb and found_conv and found_same
   alter vlevel_sb dc = $&emf
   let emf = sqrt(0.4 * 10^(const.pin_conv / 10))
   alter vlevel_conv dc = $&emf
-  tran 2p 38n 28n $rf_max_step
+  tran 2p 42n 32n $rf_max_step
   write own.raw
   let emf = sqrt(0.4 * 10^(const.pin_same / 10))
   alter vlevel_conv dc = $&emf
-  tran 2p 38n 28n $rf_max_step
+  tran 2p 42n 32n $rf_max_step
   write same.raw
 else
   echo "stress: the levels do not bracket both 3 dB points and the equal-output input"

@@ -31,8 +31,8 @@ while const.index < length(const.pin_dbm)
   end
   let emf = sqrt(0.4 * 10^(const.pin_dbm[const.index] / 10))
   alter vlevel dc = $&emf
-  tran 2p 38n 28n $rf_max_step
-  meas tran vrms rms v(rf_out) from=33.9016n to=38n
+  tran 2p 42n 32n $rf_max_step
+  meas tran vrms rms v(rf_out) from=37.9016n to=42n
   let const.pout[const.index] = 10 * log10(vrms^2 / 50 / 1e-3)
   let const.gain[const.index] = const.pout[const.index] - const.pin_dbm[const.index]
 
