@@ -57,6 +57,11 @@ pa_outmatch.
      - Sliding bias on the vdd_core domain. High (vdd_core) selects the
        sliding bias, low (vss) the constant bias of every figure in
        "Electrical characteristics".
+   * - step1, step2, step3
+     - digital inputs
+     - Power step, thermometer-coded on the vdd_core domain. Each high pin
+       adds one slice of the power stage (see "Power steps"). All three high
+       is the full step, the default of every other figure.
    * - vdd
      - supply
      - 1.8 V rail of both stages and the output match.
@@ -308,7 +313,7 @@ to 9.22% at tt. The gain is lower by a fixed step, and it stays flat within
 output, for the figures of "Electrical characteristics" and whenever you need
 the full gain.
 
-The steering sink Msink (4.65 um) and its switch Msink_sw are placed in
+The steering sink Msink (4.9 um) and its switch Msink_sw are placed in
 pa_bias, in the reference row between the two 2.74 um diodes, with Msink's
 drain on ref_ps (cells/pa_bias.spice). pa_slide drives the sink's gate sink_g
 and the switch's gate slide_on into pa_bias (cells/pa_slide.spice). sink_g is
@@ -329,8 +334,12 @@ draws four times its quiet current, and the 4:1 mirror Mq_in and Mq_out
 returns a quarter of that into sink_g. Only the rectified excess therefore
 pulls on the sink. Mdet and Mdet_ref are biased from the replica Mrep, whose
 current is drawn from the iref pin through Rrep (192 kilohm) and the 1 um
-switch Mrep_sw, whose gate is slide_on. Rth, Rrep and Rdb are each one rhigh
-PCell with one bend. With slide high the replica takes about 5 uA of the
+switch Mrep_sw, whose gate is slide_on. Rsub (192 kilohm from slide_on) and
+the 4:3 mirror Msub_d and Msub_o take from the replica a current that rises
+with vdd_core, so the detector is weakest at the fast corners, where M3's
+drain-gate peak binds, and strongest at the slow ones, where the sliding 1 dB
+output binds. Rth, Rrep, Rsub and Rdb are each one rhigh PCell with one
+bend. With slide high the replica takes about 5 uA of the
 0.5 mA reference. With slide low the switch is open, and with en low the pin
 is grounded, so it then takes none (cells/pa_slide.spice).
 
@@ -556,6 +565,134 @@ takes about 5 uA from the iref pin.
 
 .. image:: slide_modes.png
    :alt: Gain and PAE against output power in both modes at tt and ff_hot
+
+Power steps
+-----------
+
+At 11 dBm the amplifier is a power class 1 transmitter for BR/EDR, for which
+the Bluetooth Core Specification (Vol 2, Part A, Section 3, "Transmitter
+characteristics") requires power control in monotonic steps of 2 to 8 dB down
+to below +4 dBm. The power stage's M3 is split into a base slice and three
+slices that share d3, M4, Rb, Cb, Rbleed and Rpd, and the step pins select
+the slices, so that every step draws the current of its own output.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 10 10 12 48
+
+   * - Step
+     - step3
+     - step2
+     - step1
+     - M3 fingers
+     - Also
+   * - 3 (full)
+     - high
+     - high
+     - high
+     - 48
+     - The default. Every other section describes this step.
+   * - 2
+     - low
+     - high
+     - high
+     - 24
+     - g_cas held near 0.85 vdd through Rlow
+   * - 1
+     - low
+     - low
+     - high
+     - 16
+     - g_cas held, driver halved
+   * - 0
+     - low
+     - low
+     - low
+     - 8
+     - g_cas held, driver halved
+
+Drive the pins as a thermometer code on the vdd_core domain. Other codes are
+not characterized. In pa_bias each slice has its own Riso and a selector.
+A transmission gate passes ref_ps to the slice's Riso when its pin is high,
+with Csel at the junction as an RF ground. When the pin is low, a switch
+grounds the slice's gate, and its weak inverter slews the switch over about
+4 ns so that the slice's current does not stop at once. Below the full step
+pa_bias grounds cas_low, so Rlow holds the cascode gate lower and d3 falls,
+which lowers the off slices' drain-gate voltage. At the two lowest steps a
+switched diode finger (Mhalf) beside Mref_drv halves the driver's current.
+
+The figures below come from the steps bench of the whole run named in the
+README, every drawn block extracted, slide low, at a drive P_drive of -7 dBm
+available input. P_drive was chosen at tt near the full step's 3 dB input.
+It lies 3.6 dB under the full step's lowest largest safe input (-3.37 dBm at
+ff_cold, see "Largest safe input"), and at the lower steps the steps bench
+binds the drain-gate voltage at P_drive at every corner. Each cell gives the output (dBm), the supply current
+(mA) and the PAE (%).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 18 18 18 18 18
+
+   * - Step
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - step 3
+     - 11.21 / 32.6 / 22.2
+     - 9.51 / 31.0 / 16.5
+     - 11.70 / 31.5 / 27.1
+     - 11.74 / 33.5 / 23.3
+     - 9.75 / 33.3 / 14.7
+   * - step 2
+     - 7.00 / 19.9 / 13.5
+     - 3.13 / 18.0 / 6.1
+     - 6.67 / 19.1 / 13.7
+     - 8.93 / 21.4 / 18.9
+     - 6.10 / 20.2 / 10.2
+   * - step 1
+     - 0.90 / 12.5 / 4.7
+     - -2.98 / 11.4 / 1.6
+     - 0.40 / 11.9 / 4.5
+     - 3.38 / 13.4 / 7.9
+     - 0.42 / 12.9 / 3.8
+   * - step 0
+     - -5.32 / 8.2 / 0.8
+     - -9.40 / 7.6 / -0.5
+     - -6.01 / 7.8 / 0.5
+     - -2.51 / 8.9 / 2.3
+     - -5.47 / 8.6 / 0.7
+
+.. image:: pa_steps.png
+   :alt: Output, supply current and PAE of each power step at P_drive at every corner
+
+The whole run of commit 6fa69a5 gave these figures. The steps lie 2.80
+(ff_cold, top) to 6.42 dB (ss_hot) apart, the lowest lies at -9.40 to
+-2.51 dBm and draws 7.6 to 8.9 mA, and the PAE at the second step is 13.5% at
+tt, 6.1% at ss_hot and 10.2% at ff_hot, where P_drive lies under that
+corner's full-step 3 dB input. The small-signal gain at tt is 21.1, 14.7, 8.3
+and 2.1 dB from the full step down (sparam_steps). No device exceeds 1.43 V
+drain-gate at any step, at rest or at P_drive (ff_cold), the off gates sit
+within 0.08 mV of vss, and S11 and K hold at every step as at the full step.
+The steps bench also prints each stage's current, H2, d3's level and peak and
+each off slice's drain-gate and gate swing at every step and corner.
+
+With slide high every step draws less again, as the floor lowers the
+slices' bias, and gives less output at the same drive. At tt, with slide high
+and P_drive, the steps bench gave 9.72, 4.51, -1.94 and -8.36 dBm from the
+full step down, for 23.1, 14.4, 8.9 and 6.3 mA and a PAE of 22.1, 10.2, 2.9
+and -0.3% (signoff sim of steps at tt with slide_on=1, every drawn block
+extracted, commit 84a888b). The spacings then reach 6.4 dB, and the lowest
+step's gain is about -1.4 dB, so the PAE there is below zero.
+
+Change the step between packets or while driven. The step_change bench
+changes the step every 105 ns at P_drive at ff_cold and ff_hot, down from the
+full step to step 0 and back. Every on gate reaches 1% of its level and every
+off gate 8 mV of vss within 30.1 ns, but slice 3's M3 reaches
+1.614 V (ff_cold) and 1.623 V (ff_hot) drain-gate as the slice leaves and rejoins, over the 1.5 V
+rating. That row is open (doc/notes.rst, "Off slices stressed while the
+steps change"), so prefer to change the step while the drive is off.
 
 Reference-pin RF
 ----------------
@@ -966,34 +1103,36 @@ The coils and pa_outmatch are not drawn.
      - Area (um^2)
      - Contents
    * - pa_core
-     - 112.3 x 62.1
-     - 6972
-     - Driver (M1 and M2), M3 and M4 side by side, Rb, Cb, Rbleed, Rpd, Cis,
-       Cblk and Rdamp
+     - 139.3 x 62.1
+     - 8649
+     - Driver (M1 and M2), M3's four slices beside M4, Rb, Cb, Rbleed, Rpd,
+       Rlow, Cis, one Cblk a slice and Rdamp
    * - pa_bias
      - 115.5 x 60.7
      - 7011
-     - Reference row with Msink, Msink_sw, the split arms, Riso_drv and
-       Riso_ps, the pulldowns, the enable inverter, Mcas_up and Mcas_dn, the
+     - Reference row with Mhalf, Msink and Msink_sw, Mhalf_sw, the split arms,
+       Riso_drv and one Riso a slice, the three selectors with Csel1 to Csel3,
+       the pulldowns, the enable inverter, the cascode pulls, the
        cascode-gate divider, Ccas, Cref and Cps
    * - pa_slide
-     - 38.3 x 21.9
-     - 838
-     - Detector and quiet-mirror rows, Mrep, Mrep_sw and Mrep_off, Rth, Rrep
-       and Rdb, Cs and Cth, slide buffer
+     - 45.4 x 24.0
+     - 1091
+     - Detector and quiet-mirror rows, Mrep, Mrep_sw and Mrep_off, the
+       subtraction mirror, Rth, Rrep, Rsub and Rdb, Cs and Cth, slide buffer
    * - pa_input
      - 129.2 x 62.4
      - 8062
      - Cdc and Cbyp (4.5 pF each) with Rmatch between them
 
 .. image:: pa_core_layout.png
-   :alt: pa_core layout, with the driver at the left, M3 and M4 side by side
-         on the ground strap, and Cis, Cblk and Cb above and beside them
+   :alt: pa_core layout, with the driver at the left, M3's slices and M4 side
+         by side on the ground strap, and Cis, the four Cblk and Cb above and
+         beside them
 
 .. image:: pa_bias_layout.png
-   :alt: pa_bias layout, with the divider at the left, the reference row,
-         split arms and pulldowns at the right, and the three 2 pF capacitors
-         along the top
+   :alt: pa_bias layout, with the divider and the cascode pulls at the left,
+         the selectors' capacitors, the reference row and the slices' gate
+         networks at the right, and the three 2 pF capacitors along the top
 
 .. image:: pa_slide_layout.png
    :alt: pa_slide layout, with the detector row under the quiet-mirror row,
@@ -1006,10 +1145,13 @@ In pa_core the stage's drain, M3's source and the ground strap run on
 TopMetal1 and TopMetal2, sized for 33 mA at 105 C (SG13G2 Process
 Specification, section 2.15).
 
+In pa_core M3's slices lie in one row, each slice's fingers together, with
+the base slice in the middle and each slice's gate strap and Cblk beside it.
+
 Every group that is drawn matched lies within one block. In pa_bias the
-reference row holds a dummy, Mref_drv, Msink, Mref_ps and a dummy at one
-orientation. The sink keeps its own 4.65 um width and is centred between the
-two 2.74 um diodes, because no unit finger reproduces its ratio to them. The
+reference row holds a dummy, Mhalf, Mref_drv, Msink, Mref_ps and a dummy at
+one orientation. The sink keeps its own 4.9 um width and is centred between
+the two 2.74 um diodes, because no unit finger reproduces its ratio to them. The
 end dummies have every terminal on vss. The two split arms lie side by side in
 one orientation, their ref ends towards the diodes. Rtop and Rbot are nine
 equal 4.8 um rhigh units in one column, interleaved as B T B B B B B T B (T

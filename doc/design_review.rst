@@ -7,14 +7,16 @@ it and reported faults that they could show. A second reading of the plan
 against the specification added the cases S1 to S3, and a review of the first
 cut added F1 to F3. A review of the drawn core, the model and the datasheet
 added G1 and G2, and the review of the sliding bias plan added V1 to V5.
-The review of the sliding bias as built added H1 to H5, and the review of the
-bias filter and drawn-block plan added W1 to W5. The table keeps each finding with the test or run that covers it here.
+The review of the sliding bias as built added H1 to H5, the review of the
+bias filter and drawn-block plan added W1 to W5, the review of the drawn bias
+blocks added X1 to X3, and the review of the power-step plan added Y1 to Y5. The table keeps each finding with the test or run that covers it here.
 Unless another run is named, a row's figures come from a whole ``signoff run
 signoff/pa.toml`` with the extracted core, of the build in which the row was
 closed, so the earlier rows keep the figures of their time. Rows V1 to W4
 give the whole run of commit 4d68e59, in which pa_core alone was drawn, and
 W1 and W5 the whole run of commit 611c9ef, in which every block is drawn and
-extracted.
+extracted. X1 to Y5 give the fresh-clone run of commit 6fa69a5, with the
+sliced stage and every block drawn.
 
 .. list-table::
    :header-rows: 1
@@ -363,6 +365,78 @@ extracted.
        en-high levels at the five corners), and every sliding row met,
        slide_pae 8.41% (ff_hot), slide_p1db 10.07 dBm (ss_hot) and
        slide_vdg 1.489 V (ff_hot).
+
+   * - X1
+     - The sliding rows held only at the nominal. Eight mismatch samples at
+       ff_hot put the drain-gate up to each sample's own 1 dB input at 1.455
+       to 1.520 V, and four at ss_hot the own 1 dB output at 9.94 to
+       10.23 dBm.
+     - high
+     - slide_mismatch also runs at the corner's nominal own 1 dB input
+       (benches/slide_p1db.ctl), with the row slide_mismatch_vdg at ff_hot.
+       The detector was weakened at the fast corners by a replica
+       subtraction that rises with vdd_core, and the sink widened to 4.9 um.
+       On the sliced stage the sliding mode at ff_hot fell short again, and
+       eight records of floor, detector and cascode-hold changes found none
+       that also kept the expansion at ss_cold (doc/notes.rst).
+     - Open in signoff/pending. Whole run of 6fa69a5: slide_mismatch_vdg
+       1.522 V, slide_p1db 9.689 dBm and slide_mode_vdg 1.506 V
+       at ff_hot.
+   * - X2
+     - slide_mismatch_pae was met on 10 samples and missed on 30.
+     - medium
+     - The same re-centring. The CI row stays at 10 samples, and the
+       30-sample record is in runs/slide_mismatch.md.
+     - Whole run of 6fa69a5: 8.10% at ff_hot (10 samples). The 30-sample
+       record, on the cells of 749a7c3 before the slices, gives 8.016%.
+   * - X3
+     - CI's budget is CPU. A 2-core machine has 120 minutes for it.
+     - medium
+     - The README gives the sampled CPU total and each bench's time per
+       corner. Fewer drawn fingers were kept. Shorter RF runs and one run a
+       core failed a drift check and lengthened the run, and were reverted
+       (doc/notes.rst, "CI over its CPU budget with the steps benches").
+     - Open in signoff/pending (ci_budget). Fresh-clone run of 6fa69a5:
+       11,968 CPU seconds and 1701 s of wall time on 8 cores.
+   * - Y1
+     - An off slice's gate at RF ground holds all of d3 as drain-gate.
+     - high
+     - Below the full step pa_bias grounds cas_low, and the 23 kilohm Rlow
+       holds g_cas near 0.85 vdd. The steps bench prints d3's level and
+       peak and each off slice's drain-gate at every step.
+     - step_vdg at every corner, with no drive and at P_drive: worst
+       1.430 (ff_cold) V.
+   * - Y2
+     - PAE at the second step cannot reach 12% at ff_hot with P_drive set
+       at tt.
+     - high
+     - step_pae binds 12% at tt and prints every corner.
+     - step_pae: 13.5% at tt, 6.1% at ss_hot.
+   * - Y3
+     - With the driver whole the lowest step draws about 11.7 mA.
+     - medium
+     - A diode finger (Mhalf) beside Mref_drv, switched in its drain by a
+       10 um PMOS on step2, halves the driver at the two lowest steps, and
+       the slices are 8, 8, 8 and 24 fingers.
+     - step_idd: 8.23 mA at tt, worst 8.85 mA (ff_cold). Spacings
+       2.80 to 6.42 dB.
+   * - Y4
+     - Removing a slice while driven through a fast RF-ground switch stops
+       its current at once. An NMOS series selector never conducts at
+       ss_cold, and an off gate's 1% band is zero.
+     - medium
+     - Transmission-gate selectors, the RF-ground switch slewed by a weak
+       inverter over about 4 ns, and off gates judged within 8 mV of vss.
+       The drain-gate during a change is still over 1.5 V (doc/notes.rst,
+       "Off slices stressed while the steps change").
+     - step_change at ff_cold and ff_hot: settling 24.8 and 30.1 ns (met),
+       drain-gate 1.614 and 1.623 V (open in signoff/pending).
+   * - Y5
+     - The plan's CPU estimate was two to three times short.
+     - medium
+     - step_change at ff_cold and ff_hot only, with the reason in the
+       configuration, and each step's run from its own operating point.
+     - As X3.
 
 Also found, with no fix: with vdd_core absent the pulldowns release, so the
 amplifier biases on if iref is present. iref and vdd_core must come from the

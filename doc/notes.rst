@@ -906,3 +906,30 @@ and the drawing, was first not reported by the step spacing row, because the
 steps bench stopped on its own off-gate check before it printed the spacings.
 The off gates' level is now a figure with its own row (step_off_gate), and the
 fault fails step_spacing_typical.
+
+CI over its CPU budget with the steps benches
+---------------------------------------------
+
+The first fresh-clone run of ``.ci/run`` with the steps, step_change and
+sparam_steps benches (commit 6fa69a5, 8 cores) ended with exit code 0, but
+after 1701 s of wall time and 11,968 sampled CPU seconds, over the 25 minutes
+and 11,000 seconds of CI's budget. slide took 520 to 562 s a corner,
+slide_step 393 to 420 s, model 270 to 301 s, compress 244 to 274 s and
+step_change 411 and 420 s, each about a fifth more than the same bench run
+with fewer beside it. Three records:
+
+- Folding each device's parallel fingers in the extracted netlist changed
+  the gate capacitance by about a quarter and the gain by 1.3 dB, and the KLU
+  solver, about 10% faster, printed singular-matrix warnings that the model
+  bench treats as errors. Neither was kept.
+- Fewer drawn fingers (M4 in 18, M2 in 5, pa_bias's switches) are in the
+  cells, and brought the whole run from the estimate of the first drawings
+  to the figures above.
+- RF runs ending 36 ns after the drive starts instead of 40 ns, slide_step's
+  mode phases at 45 ns instead of 60 ns, and one simulation a core with the
+  longest benches' rows first (commit 84a888b). slide at ss_hot and ss_cold
+  then failed its drift check (g_ps3 drifted 0.118% at level 12, against
+  0.1%), and the spec check took 1613 s against 1524 s, because the longest
+  runs started later. The commit was reverted.
+
+CI's budget stays open in signoff/pending.
