@@ -8,7 +8,7 @@ A lumped L-match with a second-harmonic trap presents about 72 ohm to the stage,
 With en low, pa_bias also grounds cas_off, so Rpd pulls the cascode gate to 2/3 vdd and no device of the stack holds more than 1.5 V while the amplifier is off.
 A second mode, the sliding bias, goes beyond the specification. With the slide pin high, a sink in pa_bias steers part of the power stage's reference to ground at small drive, and a detector on g_drv in pa_slide lowers the sink's gate (sink_g) as the drive rises and hands part of the reference back, so the amplifier draws about 19 mA instead of 32 mA at 5 dBm of output, for 3.2 to 4.3 dB less gain (slide bench of the whole run below).
 With slide low the bias is constant, every row of the specification is judged in that mode, and it is the default.
-The power steps also go beyond the specification. The power stage's M3 is a base slice and three slices, and the step pins step1 to step3 (a thermometer code) select them, so the output falls from about 11 dBm to about -5 dBm at tt in four steps of 4 to 6.5 dB at a fixed drive, and each step draws the current of its own output (the Bluetooth Core Specification's power control for class 1, Vol 2, Part A, Section 3). With all three pins high the amplifier is at its full step, which every other figure describes.
+The power steps also go beyond the specification. The power stage's M3 is a base slice and three slices, and the step pins step1 to step3 (a thermometer code) select them, so the output falls from about 11 dBm to about -5 dBm at tt over four steps, 4.2 to 6.2 dB apart at a fixed drive, and each step draws the current of its own output (the Bluetooth Core Specification's power control for class 1, Vol 2, Part A, Section 3). With all three pins high the amplifier is at its full step, which every other figure describes.
 
 doc/datasheet.rst is the user guide: ports, operating conditions, the electrical figures at every corner, the off state, the largest safe input, the modulated drive and the limitations.
 
