@@ -305,7 +305,7 @@ In a fresh clone of commit 6fa69a5 on an 8-core machine, with an empty HOME, no 
 pytest passed 253 tests. The spec check of `signoff run signoff/pa.toml` met 39 of 43 rows in 1524 s, with the other four open in signoff/pending, and its faults check caught all 5 planted faults in 156 s (rmatch_length, reference_fingers, enable_polarity, slide_sense and selector_slip, each built with `make gds` in both the netlist and the layout), so the run ended in SIGNOFF OPEN.
 pa_bias.toml, pa_core.toml, pa_input.toml and pa_slide.toml each ended in SIGNOFF PASS, and pa_bias.toml's row_dummy and pa_core.toml's cb_plate slips were caught by lvs.
 
-That run is over CI's budget of 25 minutes on 8 cores and 11,000 sampled CPU seconds, so that a 2-core machine would finish within CI's 120 minutes: it sampled 11,968 CPU seconds.
+That run is over CI's budget of 25 minutes on 8 cores and 11,000 sampled CPU seconds, so that a 2-core machine would finish within CI's 120 minutes: it sampled 11,968 CPU seconds. A later fresh-clone run of commit cd5c276, with the same circuits and benches, also ended with exit code 0 and SIGNOFF OPEN, after 1856 s and 12,936 sampled CPU seconds.
 The item ci_budget in signoff/pending keeps it open, with its records in doc/notes.rst ("CI over its CPU budget with the steps benches").
 The CPU time of each bench in that run, sampled every 2 s from its ngspice processes, is given below in seconds per corner (one thread each) and in all.
 
