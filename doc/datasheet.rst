@@ -108,6 +108,11 @@ Operating conditions
      - 50 ohm
      -
 
+Every figure assumes an ideal vss that is also the return of the rf_in drive
+and of the load, and vdd decoupled to vss at the amplifier. Return the drive
+to this vss, as an on-chip driver does. A drive returned to board ground
+through a bond-wire ground was seen oscillating with no input.
+
 iref and vdd_core must come from the same power domain. The enable
 pulldowns take their gate drive from the inverter on vdd_core, so with
 vdd_core absent they release, and the amplifier biases on as soon as iref
@@ -133,7 +138,8 @@ pa_bias, pa_slide and pa_input) is simulated from its extracted layout
 slide low. signoff still labels its rows "met on the schematic", because
 pa_outmatch, the coils and the stress bench's conventional stage are simulated
 from their netlists. The model rows come from the Rapp model that the model
-bench of the same run fitted at that corner. The corners are tt (1.8 V, 27 C),
+bench of the same run fitted at that corner, and hold for that build only
+(see "Behavioural model"). The corners are tt (1.8 V, 27 C),
 ss_hot (1.71 V, 105 C, wcs passives), ss_cold (1.71 V, -40 C, wcs), ff_cold
 (1.89 V, -40 C, bcs) and ff_hot (1.89 V, 105 C, bcs), with vdd_core at 1.2,
 1.08 and 1.32 V.
@@ -555,9 +561,9 @@ loosely. Thirty fixed-seed samples of the same bench on the same cells
 You can toggle slide while the amplifier transmits. The bias follows a 10 dB
 step of the drive within 16 ns (15.2 ns at ss_cold), far inside a 1 us symbol,
 so the static models of both modes hold for modulated drive. The sliding
-mode's own 3 dB point lies past its safe input at ff_cold and ff_hot, so with
-slide high keep the available input at or below -3.7 dBm (see "Largest safe
-input"). With slide low Msink_sw is open, sink_g sits at ref_ps (the drop
+mode's own 3 dB point is printed, not judged, and no largest safe input is
+given for this build in either mode (see "Largest safe input"). With slide
+low Msink_sw is open, sink_g sits at ref_ps (the drop
 across Rth stays under 0.4 mV), and the vdd_core rail carries 1.5 nA at tt and
 at most 0.14 uA (ff_hot). With slide high the vdd_core rail carries 2.9 uA at
 tt and up to 5.7 uA at ff_hot (slide bench operating points), and the replica
@@ -624,10 +630,10 @@ switched diode finger (Mhalf) beside Mref_drv halves the driver's current.
 The figures below come from the steps bench of the whole run named in the
 README, every drawn block extracted, slide low, at a drive P_drive of -7 dBm
 available input. P_drive was chosen at tt near the full step's 3 dB input.
-It lies 3.6 dB under the full step's lowest largest safe input (-3.37 dBm at
-ff_cold, see "Largest safe input"), and at the lower steps the steps bench
-binds the drain-gate voltage at P_drive at every corner. Each cell gives the output (dBm), the supply current
-(mA) and the PAE (%).
+No largest safe input is given for this build (see "Largest safe input"),
+so P_drive's margin is what the steps bench binds: the drain-gate voltage of
+every device at every step, at P_drive and at every corner. Each cell gives
+the output (dBm), the supply current (mA) and the PAE (%).
 
 .. list-table::
    :header-rows: 1
@@ -838,7 +844,8 @@ overdrive`` (runs/overdrive.md) drove the amplifier from -8 to +6 dBm of
 available input in 2 dB steps at every corner, once with slide low
 (overdrive bench) and once with slide high (overdrive_slide bench). It ran on
 the build of commit 4d68e59, with pa_core extracted and the other cells from
-their netlists, and was not rerun with every block drawn. It found the level
+their netlists, before M3 was split into slices, and was not rerun on this
+build. It found the level
 at which any sg13_lv device first reaches 1.5 V drain-gate, interpolated
 between the two levels that bracket it. Each cell gives that input in dBm and,
 in parentheses, the device that reaches 1.5 V first.
@@ -866,22 +873,24 @@ in parentheses, the device that reaches 1.5 V first.
      - -3.36 (M3)
      - -3.63 (M3)
 
-With slide low keep the available input at or below -3.4 dBm, which is about
-4.3 dB above the 3 dB input at ff_cold. With slide high keep it at or below
--3.7 dBm, because ff_hot reaches the limit at -3.63 dBm. There the sliding
-bias stays below the constant one at the same drive, M3 peaks higher
-(1.477 V against 1.402 V at -4 dBm), and the limit comes 1.10 dB earlier than
-with slide low. At the other corners the two modes lie within 0.2 dB of each
-other. If you toggle slide while you transmit, -3.7 dBm covers both modes.
-Note that at ff_hot the sliding mode's own 1 dB input (-3.77 dBm, slide bench
-of the whole run of commit 611c9ef) lies only 0.14 dB below the safe input
-that the overdrive record found.
+These levels hold only for that build, at those five corners and in 2 dB
+steps, and this datasheet gives no largest safe input for this build. On this
+build -3.4 dBm of available input with slide low and -3.7 dBm with slide high
+were seen taking a device past 1.5 V drain-gate at ff_cold and ff_hot and,
+with slide low, at 1.89 V and -40 C with tt and with ss transistors, both
+within the operating conditions. The specification binds the drain-gate
+voltage at 3 dB compression, which this build holds at 1.412 V or less at the
+five corners (worst at ff_hot, in the run that the README names). Past that
+point no level is known to be safe.
 
-With slide low, past the safe input, the mirror diode rectifies the RF that
-reaches iref, and g_drv sits 1.0 to 2.7% from its en-high level from +2 dBm
-at ff_cold, +4 dBm at ff_hot and +6 dBm at tt and ss_cold. Those levels fail
-the bias check and are not used. With slide high the gates follow the drive
-by design, so the overdrive_slide bench checks only their drift.
+In the record, with slide high at ff_hot the bias stayed below the constant
+one at the same drive, M3 peaked higher (1.477 V against 1.402 V at -4 dBm)
+and the limit came 1.10 dB earlier than with slide low. With slide low, from
++2 dBm at ff_cold, +4 dBm at ff_hot and +6 dBm at tt and ss_cold, the mirror
+diode rectified the RF that reaches iref, and g_drv sat 1.0 to 2.7% from its
+en-high level. Those levels failed the bias check and were not used. With
+slide high the gates follow the drive by design, so the overdrive_slide bench
+checks only their drift.
 
 Drain-source voltage
 --------------------
@@ -1048,10 +1057,19 @@ bias).
      - 1.55
      - 1.19
 
+These parameters come from the build before M3 was split into slices. This
+build compresses earlier, and with its transistors these parameters fail the
+0.5 dB agreement at 1 dB compression at ff_hot. Do not use them for this
+build. The model bench fits this build's parameters at each corner in every
+run and prints them (small_gain_db, sat_dbm, smoothness, ampm_alpha and
+ampm_beta). In the run that the README names, its fits agree with the
+transistors' own 1 dB output within 0.044 dB at every corner, the worst at
+ss_hot.
+
 With slide high the phase falls by 5.7 to 9.4 deg and then, from near the
 mode's own 1 dB point, turns back by up to 4.0 deg within the sweep (slide
-bench of the same run). The monotonic curve above cannot follow that.
-``make edr`` therefore fits the sliding model, with the same code and the
+bench of the whole run of commit 611c9ef). The monotonic curve above cannot
+follow that. ``make edr`` therefore fits the sliding model, with the same code and the
 same acceptance, to the phase curve
 
 .. math::
@@ -1371,8 +1389,8 @@ Limitations
   samples, a thin margin), the drain-gate peak up to the own 1 dB input
   (1.489 V at ff_hot), the own 1 dB output (10.07 dBm at ss_hot) and the gain
   expansion (0.34 dB at ss_cold).
-- With slide high the bias stays below the constant level at full drive, and
-  the largest safe input at ff_hot is 1.10 dB lower than with slide low
-  (overdrive record, build of commit 4d68e59).
+- With slide high the bias stays below the constant level at full drive.
+- No largest safe input is given for this build in either mode (see "Largest
+  safe input").
 - The iref pin sits at up to 1.37 V (ss_cold), because the reference is split
   through two 1.9 kilohm arms for the sliding bias.

@@ -9,13 +9,14 @@ cut added F1 to F3. A review of the drawn core, the model and the datasheet
 added G1 and G2, and the review of the sliding bias plan added V1 to V5.
 The review of the sliding bias as built added H1 to H5, the review of the
 bias filter and drawn-block plan added W1 to W5, the review of the drawn bias
-blocks added X1 to X3, and the review of the power-step plan added Y1 to Y5. The table keeps each finding with the test or run that covers it here.
+blocks added X1 to X3, the review of the power-step plan added Y1 to Y5, and
+a review of the datasheet against the sliced build added Z1 to Z3. The table keeps each finding with the test or run that covers it here.
 Unless another run is named, a row's figures come from a whole ``signoff run
 signoff/pa.toml`` with the extracted core, of the build in which the row was
 closed, so the earlier rows keep the figures of their time. Rows V1 to W4
 give the whole run of commit 4d68e59, in which pa_core alone was drawn, and
 W1 and W5 the whole run of commit 611c9ef, in which every block is drawn and
-extracted. X1 to Y5 give the fresh-clone run of commit 6fa69a5, with the
+extracted. X1 to Z3 give the fresh-clone run of commit 6fa69a5, with the
 sliced stage and every block drawn.
 
 .. list-table::
@@ -437,6 +438,24 @@ sliced stage and every block drawn.
      - step_change at ff_cold and ff_hot only, with the reason in the
        configuration, and each step's run from its own operating point.
      - As X3.
+   * - Z1
+     - The datasheet's Rapp parameters predate the slices and miss the 0.5 dB
+       agreement at ff_hot with this build.
+     - low
+     - Stated under the table. The model bench fits every corner in every run.
+     - model: -0.044 dB worst (ss_hot).
+   * - Z2
+     - The largest safe inputs, -3.4 and -3.7 dBm, predate the slices and do
+       not hold on this build.
+     - medium
+     - Narrowed to their build; none given for this one.
+     - None. vdg_peak: 1.412 V worst (ff_hot).
+   * - Z3
+     - Supply and ground unstated; a drive returned through a bond-wire
+       ground oscillates.
+     - medium
+     - Operating conditions name the ideal shared vss and vdd's decoupling.
+     - None; a document change.
 
 Also found, with no fix: with vdd_core absent the pulldowns release, so the
 amplifier biases on if iref is present. iref and vdd_core must come from the

@@ -59,6 +59,7 @@ The figures below come from one `signoff run signoff/pa.toml` of commit 6fa69a5,
 The build since differs from it in documents and in a reverted bench change only.
 signoff labels the rows "met on the schematic" only because coil, pa_outmatch and pa_stage_conv (the stress bench's conventional stage) are simulated from their netlists. Every drawn block is extracted.
 The corners are tt (1.8 V, 27 C), ss_hot (1.71 V, 105 C, wcs passives), ss_cold (1.71 V, -40 C, wcs), ff_cold (1.89 V, -40 C, bcs) and ff_hot (1.89 V, 105 C, bcs).
+Every figure of the project assumes an ideal vss that is also the return of the rf_in drive and of the load, and vdd decoupled to vss at the amplifier (doc/datasheet.rst, "Operating conditions").
 The run passed its lock check, met 39 of its 43 rows in 1524 s, with the four others open in signoff/pending, and caught all 5 planted faults in 156 s, so it ended in SIGNOFF OPEN.
 
 | row | limit | tt | worst | at |
@@ -175,10 +176,9 @@ With slide low the sink's switch is open and sink_g sits within 0.35 mV of ref_p
 The vdd_core rail draws 1.5 nA at tt with slide low and 1.2 to 5.7 uA with slide high (slide bench operating points).
 With slide high the replica draws about 5 uA from the iref pin through Rrep. With slide low its switch is open and the pin carries none of it.
 
-`make overdrive` (runs/overdrive.md) drove both modes from -8 to +6 dBm of available input at every corner. Its record comes from the build of commit 4d68e59, with pa_core alone extracted, and was not rerun with every block drawn.
-With slide low no device reaches 1.5 V drain-gate below -3.37 dBm (M3, ff_cold), and with slide high none below -3.63 dBm (M3, ff_hot).
-At ff_hot the sliding mode reaches the limit 1.10 dB below the constant mode's -2.53 dBm, as M3 peaks higher with slide high at the same drive (1.477 V against 1.402 V at -4 dBm). At the other corners the two modes' safe inputs lie within 0.2 dB of each other.
-The sliding mode's own 3 dB point lies past its safe input at ff_cold and ff_hot and is printed, not judged.
+`make overdrive` (runs/overdrive.md) drove both modes from -8 to +6 dBm of available input in 2 dB steps at the five corners. Its record comes from the build of commit 4d68e59, with pa_core alone extracted and before the slices, and was not rerun on this build.
+Its largest safe inputs (-3.37 dBm with slide low, M3 at ff_cold, and -3.63 dBm with slide high, M3 at ff_hot) hold for that build only: on this build -3.4 dBm with slide low and -3.7 dBm with slide high were seen taking a device past 1.5 V drain-gate (doc/datasheet.rst, "Largest safe input"), so no largest safe input is given for it.
+The sliding mode's own 3 dB point is printed, not judged.
 
 Each drawn block also signs off alone in its own configuration, with the block extracted and the rest of the amplifier from netlists.
 One `signoff run` of each, on the cells of commit 611c9ef, ended in SIGNOFF PASS with DRC clean and an LVS match:
@@ -227,7 +227,8 @@ It was rerun on the cells of commit 611c9ef, and all 105 rows were met with none
 The stress relief at ff_wcs_hot is 0.236 V. The 0.085 V recorded there before was the stress bench's own error: its gates sit behind a 10 pF DC block and had not settled when the old bench's drive began at 60 ns, and the bench now starts from the en-high operating point and fails a run whose gate bias drifts (doc/notes.rst, "Relief lost at a fast crossing").
 
 The model bench fits a Rapp AM-AM and two-parameter AM-PM model (moiety/rapp.py) to its own eight-level sweep at each corner and finds the transistors' own 1 dB point from two runs 0.3 dB apart that bracket it.
-In the run of commit 611c9ef its error is at most 0.151 dB (ff_hot).
+In the run of commit 6fa69a5 its error is at most 0.044 dB (ss_hot).
+The parameters in doc/datasheet.rst, "Behavioural model", were fitted on the build before the slices and fail the 0.5 dB agreement with this build's transistors at ff_hot; the model bench prints this build's parameters at each corner in every run.
 `make edr` (runs/edr.md) fits the same model to the model bench's sweep and, for the sliding mode, to the slide bench's sweep, at tt, ss_hot and ff_hot on the extracted core, and drives it with pi/4-DQPSK.
 Its record also comes from the build of commit 4d68e59 (pa_core alone extracted) and was not rerun with every block drawn. On that build `make edr` exited 0, with both modes' fits accepted.
 Every limit held up to -7 dBm of average input at tt (11.10 dBm out, 21.9% average PAE) with constant bias, and up to -5 dBm with slide high (11.09 dBm out, 27.5% average PAE). In both modes the 3 MHz adjacent-channel power is the first limit missed, 1 dB higher.
