@@ -137,9 +137,9 @@ pa_bias, pa_slide and pa_input) is simulated from its extracted layout
 (capacitance only) and pa_outmatch and the coils from their netlists, with
 slide low. signoff still labels its rows "met on the schematic", because
 pa_outmatch, the coils and the stress bench's conventional stage are simulated
-from their netlists. The model rows come from the Rapp model that the model
-bench of the same run fitted at that corner, and hold for that build only
-(see "Behavioural model"). The corners are tt (1.8 V, 27 C),
+from their netlists. The model's 1 dB output and its agreement with the
+transistors are given for this build in "Behavioural model". The corners
+are tt (1.8 V, 27 C),
 ss_hot (1.71 V, 105 C, wcs passives), ss_cold (1.71 V, -40 C, wcs), ff_cold
 (1.89 V, -40 C, bcs) and ff_hot (1.89 V, 105 C, bcs), with vdd_core at 1.2,
 1.08 and 1.32 V.
@@ -281,22 +281,6 @@ changed with extraction".
      - 10.28
      - 7.88
      - extracted
-   * - Model output power at 1 dB compression (dBm)
-     -
-     - 8.30
-     - 8.02
-     - 8.84
-     - 8.31
-     - 7.57
-     - model
-   * - Model minus transistors at 1 dB compression (dB)
-     - within 0.5
-     - +0.016
-     - -0.032
-     - +0.011
-     - +0.133
-     - +0.151
-     - model, extracted
 
 The output power at 1 dB compression is the transistors' own, interpolated
 between the model bench's two runs 0.3 dB apart that bracket it. Over 20
@@ -1000,9 +984,12 @@ the input amplitude A (the incident wave's peak voltage in 50 ohm) are
 
 The model bench of ``signoff/pa.toml`` fits it at each corner to its own
 eight-level sweep of the whole PA and refuses a fit that misses any level by
-more than 0.25 dB or 2 deg. The fitted parameters of the whole run of commit
-611c9ef are below (model, fitted with every drawn block extracted, constant
-bias).
+more than 0.25 dB or 2 deg. The parameters below are those that it fitted
+at each corner in the fresh-clone run of ``.ci/run`` on commit 8717458, whose
+circuits and benches are those of the run that the README names (model,
+fitted with every drawn block extracted, constant bias). The transistors'
+own 1 dB output is interpolated between the bench's two runs 0.3 dB apart
+that bracket it.
 
 .. list-table::
    :header-rows: 1
@@ -1015,56 +1002,65 @@ bias).
      - ff_cold
      - ff_hot
    * - Gain 20 log10(g) (dB)
-     - 21.34
-     - 18.69
-     - 22.42
-     - 22.24
-     - 19.05
+     - 21.13
+     - 18.39
+     - 22.09
+     - 22.12
+     - 18.91
    * - Saturated output v_sat (dBm)
-     - 13.45
-     - 12.87
-     - 13.18
-     - 13.68
-     - 13.48
+     - 13.61
+     - 12.98
+     - 13.30
+     - 13.97
+     - 13.73
    * - Smoothness p
-     - 1.200
-     - 1.244
-     - 1.331
-     - 1.168
-     - 1.101
+     - 1.135
+     - 1.188
+     - 1.262
+     - 1.074
+     - 1.019
    * - alpha (rad/V^2)
-     - -32.2
-     - -12.7
-     - -26.7
-     - -44.1
-     - -22.1
+     - -29.5
+     - -11.4
+     - -24.3
+     - -45.8
+     - -24.1
    * - beta (1/V^2)
-     - 211
-     - 103
-     - 196
+     - 181
+     - 88
+     - 173
      - 223
-     - 125
+     - 129
    * - Largest power error over the sweep (dB)
-     - 0.069
-     - 0.042
-     - 0.046
-     - 0.080
-     - 0.057
+     - 0.083
+     - 0.056
+     - 0.055
+     - 0.101
+     - 0.072
    * - Largest phase error over the sweep (deg)
-     - 1.34
-     - 0.92
-     - 1.27
-     - 1.55
-     - 1.19
-
-These parameters come from the build before M3 was split into slices. This
-build compresses earlier, and with its transistors these parameters fail the
-0.5 dB agreement at 1 dB compression at ff_hot. Do not use them for this
-build. The model bench fits this build's parameters at each corner in every
-run and prints them (small_gain_db, sat_dbm, smoothness, ampm_alpha and
-ampm_beta). In the run that the README names, its fits agree with the
-transistors' own 1 dB output within 0.044 dB at every corner, the worst at
-ss_hot.
+     - 1.33
+     - 0.84
+     - 1.24
+     - 1.37
+     - 1.00
+   * - Model output at 1 dB compression (dBm)
+     - 7.98
+     - 7.75
+     - 8.56
+     - 7.82
+     - 7.06
+   * - Transistors' output at 1 dB compression (dBm)
+     - 7.98
+     - 7.79
+     - 8.58
+     - 7.85
+     - 7.05
+   * - Model minus transistors at 1 dB compression (dB, within 0.5)
+     - +0.007
+     - -0.044
+     - -0.011
+     - -0.029
+     - +0.011
 
 With slide high the phase falls by 5.7 to 9.4 deg and then, from near the
 mode's own 1 dB point, turns back by up to 4.0 deg within the sweep (slide

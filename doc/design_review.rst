@@ -442,7 +442,7 @@ sliced stage and every block drawn.
      - The datasheet's Rapp parameters predate the slices and miss the 0.5 dB
        agreement at ff_hot with this build.
      - low
-     - Stated under the table. The model bench fits every corner in every run.
+     - The table now gives this build's fit at every corner.
      - model: -0.044 dB worst (ss_hot).
    * - Z2
      - The largest safe inputs, -3.4 and -3.7 dBm, predate the slices and do

@@ -228,7 +228,7 @@ The stress relief at ff_wcs_hot is 0.236 V. The 0.085 V recorded there before wa
 
 The model bench fits a Rapp AM-AM and two-parameter AM-PM model (moiety/rapp.py) to its own eight-level sweep at each corner and finds the transistors' own 1 dB point from two runs 0.3 dB apart that bracket it.
 In the run of commit 6fa69a5 its error is at most 0.044 dB (ss_hot).
-The parameters in doc/datasheet.rst, "Behavioural model", were fitted on the build before the slices and fail the 0.5 dB agreement with this build's transistors at ff_hot; the model bench prints this build's parameters at each corner in every run.
+doc/datasheet.rst, "Behavioural model", gives the parameters that it fitted at each corner of this build, from the fresh-clone run of `.ci/run` on commit 8717458, whose circuits and benches are those of commit 6fa69a5.
 `make edr` (runs/edr.md) fits the same model to the model bench's sweep and, for the sliding mode, to the slide bench's sweep, at tt, ss_hot and ff_hot on the extracted core, and drives it with pi/4-DQPSK.
 Its record also comes from the build of commit 4d68e59 (pa_core alone extracted) and was not rerun with every block drawn. On that build `make edr` exited 0, with both modes' fits accepted.
 Every limit held up to -7 dBm of average input at tt (11.10 dBm out, 21.9% average PAE) with constant bias, and up to -5 dBm with slide high (11.09 dBm out, 27.5% average PAE). In both modes the 3 MHz adjacent-channel power is the first limit missed, 1 dB higher.
