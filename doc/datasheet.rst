@@ -547,8 +547,8 @@ step of the drive within 16 ns (15.2 ns at ss_cold), far inside a 1 us symbol,
 so the static models of both modes hold for modulated drive. The sliding
 mode's own 3 dB point is printed, not judged, and no largest safe input is
 given for this build in either mode (see "Largest safe input"). With slide
-low Msink_sw is open, sink_g sits at ref_ps (the drop
-across Rth stays under 0.4 mV), and the vdd_core rail carries 1.5 nA at tt and
+low Msink_sw is open, sink_g sits at ref_ps (the drop across Rth stays under
+0.4 mV), and the vdd_core rail carries 1.5 nA at tt and
 at most 0.14 uA (ff_hot). With slide high the vdd_core rail carries 2.9 uA at
 tt and up to 5.7 uA at ff_hot (slide bench operating points), and the replica
 takes about 5 uA from the iref pin.
@@ -988,8 +988,8 @@ more than 0.25 dB or 2 deg. The parameters below are those that it fitted
 at each corner in the fresh-clone run of ``.ci/run`` on commit 8717458, whose
 circuits and benches are those of the run that the README names (model,
 fitted with every drawn block extracted, constant bias). The transistors'
-own 1 dB output is interpolated between the bench's two runs 0.3 dB apart
-that bracket it.
+own 1 dB output comes from the extracted layout, interpolated between the
+bench's two runs 0.3 dB apart that bracket it.
 
 .. list-table::
    :header-rows: 1
@@ -1065,8 +1065,8 @@ that bracket it.
 With slide high the phase falls by 5.7 to 9.4 deg and then, from near the
 mode's own 1 dB point, turns back by up to 4.0 deg within the sweep (slide
 bench of the whole run of commit 611c9ef). The monotonic curve above cannot
-follow that. ``make edr`` therefore fits the sliding model, with the same code and the
-same acceptance, to the phase curve
+follow that. ``make edr`` therefore fits the sliding model, with the same
+code and the same acceptance, to the phase curve
 
 .. math::
 
